@@ -1,0 +1,36 @@
+# Receiver build, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/receiver.toml
+BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop
+
+.PHONY: all build build-folder stimulus test typical signoff device-study clean
+
+all: build test
+
+build: stimulus
+
+# regenerate the PRBS7 stimulus and fail if it differs from the committed copy
+stimulus: build-folder
+	$(PYTHON) bench/prbs7.py --output build/prbs7.inc
+	cmp build/prbs7.inc bench/prbs7.inc
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# every bench at the typical corner, with the results table
+typical:
+	signoff sim $(CONFIG) $(BENCHES) --corner typical
+	cat build/signoff/receiver.sim.*/spec/table.md
+
+signoff:
+	signoff run $(CONFIG)
+
+device-study:
+	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md
+
+build-folder:
+	mkdir -p build
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Transimpedance figures from an AC sweep"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+REFERENCE = 100e6
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_sweep(path):
+    if not os.path.isfile(path):
+        raise RecordError(f"no AC record at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header[:2] != ["frequency", "zt"]:
+            raise RecordError(f"{path}: header {header} does not start with frequency zt")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise RecordError(f"{path}: unreadable row ({error})") from None
+    if data.shape[0] < 10 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns do not fit header {header}")
+    frequency, magnitude = data[:, 0], data[:, 1]
+    if np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
+        raise RecordError(f"{path}: frequency does not rise, or a magnitude is not positive")
+    return frequency, 20 * np.log10(magnitude)
+
+
+def crossing(frequency, level, target, upward):
+    """Log-interpolated frequency where the level first passes the target, walking up or down from the start."""
+    order = slice(None) if upward else slice(None, None, -1)
+    frequency, level = frequency[order], level[order]
+    below = np.nonzero(level < target)[0]
+    if len(below) == 0:
+        return None
+    index = below[0]
+    if index == 0:
+        raise RecordError("the response is already 3 dB down at the reference")
+    share = (level[index - 1] - target) / (level[index - 1] - level[index])
+    return float(np.exp(np.log(frequency[index - 1]) + share * (np.log(frequency[index]) - np.log(frequency[index - 1]))))
+
+
+def measure(frequency, level):
+    if not frequency[0] < REFERENCE < frequency[-1]:
+        raise RecordError("the sweep does not span 100 MHz")
+    reference = float(np.interp(np.log(REFERENCE), np.log(frequency), level))
+    above = frequency >= REFERENCE
+    figures = {"zt_100m": reference, "peaking": max(0.0, float(level[above].max()) - reference)}
+    high = crossing(frequency[above], level[above], reference - 3, upward=True)
+    low = crossing(frequency[~above], level[~above], reference - 3, upward=False)
+    if high is not None:
+        figures["bw"] = high / 1e9
+    if low is not None:
+        figures["hp_corner"] = low / 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?", help="wrdata file (default: ac.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ac.txt")
+    print(f"ac: reading {path}", file=sys.stderr)
+    try:
+        figures = measure(*read_sweep(path))
+    except RecordError as error:
+        print(f"ac: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    for name, where in (("bw", "above"), ("hp_corner", "below")):
+        if name not in figures:
+            print(f"ac: the response never falls 3 dB {where} 100 MHz in the sweep, so {name} is not reported", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

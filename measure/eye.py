@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Vertical eye and supply power of a PRBS transient"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+COLUMNS = ("time", "vdiff", "iin", "vsupply", "isupply")
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    if not os.path.isfile(path):
+        raise RecordError(f"no transient record at {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        missing = [name for name in COLUMNS if name not in header]
+        if missing:
+            raise RecordError(f"{path}: header {header} lacks {', '.join(missing)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise RecordError(f"{path}: unreadable row ({error})") from None
+    if data.shape[0] < 10 or data.shape[1] != len(header):
+        raise RecordError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, header has {len(header)}")
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: values that are not finite")
+    # Steps shorter than the printed precision repeat a time: keep the first.
+    time = data[:, header.index("time")]
+    if np.any(np.diff(time) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return {name: data[keep, header.index(name)] for name in COLUMNS}
+
+
+def input_bits(record, period, start, stop):
+    """Bit centres between start and stop, and the bit that the input carries at each."""
+    first = int(np.ceil(start / period - 0.5))
+    last = int(np.floor(stop / period - 0.5))
+    centres = (np.arange(first, last + 1) + 0.5) * period
+    current = np.interp(centres, record["time"], record["iin"])
+    low, high = current.min(), current.max()
+    if high - low <= 0:
+        raise RecordError("the input carries no data in the window")
+    return centres, current > (low + high) / 2
+
+
+def eye_opening(record, centres, bits, delays):
+    """Opening at each delay: the lowest sampled one less the highest sampled zero."""
+    if bits.all() or not bits.any():
+        raise RecordError("the window holds only one bit value")
+    openings = np.empty(len(delays))
+    for index, delay in enumerate(delays):
+        samples = np.interp(centres + delay, record["time"], record["vdiff"])
+        openings[index] = samples[bits].min() - samples[~bits].max()
+    return openings
+
+
+def supply_power(record, start, stop):
+    inside = (record["time"] >= start) & (record["time"] <= stop)
+    if inside.sum() < 2:
+        raise RecordError("no supply samples in the window")
+    time = record["time"][inside]
+    span = time[-1] - time[0]
+    current = np.trapezoid(record["isupply"][inside], time) / span
+    if current <= 0:
+        raise RecordError(f"supply current {current:g} A is not drawn from the supply")
+    return current * np.mean(record["vsupply"][inside])
+
+
+def measure(record, rate, start, bits_wanted, latency_max, steps):
+    period = 1 / rate
+    stop = record["time"][-1] - latency_max
+    centres, bits = input_bits(record, period, start, stop)
+    if len(bits) < bits_wanted:
+        raise RecordError(f"only {len(bits)} bits fit between {start:g} s and {stop:g} s, {bits_wanted} wanted")
+    centres, bits = centres[:bits_wanted], bits[:bits_wanted]
+    delays = np.linspace(0, latency_max, steps)
+    openings = eye_opening(record, centres, bits, delays)
+    best = int(np.argmax(openings))
+    power = supply_power(record, centres[0] - period / 2, centres[-1] + period / 2 + delays[best])
+    return {"eye": openings[best] * 1e3, "power": power * 1e3, "latency_ps": delays[best] * 1e12, "eye_bits": len(bits)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?", help="wrdata file (default: eye.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--rate", type=float, default=6e9, help="bit rate, b/s")
+    parser.add_argument("--start", type=float, default=2e-9, help="first bit centre after this time, s")
+    parser.add_argument("--bits", type=int, default=254, help="bits in the window")
+    parser.add_argument("--latency-max", type=float, default=1e-9, help="longest delay searched, s")
+    parser.add_argument("--steps", type=int, default=385, help="delays searched")
+    args = parser.parse_args(argv)
+
+    path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "eye.txt")
+    print(f"eye: reading {path}", file=sys.stderr)
+    try:
+        figures = measure(read_record(path), args.rate, args.start, args.bits, args.latency_max, args.steps)
+    except RecordError as error:
+        print(f"eye: error: {error}", file=sys.stderr)
+        return 1
+    print(f"eye = {figures['eye']:.3f}")
+    print(f"power = {figures['power']:.4f}")
+    print(f"latency_ps = {figures['latency_ps']:.1f}")
+    print(f"eye_bits = {figures['eye_bits']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
