@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/receiver.toml
 BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop
 
-.PHONY: all build build-folder stimulus test typical signoff device-study clean
+.PHONY: all build build-folder stimulus setup test typical signoff ripple-prbs device-study clean
 
 all: build test
 
@@ -15,16 +15,23 @@ stimulus: build-folder
 	$(PYTHON) bench/prbs7.py --output build/prbs7.inc
 	cmp build/prbs7.inc bench/prbs7.inc
 
-test:
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup
 	$(PYTHON) -m pytest -v tests
 
 # every bench at the typical corner, with the results table
-typical:
+typical: setup
 	signoff sim $(CONFIG) $(BENCHES) --corner typical
 	cat build/signoff/receiver.sim.*/spec/table.md
 
 signoff:
 	signoff run $(CONFIG)
+
+# PRBS7 eye with 100 MHz and 1 GHz supply tones, against the eye without them
+ripple-prbs:
+	signoff sim $(CONFIG) eye ripple_prbs --corner typical
 
 device-study:
 	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md

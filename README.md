@@ -1,0 +1,71 @@
+# jal-avcf-optical-receiver
+
+A pseudo-differential, inverter-based optical receiver front end on IHP SG13G2. It receives one 6 Gb/s NRZ lane from a photodiode and gives a differential output to a slicer, on a 1.2 V rail that it shares with busy core logic. The TIA is a modified active voltage-current feedback (AVCF) stage in inverter form with source degeneration. A dark replica of it, loaded with a matching 40 fF, forms the reference half, so supply ripple reaches both halves alike and only their mismatch turns it into a differential signal. Three inverter Cherry-Hooper stages and a shunt-feedback inverter buffer follow, and an average-current cancellation loop supplies the mean photocurrent at the TIA input and nulls the offset of the whole chain.
+
+```
+              bump 30 fF
+  PD 10 fF ──┬── pd ─► TIA half ─ tiap ─► CH1 ─► CH2 ─► CH3 ─ pap ─► INV ─ outp ─► 60 fF slicer
+             │    ▲                                                          │
+             │   MCAN, R_C from vdd                                          │
+             │    ▲ vcan ◄── integrator ◄── RC low-pass (avg_loop) ◄──────────┤
+             │                                                               │
+  40 fF MIM ─┴─ replica TIA half ─ tian ─► CH1 ─► CH2 ─► CH3 ─ pan ─► INV ─ outn ─► 60 fF slicer
+                 (dummy MCAN, off)
+```
+
+More light draws more current out of `pd`, so `outp - outn` rises with light.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine image's ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It comes with the machine image, not from a package registry. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+Run every bench at the typical corner and print the results table (this installs the Python packages of `requirements.txt` first):
+
+```
+make typical
+```
+
+Run the tests:
+
+```
+make test
+```
+
+`make signoff` runs the whole sign-off over every corner and the mismatch samples, as CI does with `bash .ci/run`.
+
+## Blocks
+
+| Cell | Ports | File |
+|---|---|---|
+| `tia_pair` | `pd vcan tiap tian vdd vss` | `circuit/tia_pair.sp` |
+| `postamp` | `inp inn outp outn vdd vss` | `circuit/postamp.sp` |
+| `outbuf` | `inp inn outp outn vdd vss` | `circuit/outbuf.sp` |
+| `avg_loop` | `senp senn vcan vdd vss` | `circuit/avg_loop.sp` |
+| `rx_afe` | `pd outp outn vdd vss` | `circuit/rx_afe.sp` (top level, connects the four cells) |
+
+## Benches
+
+Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with the photodiode model (0.9 A/W, 40 nA dark current, 10 fF, held at 27 °C), the 30 fF bump and a 60 fF slicer load on each output. The three loop benches are commands that run Tian's double injection through `measure/loop_gain.py`.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `ac` | `.ac` from 1 kHz to 20 GHz on the mean photocurrent, `measure/ac.py` | `zt_100m` (dBΩ), `bw` (GHz), `peaking` (dB), `hp_corner` (MHz) |
+| `noise` | `.noise` from 10 MHz to 4.5 GHz, and `.ac` for Z_T at 100 MHz | `irn` (pA/√Hz) |
+| `ripple` | 10 mV on `vdd` in `.ac` on the mean, and two-tone transients (100 MHz, 1 GHz) right after steps to 20 µA and 220 µA, `measure/ripple.py` | `ripple_in` (µA peak) |
+| `offset` | `.op` with mismatch | `offset` (mV) |
+| `eye` | two PRBS7 periods at 6 Gb/s after 2 ns, `measure/eye.py` | `eye` (mV), `power` (mW) |
+| `startup` | 1 µs supply ramp from 0 V with C_I discharged, 30 µs | `settle` (µs) |
+| `tia_loop` | AVCF loop and inner G_m3 loop of the signal TIA half | `phase_margin` (deg) |
+| `stage_loop` | each Cherry-Hooper stage and the buffer | `phase_margin` (deg) |
+| `cancel_loop` | cancellation loop, broken at the MCAN gate | `phase_margin` (deg) |
+
+## Documents
+
+- `doc/datasheet.md`: the datasheet.
+- `doc/device_study.md`: gate length and corner spread of the kit's devices.
+- `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
+- `doc/notes/`: design failures met on the way, each with its cause and fix.
