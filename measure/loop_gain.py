@@ -1,0 +1,522 @@
+#!/usr/bin/env python3
+"""Loop gain and phase margin by Tian's double injection"""
+
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+
+import numpy as np
+
+TOP_INSTANCE = "xdut pd outp outn vdd 0 rx_afe"
+MEAN_PHOTOCURRENT = 120e-6
+RESPONSIVITY = 0.9
+DRIVE_NET = "loop_drive"
+LOAD_NET = "loop_load"
+VOLTAGE_SOURCE = "vloop_inject"
+CURRENT_SOURCE = "iloop_inject"
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclass
+class Loop:
+    name: str
+    path: tuple
+    net: str
+    terminals: tuple
+
+
+@dataclass
+class Subckt:
+    name: str
+    header: list
+    body: list
+
+
+ARGUMENT = re.compile(r"^([A-Za-z]\w*)=([^:=\s]*):([^:=\s.]+):([^:=\s]+)$")
+TERMINAL = re.compile(r"^([A-Za-z][\w]*)\.(\d+)$")
+
+
+def parse_loop(text):
+    """NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,INSTANCE.NODE...]"""
+    match = ARGUMENT.match(text)
+    if not match:
+        raise LoopError(f"'{text}' is not NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...]")
+    name, path, net, terminals = match.groups()
+    instances = tuple(path.split(".")) if path else ()
+    if any(not re.fullmatch(r"[xX]\w*", instance) for instance in instances):
+        raise LoopError(f"{name}: path '{path}' must list subcircuit instances (x...) joined by dots")
+    moved = []
+    for item in terminals.split(","):
+        terminal = TERMINAL.match(item)
+        if not terminal:
+            raise LoopError(f"{name}: terminal '{item}' is not INSTANCE.NODE_INDEX")
+        moved.append((terminal.group(1).lower(), int(terminal.group(2))))
+    return Loop(name, tuple(instance.lower() for instance in instances), net.lower(), tuple(moved))
+
+
+# Read and edit netlists
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r";|\s\$\s|\s\$$", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise LoopError(f"continuation line with nothing before it: '{raw}'")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def tokens(line):
+    """Whitespace-separated fields, keeping braces and quotes whole and name=value together."""
+    fields = re.findall(r"\{[^}]*\}|'[^']*'|[^\s=]+|=", line)
+    joined = []
+    for field in fields:
+        if joined and (field == "=" or joined[-1].endswith("=")):
+            joined[-1] += field
+        else:
+            joined.append(field)
+    return joined
+
+
+def split_netlist(text):
+    """Top-level lines and subcircuit definitions, in their order."""
+    items = []
+    current = None
+    for line in logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise LoopError(f"nested .subckt inside {current.name}")
+            fields = tokens(line)
+            if len(fields) < 2:
+                raise LoopError(f"unnamed subcircuit: '{line}'")
+            current = Subckt(fields[1].lower(), fields, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise LoopError(f".ends with no .subckt: '{line}'")
+            items.append(current)
+            current = None
+        elif current is not None:
+            current.body.append(line)
+        elif keyword != ".end":
+            items.append(line)
+    if current is not None:
+        raise LoopError(f"subcircuit {current.name} has no .ends")
+    return items
+
+
+def join_netlist(items):
+    out = []
+    for item in items:
+        if isinstance(item, Subckt):
+            out.append(" ".join(item.header))
+            out.extend(item.body)
+            out.append(f".ends {item.name}")
+        else:
+            out.append(item)
+    return "\n".join(out) + "\n"
+
+
+NODE_COUNTS = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "e": 4, "g": 4, "f": 2, "h": 2, "b": 2}
+
+
+def node_span(fields):
+    """Index range of the node fields on an element line."""
+    kind = fields[0][0].lower()
+    if kind == "x":
+        end = len(fields)
+        for index, field in enumerate(fields[1:], 1):
+            if "=" in field or field.lower() == "params:":
+                end = index
+                break
+        return 1, end - 1
+    if kind in "eg" and any(field.lower().split("=")[0] in ("poly", "value", "vol", "cur") for field in fields):
+        return 1, 3
+    if kind in NODE_COUNTS:
+        return 1, min(1 + NODE_COUNTS[kind], len(fields))
+    raise LoopError(f"cannot read the nodes of element '{fields[0]}'")
+
+
+def port_span(header):
+    end = len(header)
+    for index, field in enumerate(header[2:], 2):
+        if "=" in field or field.lower() == "params:":
+            end = index
+            break
+    return 2, end
+
+
+def find_element(lines, name):
+    for index, line in enumerate(lines):
+        fields = tokens(line)
+        if fields[0].lower() == name:
+            return index, fields
+    return None, None
+
+
+def nets_of(subckt):
+    start, end = port_span(subckt.header)
+    nets = {field.lower() for field in subckt.header[start:end]}
+    for line in subckt.body:
+        fields = tokens(line)
+        if fields[0].startswith("."):
+            continue
+        first, last = node_span(fields)
+        nets.update(field.lower() for field in fields[first:last])
+    return nets
+
+
+def fresh_name(base, used):
+    name, number = base, 1
+    while name in used:
+        number += 1
+        name = f"{base}{number}"
+    return name
+
+
+def break_loop(netlist_text, top_text, loop):
+    """Copy the subcircuits along the path, re-point the one instance at each level and open the loop.
+
+    The named terminals move to a new net that, like the driving net, is brought out to the
+    top level through extra ports of the copies, as nets loop_drive and loop_load.
+    """
+    items = split_netlist(netlist_text)
+    subckts = {item.name: item for item in items if isinstance(item, Subckt)}
+    top = Subckt("(top level)", [], logical_lines(top_text))
+    container, drive, load = top, DRIVE_NET, LOAD_NET
+    chain = ("xdut",) + loop.path
+
+    # copy and re-point one level at a time
+    for instance in chain:
+        index, fields = find_element(container.body, instance)
+        if index is None:
+            raise LoopError(f"{loop.name}: no instance {instance} in {container.name}")
+        first, last = node_span(fields)
+        if fields[0][0].lower() != "x" or last >= len(fields):
+            raise LoopError(f"{loop.name}: {instance} in {container.name} is not a subcircuit instance")
+        original = subckts.get(fields[last].lower())
+        if original is None:
+            raise LoopError(f"{loop.name}: subcircuit {fields[last]} of {instance} is not in the netlist")
+
+        copy_name = fresh_name(f"{original.name}_brk_{loop.name.lower()}", set(subckts))
+        used = nets_of(original)
+        inner_drive = fresh_name("brk_drive", used)
+        inner_load = fresh_name("brk_load", used | {inner_drive})
+        start, end = port_span(original.header)
+        header = original.header[:end] + [inner_drive, inner_load] + original.header[end:]
+        header[1] = copy_name
+        copy = Subckt(copy_name, header, list(original.body))
+        subckts[copy_name] = copy
+        items.append(copy)
+
+        fields = fields[:last] + [drive, load, copy_name] + fields[last + 1:]
+        container.body[index] = " ".join(fields)
+        container, drive, load = copy, inner_drive, inner_load
+
+    # move the named terminals to the load side
+    if loop.net not in nets_of(container):
+        raise LoopError(f"{loop.name}: no net {loop.net} in subcircuit {container.name}")
+    for instance, position in loop.terminals:
+        index, fields = find_element(container.body, instance)
+        if index is None:
+            raise LoopError(f"{loop.name}: no instance {instance} in subcircuit {container.name}")
+        first, last = node_span(fields)
+        if position >= last - first:
+            raise LoopError(f"{loop.name}: {instance} has {last - first} nodes, no node {position}")
+        node = fields[first + position]
+        if node.lower() != loop.net:
+            raise LoopError(f"{loop.name}: node {position} of {instance} is on {node}, not {loop.net}")
+        fields[first + position] = load
+        container.body[index] = " ".join(fields)
+
+    # bring the driving net out through a zero-volt source
+    if loop.net not in nets_of(container):
+        raise LoopError(f"{loop.name}: nothing is left on {loop.net} to drive the break")
+    short = fresh_name("vbrk_short", {tokens(line)[0].lower() for line in container.body})
+    container.body.append(f"{short} {loop.net} {drive} dc 0")
+
+    top_lines = "\n".join(top.body) + "\n"
+    return join_netlist(items), top_lines
+
+
+# Simulate
+
+def drop_title(text):
+    return text.split("\n", 1)[1] if "\n" in text else ""
+
+
+def expand_includes(text, folder, depth=0):
+    """Netlist text with its .include files written in place, so that their subcircuits can be copied."""
+    if depth > 8:
+        raise LoopError("netlist includes nest more than 8 deep")
+    out = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*\.inc(?:lude)?\s+['\"]?([^'\"\s]+)", line, re.I)
+        path = match and os.path.join(folder, match.group(1))
+        if path and os.path.isfile(path):
+            out.append(expand_includes(open(path).read(), os.path.dirname(path), depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def fixture_lines(current):
+    return "\n".join([
+        TOP_INSTANCE,
+        "xphoto pd popt 0 photodiode",
+        f"vpopt popt 0 dc {current / RESPONSIVITY:.6e}",
+        "xslicep outp 0 slicer_load",
+        "xslicen outn 0 slicer_load",
+        "vdd vdd 0 {vdd}",
+    ]) + "\n"
+
+
+def build_deck(loop, netlist_text, top_text, header, sweep):
+    netlist, top = break_loop(netlist_text, top_text, loop)
+    points, start, stop = sweep
+    analysis = f"ac dec {points} {start:g} {stop:g}"
+    lines = [f"loop gain {loop.name}"]
+    if header:
+        lines.append(f".include {header}")
+    lines += [
+        netlist.rstrip("\n"),
+        top.rstrip("\n"),
+        f"{VOLTAGE_SOURCE} {LOAD_NET} {DRIVE_NET} dc 0 ac 1",
+        f"{CURRENT_SOURCE} 0 {DRIVE_NET} dc 0 ac 0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        analysis,
+        f"wrdata {loop.name}_voltage.txt v({DRIVE_NET}) v({LOAD_NET})",
+        f"alter {VOLTAGE_SOURCE} acmag=0",
+        f"alter {CURRENT_SOURCE} acmag=1",
+        analysis,
+        f"wrdata {loop.name}_current.txt i({VOLTAGE_SOURCE})",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_wrdata(path, columns):
+    """Frequency and complex columns of a wrdata file written with wr_singlescale."""
+    if not os.path.isfile(path):
+        raise LoopError(f"ngspice wrote no {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"{path}: unreadable ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 1 + 2 * columns:
+        raise LoopError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, wanted {1 + 2 * columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: values that are not finite")
+    values = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(columns)]
+    return data[:, 0], values
+
+
+def osdi_lines(header):
+    folders = []
+    if header and os.path.isfile(header):
+        for match in re.finditer(r"^\.lib\s+(\S+)", open(header).read(), re.M | re.I):
+            folders.append(os.path.join(os.path.dirname(os.path.dirname(match.group(1))), "osdi"))
+    if os.environ.get("PDK_ROOT"):
+        folders.append(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi"))
+    for folder in folders:
+        found = sorted(glob.glob(os.path.join(folder, "*.osdi")))
+        if found:
+            return [f"osdi {path}" for path in found]
+    return []
+
+
+def run_ngspice(deck, loop, workdir, header):
+    # write the deck and a one-thread init that loads the kit's OSDI models
+    deck_path = os.path.join(workdir, f"loop_{loop.name}.cir")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(["set num_threads=1", "set ng_nomodcheck"] + osdi_lines(header)) + "\n")
+    for stale in (f"{loop.name}_voltage.txt", f"{loop.name}_current.txt"):
+        if os.path.exists(os.path.join(workdir, stale)):
+            os.remove(os.path.join(workdir, stale))
+
+    # run both injections, and fail on any error line
+    log_path = os.path.join(workdir, f"loop_{loop.name}.log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log_text = open(log_path).read()
+    errors = [line for line in log_text.splitlines() if re.search(r"\berror\b|aborted", line, re.I)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise LoopError(f"{loop.name}: ngspice failed ({detail}), see {log_path}")
+
+    # read both runs back
+    frequency, (drive, load) = read_wrdata(os.path.join(workdir, f"{loop.name}_voltage.txt"), 2)
+    frequency_current, (source_current,) = read_wrdata(os.path.join(workdir, f"{loop.name}_current.txt"), 1)
+    if frequency.shape != frequency_current.shape or not np.allclose(frequency, frequency_current):
+        raise LoopError(f"{loop.name}: the two injections have different frequency points")
+    return frequency, loop_gain(drive, load, source_current)
+
+
+# Compute loop gain and margins
+
+def loop_gain(drive, load, source_current):
+    """Loop gain from the voltage run (both sides of the break) and the current run (series source current).
+
+    Voltage injection gives Tv = -v_drive / v_load. Unit current injection into the driving side
+    gives i_drive = i + 1 into the driving side and i_load = -i into the load, with i the series
+    source current, so Ti = i_drive / i_load. T = (Tv Ti - 1) / (Tv + Ti + 2), written without the
+    division by i_load so that a load drawing no current does not divide by zero.
+    """
+    tv = -drive / load
+    into_drive = source_current + 1
+    into_load = -source_current
+    return (tv * into_drive - into_load) / (tv * into_load + into_drive + 2 * into_load)
+
+
+def margins(frequency, gain):
+    """Phase margin and crossover frequency of one loop.
+
+    The phase starts in (-270, 90] degrees at the lowest frequency, so a loop whose gain is
+    negative there (positive feedback) starts near -180 and gets a negative margin. Every unity
+    crossing is examined and the smallest margin is kept.
+
+    A loop of the right sign whose phase passes -180 or +180 degrees while its gain is at or above
+    unity is either conditionally stable or was broken into a circuit that is itself unstable
+    (its loop gain then has right-half-plane poles). A Bode margin says nothing about such a
+    loop, so it raises LoopError rather than printing a margin.
+
+    A loop of the wrong sign usually leaves the operating point latched at a rail, where its gain
+    falls below unity. Such a loop (negative gain at the lowest frequency, no crossing) is given a
+    margin of -180 degrees and no crossover, so that it fails its limit as a figure. A loop of the
+    right sign with no crossing, or one still at or above unity gain at the top of the sweep,
+    cannot be judged and raises LoopError.
+    """
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0) or not np.all(np.isfinite(gain)):
+        raise LoopError("loop gain has zero or non-finite points")
+    decibels = 20 * np.log10(magnitude)
+    # start the phase at the low-frequency sign
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    start = np.degrees(np.angle(gain[0]))
+    if start > 90:
+        start -= 360
+    phase += start - phase[0]
+
+    # find every unity crossing
+    if decibels[-1] >= 0:
+        raise LoopError(f"loop gain is still {decibels[-1]:.1f} dB at {frequency[-1]:.3g} Hz, the top of the sweep")
+    crossings = np.nonzero(np.sign(decibels[:-1]) != np.sign(decibels[1:]))[0]
+    beyond = np.nonzero((decibels >= 0) & (np.abs(phase) >= 180))[0]
+    if start > -90 and len(beyond):
+        k = beyond[0]
+        raise LoopError(f"phase reaches {phase[k]:.0f} deg at {frequency[k]:.3g} Hz with {decibels[k]:.1f} dB of "
+                        f"gain, so no Bode margin applies (conditionally stable, or unstable once broken)")
+    if len(crossings) == 0 and gain[0].real < 0:
+        return {"pm": -180.0, "fc": None, "gain_db": decibels[0]}
+    if len(crossings) == 0:
+        raise LoopError(f"no unity-gain crossing between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz "
+                        f"(gain {decibels.max():.1f} dB at most)")
+    results = []
+    for k in crossings:
+        share = decibels[k] / (decibels[k] - decibels[k + 1])
+        log_frequency = np.log10(frequency[k]) + share * (np.log10(frequency[k + 1]) - np.log10(frequency[k]))
+        crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+        results.append((180 + crossing_phase, 10 ** log_frequency))
+    margin, crossover = min(results)
+    return {"pm": margin, "fc": crossover, "gain_db": decibels[0]}
+
+
+def worst(figures):
+    if not figures:
+        raise LoopError("no loop was measured")
+    return min(entry["pm"] for entry in figures.values())
+
+
+# Run from the command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("loops", nargs="+", metavar="NAME=INSTANCE_PATH:NET:TERMINALS",
+                        help="one loop to break, e.g. cancel=:vcan:xtia.1")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, corner and vdd")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' netlist")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="folder for decks and results")
+    parser.add_argument("--root", default=".", help="project root, for circuit/rx_afe.sp and bench/photodiode.sp")
+    parser.add_argument("--current", type=float, default=MEAN_PHOTOCURRENT, help="mean photocurrent, A")
+    parser.add_argument("--points", type=int, default=40, help="points a decade")
+    parser.add_argument("--start", type=float, default=1.0, help="lowest frequency, Hz")
+    parser.add_argument("--stop", type=float, default=200e9, help="highest frequency, Hz")
+    args = parser.parse_args(argv)
+
+    try:
+        # check the arguments and the input files
+        loops = [parse_loop(text) for text in args.loops]
+        names = [loop.name for loop in loops]
+        if len(set(names)) != len(names):
+            raise LoopError(f"loop names repeat: {', '.join(names)}")
+        for label, path in (("header", args.header), ("netlist", args.netlist)):
+            if not path or not os.path.isfile(path):
+                raise LoopError(f"no {label} file ({path or 'not given'}); set SIGNOFF_{label.upper()} or --{label}")
+        parts = [expand_includes(open(args.netlist).read(), os.path.dirname(os.path.abspath(args.netlist)))]
+        for relative in ("circuit/rx_afe.sp", "bench/photodiode.sp"):
+            path = os.path.join(args.root, relative)
+            if not os.path.isfile(path):
+                raise LoopError(f"no {path}")
+            parts.append(drop_title(open(path).read()))
+        netlist_text = "\n".join(parts)
+        workdir = args.dir or tempfile.mkdtemp(prefix="loop_gain_")
+        os.makedirs(workdir, exist_ok=True)
+        header = os.path.abspath(args.header)
+
+        # break, simulate and judge each loop
+        figures = {}
+        for loop in loops:
+            where = ".".join(loop.path) or "rx_afe"
+            moved = ", ".join(f"{instance}.{node}" for instance, node in loop.terminals)
+            print(f"loop_gain: {loop.name}: breaking {where}:{loop.net} at {moved}", file=sys.stderr)
+            deck = build_deck(loop, netlist_text, fixture_lines(args.current), header,
+                              (args.points, args.start, args.stop))
+            frequency, gain = run_ngspice(deck, loop, workdir, header)
+            try:
+                figures[loop.name] = margins(frequency, gain)
+            except LoopError as error:
+                raise LoopError(f"{loop.name}: {error}") from None
+            entry = figures[loop.name]
+            if entry["fc"] is None:
+                print(f"loop_gain: {loop.name}: wrong sign, {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz "
+                      f"and no unity crossing, margin set to -180 deg", file=sys.stderr)
+            else:
+                print(f"loop_gain: {loop.name}: {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, "
+                      f"crossover {entry['fc']:.4g} Hz, margin {entry['pm']:.1f} deg", file=sys.stderr)
+    except LoopError as error:
+        print(f"loop_gain: error: {error}", file=sys.stderr)
+        return 1
+
+    # print the figures, worst margin last
+    for name, entry in figures.items():
+        print(f"pm_{name} = {entry['pm']:.2f}")
+        if entry["fc"] is not None:
+            print(f"fc_{name}_ghz = {entry['fc'] / 1e9:.6g}")
+        print(f"gain_{name}_db = {entry['gain_db']:.2f}")
+    print(f"phase_margin = {worst(figures):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,299 @@
+"""Loop-gain measurement"""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+import loop_gain
+from loop_gain import LoopError
+
+FREQUENCY = np.logspace(0, 11, 441)
+
+SMALL_NETLIST = """\
+.subckt half in out vdd vss
+xmn1 in out sn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmp1 in out sp vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xrfb out x vss rppd w=0.5u l=2u b=0
+xinv x in vdd vss inverter
+.ends half
+.subckt inverter a y vdd vss
+xn y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends inverter
+.subckt pair pd vcan tiap tian vdd vss
+xsig pd tiap vdd vss half
+xref ref tian vdd vss half
+.ends pair
+.subckt rx_afe pd outp outn vdd vss
+xtia pd vcan tiap tian vdd vss pair
+xcan vcan vss cparasitic c=5f
+.ends rx_afe
+"""
+TOP = "xdut pd outp outn vdd 0 rx_afe\n"
+
+
+def two_pole(gain, first, second, frequency=FREQUENCY):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def analytic_margin(gain, first, second):
+    """Crossover and phase margin of gain / ((1 + jf/f1)(1 + jf/f2))."""
+    b = first ** -2 + second ** -2
+    c = (first * second) ** -2
+    square = (-b + math.sqrt(b * b + 4 * c * (gain ** 2 - 1))) / (2 * c)
+    crossover = math.sqrt(square)
+    return crossover, 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+
+
+def injection_runs(transconductance, driver_resistance, load_resistance):
+    """Node voltages and source current of both runs for a transconductor loop broken at its output.
+
+    The transconductor drives the break node through its own resistance and is controlled by the
+    voltage on the load side, which is loaded by its own resistance.
+    """
+    tv = transconductance * driver_resistance + driver_resistance / load_resistance
+    ti = transconductance * load_resistance + load_resistance / driver_resistance
+    load = 1 / (1 + tv)
+    drive = -tv * load
+    source_current = -1 / (1 + ti)
+    return drive, load, source_current
+
+
+def test_parse_loop():
+    loop = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1,xmp1.1")
+    assert loop.name == "avcf"
+    assert loop.path == ("xtia", "xsig")
+    assert loop.net == "out"
+    assert loop.terminals == (("xmn1", 1), ("xmp1", 1))
+    top = loop_gain.parse_loop("cancel=:vcan:xtia.1")
+    assert top.path == () and top.terminals == (("xtia", 1),)
+
+
+@pytest.mark.parametrize("text", [
+    "cancel", "cancel=:vcan", "cancel=:vcan:xtia", "cancel=:vcan:xtia.one", "=:vcan:xtia.1",
+    "cancel=mtia:vcan:xtia.1", "cancel=:vcan:xtia.1,", "cancel=:vcan:xtia.1:extra",
+])
+def test_garbled_argument_fails(text):
+    with pytest.raises(LoopError):
+        loop_gain.parse_loop(text)
+
+
+def test_break_moves_only_the_named_terminals():
+    loop = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1")
+    netlist, top = loop_gain.break_loop(SMALL_NETLIST, TOP, loop)
+    items = {item.name: item for item in loop_gain.split_netlist(netlist) if isinstance(item, loop_gain.Subckt)}
+
+    broken = items["half_brk_avcf"]
+    gates = {loop_gain.tokens(line)[0]: loop_gain.tokens(line)[2] for line in broken.body}
+    assert gates["xmn1"] == "brk_load"
+    assert gates["xmp1"] == "out"
+    assert broken.header[2:] == ["in", "out", "vdd", "vss", "brk_drive", "brk_load"]
+    assert "vbrk_short out brk_drive dc 0" in broken.body
+
+    untouched = " ".join(items["half"].body)
+    assert "brk_" not in untouched
+    pair = {loop_gain.tokens(line)[0]: loop_gain.tokens(line) for line in items["pair_brk_avcf"].body}
+    assert pair["xsig"][-1] == "half_brk_avcf" and pair["xsig"][-3:-1] == ["brk_drive", "brk_load"]
+    assert pair["xref"][-1] == "half"
+    assert items["pair"].body == ["xsig pd tiap vdd vss half", "xref ref tian vdd vss half"]
+    assert top.split()[-3:] == ["loop_drive", "loop_load", "rx_afe_brk_avcf"]
+
+
+def test_break_at_top_level_instance():
+    loop = loop_gain.parse_loop("cancel=:vcan:xtia.1")
+    netlist, _ = loop_gain.break_loop(SMALL_NETLIST, TOP, loop)
+    items = {item.name: item for item in loop_gain.split_netlist(netlist) if isinstance(item, loop_gain.Subckt)}
+    body = items["rx_afe_brk_cancel"].body
+    assert body[0].split() == ["xtia", "pd", "brk_load", "tiap", "tian", "vdd", "vss", "pair"]
+    assert "xcan vcan vss cparasitic c=5f" in body
+
+
+@pytest.mark.parametrize("text, message", [
+    ("avcf=xtia.xnone:out:xmn1.1", "no instance xnone"),
+    ("avcf=xtia.xsig:nonet:xmn1.1", "no net nonet"),
+    ("avcf=xtia.xsig:out:xmissing.1", "no instance xmissing"),
+    ("avcf=xtia.xsig:out:xmn1.0", "is on in, not out"),
+    ("avcf=xtia.xsig:out:xmn1.7", "no node 7"),
+    ("inner=xtia.xsig:x:xrfb.1,xinv.0", "nothing is left on x"),
+])
+def test_break_with_wrong_names_fails(text, message):
+    with pytest.raises(LoopError, match=message):
+        loop_gain.break_loop(SMALL_NETLIST, TOP, loop_gain.parse_loop(text))
+
+
+def test_missing_subcircuit_fails():
+    netlist = SMALL_NETLIST.replace(".subckt inverter", ".subckt other")
+    with pytest.raises(LoopError, match="subcircuit inverter"):
+        loop_gain.break_loop(netlist, TOP, loop_gain.parse_loop("g=xtia.xsig.xinv:y:xn.0"))
+
+
+def test_tian_recovers_the_return_ratio():
+    s = 1j * FREQUENCY
+    transconductance = 2e-3 / ((1 + s / 1e6) * (1 + s / 3e8))
+    driver, load_resistance = 50e3, 20e3
+    gain = loop_gain.loop_gain(*injection_runs(transconductance, driver, load_resistance))
+    expected = transconductance * driver * load_resistance / (driver + load_resistance)
+    np.testing.assert_allclose(gain, expected, rtol=1e-9)
+
+
+def test_high_impedance_load_gives_the_voltage_ratio():
+    drive = np.array([-99.0 + 0j, -50.0 + 0j])
+    load = np.array([1.0 + 0j, 1.0 + 0j])
+    gain = loop_gain.loop_gain(drive, load, np.zeros(2, dtype=complex))
+    np.testing.assert_allclose(gain, [99, 50])
+
+
+def test_known_phase_margin():
+    figures = loop_gain.margins(FREQUENCY, two_pole(1000, 1e3, 2e6))
+    crossover, margin = analytic_margin(1000, 1e3, 2e6)
+    assert figures["fc"] == pytest.approx(crossover, rel=0.01)
+    assert figures["pm"] == pytest.approx(margin, abs=0.3)
+    assert figures["gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_twice_the_gain_is_seen():
+    base = loop_gain.margins(FREQUENCY, two_pole(1000, 1e3, 2e6))
+    double = loop_gain.margins(FREQUENCY, two_pole(2000, 1e3, 2e6))
+    _, margin = analytic_margin(2000, 1e3, 2e6)
+    assert double["pm"] == pytest.approx(margin, abs=0.3)
+    assert base["pm"] - double["pm"] > 10
+
+
+def test_wrong_sign_gives_negative_margin():
+    right = loop_gain.margins(FREQUENCY, two_pole(1000, 1e3, 2e6))
+    wrong = loop_gain.margins(FREQUENCY, -two_pole(1000, 1e3, 2e6))
+    assert wrong["pm"] == pytest.approx(right["pm"] - 180, abs=0.01)
+    assert wrong["pm"] < 0
+
+
+def test_wrong_sign_integrator_gives_negative_margin():
+    s = 1j * FREQUENCY
+    figures = loop_gain.margins(FREQUENCY, -300 / ((1 + s / 1e3) * (1 + s / 5e7)))
+    assert -95 < figures["pm"] < -80
+
+
+def test_phase_past_180_above_unity_fails():
+    s = 1j * FREQUENCY
+    unstable_once_broken = 10 * (1 + s / 1e9) / ((1 - 0.1 * s / 1e9 + (s / 1e9) ** 2) * (1 + s / 3e10) ** 2)
+    with pytest.raises(LoopError, match="no Bode margin applies"):
+        loop_gain.margins(FREQUENCY, unstable_once_broken)
+    conditionally_stable = 1e9 * (1 + s / 1e4) ** 2 / ((1 + s / 100) ** 3 * (1 + s / 1e9))
+    with pytest.raises(LoopError, match="no Bode margin applies"):
+        loop_gain.margins(FREQUENCY, conditionally_stable)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(LoopError, match="no unity-gain crossing"):
+        loop_gain.margins(FREQUENCY, two_pole(0.5, 1e3, 2e6))
+
+
+def test_latched_wrong_sign_loop_gets_minus_180():
+    figures = loop_gain.margins(FREQUENCY, -two_pole(0.05, 1e5, 2e6))
+    assert figures["pm"] == -180 and figures["fc"] is None
+    assert figures["gain_db"] == pytest.approx(-26.02, abs=0.01)
+
+
+def test_gain_above_unity_at_the_top_fails():
+    with pytest.raises(LoopError, match="top of the sweep"):
+        loop_gain.margins(FREQUENCY, two_pole(1e9, 1e3, 1e12))
+
+
+def write_project(tmp_path):
+    (tmp_path / "circuit").mkdir()
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "circuit" / "rx_afe.sp").write_text("Top\n.subckt rx_afe pd outp outn vdd vss\n"
+                                                    "xtia pd vcan tiap tian vdd vss pair\n"
+                                                    "xcan vcan vss cparasitic c=5f\n.ends rx_afe\n")
+    (tmp_path / "bench" / "photodiode.sp").write_text("Fixture\n.subckt photodiode pd popt vss\n"
+                                                      "rdark pd vss 1meg\n.ends photodiode\n")
+    cells = SMALL_NETLIST.split(".subckt rx_afe")[0]
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "header.spice").write_text("* header\n")
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_worst_loop_is_reported(tmp_path, monkeypatch, capsys, order):
+    write_project(tmp_path)
+    gains = {"first": two_pole(1000, 1e3, 1e6), "second": two_pole(1000, 1e3, 2e7)}
+    margins = {name: loop_gain.margins(FREQUENCY, gain)["pm"] for name, gain in gains.items()}
+    monkeypatch.setattr(loop_gain, "run_ngspice", lambda deck, loop, workdir, header: (FREQUENCY, gains[loop.name]))
+    arguments = [f"{name}=xtia.xsig:out:xmn1.1" for name in order]
+    status = loop_gain.main(arguments + ["--root", str(tmp_path), "--header", str(tmp_path / "header.spice"),
+                                         "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "run")])
+    assert status == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_margin"]) == pytest.approx(min(margins.values()), abs=0.01)
+    assert margins["first"] < margins["second"] - 20
+    assert float(printed["pm_second"]) == pytest.approx(margins["second"], abs=0.01)
+
+
+def test_missing_header_fails(tmp_path, capsys):
+    write_project(tmp_path)
+    status = loop_gain.main(["cancel=:vcan:xtia.1", "--root", str(tmp_path), "--header", str(tmp_path / "none"),
+                             "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "run")])
+    assert status == 1
+    assert "no header file" in capsys.readouterr().err
+
+
+def test_missing_output_file_fails(tmp_path):
+    with pytest.raises(LoopError, match="wrote no"):
+        loop_gain.read_wrdata(str(tmp_path / "absent.txt"), 2)
+
+
+def test_garbled_output_file_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("frequency v(a) v(a)\n1 0.5 0\n10 0.5 0\n")
+    with pytest.raises(LoopError, match="columns"):
+        loop_gain.read_wrdata(str(path), 2)
+    path.write_text("frequency v(a) v(a)\n1 0.5 zero\n")
+    with pytest.raises(LoopError, match="unreadable"):
+        loop_gain.read_wrdata(str(path), 1)
+
+
+TINY_LOOP = """\
+.subckt rx_afe pd outp outn vdd vss
+g1 a vss fb vss 1m
+r1 a vss 100k
+c1 a vss 1.5915p
+r2 a fb 10k
+c2 fb vss 1.5915p
+.ends rx_afe
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+def test_ngspice_run_on_a_tiny_loop(tmp_path):
+    """Runs ngspice on a transconductor loop with a resistive load at the break (no kit models)."""
+    loop = loop_gain.parse_loop("tiny=:a:r2.0")
+    top = TOP + "rpd pd 0 1k\nrop outp 0 1k\nron outn 0 1k\nvdd vdd 0 1\n"
+    deck = loop_gain.build_deck(loop, TINY_LOOP, top, None, (20, 1e3, 1e10))
+    frequency, gain = loop_gain.run_ngspice(deck, loop, str(tmp_path), None)
+
+    s = 1j * 2 * np.pi * frequency
+    load = 10e3 + 1 / (s * 1.5915e-12)
+    node = 1 / (1 / 100e3 + s * 1.5915e-12 + 1 / load)
+    expected = 1e-3 * node / (1 + s * 10e3 * 1.5915e-12)
+    np.testing.assert_allclose(gain, expected, rtol=1e-3)
+    assert loop_gain.margins(frequency, gain)["pm"] == pytest.approx(
+        loop_gain.margins(frequency, expected)["pm"], abs=0.1)
+
+
+def test_latched_loop_is_printed_as_the_worst(tmp_path, monkeypatch, capsys):
+    write_project(tmp_path)
+    gains = {"good": two_pole(1000, 1e3, 2e7), "latched": -two_pole(0.05, 1e5, 2e6)}
+    monkeypatch.setattr(loop_gain, "run_ngspice", lambda deck, loop, workdir, header: (FREQUENCY, gains[loop.name]))
+    status = loop_gain.main(["good=xtia.xsig:out:xmn1.1", "latched=:vcan:xtia.1", "--root", str(tmp_path),
+                             "--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice"),
+                             "--dir", str(tmp_path / "run")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert status == 0
+    assert float(printed["phase_margin"]) == -180
+    assert "fc_latched_ghz" not in printed and "fc_good_ghz" in printed
+
+
+def test_included_cells_are_expanded(tmp_path):
+    (tmp_path / "half.sp").write_text(".subckt half in out vdd vss\nrload in out 1k\n.ends half\n")
+    text = loop_gain.expand_includes(".include half.sp\n.lib models.lib tt\n", str(tmp_path))
+    assert ".subckt half in out vdd vss" in text and ".lib models.lib tt" in text
