@@ -31,6 +31,8 @@ class Loop:
     path: tuple
     net: str
     terminals: tuple
+    hold_net: str = None
+    hold_terminals: tuple = ()
 
 
 @dataclass
@@ -40,26 +42,38 @@ class Subckt:
     body: list
 
 
-ARGUMENT = re.compile(r"^([A-Za-z]\w*)=([^:=\s]*):([^:=\s.]+):([^:=\s]+)$")
+ARGUMENT = re.compile(r"^([A-Za-z]\w*)=([^:=@\s]*):([^:=@\s.]+):([^:=@\s]+)(?:@([^:=@\s.]+):([^:=@\s]+))?$")
 TERMINAL = re.compile(r"^([A-Za-z][\w]*)\.(\d+)$")
+FORM = "NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...][@HOLD_NET:INSTANCE.NODE[,...]]"
 
 
-def parse_loop(text):
-    """NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,INSTANCE.NODE...]"""
-    match = ARGUMENT.match(text)
-    if not match:
-        raise LoopError(f"'{text}' is not NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...]")
-    name, path, net, terminals = match.groups()
-    instances = tuple(path.split(".")) if path else ()
-    if any(not re.fullmatch(r"[xX]\w*", instance) for instance in instances):
-        raise LoopError(f"{name}: path '{path}' must list subcircuit instances (x...) joined by dots")
+def parse_terminals(name, terminals):
     moved = []
     for item in terminals.split(","):
         terminal = TERMINAL.match(item)
         if not terminal:
             raise LoopError(f"{name}: terminal '{item}' is not INSTANCE.NODE_INDEX")
         moved.append((terminal.group(1).lower(), int(terminal.group(2))))
-    return Loop(name, tuple(instance.lower() for instance in instances), net.lower(), tuple(moved))
+    return tuple(moved)
+
+
+def parse_loop(text):
+    """NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...], optionally followed by @HOLD_NET:INSTANCE.NODE[,...]"""
+    match = ARGUMENT.match(text)
+    if not match:
+        raise LoopError(f"'{text}' is not {FORM}")
+    name, path, net, terminals, hold_net, hold_terminals = match.groups()
+    instances = tuple(path.split(".")) if path else ()
+    if any(not re.fullmatch(r"[xX]\w*", instance) for instance in instances):
+        raise LoopError(f"{name}: path '{path}' must list subcircuit instances (x...) joined by dots")
+    loop = Loop(name, tuple(instance.lower() for instance in instances), net.lower(), parse_terminals(name, terminals))
+    if hold_net:
+        loop.hold_net = hold_net.lower()
+        loop.hold_terminals = parse_terminals(name, hold_terminals)
+        both = sorted({instance for instance, _ in loop.terminals} & {instance for instance, _ in loop.hold_terminals})
+        if both:
+            raise LoopError(f"{name}: {', '.join(both)} cannot be both broken and held")
+    return loop
 
 
 # Read and edit netlists
@@ -189,11 +203,50 @@ def fresh_name(base, used):
     return name
 
 
+def move_terminal(container, loop, instance, position, net, new_net, held=False):
+    index, fields = find_element(container.body, instance)
+    if index is None:
+        raise LoopError(f"{loop.name}: no instance {instance} in subcircuit {container.name}")
+    first, last = node_span(fields)
+    if position >= last - first:
+        raise LoopError(f"{loop.name}: {instance} has {last - first} nodes, no node {position}")
+    node = fields[first + position]
+    if node.lower() != net:
+        wanted = f"the hold net {net}" if held else net
+        raise LoopError(f"{loop.name}: node {position} of {instance} is on {node}, not {wanted}")
+    fields[first + position] = new_net
+    container.body[index] = " ".join(fields)
+
+
+def hold_outer_loop(container, loop):
+    """Move the hold terminals to a node that keeps the operating point but sits at AC ground.
+
+    The node follows the hold net at DC through 1 H and is shorted to ground at AC by 1 F, so an
+    outer loop that passes through those terminals is open at AC while the inner loop is measured.
+    The inductor also loads the hold net with 2 pi f ohms, so hold a net outside the inner loop
+    (the input of the stage that every outer loop passes through) rather than a node of it.
+    """
+    if loop.hold_net not in nets_of(container):
+        raise LoopError(f"{loop.name}: no hold net {loop.hold_net} in subcircuit {container.name}")
+    node = fresh_name("brk_hold", nets_of(container))
+    for instance, position in loop.hold_terminals:
+        move_terminal(container, loop, instance, position, loop.hold_net, node, held=True)
+    elements = {tokens(line)[0].lower() for line in container.body}
+    inductor = fresh_name("lbrk_hold", elements)
+    capacitor = fresh_name("cbrk_hold", elements)
+    container.body += [
+        "* outer loop held open at AC, stability testbench copy only (not in the product cells)",
+        f"{inductor} {loop.hold_net} {node} 1",
+        f"{capacitor} {node} 0 1",
+    ]
+
+
 def break_loop(netlist_text, top_text, loop):
     """Copy the subcircuits along the path, re-point the one instance at each level and open the loop.
 
     The named terminals move to a new net that, like the driving net, is brought out to the
-    top level through extra ports of the copies, as nets loop_drive and loop_load.
+    top level through extra ports of the copies, as nets loop_drive and loop_load. A loop with
+    a hold clause also has its hold terminals, in the same copy, held at AC (see hold_outer_loop).
     """
     items = split_netlist(netlist_text)
     subckts = {item.name: item for item in items if isinstance(item, Subckt)}
@@ -232,23 +285,17 @@ def break_loop(netlist_text, top_text, loop):
     if loop.net not in nets_of(container):
         raise LoopError(f"{loop.name}: no net {loop.net} in subcircuit {container.name}")
     for instance, position in loop.terminals:
-        index, fields = find_element(container.body, instance)
-        if index is None:
-            raise LoopError(f"{loop.name}: no instance {instance} in subcircuit {container.name}")
-        first, last = node_span(fields)
-        if position >= last - first:
-            raise LoopError(f"{loop.name}: {instance} has {last - first} nodes, no node {position}")
-        node = fields[first + position]
-        if node.lower() != loop.net:
-            raise LoopError(f"{loop.name}: node {position} of {instance} is on {node}, not {loop.net}")
-        fields[first + position] = load
-        container.body[index] = " ".join(fields)
+        move_terminal(container, loop, instance, position, loop.net, load)
 
     # bring the driving net out through a zero-volt source
     if loop.net not in nets_of(container):
         raise LoopError(f"{loop.name}: nothing is left on {loop.net} to drive the break")
     short = fresh_name("vbrk_short", {tokens(line)[0].lower() for line in container.body})
     container.body.append(f"{short} {loop.net} {drive} dc 0")
+
+    # hold the outer loop open at AC
+    if loop.hold_net:
+        hold_outer_loop(container, loop)
 
     top_lines = "\n".join(top.body) + "\n"
     return join_netlist(items), top_lines
@@ -452,8 +499,9 @@ def worst(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("loops", nargs="+", metavar="NAME=INSTANCE_PATH:NET:TERMINALS",
-                        help="one loop to break, e.g. cancel=:vcan:xtia.1")
+    parser.add_argument("loops", nargs="+", metavar="NAME=INSTANCE_PATH:NET:TERMINALS[@HOLD_NET:TERMINALS]",
+                        help="one loop to break, e.g. cancel=:vcan:xtia.1, or an inner loop with its outer "
+                             "loop held open at AC, e.g. gm3=xtia.xsig:out:xrfb.0@out:xmn1.1,xmp1.1")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, corner and vdd")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' netlist")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="folder for decks and results")
@@ -490,6 +538,9 @@ def main(argv=None):
             where = ".".join(loop.path) or "rx_afe"
             moved = ", ".join(f"{instance}.{node}" for instance, node in loop.terminals)
             print(f"loop_gain: {loop.name}: breaking {where}:{loop.net} at {moved}", file=sys.stderr)
+            if loop.hold_net:
+                held = ", ".join(f"{instance}.{node}" for instance, node in loop.hold_terminals)
+                print(f"loop_gain: {loop.name}: holding {held} off {loop.hold_net} at AC", file=sys.stderr)
             deck = build_deck(loop, netlist_text, fixture_lines(args.current), header,
                               (args.points, args.start, args.stop))
             frequency, gain = run_ngspice(deck, loop, workdir, header)

@@ -1,7 +1,9 @@
 """Loop-gain measurement"""
 
 import math
+import re
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -80,6 +82,31 @@ def test_garbled_argument_fails(text):
         loop_gain.parse_loop(text)
 
 
+def test_parse_hold_clause():
+    loop = loop_gain.parse_loop("gm3=xtia.xsig:out:xrfb.0@out:xmn1.1,xmp1.1")
+    assert loop.net == "out" and loop.terminals == (("xrfb", 0),)
+    assert loop.hold_net == "out"
+    assert loop.hold_terminals == (("xmn1", 1), ("xmp1", 1))
+    plain = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1")
+    assert plain.hold_net is None and plain.hold_terminals == ()
+
+
+@pytest.mark.parametrize("text", [
+    "gm3=xtia.xsig:out:xrfb.0@", "gm3=xtia.xsig:out:xrfb.0@out", "gm3=xtia.xsig:out:xrfb.0@out:",
+    "gm3=xtia.xsig:out:xrfb.0@:xmn1.1", "gm3=xtia.xsig:out:xrfb.0@out:xmn1", "gm3=xtia.xsig:out:xrfb.0@out:xmn1.1,",
+    "gm3=xtia.xsig:out:xrfb.0@out:xmn1.1@in:xmn2.1", "gm3=xtia.xsig:out:xrfb.0@out.x:xmn1.1",
+    "gm3=xtia.xsig:out:xrfb.0@out:xmn1.1:extra", "gm3=xtia.xsig:out@out:xmn1.1",
+])
+def test_garbled_hold_clause_fails(text):
+    with pytest.raises(LoopError):
+        loop_gain.parse_loop(text)
+
+
+def test_held_instance_that_is_also_broken_fails():
+    with pytest.raises(LoopError, match="xrfb cannot be both broken and held"):
+        loop_gain.parse_loop("gm3=xtia.xsig:out:xrfb.0@x:xrfb.1")
+
+
 def test_break_moves_only_the_named_terminals():
     loop = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1")
     netlist, top = loop_gain.break_loop(SMALL_NETLIST, TOP, loop)
@@ -119,6 +146,48 @@ def test_break_at_top_level_instance():
     ("inner=xtia.xsig:x:xrfb.1,xinv.0", "nothing is left on x"),
 ])
 def test_break_with_wrong_names_fails(text, message):
+    with pytest.raises(LoopError, match=message):
+        loop_gain.break_loop(SMALL_NETLIST, TOP, loop_gain.parse_loop(text))
+
+
+def test_hold_moves_the_held_terminals_to_an_ac_ground():
+    loop = loop_gain.parse_loop("gm3=xtia.xsig:out:xrfb.0@out:xmn1.1,xmp1.1")
+    netlist, _ = loop_gain.break_loop(SMALL_NETLIST, TOP, loop)
+    items = {item.name: item for item in loop_gain.split_netlist(netlist) if isinstance(item, loop_gain.Subckt)}
+
+    # check the break and the hold in the copy
+    lines = {loop_gain.tokens(line)[0]: loop_gain.tokens(line) for line in items["half_brk_gm3"].body}
+    assert lines["xrfb"][1:3] == ["brk_load", "x"]
+    assert lines["xmn1"][1:4] == ["in", "brk_hold", "sn"]
+    assert lines["xmp1"][1:4] == ["in", "brk_hold", "sp"]
+    assert lines["lbrk_hold"] == ["lbrk_hold", "out", "brk_hold", "1"]
+    assert lines["cbrk_hold"] == ["cbrk_hold", "brk_hold", "0", "1"]
+    assert lines["vbrk_short"] == ["vbrk_short", "out", "brk_drive", "dc", "0"]
+    assert "stability testbench copy only" in netlist
+
+    # check that the product cells are untouched
+    assert "hold" not in " ".join(items["half"].body)
+    assert "hold" not in " ".join(items["pair"].body + items["rx_afe"].body)
+
+
+def test_hold_names_do_not_clash():
+    netlist = SMALL_NETLIST.replace("xinv x in vdd vss inverter", "xinv x in vdd vss inverter\n"
+                                    "lbrk_hold x brk_hold 1n\ncbrk_hold brk_hold vss 1f")
+    loop = loop_gain.parse_loop("gm3=xtia.xsig:out:xrfb.0@out:xmn1.1")
+    text, _ = loop_gain.break_loop(netlist, TOP, loop)
+    items = {item.name: item for item in loop_gain.split_netlist(text) if isinstance(item, loop_gain.Subckt)}
+    body = items["half_brk_gm3"].body
+    assert "lbrk_hold x brk_hold 1n" in body and "cbrk_hold brk_hold vss 1f" in body
+    assert "lbrk_hold2 out brk_hold2 1" in body and "cbrk_hold2 brk_hold2 0 1" in body
+    assert loop_gain.tokens(body[0])[2] == "brk_hold2"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gm3=xtia.xsig:out:xrfb.0@out:xmn1.0", "node 0 of xmn1 is on in, not the hold net out"),
+    ("gm3=xtia.xsig:out:xrfb.0@out:xmn2.1", "no instance xmn2"),
+    ("gm3=xtia.xsig:out:xrfb.0@nonet:xmn1.1", "no hold net nonet"),
+])
+def test_hold_with_wrong_names_fails(text, message):
     with pytest.raises(LoopError, match=message):
         loop_gain.break_loop(SMALL_NETLIST, TOP, loop_gain.parse_loop(text))
 
@@ -278,6 +347,42 @@ def test_ngspice_run_on_a_tiny_loop(tmp_path):
     np.testing.assert_allclose(gain, expected, rtol=1e-3)
     assert loop_gain.margins(frequency, gain)["pm"] == pytest.approx(
         loop_gain.margins(frequency, expected)["pm"], abs=0.1)
+
+
+TINY_NESTED = TINY_LOOP.replace(".ends rx_afe", "g2 b vss a vss 1m\nrb b vss 1k\ng3 fb vss b vss 0.2m\n"
+                                                "ibias vss a dc 1m\n.ends rx_afe")
+
+
+def operating_point(deck, node, folder):
+    path = folder / "op.cir"
+    path.write_text(deck.split(".control")[0] + f".control\nop\nprint v({node})\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    match = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)", result.stdout, re.M)
+    assert match, result.stdout + result.stderr
+    return float(match.group(1))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+def test_ngspice_run_on_a_held_nested_loop(tmp_path):
+    """Holds the input of an outer path (a to b to fb) at AC and recovers the inner loop alone."""
+    top = TOP + "rpd pd 0 1k\nrop outp 0 1k\nron outn 0 1k\nvdd vdd 0 1\n"
+    held = loop_gain.parse_loop("tiny=:a:r2.0@b:g3.2")
+    deck = loop_gain.build_deck(held, TINY_NESTED, top, None, (20, 1e3, 1e10))
+    frequency, gain = loop_gain.run_ngspice(deck, held, str(tmp_path), None)
+
+    # compare with the inner loop on its own
+    s = 1j * 2 * np.pi * frequency
+    load = 10e3 + 1 / (s * 1.5915e-12)
+    node = 1 / (1 / 100e3 + s * 1.5915e-12 + 1 / load)
+    expected = 1e-3 * node / (1 + s * 10e3 * 1.5915e-12)
+    np.testing.assert_allclose(gain, expected, rtol=1e-3)
+
+    # check that the hold leaves the operating point alone
+    plain = loop_gain.build_deck(loop_gain.parse_loop("tiny=:a:r2.0"), TINY_NESTED, top, None, (20, 1e3, 1e10))
+    with_hold = operating_point(deck, "xdut.a", tmp_path)
+    without = operating_point(plain, "xdut.a", tmp_path)
+    assert without == pytest.approx(1e-3 / 2.81e-3, rel=1e-4)
+    assert with_hold == pytest.approx(without, rel=1e-9)
 
 
 def test_latched_loop_is_printed_as_the_worst(tmp_path, monkeypatch, capsys):
