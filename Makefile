@@ -3,8 +3,11 @@
 PYTHON ?= python3
 CONFIG := signoff/receiver.toml
 BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop
+empty :=
+space := $(empty) $(empty)
+TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus setup test typical signoff ripple-prbs device-study clean
+.PHONY: all build build-folder stimulus setup test typical plots signoff ripple-prbs device-study clean
 
 all: build test
 
@@ -24,7 +27,11 @@ test: setup
 # every bench at the typical corner, with the results table
 typical: setup
 	signoff sim $(CONFIG) $(BENCHES) --corner typical
-	cat build/signoff/receiver.sim.*/spec/table.md
+	cat $(TYPICAL)/table.md
+
+# datasheet plots from the last make typical
+plots:
+	$(PYTHON) measure/plots.py --spec $(TYPICAL)
 
 signoff:
 	signoff run $(CONFIG)

@@ -451,8 +451,9 @@ def margins(frequency, gain):
     A loop of the wrong sign usually leaves the operating point latched at a rail, where its gain
     falls below unity. Such a loop (negative gain at the lowest frequency, no crossing) is given a
     margin of -180 degrees and no crossover, so that it fails its limit as a figure. A loop of the
-    right sign with no crossing, or one still at or above unity gain at the top of the sweep,
-    cannot be judged and raises LoopError.
+    right sign whose gain stays below unity over the whole sweep is stable whatever its phase
+    (small-gain theorem), and is given a margin of +180 degrees and no crossover. A loop still at or
+    above unity gain at the top of the sweep cannot be judged and raises LoopError.
     """
     magnitude = np.abs(gain)
     if np.any(magnitude == 0) or not np.all(np.isfinite(gain)):
@@ -474,11 +475,8 @@ def margins(frequency, gain):
         k = beyond[0]
         raise LoopError(f"phase reaches {phase[k]:.0f} deg at {frequency[k]:.3g} Hz with {decibels[k]:.1f} dB of "
                         f"gain, so no Bode margin applies (conditionally stable, or unstable once broken)")
-    if len(crossings) == 0 and gain[0].real < 0:
-        return {"pm": -180.0, "fc": None, "gain_db": decibels[0]}
     if len(crossings) == 0:
-        raise LoopError(f"no unity-gain crossing between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz "
-                        f"(gain {decibels.max():.1f} dB at most)")
+        return {"pm": -180.0 if gain[0].real < 0 else 180.0, "fc": None, "gain_db": decibels[0]}
     results = []
     for k in crossings:
         share = decibels[k] / (decibels[k] - decibels[k + 1])
@@ -550,8 +548,9 @@ def main(argv=None):
                 raise LoopError(f"{loop.name}: {error}") from None
             entry = figures[loop.name]
             if entry["fc"] is None:
-                print(f"loop_gain: {loop.name}: wrong sign, {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz "
-                      f"and no unity crossing, margin set to -180 deg", file=sys.stderr)
+                sign = "wrong sign" if entry["pm"] < 0 else "right sign"
+                print(f"loop_gain: {loop.name}: {sign}, {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz "
+                      f"and below unity gain throughout, margin set to {entry['pm']:.0f} deg", file=sys.stderr)
             else:
                 print(f"loop_gain: {loop.name}: {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, "
                       f"crossover {entry['fc']:.4g} Hz, margin {entry['pm']:.1f} deg", file=sys.stderr)

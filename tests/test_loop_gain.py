@@ -253,9 +253,10 @@ def test_phase_past_180_above_unity_fails():
         loop_gain.margins(FREQUENCY, conditionally_stable)
 
 
-def test_no_crossing_fails():
-    with pytest.raises(LoopError, match="no unity-gain crossing"):
-        loop_gain.margins(FREQUENCY, two_pole(0.5, 1e3, 2e6))
+def test_loop_below_unity_throughout_gets_plus_180():
+    figures = loop_gain.margins(FREQUENCY, two_pole(0.5, 1e3, 2e6))
+    assert figures["pm"] == 180 and figures["fc"] is None
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
 
 
 def test_latched_wrong_sign_loop_gets_minus_180():
