@@ -7,7 +7,7 @@ empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus setup test typical plots signoff ripple-prbs device-study clean
+.PHONY: all build build-folder stimulus setup test typical plots signoff ripple-prbs ripple-nodes device-study clean
 
 all: build test
 
@@ -39,6 +39,11 @@ signoff:
 # PRBS7 eye with 100 MHz and 1 GHz supply tones, against the eye without them
 ripple-prbs:
 	signoff sim $(CONFIG) eye ripple_prbs --corner typical
+
+# ripple of each node along both halves after a step to 20 uA
+ripple-nodes:
+	signoff sim $(CONFIG) ripple_nodes --corner typical
+	grep '^node' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
 
 device-study:
 	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md
