@@ -26,8 +26,8 @@ test: setup
 
 # every bench at the typical corner, with the results table
 typical: setup
-	signoff sim $(CONFIG) $(BENCHES) --corner typical
-	cat $(TYPICAL)/table.md
+	status=0; signoff sim $(CONFIG) $(BENCHES) --corner typical || status=$$?; \
+	cat $(TYPICAL)/table.md; exit $$status
 
 # datasheet plots from the last make typical
 plots:

@@ -33,6 +33,7 @@ class Loop:
     terminals: tuple
     hold_net: str = None
     hold_terminals: tuple = ()
+    hold_path: tuple = None
 
 
 @dataclass
@@ -42,9 +43,10 @@ class Subckt:
     body: list
 
 
-ARGUMENT = re.compile(r"^([A-Za-z]\w*)=([^:=@\s]*):([^:=@\s.]+):([^:=@\s]+)(?:@([^:=@\s.]+):([^:=@\s]+))?$")
+ARGUMENT = re.compile(r"^([A-Za-z]\w*)=([^:=@\s]*):([^:=@\s.]+):([^:=@\s]+)"
+                      r"(?:@(?:([^:=@\s]*):)?([^:=@\s.]+):([^:=@\s]+))?$")
 TERMINAL = re.compile(r"^([A-Za-z][\w]*)\.(\d+)$")
-FORM = "NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...][@HOLD_NET:INSTANCE.NODE[,...]]"
+FORM = "NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...][@[HOLD_PATH:]HOLD_NET:INSTANCE.NODE[,...]]"
 
 
 def parse_terminals(name, terminals):
@@ -57,22 +59,32 @@ def parse_terminals(name, terminals):
     return tuple(moved)
 
 
-def parse_loop(text):
-    """NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...], optionally followed by @HOLD_NET:INSTANCE.NODE[,...]"""
-    match = ARGUMENT.match(text)
-    if not match:
-        raise LoopError(f"'{text}' is not {FORM}")
-    name, path, net, terminals, hold_net, hold_terminals = match.groups()
+def parse_path(name, path):
     instances = tuple(path.split(".")) if path else ()
     if any(not re.fullmatch(r"[xX]\w*", instance) for instance in instances):
         raise LoopError(f"{name}: path '{path}' must list subcircuit instances (x...) joined by dots")
-    loop = Loop(name, tuple(instance.lower() for instance in instances), net.lower(), parse_terminals(name, terminals))
+    return tuple(instance.lower() for instance in instances)
+
+
+def parse_loop(text):
+    """NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...], optionally followed by @[HOLD_PATH:]HOLD_NET:INSTANCE.NODE[,...]
+
+    A hold clause without HOLD_PATH holds terminals in the same subcircuit as the break. With
+    HOLD_PATH (empty for the rx_afe level) it holds them in that instance path instead.
+    """
+    match = ARGUMENT.match(text)
+    if not match:
+        raise LoopError(f"'{text}' is not {FORM}")
+    name, path, net, terminals, hold_path, hold_net, hold_terminals = match.groups()
+    loop = Loop(name, parse_path(name, path), net.lower(), parse_terminals(name, terminals))
     if hold_net:
         loop.hold_net = hold_net.lower()
         loop.hold_terminals = parse_terminals(name, hold_terminals)
-        both = sorted({instance for instance, _ in loop.terminals} & {instance for instance, _ in loop.hold_terminals})
-        if both:
-            raise LoopError(f"{name}: {', '.join(both)} cannot be both broken and held")
+        loop.hold_path = loop.path if hold_path is None else parse_path(name, hold_path)
+        if loop.hold_path == loop.path:
+            both = sorted({instance for instance, _ in loop.terminals} & {instance for instance, _ in loop.hold_terminals})
+            if both:
+                raise LoopError(f"{name}: {', '.join(both)} cannot be both broken and held")
     return loop
 
 
@@ -241,31 +253,39 @@ def hold_outer_loop(container, loop):
     ]
 
 
+def subcircuit_of(container, instance, subckts, loop):
+    """Line index, fields, subcircuit-name index and definition of one instance in a container."""
+    index, fields = find_element(container.body, instance)
+    if index is None:
+        raise LoopError(f"{loop.name}: no instance {instance} in {container.name}")
+    first, last = node_span(fields)
+    if fields[0][0].lower() != "x" or last >= len(fields):
+        raise LoopError(f"{loop.name}: {instance} in {container.name} is not a subcircuit instance")
+    original = subckts.get(fields[last].lower())
+    if original is None:
+        raise LoopError(f"{loop.name}: subcircuit {fields[last]} of {instance} is not in the netlist")
+    return index, fields, last, original
+
+
 def break_loop(netlist_text, top_text, loop):
     """Copy the subcircuits along the path, re-point the one instance at each level and open the loop.
 
     The named terminals move to a new net that, like the driving net, is brought out to the
     top level through extra ports of the copies, as nets loop_drive and loop_load. A loop with
-    a hold clause also has its hold terminals, in the same copy, held at AC (see hold_outer_loop).
+    a hold clause also has its hold terminals held at AC (see hold_outer_loop). The hold reuses
+    the copies of the break where its path runs along the break's, and copies the subcircuits
+    of the rest of its own path, so that no product cell is changed.
     """
     items = split_netlist(netlist_text)
     subckts = {item.name: item for item in items if isinstance(item, Subckt)}
     top = Subckt("(top level)", [], logical_lines(top_text))
     container, drive, load = top, DRIVE_NET, LOAD_NET
     chain = ("xdut",) + loop.path
+    copies = {(): top}
 
     # copy and re-point one level at a time
-    for instance in chain:
-        index, fields = find_element(container.body, instance)
-        if index is None:
-            raise LoopError(f"{loop.name}: no instance {instance} in {container.name}")
-        first, last = node_span(fields)
-        if fields[0][0].lower() != "x" or last >= len(fields):
-            raise LoopError(f"{loop.name}: {instance} in {container.name} is not a subcircuit instance")
-        original = subckts.get(fields[last].lower())
-        if original is None:
-            raise LoopError(f"{loop.name}: subcircuit {fields[last]} of {instance} is not in the netlist")
-
+    for depth, instance in enumerate(chain, 1):
+        index, fields, last, original = subcircuit_of(container, instance, subckts, loop)
         copy_name = fresh_name(f"{original.name}_brk_{loop.name.lower()}", set(subckts))
         used = nets_of(original)
         inner_drive = fresh_name("brk_drive", used)
@@ -280,6 +300,7 @@ def break_loop(netlist_text, top_text, loop):
         fields = fields[:last] + [drive, load, copy_name] + fields[last + 1:]
         container.body[index] = " ".join(fields)
         container, drive, load = copy, inner_drive, inner_load
+        copies[chain[:depth]] = copy
 
     # move the named terminals to the load side
     if loop.net not in nets_of(container):
@@ -293,9 +314,25 @@ def break_loop(netlist_text, top_text, loop):
     short = fresh_name("vbrk_short", {tokens(line)[0].lower() for line in container.body})
     container.body.append(f"{short} {loop.net} {drive} dc 0")
 
-    # hold the outer loop open at AC
+    # find or copy the subcircuit that holds the outer loop
     if loop.hold_net:
-        hold_outer_loop(container, loop)
+        hold_chain = ("xdut",) + loop.hold_path
+        holder = top
+        for depth, instance in enumerate(hold_chain, 1):
+            if hold_chain[:depth] in copies:
+                holder = copies[hold_chain[:depth]]
+                continue
+            index, fields, last, original = subcircuit_of(holder, instance, subckts, loop)
+            copy_name = fresh_name(f"{original.name}_hold_{loop.name.lower()}", set(subckts))
+            copy = Subckt(copy_name, [original.header[0], copy_name] + original.header[2:], list(original.body))
+            subckts[copy_name] = copy
+            items.append(copy)
+            container_fields = fields[:last] + [copy_name] + fields[last + 1:]
+            holder.body[index] = " ".join(container_fields)
+            holder = copies[hold_chain[:depth]] = copy
+
+        # hold the outer loop open at AC
+        hold_outer_loop(holder, loop)
 
     top_lines = "\n".join(top.body) + "\n"
     return join_netlist(items), top_lines
@@ -348,6 +385,7 @@ def build_deck(loop, netlist_text, top_text, header, sweep):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=16",
         analysis,
         f"wrdata {loop.name}_voltage.txt v({DRIVE_NET}) v({LOAD_NET})",
         f"alter {VOLTAGE_SOURCE} acmag=0",
@@ -456,8 +494,13 @@ def margins(frequency, gain):
     above unity gain at the top of the sweep cannot be judged and raises LoopError.
     """
     magnitude = np.abs(gain)
-    if np.any(magnitude == 0) or not np.all(np.isfinite(gain)):
-        raise LoopError("loop gain has zero or non-finite points")
+    bad = np.nonzero((magnitude == 0) | ~np.isfinite(gain))[0]
+    if len(bad):
+        k = bad[0]
+        if not np.isfinite(gain[k]):
+            raise LoopError(f"loop gain is not finite at {frequency[k]:.3g} Hz ({len(bad)} points)")
+        raise LoopError(f"loop gain is exactly zero at {frequency[k]:.3g} Hz ({len(bad)} points), below what the "
+                        f"two injections resolve there")
     decibels = 20 * np.log10(magnitude)
     # start the phase at the low-frequency sign
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -487,6 +530,23 @@ def margins(frequency, gain):
     return {"pm": margin, "fc": crossover, "gain_db": decibels[0]}
 
 
+def held_loop(loop):
+    """The outer loop of a hold clause, broken at the held terminals instead of held."""
+    return Loop(f"{loop.name}_held", loop.hold_path, loop.hold_net, loop.hold_terminals)
+
+
+def held_loop_state(loop, gain):
+    """Whether the held loop has the wrong sign at the lowest frequency, and its gain there in dB.
+
+    A hold keeps the operating point that the held loop sets. A held loop of the wrong sign has
+    latched that operating point (or sits at an unstable balance). Every loop of the run shares
+    that operating point, so none of their margins means anything there.
+    """
+    if not np.isfinite(gain[0]) or gain[0] == 0:
+        raise LoopError(f"{loop.name}: held loop gain is zero or not finite at the lowest frequency")
+    return bool(gain[0].real < 0), 20 * np.log10(np.abs(gain[0]))
+
+
 def worst(figures):
     if not figures:
         raise LoopError("no loop was measured")
@@ -497,9 +557,10 @@ def worst(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("loops", nargs="+", metavar="NAME=INSTANCE_PATH:NET:TERMINALS[@HOLD_NET:TERMINALS]",
+    parser.add_argument("loops", nargs="+", metavar="NAME=INSTANCE_PATH:NET:TERMINALS[@[HOLD_PATH:]HOLD_NET:TERMINALS]",
                         help="one loop to break, e.g. cancel=:vcan:xtia.1, or an inner loop with its outer "
-                             "loop held open at AC, e.g. gm3=xtia.xsig:out:xrfb.0@out:xmn1.1,xmp1.1")
+                             "loop held open at AC, e.g. gm3=xtia.xsig:out:xrfb.0@in:xmn2.1,xmp2.1 (same "
+                             "subcircuit) or avcf=xtia.xsig:out:xmn1.1,xmp1.1@:vcan:xtia.1 (rx_afe level)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, corner and vdd")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' netlist")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="folder for decks and results")
@@ -513,7 +574,7 @@ def main(argv=None):
     try:
         # check the arguments and the input files
         loops = [parse_loop(text) for text in args.loops]
-        names = [loop.name for loop in loops]
+        names = [loop.name for loop in loops] + [held_loop(loop).name for loop in loops if loop.hold_net]
         if len(set(names)) != len(names):
             raise LoopError(f"loop names repeat: {', '.join(names)}")
         for label, path in (("header", args.header), ("netlist", args.netlist)):
@@ -530,30 +591,59 @@ def main(argv=None):
         os.makedirs(workdir, exist_ok=True)
         header = os.path.abspath(args.header)
 
+        # write every deck first, so that a wrong name stops the run before any simulation
+        sweep = (args.points, args.start, args.stop)
+        decks = {loop.name: build_deck(loop, netlist_text, fixture_lines(args.current), header, sweep)
+                 for loop in loops}
+        held_decks = {loop.name: build_deck(held_loop(loop), netlist_text, fixture_lines(args.current), header,
+                                            (1, args.start, 10 * args.start))
+                      for loop in loops if loop.hold_net}
+
+        # check that no held loop has latched the operating point
+        latched_by = None
+        for loop in loops:
+            if not loop.hold_net:
+                continue
+            held = held_loop(loop)
+            where = ".".join(held.path) or "rx_afe"
+            moved = ", ".join(f"{instance}.{node}" for instance, node in held.terminals)
+            print(f"loop_gain: {loop.name}: holding {where}:{held.net} at {moved} at AC", file=sys.stderr)
+            low, held_gain = run_ngspice(held_decks[loop.name], held, workdir, header)
+            wrong, held_db = held_loop_state(loop, held_gain)
+            sign = "wrong sign" if wrong else "right sign"
+            print(f"loop_gain: {loop.name}: held loop {held_db:.1f} dB at {low[0]:g} Hz, {sign}", file=sys.stderr)
+            if wrong and latched_by is None:
+                latched_by = loop.name
+
         # break, simulate and judge each loop
         figures = {}
         for loop in loops:
             where = ".".join(loop.path) or "rx_afe"
             moved = ", ".join(f"{instance}.{node}" for instance, node in loop.terminals)
             print(f"loop_gain: {loop.name}: breaking {where}:{loop.net} at {moved}", file=sys.stderr)
-            if loop.hold_net:
-                held = ", ".join(f"{instance}.{node}" for instance, node in loop.hold_terminals)
-                print(f"loop_gain: {loop.name}: holding {held} off {loop.hold_net} at AC", file=sys.stderr)
-            deck = build_deck(loop, netlist_text, fixture_lines(args.current), header,
-                              (args.points, args.start, args.stop))
-            frequency, gain = run_ngspice(deck, loop, workdir, header)
+            frequency, gain = run_ngspice(decks[loop.name], loop, workdir, header)
             try:
-                figures[loop.name] = margins(frequency, gain)
+                entry = margins(frequency, gain)
             except LoopError as error:
-                raise LoopError(f"{loop.name}: {error}") from None
-            entry = figures[loop.name]
-            if entry["fc"] is None:
+                if latched_by is None:
+                    raise LoopError(f"{loop.name}: {error}") from None
+                print(f"loop_gain: {loop.name}: {error}", file=sys.stderr)
+                entry = {"pm": None, "fc": None, "gain_db": 20 * np.log10(np.abs(gain[0]))}
+
+            # report the loop, or set it to -180 on a latched operating point
+            if latched_by is not None:
+                found = "no margin" if entry["pm"] is None else f"margin {entry['pm']:.1f} deg"
+                print(f"loop_gain: {loop.name}: {found} on an operating point latched by the held loop of "
+                      f"{latched_by}, margin set to -180 deg", file=sys.stderr)
+                entry = {"pm": -180.0, "fc": None, "gain_db": entry["gain_db"]}
+            elif entry["fc"] is None:
                 sign = "wrong sign" if entry["pm"] < 0 else "right sign"
                 print(f"loop_gain: {loop.name}: {sign}, {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz "
                       f"and below unity gain throughout, margin set to {entry['pm']:.0f} deg", file=sys.stderr)
             else:
                 print(f"loop_gain: {loop.name}: {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, "
                       f"crossover {entry['fc']:.4g} Hz, margin {entry['pm']:.1f} deg", file=sys.stderr)
+            figures[loop.name] = entry
     except LoopError as error:
         print(f"loop_gain: error: {error}", file=sys.stderr)
         return 1

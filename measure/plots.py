@@ -34,7 +34,7 @@ def plot_eye(record_path, path, caption, rate=6e9, start=2e-9):
     record = eye.read_record(record_path)
     figures = eye.measure(record, rate, start, 254, 1e-9, 385)
     period = 1 / rate
-    centre = start + figures["latency_ps"] * 1e-12
+    centre = (np.ceil(start / period - 0.5) + 0.5) * period + figures["latency_ps"] * 1e-12
     inside = record["time"] >= centre - period
     time, vdiff = record["time"][inside], record["vdiff"][inside] * 1e3
     phase = ((time - centre) / period + 1) % 2 - 1

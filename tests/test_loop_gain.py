@@ -192,6 +192,84 @@ def test_hold_with_wrong_names_fails(text, message):
         loop_gain.break_loop(SMALL_NETLIST, TOP, loop_gain.parse_loop(text))
 
 
+def test_parse_hold_path():
+    top = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1,xmp1.1@:vcan:xtia.1")
+    assert top.path == ("xtia", "xsig") and top.hold_path == ()
+    assert top.hold_net == "vcan" and top.hold_terminals == (("xtia", 1),)
+    inner = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1@XTIA:vcan:xmcan.1")
+    assert inner.hold_path == ("xtia",) and inner.hold_terminals == (("xmcan", 1),)
+    assert loop_gain.parse_loop("gm3=xtia.xsig:out:xrfb.0@in:xmn2.1").hold_path == ("xtia", "xsig")
+
+
+@pytest.mark.parametrize("text", [
+    "avcf=xtia.xsig:out:xmn1.1@mtia:vcan:xmcan.1", "avcf=xtia.xsig:out:xmn1.1@xtia.:vcan:xmcan.1",
+    "avcf=xtia.xsig:out:xmn1.1@xtia:vcan:", "avcf=xtia.xsig:out:xmn1.1@xtia:vcan.1:xmcan.1",
+    "avcf=xtia.xsig:out:xmn1.1@xtia:xsig:vcan:xmcan.1", "avcf=xtia.xsig:out:xmn1.1@xtia::xmcan.1",
+])
+def test_garbled_hold_path_fails(text):
+    with pytest.raises(LoopError):
+        loop_gain.parse_loop(text)
+
+
+def test_same_instance_in_another_path_may_be_held():
+    loop = loop_gain.parse_loop("inner=xtia.xsig:out:xmn1.1@xtia.xref:out:xmn1.1")
+    assert loop.hold_path == ("xtia", "xref")
+    with pytest.raises(LoopError, match="xrfb cannot be both broken and held"):
+        loop_gain.parse_loop("gm3=xtia.xsig:out:xrfb.0@xtia.xsig:x:xrfb.1")
+
+
+def subcircuits(netlist):
+    return {item.name: item for item in loop_gain.split_netlist(netlist) if isinstance(item, loop_gain.Subckt)}
+
+
+def test_hold_at_the_top_level_of_an_inner_break():
+    loop = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1@:vcan:xtia.1")
+    netlist, top = loop_gain.break_loop(SMALL_NETLIST, TOP, loop)
+    items = subcircuits(netlist)
+
+    # check the hold in the rx_afe copy that carries the break
+    lines = {loop_gain.tokens(line)[0]: loop_gain.tokens(line) for line in items["rx_afe_brk_avcf"].body}
+    assert lines["xtia"] == ["xtia", "pd", "brk_hold", "tiap", "tian", "vdd", "vss", "brk_drive", "brk_load",
+                             "pair_brk_avcf"]
+    assert lines["lbrk_hold"] == ["lbrk_hold", "vcan", "brk_hold", "1"]
+    assert lines["cbrk_hold"] == ["cbrk_hold", "brk_hold", "0", "1"]
+    assert lines["xcan"][1] == "vcan"
+
+    # check that the break is where it was and nothing else holds
+    half = {loop_gain.tokens(line)[0]: loop_gain.tokens(line) for line in items["half_brk_avcf"].body}
+    assert half["xmn1"][2] == "brk_load" and "lbrk_hold" not in half
+    assert "hold" not in " ".join(items["pair_brk_avcf"].body + items["rx_afe"].body)
+    assert top.split()[-1] == "rx_afe_brk_avcf"
+
+
+def test_hold_in_a_path_apart_from_the_break_copies_its_own_cells():
+    loop = loop_gain.parse_loop("inner=xtia.xsig:out:xmn1.1@xtia.xref:out:xmp1.1")
+    netlist, _ = loop_gain.break_loop(SMALL_NETLIST, TOP, loop)
+    items = subcircuits(netlist)
+
+    pair = {loop_gain.tokens(line)[0]: loop_gain.tokens(line) for line in items["pair_brk_inner"].body}
+    assert pair["xsig"][-1] == "half_brk_inner"
+    assert pair["xref"] == ["xref", "ref", "tian", "vdd", "vss", "half_hold_inner"]
+    held = {loop_gain.tokens(line)[0]: loop_gain.tokens(line) for line in items["half_hold_inner"].body}
+    assert items["half_hold_inner"].header == [".subckt", "half_hold_inner", "in", "out", "vdd", "vss"]
+    assert held["xmp1"][2] == "brk_hold" and held["xmn1"][2] == "out"
+    assert held["lbrk_hold"] == ["lbrk_hold", "out", "brk_hold", "1"]
+    broken = {loop_gain.tokens(line)[0]: loop_gain.tokens(line) for line in items["half_brk_inner"].body}
+    assert broken["xmn1"][2] == "brk_load" and broken["xmp1"][2] == "out" and "lbrk_hold" not in broken
+    assert "hold" not in " ".join(items["half"].body) and "brk" not in " ".join(items["half"].body)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("avcf=xtia.xsig:out:xmn1.1@xtia.xnone:out:xmn1.1", "no instance xnone"),
+    ("avcf=xtia.xsig:out:xmn1.1@xtia:vcan:xsig.1", "node 1 of xsig is on tiap, not the hold net vcan"),
+    ("avcf=xtia.xsig:out:xmn1.1@:nonet:xtia.1", "no hold net nonet in subcircuit rx_afe_brk_avcf"),
+    ("avcf=xtia.xsig:out:xmn1.1@xtia.xsig.xmn1:out:xmn1.1", "subcircuit sg13_lv_nmos of xmn1 is not in the netlist"),
+])
+def test_hold_path_with_wrong_names_fails(text, message):
+    with pytest.raises(LoopError, match=message):
+        loop_gain.break_loop(SMALL_NETLIST, TOP, loop_gain.parse_loop(text))
+
+
 def test_missing_subcircuit_fails():
     netlist = SMALL_NETLIST.replace(".subckt inverter", ".subckt other")
     with pytest.raises(LoopError, match="subcircuit inverter"):
@@ -268,6 +346,27 @@ def test_latched_wrong_sign_loop_gets_minus_180():
 def test_gain_above_unity_at_the_top_fails():
     with pytest.raises(LoopError, match="top of the sweep"):
         loop_gain.margins(FREQUENCY, two_pole(1e9, 1e3, 1e12))
+
+
+def test_zero_or_infinite_gain_fails_with_its_frequency():
+    gain = two_pole(1000, 1e3, 2e6)
+    gain[400] = 0
+    with pytest.raises(LoopError, match=r"exactly zero at 1e\+10 Hz \(1 points\)"):
+        loop_gain.margins(FREQUENCY, gain)
+    gain[10] = np.inf
+    with pytest.raises(LoopError, match=r"not finite at 1\.78 Hz \(2 points\)"):
+        loop_gain.margins(FREQUENCY, gain)
+
+
+def test_held_loop_state_reads_the_sign():
+    loop = loop_gain.parse_loop("avcf=xtia.xsig:out:xmn1.1@:vcan:xtia.1")
+    latched, decibels = loop_gain.held_loop_state(loop, np.array([-0.00376 + 1e-6j, -0.003 + 0j]))
+    assert latched and decibels == pytest.approx(-48.5, abs=0.01)
+    latched, decibels = loop_gain.held_loop_state(loop, np.array([451.3 - 0.1j, 451.0 + 0j]))
+    assert not latched and decibels == pytest.approx(53.09, abs=0.01)
+    for bad in (0, np.nan):
+        with pytest.raises(LoopError, match="held loop gain is zero or not finite"):
+            loop_gain.held_loop_state(loop, np.array([bad, 1.0], dtype=complex))
 
 
 def write_project(tmp_path):
@@ -384,6 +483,104 @@ def test_ngspice_run_on_a_held_nested_loop(tmp_path):
     without = operating_point(plain, "xdut.a", tmp_path)
     assert without == pytest.approx(1e-3 / 2.81e-3, rel=1e-4)
     assert with_hold == pytest.approx(without, rel=1e-9)
+
+
+TINY_OUTER = TINY_LOOP.replace(".ends rx_afe", "g2 b vss a vss 1m\nrb b vss 1k\nxouter b fb vss tiny_outer\n"
+                                               "ibias vss a dc 1m\n.ends rx_afe") + \
+    ".subckt tiny_outer b fb vss\ng3 fb vss b vss 0.2m\n.ends tiny_outer\n"
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+def test_ngspice_run_with_the_hold_in_another_subcircuit(tmp_path):
+    """Holds the outer path inside its own subcircuit while the inner loop is broken at the rx_afe level."""
+    top = TOP + "rpd pd 0 1k\nrop outp 0 1k\nron outn 0 1k\nvdd vdd 0 1\n"
+    held = loop_gain.parse_loop("tiny=:a:r2.0@xouter:b:g3.2")
+    deck = loop_gain.build_deck(held, TINY_OUTER, top, None, (20, 1e3, 1e10))
+    assert "g3 fb vss brk_hold vss 0.2m" in deck and "xouter b fb vss tiny_outer_hold_tiny" in deck
+    frequency, gain = loop_gain.run_ngspice(deck, held, str(tmp_path), None)
+
+    # compare with the inner loop on its own
+    s = 1j * 2 * np.pi * frequency
+    load = 10e3 + 1 / (s * 1.5915e-12)
+    node = 1 / (1 / 100e3 + s * 1.5915e-12 + 1 / load)
+    expected = 1e-3 * node / (1 + s * 10e3 * 1.5915e-12)
+    np.testing.assert_allclose(gain, expected, rtol=1e-3)
+
+    # check that the hold leaves the operating point alone
+    plain = loop_gain.build_deck(loop_gain.parse_loop("tiny=:a:r2.0"), TINY_OUTER, top, None, (20, 1e3, 1e10))
+    with_hold = operating_point(deck, "xdut.a", tmp_path)
+    assert with_hold == pytest.approx(1e-3 / 2.81e-3, rel=1e-4)
+    assert with_hold == pytest.approx(operating_point(plain, "xdut.a", tmp_path), rel=1e-9)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+def test_ngspice_resolves_a_loop_far_below_unity(tmp_path):
+    """Breaks the tiny loop at a 1000:1 capacitive divider and sweeps it to 100 THz, near -260 dB.
+
+    There the two runs differ only in their last digits, as at the MCAN gate, so nine printed
+    digits would leave nothing of the loop gain.
+    """
+    netlist = TINY_LOOP.replace(".ends rx_afe", "cg fb vss 1.5915f\n.ends rx_afe")
+    loop = loop_gain.parse_loop("tiny=:fb:g1.2,cg.0")
+    top = TOP + "rpd pd 0 1k\nrop outp 0 1k\nron outn 0 1k\nvdd vdd 0 1\n"
+    deck = loop_gain.build_deck(loop, netlist, top, None, (10, 1e3, 1e14))
+    frequency, gain = loop_gain.run_ngspice(deck, loop, str(tmp_path), None)
+
+    s = 1j * 2 * np.pi * frequency
+    feedback = 1.5915e-12 + 1.5915e-15
+    node = 1 / (1 / 100e3 + s * 1.5915e-12 + 1 / (10e3 + 1 / (s * feedback)))
+    expected = 1e-3 * node / (1 + s * 10e3 * feedback)
+    assert 20 * np.log10(abs(expected[-1])) < -255
+    np.testing.assert_allclose(gain, expected, rtol=1e-3)
+
+
+def held_project(tmp_path, monkeypatch, gains, held_gain):
+    """Runs main on two loops, the first with its outer loop held, with canned loop gains."""
+    write_project(tmp_path)
+
+    def canned(deck, loop, workdir, header):
+        if loop.name.endswith("_held"):
+            return FREQUENCY[:2], np.full(2, held_gain, dtype=complex)
+        return FREQUENCY, gains[loop.name]
+
+    monkeypatch.setattr(loop_gain, "run_ngspice", canned)
+    return loop_gain.main(["avcf=xtia.xsig:out:xmn1.1@:vcan:xtia.1", "gm3=xtia.xsig:out:xrfb.0@out:xmn1.1",
+                           "--root", str(tmp_path), "--header", str(tmp_path / "header.spice"),
+                           "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "run")])
+
+
+def test_held_loop_of_the_right_sign_leaves_the_margins(tmp_path, monkeypatch, capsys):
+    gains = {"avcf": two_pole(1000, 1e3, 2e6), "gm3": two_pole(1000, 1e3, 2e7)}
+    assert held_project(tmp_path, monkeypatch, gains, 0.25) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    _, margin = analytic_margin(1000, 1e3, 2e6)
+    assert float(printed["pm_avcf"]) == pytest.approx(margin, abs=0.3)
+    assert float(printed["phase_margin"]) == pytest.approx(margin, abs=0.3)
+    assert "fc_avcf_ghz" in printed
+
+
+def test_held_loop_of_the_wrong_sign_sets_every_margin_to_minus_180(tmp_path, monkeypatch, capsys):
+    s = 1j * FREQUENCY
+    past_180 = 10 * (1 + s / 1e9) / ((1 - 0.1 * s / 1e9 + (s / 1e9) ** 2) * (1 + s / 3e10) ** 2)
+    gains = {"avcf": two_pole(1000, 1e3, 2e6), "gm3": past_180}
+    assert held_project(tmp_path, monkeypatch, gains, -0.00376) == 0
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(printed["pm_avcf"]) == -180 and float(printed["pm_gm3"]) == -180
+    assert float(printed["phase_margin"]) == -180
+    assert "fc_avcf_ghz" not in printed and "fc_gm3_ghz" not in printed
+    assert float(printed["gain_avcf_db"]) == pytest.approx(60, abs=0.01)
+    assert "held loop -48.5 dB at 1 Hz, wrong sign" in output.err
+    assert "latched by the held loop of avcf" in output.err
+
+
+def test_held_loop_name_may_not_repeat_a_loop(tmp_path, capsys):
+    write_project(tmp_path)
+    status = loop_gain.main(["avcf=xtia.xsig:out:xmn1.1@:vcan:xtia.1", "avcf_held=:vcan:xtia.1",
+                             "--root", str(tmp_path), "--header", str(tmp_path / "header.spice"),
+                             "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "run")])
+    assert status == 1
+    assert "loop names repeat" in capsys.readouterr().err
 
 
 def test_latched_loop_is_printed_as_the_worst(tmp_path, monkeypatch, capsys):

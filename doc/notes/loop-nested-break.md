@@ -20,7 +20,7 @@ The inner G_m3 loop is judged by its local loop gain, with the outer loops held 
 gm3=xtia.xsig:out:xrfb.0@in:xmn2.1,xmp2.1
 ```
 
-The held terminals (here the G_m2 gates) move to a new node that is joined to the hold net through 1 H and tied to ground through 1 F. The operating point is therefore unchanged, and the held gates carry no signal above a few hertz. Both elements are placed in the testbench copy of the cell only.
+The held terminals (here the G_m2 gates) move to a new node that is joined to the hold net through 1 H and tied to ground through 1 F. The operating point is therefore unchanged, and the held gates carry no signal above a few hertz. Both elements are placed in the testbench copy of the cell only. A hold clause can also hold terminals in another instance path than the break (see "AVCF margin with the cancellation loop held").
 
 Hold the G_m2 gates rather than the feedback pair. Two outer loops enclose G_m3, the AVCF loop through `xmn1` and `xmp1` and the cancellation loop through MCAN, and both reach G_m3 through `in` and G_m2. Holding only the feedback pair (`@out:xmn1.1,xmp1.1`) leaves the cancellation loop closed around an amplifier that has lost its AVCF feedback, so that loop has far more gain than in the real circuit. With that hold, R_FB open and its far end held at the operating point, a 1 µA step of photocurrent at typical made `out` ring at 7.9 MHz (60 mV first peak, decaying by a quarter each half period). The 1 H inductor also loads its hold net with 2πf ohms, which is another reason to hold a net outside the inner loop.
 
