@@ -36,8 +36,8 @@ xmn1 x in vss vss sg13_lv_nmos w=10u l=0.13u ng=10
 xmp1 x in vdd vdd sg13_lv_pmos w=25u l=0.13u ng=10
 xmn2 out x vss vss sg13_lv_nmos w=13u l=0.13u ng=13
 xmp2 out x vdd vdd sg13_lv_pmos w=32.5u l=0.13u ng=13
-* 690 ohm
-xrf out x vss rppd w=1u l=2.4u b=0
+* 890 ohm, gain taken here because it lowers the noise figure
+xrf out x vss rppd w=1u l=3.2u b=0
 xwx x vss cparasitic c=2f
 .ends postamp_ch2
 
