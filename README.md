@@ -17,7 +17,28 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/receiver.toml` on the schematic, with estimated wire loads and no layout. The typical column also matches `make typical`. Nothing is extracted yet, and the Verilog-A model is not built, so no figure comes from either. Every row that is missed stands in `signoff/pending` with its reason.
+
+| Row | Limit | Typical | Worst corner | Status |
+|---|---|---|---|---|
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 67.2 dBΩ | -25.1 dBΩ (`slow_cold`, latched) | pending |
+| -3 dB bandwidth | ≥ 3 GHz | 2.76 GHz | 0.80 GHz (`slow_hot`) | pending |
+| Peaking | ≤ 1.5 dB | 0 dB | 8.8 dB (`slow_cold`) | pending |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.33 MHz | not measured at the slow corners | pending |
+| Input-referred noise | ≤ 15 pA/√Hz | 14.6 pA/√Hz | 107 pA/√Hz (`slow_hot`) | pending |
+| Supply ripple referred to the input | ≤ 3 µA | 14.1 µA | 447 µA (`slow_cold`) | pending |
+| Supply ripple, 20 mismatch samples | ≤ 3 µA | 16.2 µA worst | | pending |
+| Output offset, 3σ of 30 mismatch samples | ≤ 30 mV | 5.3 mV | | met |
+| Vertical eye, typical | ≥ 110 mV | 360 mV | | met |
+| Vertical eye, every corner | ≥ 110 mV | 360 mV | closed at `slow_hot` and `slow_cold` | pending |
+| Power, typical | ≤ 12 mW | 10.6 mW | | met |
+| TIA phase margin (AVCF and G_m3 loops) | ≥ 45° | 73.2° | -180° (`slow_cold`), 44.97° (`fast_cold`) | pending |
+| Stage phase margin (Cherry-Hooper stages and buffer) | ≥ 45° | 70.1° | 68.3° (`fast_cold`) | met |
+| Cancellation loop phase margin | ≥ 60° | 86.7° | -180° (`slow_cold`) | pending |
+| Start-up settling | ≤ 20 µs | 3.0 µs | 4.6 µs (`fast_cold`) | met |
+| Model bandwidth against the transistors | ≤ 10 % | | | pending, no model yet |
+
+The receiver does its job at typical and at `fast_cold`. At the slow corners the self-biased inverters lose too much g_m and the first cut stops working, as `doc/device_study.md` predicts. The PMOS well-bias loop that closes them is the next part to build.
 
 ## Getting started
 

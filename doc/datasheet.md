@@ -1,0 +1,56 @@
+# Datasheet
+
+The receiver converts the current of a photodiode into a differential voltage for a slicer, for one 6 Gb/s NRZ lane on IHP SG13G2. It is built from self-biased inverters on a 1.2 V rail that it shares with core logic. The signal half is a modified AVCF TIA, and a dark replica of it, loaded with 40 fF, makes the reference half, so supply ripple reaches both halves alike. Three Cherry-Hooper stages and a shunt-feedback buffer follow on each side. An integrator senses the averaged outputs and drives MCAN, a degenerated PMOS that supplies the mean photocurrent at the TIA input, which also nulls the offset of the whole chain.
+
+All figures on this page are from the schematic with estimated wire loads. They come from `signoff run signoff/receiver.toml`, the run that CI makes, unless a row names another run. You can repeat the typical column with `make typical`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `pd` | input | Photodiode cathode. The photodiode's anode and the bump return to `vss`. |
+| `outp` | output | Rises with light. Drives a 60 fF slicer input. |
+| `outn` | output | Replica output, the slicer's reference. Drives a 60 fF slicer input. |
+| `vdd` | supply | 1.08 to 1.32 V, shared with core logic |
+| `vss` | supply | Quiet return |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | 0 to 100 °C |
+| Photodiode | 0.9 A/W, 40 nA dark current, 10 fF, with 30 fF of bump |
+| Input | PRBS7 at 6 Gb/s, 20 to 220 µA (mean 120 µA), 35 ps edges (20 to 80 %) |
+| Load | 60 fF on each output |
+
+## Performance
+
+| Figure | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz (dBΩ) | ≥ 58 | 67.2 | 33.2 | -25.1 | 80.2 |
+| -3 dB bandwidth (GHz) | ≥ 3 | 2.76 | 0.80 | 5.05 | 6.02 |
+| Peaking (dB) | ≤ 1.5 | 0 | 0 | 8.8 | 1.40 |
+| Low corner of the cancellation loop (MHz) | ≤ 2 | 0.33 | none found | none found | 1.13 |
+| Input-referred noise (pA/√Hz) | ≤ 15 | 14.6 | 107 | | |
+| Supply ripple referred to the input (µA) | ≤ 3 | 14.1 | 150 | 447 | 3.8 |
+| Vertical eye (mV) | ≥ 110 | 360 | -0.17 | -0.04 | 1003 |
+| Power (mW) | ≤ 12 | 10.6 | | | |
+| TIA phase margin (deg) | ≥ 45 | 73.2 | 76.4 | -180 | 44.97 |
+| Stage phase margin (deg) | ≥ 45 | 70.1 | 75.6 | 79.3 | 68.3 |
+| Cancellation loop phase margin (deg) | ≥ 60 | 86.7 | 180 | -180 | 74.9 |
+| Start-up settling (µs) | ≤ 20 | 2.98 | 0.45 | 0.59 | 4.63 |
+
+The low corner at `fast_cold` and the typical figures of the loop corner come from `make typical` and from the `ac` runs of the sign-off at each corner. At `slow_hot` the cancellation loop is saturated, so it stays below unity gain and prints 180° while it supplies only part of the mean current.
+
+Over 30 mismatch samples at typical the output offset spans -4.2 to 5.3 mV, with 5.3 mV at 3σ (limit 30 mV). Over 20 samples the supply ripple referred to the input spans 11.9 to 16.2 µA.
+
+With 10 mV tones at 100 MHz and 1 GHz on the supply, the PRBS7 eye at typical falls from 360 mV to 261 mV (`make ripple-prbs`).
+
+![Transimpedance at typical](ac.png)
+
+![PRBS7 eye at typical](eye.png)
+
+## Status
+
+This is the first cut. It meets its eye, power, offset, start-up and stage-stability rows, and misses bandwidth (2.76 GHz) and supply ripple (14.1 µA) at typical. At the slow corners the self-biased inverters lose too much g_m, the TIA's inner loop changes sign at `slow_cold` and MCAN runs out of range, so the chain stops working there. The PMOS well-bias loop of the architecture plan is the planned fix. The layout and the Verilog-A model are not built yet. `signoff/pending` lists each open row with its best figure, and `doc/notes/` describes each failure with its cause.
