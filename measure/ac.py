@@ -7,29 +7,16 @@ import sys
 
 import numpy as np
 
+from records import RecordError, read_table
+
 REFERENCE = 100e6
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_sweep(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"no AC record at {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header[:2] != ["frequency", "zt"]:
-            raise RecordError(f"{path}: header {header} does not start with frequency zt")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise RecordError(f"{path}: unreadable row ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns do not fit header {header}")
-    frequency, magnitude = data[:, 0], data[:, 1]
-    if np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
-        raise RecordError(f"{path}: frequency does not rise, or a magnitude is not positive")
+    table = read_table(path, ("frequency", "zt"), "AC record", least_rows=10)
+    frequency, magnitude = table["frequency"], table["zt"]
+    if np.any(magnitude <= 0):
+        raise RecordError(f"{path}: a magnitude is not positive")
     return frequency, 20 * np.log10(magnitude)
 
 

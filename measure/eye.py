@@ -7,35 +7,13 @@ import sys
 
 import numpy as np
 
+from records import RecordError, read_table
+
 COLUMNS = ("time", "vdiff", "iin", "vsupply", "isupply")
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_record(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"no transient record at {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        missing = [name for name in COLUMNS if name not in header]
-        if missing:
-            raise RecordError(f"{path}: header {header} lacks {', '.join(missing)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise RecordError(f"{path}: unreadable row ({error})") from None
-    if data.shape[0] < 10 or data.shape[1] != len(header):
-        raise RecordError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, header has {len(header)}")
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: values that are not finite")
-    # Steps shorter than the printed precision repeat a time: keep the first.
-    time = data[:, header.index("time")]
-    if np.any(np.diff(time) < 0):
-        raise RecordError(f"{path}: time runs backwards")
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    return {name: data[keep, header.index(name)] for name in COLUMNS}
+    return read_table(path, COLUMNS, "transient record", least_rows=10)
 
 
 def input_bits(record, period, start, stop):

@@ -7,33 +7,14 @@ import sys
 
 import numpy as np
 
+from records import RecordError, read_table
+
 TONES = (100e6, 1e9)
 
 
-class RecordError(Exception):
-    pass
-
-
 def read_columns(path, names):
-    if not os.path.isfile(path):
-        raise RecordError(f"no record at {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        missing = [name for name in names if name not in header]
-        if missing:
-            raise RecordError(f"{path}: header {header} lacks {', '.join(missing)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise RecordError(f"{path}: unreadable row ({error})") from None
-    if data.shape[0] < 4 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns do not fit header {header}")
-    # Steps shorter than the printed precision repeat a time: keep the first.
-    scale = data[:, header.index(names[0])]
-    if np.any(np.diff(scale) < 0):
-        raise RecordError(f"{path}: {names[0]} runs backwards")
-    keep = np.concatenate(([True], np.diff(scale) > 0))
-    return [data[keep, header.index(name)] for name in names]
+    table = read_table(path, names)
+    return [table[name] for name in names]
 
 
 def transimpedance(frequency, table):

@@ -67,8 +67,15 @@ def test_garbled_file_fails(tmp_path, capsys):
     assert "unreadable row" in capsys.readouterr().err
 
 
-def test_wrong_header_fails(tmp_path, capsys):
+def test_missing_column_fails(tmp_path, capsys):
     path = tmp_path / "ac.txt"
-    path.write_text("frequency phase zt\n1e3 0 2000\n")
+    path.write_text("frequency phase\n1e3 0\n")
     assert ac.main([str(path)]) == 1
-    assert "does not start with frequency zt" in capsys.readouterr().err
+    assert "lacks zt" in capsys.readouterr().err
+
+
+def test_columns_are_read_by_name(tmp_path):
+    path = tmp_path / "ac.txt"
+    np.savetxt(path, np.column_stack([np.zeros_like(FREQUENCY), response(), FREQUENCY]), header="phase zt frequency", comments="")
+    frequency, level = ac.read_sweep(str(path))
+    assert ac.measure(frequency, level)["zt_100m"] == pytest.approx(66.02, abs=0.01)
