@@ -35,17 +35,19 @@ xrsn sn vss vss rppd w=1u l=1.52u b=0
 xrsp vdd sp vss rppd w=1u l=1.52u b=0
 
 * input inverter G_m2
-* small, because its gate loads the input node; about 100 uA
-xmn2 x in vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmp2 x in vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
+* G_m2 sets A_v, with G_m3 R_FB near 1.7 at typical. The 10 um width lets R_FB stay low
+* at the same forward gain, which keeps its noise down.
+xmn2 x in vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+xmp2 x in vdd vdd sg13_lv_pmos w=25u l=0.13u ng=12
 
 * output inverter G_m3 and R_FB
-* A_v = G_m2 R_FB - G_m2/G_m3 changes sign when G_m3 R_FB falls to about 1, and the
-* operating point then latches. G_m3 R_FB is near 2.2 at typical, so it stays above 1 at
-* slow_hot while A_v stays low enough for 45 deg of AVCF margin at fast_cold.
-xmn3 out x vss vss sg13_lv_nmos w=28u l=0.13u ng=14
-xmp3 out x vdd vdd sg13_lv_pmos w=70u l=0.13u ng=35
-xrfb out x vss rppd w=1u l=1.01u b=0
+* R_FB is silicided poly because its resistance falls about 20 % from typical to fast_cold
+* (rppd falls 8 %). That offsets the g_m rise of G_m2 and G_m3, so the AVCF crossover moves
+* less and keeps 45 deg at fast_cold with about 3.3 GHz at typical. Its rise at slow_hot
+* keeps G_m3 R_FB above 1 there. 235 ohm, about 33 squares.
+xmn3 out x vss vss sg13_lv_nmos w=30u l=0.13u ng=15
+xmp3 out x vdd vdd sg13_lv_pmos w=75u l=0.13u ng=38
+xrfb out x vss rsil w=1u l=32.9u b=0
 
 * wire loads
 xwin in vss cparasitic c=2f

@@ -21,30 +21,30 @@ The figures below come from `signoff run signoff/receiver.toml` on the schematic
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| Transimpedance at 100 MHz | ≥ 58 dBΩ | 67.2 dBΩ | -25.1 dBΩ (`slow_cold`, latched) | pending |
-| -3 dB bandwidth | ≥ 3 GHz | 2.76 GHz | 0.80 GHz (`slow_hot`) | pending |
-| Peaking | ≤ 1.5 dB | 0 dB | 8.8 dB (`slow_cold`) | pending |
-| Low corner of the cancellation loop | ≤ 2 MHz | 0.33 MHz | not measured at the slow corners | pending |
-| Input-referred noise | ≤ 15 pA/√Hz | 14.6 pA/√Hz | 107 pA/√Hz (`slow_hot`) | pending |
-| Supply ripple referred to the input | ≤ 3 µA | 14.1 µA | 447 µA (`slow_cold`) | pending |
-| Supply ripple, 20 mismatch samples | ≤ 3 µA | 16.2 µA worst | | pending |
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 67.7 dBΩ | -24.2 dBΩ (`slow_cold`, latched) | pending |
+| -3 dB bandwidth | ≥ 3 GHz | 3.34 GHz | 1.35 GHz (`slow_hot`) | pending |
+| Peaking | ≤ 1.5 dB | 0 dB | 10.4 dB (`slow_cold`) | pending |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.35 MHz | not measured at the slow corners | pending |
+| Input-referred noise | ≤ 15 pA/√Hz | 14.0 pA/√Hz | 90.9 pA/√Hz (`slow_hot`) | pending |
+| Supply ripple referred to the input | ≤ 3 µA | 12.4 µA | 563 µA (`slow_cold`) | pending |
+| Supply ripple, 20 mismatch samples | ≤ 3 µA | 14.4 µA worst | | pending |
 | Output offset, 3σ of 30 mismatch samples | ≤ 30 mV | 5.3 mV | | met |
-| Vertical eye, typical | ≥ 110 mV | 360 mV | | met |
-| Vertical eye, every corner | ≥ 110 mV | 360 mV | closed at `slow_hot` and `slow_cold` | pending |
-| Power, typical | ≤ 12 mW | 10.6 mW | | met |
-| TIA phase margin (AVCF and G_m3 loops) | ≥ 45° | 73.2° | -180° (`slow_cold`), 44.97° (`fast_cold`) | pending |
-| Stage phase margin (Cherry-Hooper stages and buffer) | ≥ 45° | 70.1° | 68.3° (`fast_cold`) | met |
-| Cancellation loop phase margin | ≥ 60° | 86.7° | -180° (`slow_cold`) | pending |
-| Start-up settling | ≤ 20 µs | 3.0 µs | 4.6 µs (`fast_cold`) | met |
+| Vertical eye, typical | ≥ 110 mV | 411 mV | | met |
+| Vertical eye, every corner | ≥ 110 mV | 411 mV | closed at `slow_hot` and `slow_cold` | pending |
+| Power, typical | ≤ 12 mW | 11.3 mW | | met |
+| TIA phase margin (AVCF and G_m3 loops) | ≥ 45° | 65.3° | -180° (`slow_cold`) | pending |
+| Stage phase margin (Cherry-Hooper stages and buffer) | ≥ 45° | 69.9° | 69.9° (`typical`) | met |
+| Cancellation loop phase margin | ≥ 60° | 86.4° | -180° (`slow_cold`) | pending |
+| Start-up settling | ≤ 20 µs | 2.9 µs | 4.7 µs (`fast_cold`) | met |
 | Model bandwidth against the transistors | ≤ 10 % | | | pending, no model yet |
 
-The receiver does its job at typical and at `fast_cold`. At the slow corners the self-biased inverters lose too much g_m and the first cut stops working, as `doc/device_study.md` predicts. The PMOS well-bias loop that closes them is the next part to build.
+On the transistors every row but supply ripple is met at typical, and the same holds at `fast_cold`, where the ripple is 3.65 µA. At the slow corners the self-biased inverters lose too much g_m and the first cut stops working, as `doc/device_study.md` predicts. The PMOS well-bias loop that closes them is the next part to build.
 
 ## Getting started
 
 You need the machine image's ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It comes with the machine image, not from a package registry. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-Run every bench at the typical corner and print the results table (this installs the Python packages of `requirements.txt` first):
+Run every bench at the typical corner and print the results table (this installs the Python packages of `requirements.txt` first). It exits non-zero while a row is missed at typical:
 
 ```
 make typical

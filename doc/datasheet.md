@@ -28,24 +28,24 @@ All figures on this page are from the schematic with estimated wire loads. They 
 
 | Figure | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz (dBΩ) | ≥ 58 | 67.2 | 33.2 | -25.1 | 80.2 |
-| -3 dB bandwidth (GHz) | ≥ 3 | 2.76 | 0.80 | 5.05 | 6.02 |
-| Peaking (dB) | ≤ 1.5 | 0 | 0 | 8.8 | 1.40 |
-| Low corner of the cancellation loop (MHz) | ≤ 2 | 0.33 | none found | none found | 1.13 |
-| Input-referred noise (pA/√Hz) | ≤ 15 | 14.6 | 107 | | |
-| Supply ripple referred to the input (µA) | ≤ 3 | 14.1 | 150 | 447 | 3.8 |
-| Vertical eye (mV) | ≥ 110 | 360 | -0.17 | -0.04 | 1003 |
-| Power (mW) | ≤ 12 | 10.6 | | | |
-| TIA phase margin (deg) | ≥ 45 | 73.2 | 76.4 | -180 | 44.97 |
-| Stage phase margin (deg) | ≥ 45 | 70.1 | 75.6 | 79.3 | 68.3 |
-| Cancellation loop phase margin (deg) | ≥ 60 | 86.7 | 180 | -180 | 74.9 |
-| Start-up settling (µs) | ≤ 20 | 2.98 | 0.45 | 0.59 | 4.63 |
+| Transimpedance at 100 MHz (dBΩ) | ≥ 58 | 67.7 | 34.6 | -24.2 | 80.3 |
+| -3 dB bandwidth (GHz) | ≥ 3 | 3.34 | 1.35 | 6.30 | 6.18 |
+| Peaking (dB) | ≤ 1.5 | 0 | 0 | 10.4 | 0.47 |
+| Low corner of the cancellation loop (MHz) | ≤ 2 | 0.35 | none found | none found | 1.13 |
+| Input-referred noise (pA/√Hz) | ≤ 15 | 14.0 | 90.9 | | |
+| Supply ripple referred to the input (µA) | ≤ 3 | 12.4 | 117 | 563 | 3.65 |
+| Vertical eye (mV) | ≥ 110 | 411 | 2.7 | -0.04 | 1003 |
+| Power (mW) | ≤ 12 | 11.3 | | | |
+| TIA phase margin (deg) | ≥ 45 | 65.3 | 76.9 | -180 | 47.1 |
+| Stage phase margin (deg) | ≥ 45 | 69.9 | 75.2 | 79.3 | 70.2 |
+| Cancellation loop phase margin (deg) | ≥ 60 | 86.4 | 180 | -180 | 74.8 |
+| Start-up settling (µs) | ≤ 20 | 2.95 | 0.44 | 0.59 | 4.67 |
 
-The low corner at `fast_cold` and the typical figures of the loop corner come from `make typical` and from the `ac` runs of the sign-off at each corner. At `slow_hot` the cancellation loop is saturated, so it stays below unity gain and prints 180° while it supplies only part of the mean current.
+At `slow_hot` and `slow_cold` the chain is saturated or latched, so the low corner is not found there, and the figures at those corners describe a receiver that does not work. At `slow_hot` the cancellation loop stays below unity gain and prints 180° while it supplies only part of the mean current.
 
-Over 30 mismatch samples at typical the output offset spans -4.2 to 5.3 mV, with 5.3 mV at 3σ (limit 30 mV). Over 20 samples the supply ripple referred to the input spans 11.9 to 16.2 µA.
+Over 30 mismatch samples at typical the output offset spans -3.1 to 3.3 mV, and its mean plus or minus 3σ lies within -4.2 and 5.3 mV (limit ±30 mV). Over 20 samples the supply ripple referred to the input spans 10.2 to 14.4 µA.
 
-With 10 mV tones at 100 MHz and 1 GHz on the supply, the PRBS7 eye at typical falls from 360 mV to 261 mV (`make ripple-prbs`).
+With 10 mV tones at 100 MHz and 1 GHz on the supply, the PRBS7 eye at typical falls from 411 mV to 320 mV (`make ripple-prbs`).
 
 ![Transimpedance at typical](ac.png)
 
@@ -53,4 +53,4 @@ With 10 mV tones at 100 MHz and 1 GHz on the supply, the PRBS7 eye at typical fa
 
 ## Status
 
-This is the first cut. It meets its eye, power, offset, start-up and stage-stability rows, and misses bandwidth (2.76 GHz) and supply ripple (14.1 µA) at typical. At the slow corners the self-biased inverters lose too much g_m, the TIA's inner loop changes sign at `slow_cold` and MCAN runs out of range, so the chain stops working there. The PMOS well-bias loop of the architecture plan is the planned fix. The layout and the Verilog-A model are not built yet. `signoff/pending` lists each open row with its best figure, and `doc/notes/` describes each failure with its cause.
+This is the first cut. At typical and at `fast_cold` it meets every row on the transistors but supply ripple (12.4 µA at typical). At the slow corners the self-biased inverters lose too much g_m, the TIA's inner loop changes sign at `slow_cold` and MCAN runs out of range, so the chain stops working there. The PMOS well-bias loop of the architecture plan is the planned fix. The layout and the Verilog-A model are not built yet. `signoff/pending` lists each open row with its best figure, and `doc/notes/` describes each failure with its cause.

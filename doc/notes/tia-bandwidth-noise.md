@@ -19,3 +19,7 @@ The input node carries about 90 fF (44 fF outside the block) and `out` an estima
 ## Fix
 
 There is none within this topology, current and load. The block is sized for a stable operating point at three corners and margin at `fast_cold`, at 3.1 GHz and 9.7 pA/√Hz per half. Any higher target needs a change of plan: lower node capacitance at `out` (a smaller first stage or a lighter next stage), more current, or a narrower g_m spread across corners.
+
+## Later change
+
+The limit above holds for an `rppd` feedback resistor. About 150 sizings with `rppd` all lie on one line, an AVCF margin at `fast_cold` of about 45° less 17° for each GHz of typical bandwidth above 2.76 GHz. With R_FB in silicided poly (see the note on the forward-gain window) the whole receiver reaches 3.34 GHz and 14.0 pA/√Hz at typical with 47.1° at `fast_cold` (sign-off run, schematic).

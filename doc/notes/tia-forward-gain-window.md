@@ -16,3 +16,7 @@ The forward gain is A_v = G_m2 R_FB - G_m2/G_m3. It changes sign where G_m3 R_FB
 Keep G_m3 R_FB near 2.2 at `typical` (G_m3 with 28 µm nMOS, R_FB = 330 Ω) and set A_v with G_m2. The G_m3 loop then stays negative at `slow_hot` (DC return ratio 3.6 at 0°) and both loops keep 46° or more at `fast_cold`. The window is narrow. The forward gain is only 0.49 at `typical` and 0.19 at `slow_hot`, so the `slow_hot` bandwidth is 0.76 GHz. At `slow_cold` the G_m3 loop is positive again (return ratio 3.4 at -180°) and the operating point latches. A well-bias loop that narrows the current spread is needed before you can raise R_FB.
 
 Always run the Tian double injection before you read an `.ac` result. Check the sign of the DC return ratio as well as the margin.
+
+## Later change
+
+R_FB is now silicided poly (`rsil`, 235 Ω), with G_m2 at 10 µm and G_m3 at 30 µm of nMOS. Silicided poly falls about 20 % from typical to `fast_cold`, against 8 % for `rppd`, which offsets part of the g_m rise, so the AVCF crossover moves less. The sign-off run on the schematic gives 65.3° (AVCF) and 74.7° (G_m3) at typical and 47.1° and 73.5° at `fast_cold`. The G_m3 loop still has the wrong sign at `slow_cold`.
