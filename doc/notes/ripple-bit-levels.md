@@ -12,12 +12,15 @@ The `ripple` bench at typical (`make typical`, schematic) gives 0.21 µA referre
 
 ## Fix
 
-None yet. The row stands on the pending list with its figure. The candidates are to take less gain in the first two stages and more in the last ones, so that the stages that carry the ripple stay near balance, or to give the post-amplifier a supply that the signal and replica halves share through a filter. Attempts so far:
+None yet. The row stands on the pending list with its figure. The candidates left are a post-amplifier stage whose threshold does not follow the supply, or a supply for the post-amplifier that the signal and replica halves share through a filter. Attempts so far:
 
 | Attempt | Change | `ripple_in` at typical |
 |---|---|---|
 | 1 | First cut, post-amplifier at 64.3 dBΩ in the whole chain | 18.4 µA |
 | 2 | Second stage's R_F from 690 Ω to 890 Ω, 67.2 dBΩ in the whole chain | 14.1 µA |
 | 3 | Wider TIA with a silicided-poly R_FB, 67.7 dBΩ and 3.34 GHz | 12.4 µA |
+| 4 | Gain moved from CH1 and CH2 toward CH3 (five splits of the three feedback resistors, 460 to 1000 Ω) | 13.5 to 18.4 µA |
+
+Attempt 4 ran `ac`, `noise`, `ripple` and `eye` at typical in one scratch copy per split. Every split with less gain in the first two stages gave more ripple, not less, so the first stages' operating point alone does not explain the loss. The design keeps the split of attempt 3.
 
 The transient check of the plan confirms it. `make ripple-prbs` runs the PRBS7 eye at typical with 10 mV tones at 100 MHz and 1 GHz on the supply, and the eye falls from 411 mV to 320 mV.
