@@ -432,7 +432,21 @@ c2 fb vss 1.5915p
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+@pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+
+def inner_loop(frequency):
+    """Analytic return ratio of the tiny inner loop on its own."""
+    s = 1j * 2 * np.pi * frequency
+    load = 10e3 + 1 / (s * 1.5915e-12)
+    node = 1 / (1 / 100e3 + s * 1.5915e-12 + 1 / load)
+    return 1e-3 * node / (1 + s * 10e3 * 1.5915e-12)
+
+
+@pytest.mark.usefixtures("ngspice")
 def test_ngspice_run_on_a_tiny_loop(tmp_path):
     """Runs ngspice on a transconductor loop with a resistive load at the break (no kit models)."""
     loop = loop_gain.parse_loop("tiny=:a:r2.0")
@@ -462,7 +476,7 @@ def operating_point(deck, node, folder):
     return float(match.group(1))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+@pytest.mark.usefixtures("ngspice")
 def test_ngspice_run_on_a_held_nested_loop(tmp_path):
     """Holds the input of an outer path (a to b to fb) at AC and recovers the inner loop alone."""
     top = TOP + "rpd pd 0 1k\nrop outp 0 1k\nron outn 0 1k\nvdd vdd 0 1\n"
@@ -471,11 +485,7 @@ def test_ngspice_run_on_a_held_nested_loop(tmp_path):
     frequency, gain = loop_gain.run_ngspice(deck, held, str(tmp_path), None)
 
     # compare with the inner loop on its own
-    s = 1j * 2 * np.pi * frequency
-    load = 10e3 + 1 / (s * 1.5915e-12)
-    node = 1 / (1 / 100e3 + s * 1.5915e-12 + 1 / load)
-    expected = 1e-3 * node / (1 + s * 10e3 * 1.5915e-12)
-    np.testing.assert_allclose(gain, expected, rtol=1e-3)
+    np.testing.assert_allclose(gain, inner_loop(frequency), rtol=1e-3)
 
     # check that the hold leaves the operating point alone
     plain = loop_gain.build_deck(loop_gain.parse_loop("tiny=:a:r2.0"), TINY_NESTED, top, None, (20, 1e3, 1e10))
@@ -490,7 +500,7 @@ TINY_OUTER = TINY_LOOP.replace(".ends rx_afe", "g2 b vss a vss 1m\nrb b vss 1k\n
     ".subckt tiny_outer b fb vss\ng3 fb vss b vss 0.2m\n.ends tiny_outer\n"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+@pytest.mark.usefixtures("ngspice")
 def test_ngspice_run_with_the_hold_in_another_subcircuit(tmp_path):
     """Holds the outer path inside its own subcircuit while the inner loop is broken at the rx_afe level."""
     top = TOP + "rpd pd 0 1k\nrop outp 0 1k\nron outn 0 1k\nvdd vdd 0 1\n"
@@ -500,11 +510,7 @@ def test_ngspice_run_with_the_hold_in_another_subcircuit(tmp_path):
     frequency, gain = loop_gain.run_ngspice(deck, held, str(tmp_path), None)
 
     # compare with the inner loop on its own
-    s = 1j * 2 * np.pi * frequency
-    load = 10e3 + 1 / (s * 1.5915e-12)
-    node = 1 / (1 / 100e3 + s * 1.5915e-12 + 1 / load)
-    expected = 1e-3 * node / (1 + s * 10e3 * 1.5915e-12)
-    np.testing.assert_allclose(gain, expected, rtol=1e-3)
+    np.testing.assert_allclose(gain, inner_loop(frequency), rtol=1e-3)
 
     # check that the hold leaves the operating point alone
     plain = loop_gain.build_deck(loop_gain.parse_loop("tiny=:a:r2.0"), TINY_OUTER, top, None, (20, 1e3, 1e10))
@@ -513,7 +519,7 @@ def test_ngspice_run_with_the_hold_in_another_subcircuit(tmp_path):
     assert with_hold == pytest.approx(operating_point(plain, "xdut.a", tmp_path), rel=1e-9)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice on PATH")
+@pytest.mark.usefixtures("ngspice")
 def test_ngspice_resolves_a_loop_far_below_unity(tmp_path):
     """Breaks the tiny loop at a 1000:1 capacitive divider and sweeps it to 100 THz, near -260 dB.
 
