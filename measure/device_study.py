@@ -28,6 +28,8 @@ vwell well 0 {well}
 * inverter held at its own threshold, copied so that its input can be driven
 xbiasn bias bias 0 0 sg13_lv_nmos w={wn}u l={length}u
 xbiasp bias bias vdd well sg13_lv_pmos w={wp}u l={length}u
+* hold the bias node at AC, or the copy's current moves it and halves the drive
+cbias bias 0 1
 vin gate bias dc 0 ac 1
 vdn outn bias 0
 vdp outp bias 0

@@ -1,6 +1,6 @@
 # Bandwidth at typical
 
-The first cut of the whole receiver reached 2.76 GHz at typical, against the specification's 3 GHz. The TIA half alone gives 3.07 GHz, and it sets the chain's bandwidth, because its input node carries 92 fF (photodiode, bump, MCAN and the feedback pair) and an inverter at its own threshold reaches only about 10.9 GHz of g_m/2πC_in.
+The first cut of the whole receiver reached 2.76 GHz at typical, against the specification's 3 GHz. The TIA half alone gives 3.07 GHz, and it sets the chain's bandwidth, because its input node carries 92 fF (photodiode, bump, MCAN and the feedback pair) and an inverter at its own threshold reaches only about 15.1 GHz of g_m/2πC_in with its output held (device study).
 
 ## Attempts
 

@@ -14,7 +14,7 @@ With 1.5 mA per half, the bandwidth at 9 pA/√Hz rose only from 4.0 to 4.6 GHz.
 
 ## Cause
 
-The input node carries about 90 fF (44 fF outside the block) and `out` an estimated 100 fF (28 fF of load plus the MN1 and MP1 gates). An inverter at its own threshold gives only g_m/(2π C_gg) of 10.9 GHz at `typical`. The forward amplifier therefore can't give a gain above 1 beyond about 5 GHz, and the AVCF crossover, A_v/(2π Z_T1 C_in), must stay near 1.5 to 2 GHz to keep its margin. With A_v below 1, the output noise of G_m3 and R_FB is referred to the input multiplied by (sC_in)/A_v instead of divided down. MN1, MP1 and their resistors alone give 5.7 pA/√Hz at Z_T1 = 580 Ω, so R_FB, G_m2 and G_m3 must share what is left.
+The input node carries about 90 fF (44 fF outside the block) and `out` an estimated 100 fF (28 fF of load plus the MN1 and MP1 gates). An inverter at its own threshold gives only g_m/(2π C_in) of 15.1 GHz at `typical` with its output held, and less once its output carries a load like its own input. The forward amplifier therefore can't give a gain above 1 beyond about 5 GHz, and the AVCF crossover, A_v/(2π Z_T1 C_in), must stay near 1.5 to 2 GHz to keep its margin. With A_v below 1, the output noise of G_m3 and R_FB is referred to the input multiplied by (sC_in)/A_v instead of divided down. MN1, MP1 and their resistors alone give 5.7 pA/√Hz at Z_T1 = 580 Ω, so R_FB, G_m2 and G_m3 must share what is left.
 
 ## Fix
 
