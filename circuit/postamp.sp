@@ -18,7 +18,7 @@ xwn1 n1 vss cparasitic c=3f
 xwn2 n2 vss cparasitic c=3f
 .ends postamp
 
-* First stage takes the most current because its input noise adds to the TIA's.
+* First stage, whose input noise adds to the TIA's
 .subckt postamp_ch1 in out vdd vss
 * transconductor, 12 fingers of 1 um
 xmn1 x in vss vss sg13_lv_nmos w=12u l=0.13u ng=12

@@ -33,7 +33,7 @@ The figures below come from `signoff run signoff/receiver.toml` on the schematic
 | Vertical eye, every corner | ≥ 110 mV | 411 mV | closed at `slow_hot` and `slow_cold` | pending |
 | Power, typical | ≤ 12 mW | 11.3 mW | | met |
 | TIA phase margin (AVCF and G_m3 loops) | ≥ 45° | 65.3° | -180° (`slow_cold`) | pending |
-| Stage phase margin (Cherry-Hooper stages and buffer) | ≥ 45° | 69.9° | 69.9° (`typical`) | met |
+| Stage phase margin (Cherry-Hooper stages and buffer) | ≥ 45° | 69.9° | -180° (`slow_cold`, latched) | pending |
 | Cancellation loop phase margin | ≥ 60° | 86.4° | -180° (`slow_cold`) | pending |
 | Start-up settling | ≤ 20 µs | 2.9 µs | 4.7 µs (`fast_cold`) | met |
 | Model bandwidth against the transistors | ≤ 10 % | | | pending, no model yet |

@@ -37,11 +37,11 @@ All figures on this page are from the schematic with estimated wire loads. They 
 | Vertical eye (mV) | ≥ 110 | 411 | 2.7 | -0.04 | 1003 |
 | Power (mW) | ≤ 12 | 11.3 | | | |
 | TIA phase margin (deg) | ≥ 45 | 65.3 | 76.9 | -180 | 47.1 |
-| Stage phase margin (deg) | ≥ 45 | 69.9 | 75.2 | 79.3 | 70.2 |
+| Stage phase margin (deg) | ≥ 45 | 69.9 | 75.2 | -180 | 70.2 |
 | Cancellation loop phase margin (deg) | ≥ 60 | 86.4 | 180 | -180 | 74.8 |
 | Start-up settling (µs) | ≤ 20 | 2.95 | 0.44 | 0.59 | 4.67 |
 
-At `slow_hot` and `slow_cold` the chain is saturated or latched, so the low corner is not found there, and the figures at those corners describe a receiver that does not work. At `slow_hot` the cancellation loop stays below unity gain and prints 180° while it supplies only part of the mean current.
+At `slow_hot` and `slow_cold` the chain is saturated or latched, so the low corner is not found there, and the figures at those corners describe a receiver that does not work. At `slow_hot` the cancellation loop stays below unity gain and prints 180° while it supplies only part of the mean current. The loop benches hold the cancellation loop open at AC while they break another loop, and report -180° for every loop when that held loop has the wrong sign, as it has in the latched chain at `slow_cold`.
 
 Over 30 mismatch samples at typical the output offset spans -3.1 to 3.3 mV, and its mean plus or minus 3σ lies within -4.2 and 5.3 mV (limit ±30 mV). Over 20 samples the supply ripple referred to the input spans 10.2 to 14.4 µA.
 
