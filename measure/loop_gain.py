@@ -595,15 +595,18 @@ def main(argv=None):
         sweep = (args.points, args.start, args.stop)
         decks = {loop.name: build_deck(loop, netlist_text, fixture_lines(args.current), header, sweep)
                  for loop in loops}
+        # loops that hold the same outer loop share one check of it
+        holds = {}
+        for loop in loops:
+            if loop.hold_net:
+                holds.setdefault((loop.hold_path, loop.hold_net, loop.hold_terminals), loop)
         held_decks = {loop.name: build_deck(held_loop(loop), netlist_text, fixture_lines(args.current), header,
                                             (1, args.start, 10 * args.start))
-                      for loop in loops if loop.hold_net}
+                      for loop in holds.values()}
 
         # check that no held loop has latched the operating point
         latched_by = None
-        for loop in loops:
-            if not loop.hold_net:
-                continue
+        for loop in holds.values():
             held = held_loop(loop)
             where = ".".join(held.path) or "rx_afe"
             moved = ", ".join(f"{instance}.{node}" for instance, node in held.terminals)
