@@ -1,9 +1,16 @@
 * Receiver top level
 .subckt rx_afe pd outp outn vdd vss
-xtia pd vcan tiap tian vdd vss tia_pair
-xpost tiap tian pap pan vdd vss postamp
-xbuf pap pan outp outn vdd vss outbuf
+xtia pd vcan tiap tian vbp vbn vdd vss tia_pair
+xpost tiap tian pap pan vbp vbn vdd vss postamp
+xbuf pap pan outp outn vbp vbn vdd vss outbuf
 xloop outp outn vcan vdd vss avg_loop
+xbias vbp vbn vdd vss body_bias
+
+* isolated p-well of each block, ring and buried layer at vdd
+* Kept here because signoff can't extract a drawn cell that holds an isolbox.
+xisotia vbn vdd vss isolbox l=40u w=20u
+xisopost vbn vdd vss isolbox l=60u w=20u
+xisobuf vbn vdd vss isolbox l=20u w=12u
 
 * estimated wire loads between blocks
 xwpd pd vss cparasitic c=4f
@@ -14,4 +21,6 @@ xwpn pan vss cparasitic c=3f
 xwop outp vss cparasitic c=5f
 xwon outn vss cparasitic c=5f
 xwcan vcan vss cparasitic c=5f
+xwbp vbp vss cparasitic c=10f
+xwbn vbn vss cparasitic c=10f
 .ends rx_afe
