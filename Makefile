@@ -7,7 +7,7 @@ empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus setup test typical plots signoff ripple-prbs ripple-nodes device-study clean
+.PHONY: all build build-folder stimulus setup test typical plots signoff ripple-prbs ripple-nodes crossed-corners device-study clean
 
 all: build test
 
@@ -44,6 +44,17 @@ ripple-prbs:
 ripple-nodes:
 	signoff sim $(CONFIG) ripple_nodes --corner typical
 	grep '^node' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
+
+# shortest bench of each block at every process, supply end and temperature end
+CROSSED_BENCHES := ac tia_loop stage_loop cancel_loop startup
+CROSSED_CORNERS := typical,slow_hot,fast_cold,fast_wcs,slow_bcs
+JOBS ?= 4
+crossed-corners: setup
+	status=0; signoff sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		--at vdd=1.08,1.32 --at temp=0,100 --samples 0 -j $(JOBS) --out build/crossed || status=$$?; \
+	cat build/crossed/spec/table.md; \
+	$(PYTHON) measure/crossed_table.py build/crossed/spec/values.csv > build/crossed/crossings.md; \
+	cat build/crossed/crossings.md; exit $$status
 
 device-study:
 	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md
