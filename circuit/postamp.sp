@@ -10,12 +10,6 @@ xp3 p2 outp vbp vbn vdd vss postamp_ch3
 xn1 inn n1 vbp vbn vdd vss postamp_ch1
 xn2 n1 n2 vbp vbn vdd vss postamp_ch2
 xn3 n2 outn vbp vbn vdd vss postamp_ch3
-
-* wire loads between stages
-xwp1 p1 vss cparasitic c=3f
-xwp2 p2 vss cparasitic c=3f
-xwn1 n1 vss cparasitic c=3f
-xwn2 n2 vss cparasitic c=3f
 .ends postamp
 
 * First stage, whose input noise adds to the TIA's
@@ -28,7 +22,6 @@ xmn2 out x vss vbn sg13_lv_nmos w=12u l=0.13u ng=12
 xmp2 out x vdd vbp sg13_lv_pmos w=30u l=0.13u ng=12
 * 840 ohm sets about 2.7x of gain with no peaking
 xrf out x vss rppd w=1u l=3u b=0
-xwx x vss cparasitic c=2f
 .ends postamp_ch1
 
 .subckt postamp_ch2 in out vbp vbn vdd vss
@@ -38,7 +31,6 @@ xmn2 out x vss vbn sg13_lv_nmos w=13u l=0.13u ng=13
 xmp2 out x vdd vbp sg13_lv_pmos w=32.5u l=0.13u ng=13
 * 890 ohm, gain taken here because it lowers the noise figure
 xrf out x vss rppd w=1u l=3.2u b=0
-xwx x vss cparasitic c=2f
 .ends postamp_ch2
 
 * Last stage drives the buffer's low input impedance, so its feedback
@@ -50,5 +42,4 @@ xmn2 out x vss vbn sg13_lv_nmos w=20u l=0.13u ng=20
 xmp2 out x vdd vbp sg13_lv_pmos w=50u l=0.13u ng=20
 * 330 ohm
 xrf out x vss rppd w=1u l=1u b=0
-xwx x vss cparasitic c=2f
 .ends postamp_ch3

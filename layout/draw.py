@@ -1,0 +1,523 @@
+#!/usr/bin/env python3
+"""Layout of the TIA pair and the post-amplifier"""
+
+import argparse
+import os
+import re
+import sys
+
+try:
+    import pya
+except ImportError:
+    import klayout.db as pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+    "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
+    "topmetal1": (126, 0), "nwell": (31, 0), "label": (8, 25),
+}
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
+VIAS = ["via1", "via2", "via3", "via4"]
+
+VIA = 0.19
+PAD = 0.40
+WIRE = 0.30
+GRID = 0.005
+
+
+# Read the sizes from the schematic
+
+class Device:
+    def __init__(self, name, nodes, model, params):
+        self.name, self.nodes, self.model, self.params = name, nodes, model, params
+
+    def size(self, key):
+        return number(self.params[key]) * 1e6
+
+    @property
+    def fingers(self):
+        return int(float(self.params.get("ng", "1")))
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the value '{text}'")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subcircuits(path):
+    lines = []
+    for raw in open(path).read().splitlines()[1:]:
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subcircuits, current = {}, None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = subcircuits[fields[1].lower()] = {"ports": fields[2:], "devices": {}}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            params = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            positional = [field for field in fields[1:] if "=" not in field]
+            current["devices"][keyword] = Device(keyword, positional[:-1], positional[-1].lower(), params)
+    return subcircuits
+
+
+# Geometry
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout, self.cell = layout, cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(pya.DBox(x1, y1, x2, y2))
+
+    def hwire(self, layer, x1, x2, y, width=WIRE):
+        x1, x2 = sorted((x1, x2))
+        self.box(layer, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=WIRE):
+        y1, y2 = sorted((y1, y2))
+        self.box(layer, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
+
+    def via(self, x, y, bottom, top, bottom_pad=True, top_pad=True):
+        """Vias from one metal to another, with pads on every level but the ends left out."""
+        low, high = METALS.index(bottom), METALS.index(top)
+        for level in range(low, high):
+            self.box(VIAS[level], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        for level in range(low, high + 1):
+            if (level == low and not bottom_pad) or (level == high and not top_pad):
+                continue
+            self.box(METALS[level], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.index["label"]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
+
+    def pcell(self, name, params, trans):
+        cell = self.layout.create_cell(name, LIBRARY, {key: value for key, value in params.items()})
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {name}")
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def shapes_of(self, cell, layer, trans):
+        found = []
+        for shape in cell.each_shape(self.layout.layer(*LAYERS[layer])):
+            if shape.is_box() or shape.is_polygon():
+                found.append(shape.dbbox().transformed(trans))
+        return found
+
+
+class Box:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.x2 = sorted((x1, x2))
+        self.y1, self.y2 = sorted((y1, y2))
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    def moved(self, trans):
+        box = pya.DBox(self.x1, self.y1, self.x2, self.y2).transformed(trans)
+        return Box(box.left, box.bottom, box.right, box.top)
+
+
+# Transistors
+
+class Transistor:
+    """One MOS PCell with its source bus, drain bus and gate bar, in a cell of its own.
+
+    The source bus is Metal1 below the active area, the drain bus Metal2 over its middle and
+    the gate bar Metal1 above the fingers. A dummy has every strip and its gate on the source bus.
+    """
+
+    def __init__(self, layout, kind, width, length, fingers, name, dummy=False):
+        self.cell = layout.create_cell(name)
+        canvas = Canvas(layout, self.cell)
+        params = {"w": f"{width:.4g}u", "l": f"{length:.4g}u", "ng": str(fingers)}
+        device = canvas.pcell(kind, params, pya.DTrans())
+
+        # strips and fingers as drawn by the PCell
+        strips = sorted((box for box in canvas.shapes_of(device, "metal1", pya.DTrans())), key=lambda b: b.left)
+        strips = [box for index, box in enumerate(strips) if index == 0 or box.left != strips[index - 1].left]
+        fingers_drawn = sorted(canvas.shapes_of(device, "gatpoly", pya.DTrans()), key=lambda b: b.left)
+        fingers_drawn = [box for index, box in enumerate(fingers_drawn)
+                         if index == 0 or box.left != fingers_drawn[index - 1].left]
+        if len(strips) != fingers + 1 or len(fingers_drawn) != fingers:
+            raise RuntimeError(f"{name}: PCell gave {len(strips)} strips and {len(fingers_drawn)} fingers")
+        top = strips[0].top
+        self.finger = top
+        self.right = max(box.right for box in strips)
+
+        # source bus below the active area
+        sources = strips[0::2] if not dummy else strips
+        drains = strips[1::2] if not dummy else []
+        for strip in sources:
+            canvas.box("metal1", strip.left, -0.5, strip.right, 0)
+        self.source = Box(strips[0].left, -0.8, strips[-1 if dummy else (len(strips) - 1) // 2 * 2].right, -0.5)
+        canvas.box("metal1", self.source.x1, self.source.y1, self.source.x2, self.source.y2)
+
+        # gate bar above the fingers
+        left = fingers_drawn[0].left
+        right = fingers_drawn[-1].right
+        if right - left < 0.6:
+            middle = (left + right) / 2
+            left, right = middle - 0.3, middle + 0.3
+        canvas.box("gatpoly", left, top + 0.17, right, top + 0.49)
+        position = left + 0.08
+        while position + 0.16 <= right - 0.08 + 1e-9:
+            canvas.box("cont", position, top + 0.25, position + 0.16, top + 0.41)
+            position += 0.40
+        self.gate = Box(left, top + 0.20, right, top + 0.46)
+        canvas.box("metal1", self.gate.x1, self.gate.y1, self.gate.x2, self.gate.y2)
+        if dummy:
+            canvas.box("metal1", strips[0].left, top - 0.1, strips[0].right, self.gate.y2)
+            canvas.box("metal1", strips[0].left, self.gate.y1, self.gate.x1, self.gate.y2)
+
+        # drain bus over the middle of the drain strips
+        middle = top / 2
+        self.drain = None
+        self.drain_strips = []
+        for strip in drains:
+            x = (strip.left + strip.right) / 2
+            canvas.box("metal1", x - 0.105, middle - 0.145, x + 0.105, middle + 0.145)
+            canvas.box("via1", x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
+            self.drain_strips.append(Box(strip.left, 0, strip.right, top))
+        if drains:
+            first = (drains[0].left + drains[0].right) / 2
+            last = (drains[-1].left + drains[-1].right) / 2
+            self.drain = Box(first - 0.15, middle - 0.15, last + 0.15, middle + 0.15)
+            canvas.box("metal2", self.drain.x1, self.drain.y1, self.drain.x2, self.drain.y2)
+
+
+class Placed:
+    """A transistor placed in a parent, with its buses in the parent's coordinates."""
+
+    def __init__(self, canvas, transistor, trans):
+        canvas.cell.insert(pya.DCellInstArray(transistor.cell.cell_index(), trans))
+        self.transistor = transistor
+        self.gate = transistor.gate.moved(trans)
+        self.source = transistor.source.moved(trans)
+        self.drain = transistor.drain.moved(trans) if transistor.drain else None
+        self.drain_strips = [strip.moved(trans) for strip in transistor.drain_strips]
+        span = Box(0, 0, transistor.right, 0).moved(trans)
+        self.x1, self.x2 = span.x1, span.x2
+
+
+def mos_params(device):
+    return device.size("w"), device.size("l"), device.fingers
+
+
+def nmos_row(layout, canvas, device, x, name, dummy=False):
+    width, length, fingers = mos_params(device)
+    transistor = Transistor(layout, "nmos", width, length, fingers, name, dummy)
+    return Placed(canvas, transistor, pya.DTrans(pya.DVector(snap(x), 0)))
+
+
+def pmos_row(layout, canvas, device, x, top, name, dummy=False):
+    """PMOS mirrored so that its source bus is above and its gate bar below, active top at top."""
+    width, length, fingers = mos_params(device)
+    transistor = Transistor(layout, "pmos", width, length, fingers, name, dummy)
+    return Placed(canvas, transistor, pya.DTrans(pya.DTrans.M0, pya.DVector(snap(x), snap(top))))
+
+
+def pcell_width(device):
+    """Width of a MOS PCell from its finger count and length, as the kit draws it."""
+    width, length, fingers = mos_params(device)
+    return fingers * (length + 0.38) + 0.30
+
+
+# Resistors and capacitors
+
+class Resistor:
+    """A poly resistor lying along x, centred at (x, y), with its two Metal1 pads."""
+
+    def __init__(self, canvas, device, x, y):
+        width, length = device.size("w"), device.size("l")
+        kind = {"rppd": "rppd", "rsil": "rsil"}[device.model]
+        params = {"w": f"{width:.4g}u", "l": f"{length:.4g}u"}
+        if kind == "rppd":
+            params["b"] = "0"
+        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(snap(x + length / 2), snap(y - width / 2)))
+        cell = canvas.pcell(kind, params, trans)
+        pads = sorted(canvas.shapes_of(cell, "metal1", trans), key=lambda b: b.left)
+        pads = [pad for index, pad in enumerate(pads) if index == 0 or pad.left != pads[index - 1].left]
+        if len(pads) != 2:
+            raise RuntimeError(f"{device.name}: PCell gave {len(pads)} pads")
+        self.pads = [Box(pad.left, pad.bottom, pad.right, pad.top) for pad in pads]
+        self.length = length
+
+
+# Common pieces of a block
+
+class Column:
+    def __init__(self, nmos, pmos, gate, drain):
+        self.nmos, self.pmos, self.gate_net, self.drain_net = nmos, pmos, gate, drain
+
+    @property
+    def gate_x(self):
+        return max(self.nmos.gate.x1, self.pmos.gate.x1) + 0.25
+
+    @property
+    def drain_x(self):
+        return min(self.nmos.drain.x2, self.pmos.drain.x2) - 0.15
+
+
+def column_lines(canvas, column, top_extra=None):
+    """Metal3 gate and drain lines of an inverter column; the drain line may run on up to top_extra."""
+    gate_x, drain_x = column.gate_x, column.drain_x
+    canvas.via(gate_x, column.nmos.gate.cy, "metal1", "metal3", bottom_pad=False)
+    canvas.via(gate_x, column.pmos.gate.cy, "metal1", "metal3", bottom_pad=False)
+    canvas.vwire("metal3", gate_x, column.nmos.gate.cy, column.pmos.gate.cy)
+    canvas.via(drain_x, column.nmos.drain.cy, "metal2", "metal3", bottom_pad=False)
+    canvas.via(drain_x, column.pmos.drain.cy, "metal2", "metal3", bottom_pad=False)
+    top = column.pmos.drain.cy if top_extra is None else top_extra
+    canvas.vwire("metal3", drain_x, column.nmos.drain.cy, top)
+
+
+def track(canvas, x1, x2, y):
+    """Metal4 track between two Metal3 lines."""
+    canvas.via(x1, y, "metal3", "metal4")
+    canvas.via(x2, y, "metal3", "metal4")
+    canvas.hwire("metal4", x1, x2, y)
+
+
+def rail_stubs(canvas, placed, rail_y, rail):
+    """Short Metal1 stubs from a source bus to a Metal2 rail, with a Via1 on each."""
+    bus = placed.source
+    step = 1.2
+    count = max(1, int((bus.x2 - bus.x1 - 0.3) / step) + 1)
+    for k in range(count):
+        x = bus.x1 + 0.15 + k * step
+        if x + 0.15 > bus.x2:
+            break
+        canvas.vwire("metal1", x, bus.cy, rail_y, width=0.3)
+        canvas.via(x, rail_y, "metal1", "metal2", bottom_pad=True, top_pad=False)
+
+
+def resistor_to_line(canvas, pad, line_x):
+    """Join a resistor pad to a Metal3 line through a Metal3 jog."""
+    x, y = pad.cx, pad.cy
+    canvas.via(x, y, "metal1", "metal3", bottom_pad=False)
+    canvas.hwire("metal3", x, line_x, y)
+
+
+def plain_nwell_tap(canvas, x1, x2, y):
+    """N+ tap strip of raw Activ, Cont and Metal1 in an n-well."""
+    canvas.box("activ", x1, y - 0.25, x2, y + 0.25)
+    position = x1 + 0.17
+    while position + 0.16 <= x2 - 0.17 + 1e-9:
+        canvas.box("cont", position, y - 0.08, position + 0.16, y + 0.08)
+        position += 0.40
+    canvas.box("metal1", x1 + 0.1, y - 0.15, x2 - 0.1, y + 0.15)
+
+
+def pwell_tap(canvas, x1, x2, y):
+    """P+ tap strip of raw Activ, pSD, Cont and Metal1 inside the isolated p-well."""
+    plain_nwell_tap(canvas, x1, x2, y)
+    canvas.box("psd", x1 - 0.2, y - 0.45, x2 + 0.2, y + 0.45)
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", default=["postamp", "tia_pair"])
+    parser.add_argument("--output", default=os.path.join(ROOT, "build", "layout"))
+    parser.add_argument("--circuits", default=os.path.join(ROOT, "circuit"))
+    parser.add_argument("--png", default=None, help="folder for a picture of each cell")
+    return parser.parse_args(argv)
+
+
+# Block frame
+
+class Frame:
+    """Rows, rails, wells and tracks of a block, from its largest fingers."""
+
+    def __init__(self, nmos_finger, pmos_finger):
+        self.nmos_gate_top = nmos_finger + 0.49
+        self.vss_rail = -1.3
+        self.vbn_tap = -2.3
+        self.box_bottom = -4.6
+        self.box_top = snap(self.nmos_gate_top + 2.4)
+        self.nwell_bottom = self.box_top + 2.2
+        self.pmos_top = snap(self.nwell_bottom + 0.8 + pmos_finger)
+        self.vdd_rail = self.pmos_top + 1.3
+        self.vbp_tap = self.pmos_top + 2.3
+        self.nwell_top = self.pmos_top + 3.1
+        self.resistor_row = self.nwell_top + 2.0
+        self.ptap = self.box_bottom - 2.0
+        gap = (self.pmos_top - pmos_finger - 0.5) - self.nmos_gate_top
+        self.tracks = [snap(self.nmos_gate_top + 0.7 + 0.8 * k) for k in range(int((gap - 1.0) / 0.8) + 1)]
+
+
+def dummy_like(device):
+    width, length, fingers = mos_params(device)
+    return Device(device.name + "_dummy", [], device.model,
+                  {"w": f"{2 * width / fingers:.4g}u", "l": f"{length:.4g}u", "ng": "2"})
+
+
+def isolbox(canvas, x1, y1, x2, y2):
+    """Isolated p-well with its contact ring, outer n-well edges at the given box."""
+    length, width = snap(x2 - x1), snap(y2 - y1)
+    canvas.pcell("isolbox", {"l": f"{length:.4g}u", "w": f"{width:.4g}u", "cont_ring": "O"},
+                 pya.DTrans(pya.DVector(snap(x1 + 1.05), snap(y1 + 1.05))))
+    return length, width
+
+
+def frame_top(canvas, frame, x1, x2, pwell_x1, pwell_x2, nwell_boxes):
+    """Rails, taps, wells, isolated p-well and substrate tie common to both halves."""
+    # isolated p-well and its ring at vdd
+    box = isolbox(canvas, x1, frame.box_bottom, x2, frame.box_top)
+    ring_x = x1 + 0.51
+    for x in (ring_x, x2 - 0.51):
+        canvas.via(x, frame.box_top - 1.5, "metal1", "metal2", bottom_pad=False)
+        canvas.vwire("metal2", x, frame.box_top - 1.5, frame.vdd_rail)
+    canvas.hwire("metal2", ring_x, x2 - 0.51, frame.vdd_rail, width=0.4)
+
+    # vss rail and p-well tap inside the box
+    canvas.hwire("metal2", pwell_x1, pwell_x2, frame.vss_rail, width=0.4)
+    pwell_tap(canvas, pwell_x1, pwell_x2, frame.vbn_tap)
+
+    # PMOS n-wells and their vbp tap
+    for well in nwell_boxes:
+        canvas.box("nwell", well.x1, frame.nwell_bottom, well.x2, frame.nwell_top)
+        plain_nwell_tap(canvas, well.x1 + 0.5, well.x2 - 0.5, frame.vbp_tap)
+
+    # substrate tie at vss below the box
+    tie_x = x1 + 2.0
+    canvas.pcell("ptap1", {"w": "1u", "l": "1u"}, pya.DTrans(pya.DVector(snap(tie_x - 0.5), snap(frame.ptap - 0.5))))
+    canvas.via(tie_x, frame.ptap, "metal1", "metal2", bottom_pad=False)
+    canvas.vwire("metal2", tie_x, frame.ptap, frame.vss_rail)
+    return box
+
+
+# Post-amplifier
+
+def draw_postamp(layout, circuits):
+    subcircuits = read_subcircuits(os.path.join(circuits, "postamp.sp"))
+    stages = [subcircuits[f"postamp_ch{k}"]["devices"] for k in (1, 2, 3)]
+    columns_of = [[(stage["xmn1"], stage["xmp1"]), (stage["xmn2"], stage["xmp2"])] for stage in stages]
+    nmos_finger = max(mos_params(n)[0] / mos_params(n)[2] for stage in columns_of for n, _ in stage)
+    pmos_finger = max(mos_params(p)[0] / mos_params(p)[2] for stage in columns_of for _, p in stage)
+    frame = Frame(nmos_finger, pmos_finger)
+    top = layout.create_cell("postamp")
+    half_cell = layout.create_cell("postamp_half")
+    half = Canvas(layout, half_cell)
+
+    # outer dummies, then one column for each inverter from the input inward
+    first_n, first_p = columns_of[0][0]
+    x = 2.5
+    dummy_n = nmos_row(layout, half, dummy_like(first_n), x, "postamp_dummy_n", dummy=True)
+    dummy_p = pmos_row(layout, half, dummy_like(first_p), x, frame.pmos_top, "postamp_dummy_p", dummy=True)
+    rail_stubs(half, dummy_n, frame.vss_rail, "vss")
+    rail_stubs(half, dummy_p, frame.vdd_rail, "vdd")
+    x = max(dummy_n.x2, dummy_p.x2) + 1.2
+    columns = []
+    for index, stage in enumerate(columns_of):
+        for position, (n_device, p_device) in enumerate(stage):
+            name = f"postamp_ch{index + 1}_{position + 1}"
+            nmos = nmos_row(layout, half, n_device, x, name + "_n")
+            pmos = pmos_row(layout, half, p_device, x, frame.pmos_top, name + "_p")
+            rail_stubs(half, nmos, frame.vss_rail, "vss")
+            rail_stubs(half, pmos, frame.vdd_rail, "vdd")
+            columns.append(Column(nmos, pmos, None, None))
+            x = max(nmos.x2, pmos.x2) + 1.6
+    half_width = snap(x + 1.0)
+
+    # gate and drain lines, stage wiring and feedback resistors
+    for index, stage in enumerate(stages):
+        first, second = columns[2 * index], columns[2 * index + 1]
+        column_lines(half, first, top_extra=frame.resistor_row)
+        column_lines(half, second, top_extra=frame.resistor_row)
+        track(half, first.drain_x, second.gate_x, frame.tracks[0])
+        if index + 1 < len(stages):
+            track(half, second.drain_x, columns[2 * index + 2].gate_x, frame.tracks[0])
+        resistor = Resistor(half, stage["xrf"], (first.drain_x + second.drain_x) / 2, frame.resistor_row)
+        resistor_to_line(half, resistor.pads[0], first.drain_x)
+        resistor_to_line(half, resistor.pads[1], second.drain_x)
+
+    # both halves, the signal side on the left
+    canvas = Canvas(layout, top)
+    left = pya.DTrans(pya.DVector(-half_width, 0))
+    right = pya.DTrans(pya.DTrans.M90, pya.DVector(half_width, 0))
+    for trans in (left, right):
+        top.insert(pya.DCellInstArray(half_cell.cell_index(), trans))
+    edge = half_width
+    nwell = Box(-edge + 1.5, 0, edge - 1.5, 0)
+    box = frame_top(canvas, frame, -edge - 0.5, edge + 0.5, -edge + 1.5, edge - 1.5, [nwell])
+
+    # port labels on Metal1
+    entry, exit_ = columns[0], columns[-1]
+    for trans, suffix in ((left, "p"), (right, "n")):
+        gate = entry.nmos.gate.moved(trans)
+        canvas.label("in" + suffix, gate.cx, gate.cy)
+        strip = exit_.nmos.drain_strips[0].moved(trans)
+        canvas.label("out" + suffix, strip.cx, strip.cy)
+    canvas.label("vss", dummy_n.source.moved(left).cx, dummy_n.source.moved(left).cy)
+    canvas.label("vdd", dummy_p.source.moved(left).cx, dummy_p.source.moved(left).cy)
+    canvas.label("vbn", 0, frame.vbn_tap)
+    canvas.label("vbp", 0, frame.vbp_tap)
+    return top, box
+
+
+# Write the cells
+
+DRAWERS = {"postamp": draw_postamp}
+
+
+def picture(path, layout, cell):
+    view = pya.LayoutView()
+    view.load_layout_from(layout) if hasattr(view, "load_layout_from") else None
+    return view
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
+    os.makedirs(args.output, exist_ok=True)
+    sizes = {}
+    for name in args.cells:
+        if name not in DRAWERS:
+            print(f"draw: no drawing for cell {name}", file=sys.stderr)
+            return 1
+        layout = pya.Layout()
+        layout.technology_name = TECHNOLOGY
+        layout.dbu = 0.001
+        print(f"draw: {name}")
+        top, box = DRAWERS[name](layout, args.circuits)
+        for cell in list(layout.each_cell()):
+            if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
+                cell.delete()
+        path = os.path.join(args.output, f"{name}.gds")
+        layout.write(path)
+        bounds = top.dbbox()
+        sizes[name] = box
+        print(f"draw: {path}, {bounds.width():.2f} x {bounds.height():.2f} um, isolbox l={box[0]:.4g}u w={box[1]:.4g}u")
+    return 0
+
+
+if __name__ == "__main__" or "cells" in globals():
+    sys.exit(main(globals()["cells"].split(",") if "cells" in globals() else None))
