@@ -8,8 +8,8 @@ xbias vbp vbn vdd vss body_bias
 
 * isolated p-well of each block, ring and buried layer at vdd
 * Kept here because signoff can't extract a drawn cell that holds an isolbox.
-xisotia vbn vdd vss isolbox l=40u w=20u
-xisopost vbn vdd vss isolbox l=60u w=20u
+xisotia vbn vdd vss isolbox l=110.3u w=9.55u
+xisopost vbn vdd vss isolbox l=108.3u w=8.49u
 xisobuf vbn vdd vss isolbox l=20u w=12u
 
 * estimated wire loads between blocks

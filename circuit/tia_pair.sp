@@ -11,16 +11,13 @@ xref ref tian vbp vbn vdd vss tia_pair_half
 * source because a body at vdd would add the R_C drop to the threshold.
 xmcan pd vcan cs cs sg13_lv_pmos w=8u l=0.13u ng=4
 xrc vdd cs vss rppd w=0.5u l=4.59u b=0
-xwcs cs vss cparasitic c=1f
 
 * replica input load
 xmdum ref vdd cd cd sg13_lv_pmos w=8u l=0.13u ng=4
 xrcd vdd cd vss rppd w=0.5u l=4.59u b=0
-xwcd cd vss cparasitic c=1f
 
 * stand-in for the photodiode and bump (40 fF) and the pd wire (4 fF)
 xcref ref vss cap_cmim w=5.1u l=5.1u
-xwref ref vss cparasitic c=4f
 .ends tia_pair
 
 .subckt tia_pair_half in out vbp vbn vdd vss
@@ -49,10 +46,4 @@ xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
 xrfb out x vss rsil w=1u l=32.9u b=0
 
-* wire loads
-xwin in vss cparasitic c=2f
-xwx x vss cparasitic c=2f
-xwout out vss cparasitic c=2f
-xwsn sn vss cparasitic c=1f
-xwsp sp vss cparasitic c=1f
 .ends tia_pair_half

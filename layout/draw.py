@@ -381,22 +381,26 @@ def dummy_like(device):
 
 
 def isolbox(canvas, x1, y1, x2, y2):
-    """Isolated p-well with its contact ring, outer n-well edges at the given box."""
+    """Isolated p-well with its contact ring, outer n-well edges at the given box.
+
+    Returns the PCell's l and w and the centres of the ring's two vertical Metal1 sides.
+    """
     length, width = snap(x2 - x1), snap(y2 - y1)
-    canvas.pcell("isolbox", {"l": f"{length:.4g}u", "w": f"{width:.4g}u", "cont_ring": "O"},
-                 pya.DTrans(pya.DVector(snap(x1 + 1.05), snap(y1 + 1.05))))
-    return length, width
+    trans = pya.DTrans(pya.DVector(snap(x1 + 1.05), snap(y1 + 1.05)))
+    cell = canvas.pcell("isolbox", {"l": f"{length:.4g}u", "w": f"{width:.4g}u", "cont_ring": "O"}, trans)
+    sides = sorted((box for box in canvas.shapes_of(cell, "metal1", trans) if box.height() > box.width()),
+                   key=lambda box: box.left)
+    return length, width, [box.center().x for box in (sides[0], sides[-1])]
 
 
-def frame_top(canvas, frame, x1, x2, pwell_x1, pwell_x2, nwell_boxes):
+def frame_top(canvas, frame, x1, x2, pwell_x1, pwell_x2, nwell_boxes, tie_x):
     """Rails, taps, wells, isolated p-well and substrate tie common to both halves."""
     # isolated p-well and its ring at vdd
-    box = isolbox(canvas, x1, frame.box_bottom, x2, frame.box_top)
-    ring_x = x1 + 0.51
-    for x in (ring_x, x2 - 0.51):
+    length, width, ring = isolbox(canvas, x1, frame.box_bottom, x2, frame.box_top)
+    for x in ring:
         canvas.via(x, frame.box_top - 1.5, "metal1", "metal2", bottom_pad=False)
         canvas.vwire("metal2", x, frame.box_top - 1.5, frame.vdd_rail)
-    canvas.hwire("metal2", ring_x, x2 - 0.51, frame.vdd_rail, width=0.4)
+    canvas.hwire("metal2", ring[0], ring[1], frame.vdd_rail, width=0.4)
 
     # vss rail and p-well tap inside the box
     canvas.hwire("metal2", pwell_x1, pwell_x2, frame.vss_rail, width=0.4)
@@ -408,11 +412,10 @@ def frame_top(canvas, frame, x1, x2, pwell_x1, pwell_x2, nwell_boxes):
         plain_nwell_tap(canvas, well.x1 + 0.5, well.x2 - 0.5, frame.vbp_tap)
 
     # substrate tie at vss below the box
-    tie_x = x1 + 2.0
     canvas.pcell("ptap1", {"w": "1u", "l": "1u"}, pya.DTrans(pya.DVector(snap(tie_x - 0.5), snap(frame.ptap - 0.5))))
     canvas.via(tie_x, frame.ptap, "metal1", "metal2", bottom_pad=False)
     canvas.vwire("metal2", tie_x, frame.ptap, frame.vss_rail)
-    return box
+    return length, width
 
 
 # Post-amplifier
@@ -468,7 +471,7 @@ def draw_postamp(layout, circuits):
         top.insert(pya.DCellInstArray(half_cell.cell_index(), trans))
     edge = half_width
     nwell = Box(-edge + 1.5, 0, edge - 1.5, 0)
-    box = frame_top(canvas, frame, -edge - 0.5, edge + 0.5, -edge + 1.5, edge - 1.5, [nwell])
+    box = frame_top(canvas, frame, -edge - 0.5, edge + 0.5, -edge + 1.5, edge - 1.5, [nwell], -edge + 1.5)
 
     # port labels on Metal1
     entry, exit_ = columns[0], columns[-1]
@@ -484,15 +487,179 @@ def draw_postamp(layout, circuits):
     return top, box
 
 
+# TIA pair
+
+def mim_to_line(canvas, device, x, y, line_x, line_top, vss_y):
+    """Replica MIM with its lower left corner at (x, y), top plate to a Metal3 line and bottom plate to vss."""
+    width, length = device.size("w"), device.size("l")
+    canvas.pcell("cmim", {"w": f"{width:.4g}u", "l": f"{length:.4g}u"}, pya.DTrans(pya.DVector(snap(x), snap(y))))
+
+    # top plate over to a TopVia1 on the line's side
+    middle = y + length / 2
+    via_x = x - 2.2
+    canvas.box("topmetal1", via_x - 0.84, middle - 0.82, x + width - 0.03, middle + 0.82)
+    canvas.box("topvia1", via_x - 0.21, middle - 0.21, via_x + 0.21, middle + 0.21)
+    canvas.box("metal5", via_x - 0.41, middle - 0.41, via_x + 0.41, middle + 0.41)
+    canvas.via(via_x, middle, "metal3", "metal5", top_pad=False)
+    canvas.hwire("metal3", via_x, line_x, middle)
+    canvas.vwire("metal3", line_x, middle, line_top)
+
+    # bottom plate out to the other side and up to the vss rail
+    canvas.box("metal5", x + width + 0.6, middle - 0.4, x + width + 2.2, middle + 0.4)
+    canvas.via(x + width + 1.8, middle, "metal2", "metal5", top_pad=False)
+    canvas.vwire("metal2", x + width + 1.8, middle, vss_y)
+
+
+def mean_current_source(layout, canvas, name, device, resistor_device, x, frame):
+    """MCAN or its dummy in an n-well of its own tapped to its source, with R_C above it."""
+    pmos = pmos_row(layout, canvas, device, x, frame.pmos_top, name)
+    well = Box(pmos.x1 - 0.7, frame.nwell_bottom, pmos.x2 + 0.7, frame.nwell_top)
+    canvas.box("nwell", well.x1, well.y1, well.x2, well.y2)
+    plain_nwell_tap(canvas, well.x1 + 0.5, well.x2 - 0.5, frame.vbp_tap)
+
+    # source line up to R_C, joined to the well tap on the way
+    source_x = pmos.drain.x2 - 0.15
+    canvas.via(source_x, pmos.source.cy, "metal1", "metal3", bottom_pad=False)
+    canvas.via(source_x, frame.vbp_tap, "metal1", "metal3", bottom_pad=False)
+    canvas.vwire("metal3", source_x, pmos.source.cy, frame.resistor_row)
+    resistor = Resistor(canvas, resistor_device, source_x + resistor_device.size("l") / 2 + 1.2, frame.resistor_row)
+    resistor_to_line(canvas, resistor.pads[0], source_x)
+    supply = resistor.pads[1]
+    canvas.via(supply.cx, supply.cy, "metal1", "metal2", bottom_pad=False)
+    canvas.vwire("metal2", supply.cx, supply.cy, frame.vdd_rail)
+
+    # drain line down to the input track
+    drain_x = pmos.drain.x2 - 0.15
+    canvas.via(drain_x, pmos.drain.cy, "metal2", "metal3", bottom_pad=False)
+    canvas.vwire("metal3", drain_x, pmos.drain.cy, frame.tracks[0])
+    canvas.via(drain_x, frame.tracks[0], "metal3", "metal4")
+    return pmos, drain_x
+
+
+def draw_tia_pair(layout, circuits):
+    subcircuits = read_subcircuits(os.path.join(circuits, "tia_pair.sp"))
+    pair = subcircuits["tia_pair"]["devices"]
+    half_devices = subcircuits["tia_pair_half"]["devices"]
+    pairs = [(half_devices["xmn1"], half_devices["xmp1"]), (half_devices["xmn2"], half_devices["xmp2"]),
+             (half_devices["xmn3"], half_devices["xmp3"])]
+    nmos_finger = max(mos_params(n)[0] / mos_params(n)[2] for n, _ in pairs)
+    pmos_finger = max([mos_params(p)[0] / mos_params(p)[2] for _, p in pairs]
+                      + [mos_params(pair[name])[0] / mos_params(pair[name])[2] for name in ("xmcan", "xmdum")])
+    frame = Frame(nmos_finger, pmos_finger)
+    top = layout.create_cell("tia_pair")
+    half_cell = layout.create_cell("tia_pair_half")
+    half = Canvas(layout, half_cell)
+
+    # slot for MCAN or its dummy at the outer end, then the outer dummies
+    slot = max(pcell_width(pair["xmcan"]), pair["xrc"].size("l") + 2.0) + 4.0
+    first_n, first_p = pairs[0]
+    x = slot + 2.5
+    dummy_n = nmos_row(layout, half, dummy_like(first_n), x, "tia_pair_dummy_n", dummy=True)
+    dummy_p = pmos_row(layout, half, dummy_like(first_p), x, frame.pmos_top, "tia_pair_dummy_p", dummy=True)
+    rail_stubs(half, dummy_n, frame.vss_rail, "vss")
+    rail_stubs(half, dummy_p, frame.vdd_rail, "vdd")
+    nwell_start = x - 1.0
+    x = max(dummy_n.x2, dummy_p.x2) + 1.2
+
+    # feedback pair, G_m2 and G_m3 from the outside in
+    columns = []
+    for index, (n_device, p_device) in enumerate(pairs):
+        name = f"tia_pair_{n_device.name[2:]}"
+        nmos = nmos_row(layout, half, n_device, x, name + "_n")
+        pmos = pmos_row(layout, half, p_device, x, frame.pmos_top, name + "_p")
+        if index > 0:
+            rail_stubs(half, nmos, frame.vss_rail, "vss")
+            rail_stubs(half, pmos, frame.vdd_rail, "vdd")
+        columns.append(Column(nmos, pmos, None, None))
+        x = max(nmos.x2, pmos.x2) + 1.6
+    half_width = snap(x + 1.0)
+    feedback, input_stage, output_stage = columns
+    second_row = frame.resistor_row + 3.0
+
+    # column lines, input track (in) and x track, then the out track
+    column_lines(half, feedback)
+    column_lines(half, input_stage, top_extra=second_row)
+    column_lines(half, output_stage, top_extra=second_row)
+    track(half, feedback.drain_x, input_stage.gate_x, frame.tracks[0])
+    track(half, input_stage.drain_x, output_stage.gate_x, frame.tracks[0])
+    track(half, feedback.gate_x, output_stage.drain_x, frame.tracks[1])
+
+    # R_FB in the second resistor row, kept inside the half
+    rfb = half_devices["xrfb"]
+    centre = min((input_stage.drain_x + output_stage.drain_x) / 2, half_width - rfb.size("l") / 2 - 1.5)
+    resistor = Resistor(half, rfb, centre, second_row)
+    resistor_to_line(half, resistor.pads[0], input_stage.drain_x)
+    resistor_to_line(half, resistor.pads[1], output_stage.drain_x)
+
+    # R_SP from vdd to the feedback PMOS source
+    sp_x = feedback.pmos.source.cx
+    half.via(sp_x, feedback.pmos.source.cy, "metal1", "metal3", bottom_pad=False)
+    half.vwire("metal3", sp_x, feedback.pmos.source.cy, frame.resistor_row)
+    rsp = half_devices["xrsp"]
+    resistor = Resistor(half, rsp, sp_x + rsp.size("l") / 2 + 1.2, frame.resistor_row)
+    resistor_to_line(half, resistor.pads[0], sp_x)
+    supply = resistor.pads[1]
+    half.via(supply.cx, supply.cy, "metal1", "metal2", bottom_pad=False)
+    half.vwire("metal2", supply.cx, supply.cy, frame.vdd_rail)
+
+    # R_SN from the feedback NMOS source to vss below the box
+    sn_x = feedback.nmos.source.cx
+    half.via(sn_x, feedback.nmos.source.cy, "metal1", "metal3", bottom_pad=False)
+    half.vwire("metal3", sn_x, feedback.nmos.source.cy, frame.ptap)
+    rsn = half_devices["xrsn"]
+    resistor = Resistor(half, rsn, sn_x + rsn.size("l") / 2 + 1.2, frame.ptap)
+    resistor_to_line(half, resistor.pads[0], sn_x)
+    ground = resistor.pads[1]
+    half.via(ground.cx, ground.cy, "metal1", "metal2", bottom_pad=False)
+    half.hwire("metal2", ground.cx, half_width, frame.ptap)
+
+    # MCAN on the signal side, its dummy with the replica MIM on the other
+    left = pya.DTrans(pya.DVector(-half_width, 0))
+    right = pya.DTrans(pya.DTrans.M90, pya.DVector(half_width, 0))
+    mcan_cell = layout.create_cell("tia_pair_mcan")
+    mcan_canvas = Canvas(layout, mcan_cell)
+    mcan, mcan_drain_x = mean_current_source(layout, mcan_canvas, "tia_pair_mcan_p", pair["xmcan"], pair["xrc"],
+                                             1.2, frame)
+    half.hwire("metal4", mcan_drain_x, feedback.drain_x, frame.tracks[0])
+    dummy_cell = layout.create_cell("tia_pair_mdum")
+    dummy_canvas = Canvas(layout, dummy_cell)
+    mdum, ref_x = mean_current_source(layout, dummy_canvas, "tia_pair_mdum_p", pair["xmdum"], pair["xrcd"], 1.2,
+                                      frame)
+    gate_x = mdum.gate.x1 + 0.25
+    dummy_canvas.via(gate_x, mdum.gate.cy, "metal1", "metal3", bottom_pad=False)
+    dummy_canvas.vwire("metal3", gate_x, mdum.gate.cy, frame.vdd_rail)
+    dummy_canvas.via(gate_x, frame.vdd_rail, "metal2", "metal3", bottom_pad=False)
+    capacitor = pair["xcref"]
+    mim_y = frame.ptap - 2.0 - capacitor.size("l")
+    mim_to_line(dummy_canvas, capacitor, ref_x + 4.0, mim_y, ref_x, frame.tracks[0], frame.vss_rail)
+    for cell, trans in ((half_cell, left), (half_cell, right), (mcan_cell, left), (dummy_cell, right)):
+        top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    # wells, rails and taps common to both halves
+    canvas = Canvas(layout, top)
+    edge = half_width
+    nwell = Box(-edge + nwell_start, 0, edge - nwell_start, 0)
+    box = frame_top(canvas, frame, -edge - 0.5, edge + 0.5, -edge + 1.5, edge - 1.5, [nwell], 0.0)
+
+    # port labels on Metal1
+    canvas.label("pd", *centre_of(feedback.nmos.drain_strips[0].moved(left)))
+    canvas.label("vcan", *centre_of(mcan.gate.moved(left)))
+    canvas.label("tiap", *centre_of(output_stage.nmos.drain_strips[0].moved(left)))
+    canvas.label("tian", *centre_of(output_stage.nmos.drain_strips[0].moved(right)))
+    canvas.label("vss", *centre_of(dummy_n.source.moved(left)))
+    canvas.label("vdd", *centre_of(dummy_p.source.moved(left)))
+    canvas.label("vbn", 0, frame.vbn_tap)
+    canvas.label("vbp", 0, frame.vbp_tap)
+    return top, box
+
+
+def centre_of(box):
+    return box.cx, box.cy
+
+
 # Write the cells
 
-DRAWERS = {"postamp": draw_postamp}
-
-
-def picture(path, layout, cell):
-    view = pya.LayoutView()
-    view.load_layout_from(layout) if hasattr(view, "load_layout_from") else None
-    return view
+DRAWERS = {"postamp": draw_postamp, "tia_pair": draw_tia_pair}
 
 
 def main(argv=None):
