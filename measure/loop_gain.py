@@ -36,6 +36,22 @@ class Loop:
     hold_path: tuple = None
 
 
+@dataclass(frozen=True)
+class Selector:
+    """Terminals picked by what they connect to, for flat netlists whose instances are renumbered.
+
+    Every terminal on the loop's net (node `node` only, if given) of an element of model `model`
+    that also has another terminal on `other`.
+    """
+    model: str
+    node: int
+    other: str
+
+    def __str__(self):
+        node = "" if self.node is None else f".{self.node}"
+        return f"{self.model}{node}~{self.other}"
+
+
 @dataclass
 class Subckt:
     name: str
@@ -46,17 +62,33 @@ class Subckt:
 ARGUMENT = re.compile(r"^([A-Za-z]\w*)=([^:=@\s]*):([^:=@\s.]+):([^:=@\s]+)"
                       r"(?:@(?:([^:=@\s]*):)?([^:=@\s.]+):([^:=@\s]+))?$")
 TERMINAL = re.compile(r"^([A-Za-z][\w]*)\.(\d+)$")
-FORM = "NAME=INSTANCE_PATH:NET:INSTANCE.NODE[,...][@[HOLD_PATH:]HOLD_NET:INSTANCE.NODE[,...]]"
+SELECTOR = re.compile(r"^([A-Za-z][\w]*)(?:\.(\d+))?~(\w+)$")
+FORM = ("NAME=INSTANCE_PATH:NET:TERMINAL[,...][@[HOLD_PATH:]HOLD_NET:TERMINAL[,...]][|...], "
+        "TERMINAL being INSTANCE.NODE or MODEL[.NODE]~OTHER_NET")
 
 
 def parse_terminals(name, terminals):
     moved = []
     for item in terminals.split(","):
         terminal = TERMINAL.match(item)
-        if not terminal:
-            raise LoopError(f"{name}: terminal '{item}' is not INSTANCE.NODE_INDEX")
-        moved.append((terminal.group(1).lower(), int(terminal.group(2))))
+        selector = SELECTOR.match(item)
+        if terminal:
+            moved.append((terminal.group(1).lower(), int(terminal.group(2))))
+        elif selector:
+            node = None if selector.group(2) is None else int(selector.group(2))
+            moved.append(Selector(selector.group(1).lower(), node, selector.group(3).lower()))
+        else:
+            raise LoopError(f"{name}: terminal '{item}' is not INSTANCE.NODE_INDEX or MODEL[.NODE_INDEX]~NET")
     return tuple(moved)
+
+
+def named(terminals):
+    return {terminal[0] for terminal in terminals if not isinstance(terminal, Selector)}
+
+
+def describe(terminals):
+    return ", ".join(str(terminal) if isinstance(terminal, Selector) else f"{terminal[0]}.{terminal[1]}"
+                     for terminal in terminals)
 
 
 def parse_path(name, path):
@@ -64,6 +96,14 @@ def parse_path(name, path):
     if any(not re.fullmatch(r"[xX]\w*", instance) for instance in instances):
         raise LoopError(f"{name}: path '{path}' must list subcircuit instances (x...) joined by dots")
     return tuple(instance.lower() for instance in instances)
+
+
+def parse_choices(text):
+    """Alternative forms of one loop, NAME=FORM|FORM..., each a whole break with its own hold clause."""
+    name, equals, forms = text.partition("=")
+    if not equals or not forms:
+        raise LoopError(f"'{text}' is not {FORM}")
+    return [parse_loop(f"{name}={form}") for form in forms.split("|")]
 
 
 def parse_loop(text):
@@ -82,7 +122,7 @@ def parse_loop(text):
         loop.hold_terminals = parse_terminals(name, hold_terminals)
         loop.hold_path = loop.path if hold_path is None else parse_path(name, hold_path)
         if loop.hold_path == loop.path:
-            both = sorted({instance for instance, _ in loop.terminals} & {instance for instance, _ in loop.hold_terminals})
+            both = sorted(named(loop.terminals) & named(loop.hold_terminals))
             if both:
                 raise LoopError(f"{name}: {', '.join(both)} cannot be both broken and held")
     return loop
@@ -230,6 +270,42 @@ def move_terminal(container, loop, instance, position, net, new_net, held=False)
     container.body[index] = " ".join(fields)
 
 
+def model_of(fields):
+    first, last = node_span(fields)
+    kind = fields[0][0].lower()
+    if kind == "x" and last < len(fields):
+        return fields[last].lower()
+    if kind == "m" and len(fields) > 5:
+        return fields[5].lower()
+    return None
+
+
+def resolve_terminals(container, loop, terminals, net):
+    """Named terminals as they are, and every terminal that a selector picks on the net."""
+    resolved = []
+    for terminal in terminals:
+        if not isinstance(terminal, Selector):
+            resolved.append(terminal)
+            continue
+        found = []
+        for line in container.body:
+            fields = tokens(line)
+            if fields[0].startswith(".") or model_of(fields) != terminal.model:
+                continue
+            first, last = node_span(fields)
+            nodes = [field.lower() for field in fields[first:last]]
+            for position, node in enumerate(nodes):
+                if node != net or (terminal.node is not None and position != terminal.node):
+                    continue
+                if terminal.other in nodes[:position] + nodes[position + 1:]:
+                    found.append((fields[0].lower(), position))
+        if not found:
+            raise LoopError(f"{loop.name}: no {terminal.model} terminal on {net} next to {terminal.other} "
+                            f"in subcircuit {container.name}")
+        resolved.extend(found)
+    return resolved
+
+
 def hold_outer_loop(container, loop):
     """Move the hold terminals to a node that keeps the operating point but sits at AC ground.
 
@@ -241,7 +317,7 @@ def hold_outer_loop(container, loop):
     if loop.hold_net not in nets_of(container):
         raise LoopError(f"{loop.name}: no hold net {loop.hold_net} in subcircuit {container.name}")
     node = fresh_name("brk_hold", nets_of(container))
-    for instance, position in loop.hold_terminals:
+    for instance, position in resolve_terminals(container, loop, loop.hold_terminals, loop.hold_net):
         move_terminal(container, loop, instance, position, loop.hold_net, node, held=True)
     elements = {tokens(line)[0].lower() for line in container.body}
     inductor = fresh_name("lbrk_hold", elements)
@@ -305,7 +381,7 @@ def break_loop(netlist_text, top_text, loop):
     # move the named terminals to the load side
     if loop.net not in nets_of(container):
         raise LoopError(f"{loop.name}: no net {loop.net} in subcircuit {container.name}")
-    for instance, position in loop.terminals:
+    for instance, position in resolve_terminals(container, loop, loop.terminals, loop.net):
         move_terminal(container, loop, instance, position, loop.net, load)
 
     # bring the driving net out through a zero-volt source
@@ -555,6 +631,24 @@ def worst(figures):
 
 # Run from the command line
 
+def choose(forms, netlist_text, top_text):
+    """The first form whose break, and hold if any, fits the netlist."""
+    errors = []
+    for form in forms:
+        try:
+            break_loop(netlist_text, top_text, form)
+            if form.hold_net:
+                break_loop(netlist_text, top_text, held_loop(form))
+        except LoopError as error:
+            errors.append(str(error))
+            continue
+        if len(forms) > 1:
+            where = ".".join(form.path) or "rx_afe"
+            print(f"loop_gain: {form.name}: using the form at {where}:{form.net}", file=sys.stderr)
+        return form
+    raise LoopError("; ".join(errors))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("loops", nargs="+", metavar="NAME=INSTANCE_PATH:NET:TERMINALS[@[HOLD_PATH:]HOLD_NET:TERMINALS]",
@@ -565,6 +659,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' netlist")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="folder for decks and results")
     parser.add_argument("--root", default=".", help="project root, for circuit/rx_afe.sp and bench/photodiode.sp")
+    parser.add_argument("--include", action="append", default=[], metavar="FILE",
+                        help="schematic of a cell that the netlist does not hold, relative to the root")
     parser.add_argument("--current", type=float, default=MEAN_PHOTOCURRENT, help="mean photocurrent, A")
     parser.add_argument("--points", type=int, default=40, help="points a decade")
     parser.add_argument("--start", type=float, default=1.0, help="lowest frequency, Hz")
@@ -573,15 +669,16 @@ def main(argv=None):
 
     try:
         # check the arguments and the input files
-        loops = [parse_loop(text) for text in args.loops]
-        names = [loop.name for loop in loops] + [held_loop(loop).name for loop in loops if loop.hold_net]
+        choices = [parse_choices(text) for text in args.loops]
+        names = [forms[0].name for forms in choices]
+        names += [held_loop(forms[0]).name for forms in choices if any(form.hold_net for form in forms)]
         if len(set(names)) != len(names):
             raise LoopError(f"loop names repeat: {', '.join(names)}")
         for label, path in (("header", args.header), ("netlist", args.netlist)):
             if not path or not os.path.isfile(path):
                 raise LoopError(f"no {label} file ({path or 'not given'}); set SIGNOFF_{label.upper()} or --{label}")
         parts = [expand_includes(open(args.netlist).read(), os.path.dirname(os.path.abspath(args.netlist)))]
-        for relative in ("circuit/rx_afe.sp", "bench/photodiode.sp"):
+        for relative in args.include + ["circuit/rx_afe.sp", "bench/photodiode.sp"]:
             path = os.path.join(args.root, relative)
             if not os.path.isfile(path):
                 raise LoopError(f"no {path}")
@@ -590,6 +687,9 @@ def main(argv=None):
         workdir = args.dir or tempfile.mkdtemp(prefix="loop_gain_")
         os.makedirs(workdir, exist_ok=True)
         header = os.path.abspath(args.header)
+
+        # take the first form of each loop that the netlist has, a schematic or a flat extracted cell
+        loops = [choose(forms, netlist_text, fixture_lines(args.current)) for forms in choices]
 
         # write every deck first, so that a wrong name stops the run before any simulation
         sweep = (args.points, args.start, args.stop)
@@ -609,7 +709,7 @@ def main(argv=None):
         for loop in holds.values():
             held = held_loop(loop)
             where = ".".join(held.path) or "rx_afe"
-            moved = ", ".join(f"{instance}.{node}" for instance, node in held.terminals)
+            moved = describe(held.terminals)
             print(f"loop_gain: {loop.name}: holding {where}:{held.net} at {moved} at AC", file=sys.stderr)
             low, held_gain = run_ngspice(held_decks[loop.name], held, workdir, header)
             wrong, held_db = held_loop_state(loop, held_gain)
@@ -622,7 +722,7 @@ def main(argv=None):
         figures = {}
         for loop in loops:
             where = ".".join(loop.path) or "rx_afe"
-            moved = ", ".join(f"{instance}.{node}" for instance, node in loop.terminals)
+            moved = describe(loop.terminals)
             print(f"loop_gain: {loop.name}: breaking {where}:{loop.net} at {moved}", file=sys.stderr)
             frequency, gain = run_ngspice(decks[loop.name], loop, workdir, header)
             try:

@@ -606,3 +606,108 @@ def test_included_cells_are_expanded(tmp_path):
     (tmp_path / "half.sp").write_text(".subckt half in out vdd vss\nrload in out 1k\n.ends half\n")
     text = loop_gain.expand_includes(".include half.sp\n.lib models.lib tt\n", str(tmp_path))
     assert ".subckt half in out vdd vss" in text and ".lib models.lib tt" in text
+
+
+# Flat extracted cells
+
+FLAT_NETLIST = """\
+.subckt pair pd vcan tiap tian vdd vss
+X0 pd tiap xsig_sn vss sg13_lv_nmos w=1u l=0.13u
+X1 xsig_sn tiap pd vss sg13_lv_nmos w=1u l=0.13u
+X2 pd tiap xsig_sp vdd sg13_lv_pmos w=2.5u l=0.13u
+X3 xsig_x pd vss vss sg13_lv_nmos w=1u l=0.13u
+X4 tiap xsig_x vss vss sg13_lv_nmos w=1u l=0.13u
+X5 xsig_x tiap vss rsil w=1u l=2u
+X6 tiap xsig_x vss rsil w=1u l=2u
+X7 vss tiap tiap vss sg13_lv_nmos w=1u l=0.13u
+X8 ref tian xref_sn vss sg13_lv_nmos w=1u l=0.13u
+X9 tian xref_x vss rsil w=1u l=2u
+.ends pair
+.subckt rx_afe pd outp outn vdd vss
+xtia pd vcan tiap tian vdd vss pair
+xcan vcan vss cparasitic c=5f
+.ends rx_afe
+"""
+
+
+def flat_lines(netlist, name):
+    items = {item.name: item for item in loop_gain.split_netlist(netlist) if isinstance(item, loop_gain.Subckt)}
+    return {loop_gain.tokens(line)[0].lower(): loop_gain.tokens(line) for line in items[name].body}
+
+
+def test_parse_selectors():
+    loop = loop_gain.parse_loop("avcf=xtia:tiap:sg13_lv_nmos.1~pd,rsil~XSIG_X")
+    assert loop.terminals == (loop_gain.Selector("sg13_lv_nmos", 1, "pd"), loop_gain.Selector("rsil", None, "xsig_x"))
+    assert loop_gain.describe(loop.terminals) == "sg13_lv_nmos.1~pd, rsil~xsig_x"
+
+
+@pytest.mark.parametrize("text", [
+    "avcf=xtia:tiap:sg13_lv_nmos.1~", "avcf=xtia:tiap:~pd", "avcf=xtia:tiap:sg13_lv_nmos.g~pd",
+    "avcf=xtia:tiap:sg13_lv_nmos.1~pd~vss", "avcf=xtia:tiap:sg13_lv_nmos.1~pd.x",
+])
+def test_garbled_selector_fails(text):
+    with pytest.raises(LoopError):
+        loop_gain.parse_loop(text)
+
+
+def test_selector_moves_only_the_gates_next_to_the_other_net():
+    loop = loop_gain.parse_loop("avcf=xtia:tiap:sg13_lv_nmos.1~pd")
+    netlist, _ = loop_gain.break_loop(FLAT_NETLIST, TOP, loop)
+    lines = flat_lines(netlist, "pair_brk_avcf")
+    assert lines["x0"][1:5] == ["pd", "brk_load", "xsig_sn", "vss"]
+    assert lines["x1"][1:5] == ["xsig_sn", "brk_load", "pd", "vss"]
+    assert lines["x2"][2] == "tiap" and lines["x4"][1] == "tiap"
+    assert lines["x7"][1:4] == ["vss", "tiap", "tiap"]
+    assert lines["x5"][2] == "tiap" and lines["x6"][1] == "tiap"
+
+
+def test_selector_without_node_takes_either_end_of_a_resistor():
+    loop = loop_gain.parse_loop("gm3=xtia:tiap:rsil~xsig_x@pd:sg13_lv_nmos.1~xsig_x")
+    netlist, _ = loop_gain.break_loop(FLAT_NETLIST, TOP, loop)
+    lines = flat_lines(netlist, "pair_brk_gm3")
+    assert lines["x5"][1:3] == ["xsig_x", "brk_load"]
+    assert lines["x6"][1:3] == ["brk_load", "xsig_x"]
+    assert lines["x9"][1] == "tian"
+    assert lines["x3"][2] == "brk_hold" and lines["x0"][1] == "pd"
+
+
+def test_selector_with_no_match_fails():
+    with pytest.raises(LoopError, match="no sg13_lv_pmos terminal on tiap next to ref"):
+        loop_gain.break_loop(FLAT_NETLIST, TOP, loop_gain.parse_loop("avcf=xtia:tiap:sg13_lv_pmos.1~ref"))
+
+
+def test_first_form_that_fits_is_chosen(capsys):
+    text = "avcf=xtia.xsig:out:xmn1.1@:vcan:xtia.1|xtia:tiap:sg13_lv_nmos.1~pd@:vcan:xtia.1"
+    forms = loop_gain.parse_choices(text)
+    assert [form.path for form in forms] == [("xtia", "xsig"), ("xtia",)]
+    assert loop_gain.choose(forms, SMALL_NETLIST, TOP) is forms[0]
+    assert loop_gain.choose(forms, FLAT_NETLIST, TOP) is forms[1]
+    assert "using the form at xtia:tiap" in capsys.readouterr().err
+
+
+def test_no_form_that_fits_fails():
+    forms = loop_gain.parse_choices("avcf=xtia.xsig:out:xmn1.1|xtia:tiap:sg13_lv_pmos.1~ref")
+    with pytest.raises(LoopError, match="no instance xsig.*no sg13_lv_pmos terminal"):
+        loop_gain.choose(forms, FLAT_NETLIST, TOP)
+
+
+@pytest.mark.parametrize("text", ["avcf", "avcf=", "avcf=xtia:tiap:sg13_lv_nmos.1~pd|"])
+def test_garbled_choice_fails(text):
+    with pytest.raises(LoopError):
+        loop_gain.parse_choices(text)
+
+
+def test_included_schematic_joins_the_netlist(tmp_path, monkeypatch, capsys):
+    write_project(tmp_path)
+    (tmp_path / "cells.spice").write_text(FLAT_NETLIST.split(".subckt rx_afe")[0].replace("pair", "tia"))
+    (tmp_path / "circuit" / "pair.sp").write_text("Pair\n.subckt pair pd vcan tiap tian vdd vss\n"
+                                                  "xinner pd vcan tiap tian vdd vss tia\n.ends pair\n")
+    decks = []
+    monkeypatch.setattr(loop_gain, "run_ngspice",
+                        lambda deck, loop, workdir, header: decks.append(deck) or (FREQUENCY, two_pole(100, 1e3, 1e7)))
+    arguments = ["avcf=xtia.xinner:tiap:sg13_lv_nmos.1~pd", "--root", str(tmp_path), "--header",
+                 str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice"), "--dir", str(tmp_path / "run")]
+    assert loop_gain.main(arguments + ["--include", "circuit/pair.sp"]) == 0
+    assert "tia_brk_avcf" in decks[0]
+    assert loop_gain.main(arguments) == 1
+    assert "subcircuit pair of xtia is not in the netlist" in capsys.readouterr().err
