@@ -1,22 +1,33 @@
 # Receiver build, tests and sign-off
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := tia_pair,postamp
 CONFIG := signoff/receiver.toml
 BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop
 empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus setup test typical plots signoff ripple-prbs ripple-nodes device-study clean
+.PHONY: all build build-folder stimulus layout layout-pictures setup test typical plots signoff ripple-prbs ripple-nodes device-study clean
 
 all: build test
 
-build: stimulus
+build: stimulus layout
 
 # regenerate the PRBS7 stimulus and fail if it differs from the committed copy
 stimulus: build-folder
 	$(PYTHON) bench/prbs7.py --output build/prbs7.inc
 	cmp build/prbs7.inc bench/prbs7.inc
+
+# draw the TIA pair and the post-amplifier into build/layout
+layout: build-folder
+	$(KLAYOUT) -r layout/draw.py -rd cells=$(DRAWN)
+
+# small pictures of the drawn cells for the documents
+layout-pictures: layout
+	$(KLAYOUT) -r layout/picture.py -rd cells=$(DRAWN)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

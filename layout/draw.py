@@ -682,7 +682,7 @@ def main(argv=None):
         layout.write(path)
         bounds = top.dbbox()
         sizes[name] = box
-        print(f"draw: {path}, {bounds.width():.2f} x {bounds.height():.2f} um, isolbox l={box[0]:.4g}u w={box[1]:.4g}u")
+        print(f"draw: {os.path.relpath(path)}, {bounds.width():.2f} x {bounds.height():.2f} um, isolbox l={box[0]:.4g}u w={box[1]:.4g}u")
     return 0
 
 
