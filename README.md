@@ -17,7 +17,7 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-The figures below come from `signoff run signoff/receiver.toml` on the schematic, with estimated wire loads and no layout. The typical column also matches `make typical`. Nothing is extracted yet, and the Verilog-A model is not built, so no figure comes from either. Every row that is missed stands in `signoff/pending` with its reason.
+The figures below come from `signoff run signoff/receiver.toml` on the schematic, with estimated wire loads, before the TIA pair and the post-amplifier were drawn. Those two cells are now simulated as extracted (see `doc/layout.md`). At that time the typical column also matched `make typical`. The Verilog-A model is not built, so no figure comes from it. Every row that is missed stands in `signoff/pending` with its reason.
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
@@ -48,6 +48,12 @@ Run every bench at the typical corner and print the results table (this installs
 
 ```
 make typical
+```
+
+Draw the TIA pair and the post-amplifier into `build/layout/` (this also checks the PRBS7 stimulus):
+
+```
+make build
 ```
 
 Run the tests:
@@ -88,5 +94,6 @@ Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with t
 
 - `doc/datasheet.md`: the datasheet.
 - `doc/device_study.md`: gate length and corner spread of the kit's devices.
+- `doc/layout.md`: floorplan, checks and results of the drawn cells.
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/notes/`: design failures met on the way, each with its cause and fix.
