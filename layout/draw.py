@@ -179,7 +179,8 @@ class Transistor:
         drains = strips[1::2] if not dummy else []
         for strip in sources:
             canvas.box("metal1", strip.left, -0.5, strip.right, 0)
-        self.source = Box(strips[0].left, -0.8, strips[-1 if dummy else (len(strips) - 1) // 2 * 2].right, -0.5)
+        last_source = strips[-1 if dummy else (len(strips) - 1) // 2 * 2]
+        self.source = Box(strips[0].left, -0.8, max(last_source.right, strips[0].left + 0.6), -0.5)
         canvas.box("metal1", self.source.x1, self.source.y1, self.source.x2, self.source.y2)
 
         # gate bar above the fingers
@@ -211,7 +212,9 @@ class Transistor:
         if drains:
             first = (drains[0].left + drains[0].right) / 2
             last = (drains[-1].left + drains[-1].right) / 2
-            self.drain = Box(first - 0.15, middle - 0.15, last + 0.15, middle + 0.15)
+            # a lone drain needs a longer bus for the Metal2 minimum area
+            reach = 0.15 if last > first else 0.25
+            self.drain = Box(first - reach, middle - 0.15, last + reach, middle + 0.15)
             canvas.box("metal2", self.drain.x1, self.drain.y1, self.drain.x2, self.drain.y2)
 
 
@@ -276,21 +279,34 @@ class Resistor:
 # Common pieces of a block
 
 class Column:
-    def __init__(self, nmos, pmos, gate, drain):
-        self.nmos, self.pmos, self.gate_net, self.drain_net = nmos, pmos, gate, drain
-
-    @property
-    def gate_x(self):
-        return max(self.nmos.gate.x1, self.pmos.gate.x1) + 0.25
+    def __init__(self, nmos, pmos):
+        self.nmos, self.pmos = nmos, pmos
 
     @property
     def drain_x(self):
         return min(self.nmos.drain.x2, self.pmos.drain.x2) - 0.15
 
+    @property
+    def gate_x(self):
+        return gate_line_x([self.nmos, self.pmos], self.drain_x)
+
+
+def gate_line_x(devices, drain_x):
+    """Gate line inside the gate bars, or left of them where a narrow device leaves no room."""
+    return min(max(device.gate.x1 for device in devices) + 0.25, drain_x - 0.8)
+
+
+def reach_gate_line(canvas, devices, gate_x):
+    """Extend a gate bar's Metal1 to the gate line where the line lies left of the bar."""
+    for device in devices:
+        if gate_x - 0.2 < device.gate.x1:
+            canvas.box("metal1", gate_x - 0.2, device.gate.y1, device.gate.x1 + 0.1, device.gate.y2)
+
 
 def column_lines(canvas, column, top_extra=None):
     """Metal3 gate and drain lines of an inverter column; the drain line may run on up to top_extra."""
     gate_x, drain_x = column.gate_x, column.drain_x
+    reach_gate_line(canvas, [column.nmos, column.pmos], gate_x)
     canvas.via(gate_x, column.nmos.gate.cy, "metal1", "metal3", bottom_pad=False)
     canvas.via(gate_x, column.pmos.gate.cy, "metal1", "metal3", bottom_pad=False)
     canvas.vwire("metal3", gate_x, column.nmos.gate.cy, column.pmos.gate.cy)
@@ -307,15 +323,13 @@ def track(canvas, x1, x2, y):
     canvas.hwire("metal4", x1, x2, y)
 
 
-def rail_stubs(canvas, placed, rail_y, rail):
+def rail_stubs(canvas, placed, rail_y):
     """Short Metal1 stubs from a source bus to a Metal2 rail, with a Via1 on each."""
     bus = placed.source
     step = 1.2
     count = max(1, int((bus.x2 - bus.x1 - 0.3) / step) + 1)
     for k in range(count):
-        x = bus.x1 + 0.15 + k * step
-        if x + 0.15 > bus.x2:
-            break
+        x = min(bus.x1 + 0.15 + k * step, bus.x2 - 0.15) if bus.x2 - bus.x1 >= 0.3 else bus.cx
         canvas.vwire("metal1", x, bus.cy, rail_y, width=0.3)
         canvas.via(x, rail_y, "metal1", "metal2", bottom_pad=True, top_pad=False)
 
@@ -348,7 +362,6 @@ def parse_arguments(argv):
     parser.add_argument("cells", nargs="*", default=["postamp", "tia_pair"])
     parser.add_argument("--output", default=os.path.join(ROOT, "build", "layout"))
     parser.add_argument("--circuits", default=os.path.join(ROOT, "circuit"))
-    parser.add_argument("--png", default=None, help="folder for a picture of each cell")
     return parser.parse_args(argv)
 
 
@@ -436,8 +449,8 @@ def draw_postamp(layout, circuits):
     x = 2.5
     dummy_n = nmos_row(layout, half, dummy_like(first_n), x, "postamp_dummy_n", dummy=True)
     dummy_p = pmos_row(layout, half, dummy_like(first_p), x, frame.pmos_top, "postamp_dummy_p", dummy=True)
-    rail_stubs(half, dummy_n, frame.vss_rail, "vss")
-    rail_stubs(half, dummy_p, frame.vdd_rail, "vdd")
+    rail_stubs(half, dummy_n, frame.vss_rail)
+    rail_stubs(half, dummy_p, frame.vdd_rail)
     x = max(dummy_n.x2, dummy_p.x2) + 1.2
     columns = []
     for index, stage in enumerate(columns_of):
@@ -445,9 +458,9 @@ def draw_postamp(layout, circuits):
             name = f"postamp_ch{index + 1}_{position + 1}"
             nmos = nmos_row(layout, half, n_device, x, name + "_n")
             pmos = pmos_row(layout, half, p_device, x, frame.pmos_top, name + "_p")
-            rail_stubs(half, nmos, frame.vss_rail, "vss")
-            rail_stubs(half, pmos, frame.vdd_rail, "vdd")
-            columns.append(Column(nmos, pmos, None, None))
+            rail_stubs(half, nmos, frame.vss_rail)
+            rail_stubs(half, pmos, frame.vdd_rail)
+            columns.append(Column(nmos, pmos))
             x = max(nmos.x2, pmos.x2) + 1.6
     half_width = snap(x + 1.0)
 
@@ -556,8 +569,8 @@ def draw_tia_pair(layout, circuits):
     x = slot + 2.5
     dummy_n = nmos_row(layout, half, dummy_like(first_n), x, "tia_pair_dummy_n", dummy=True)
     dummy_p = pmos_row(layout, half, dummy_like(first_p), x, frame.pmos_top, "tia_pair_dummy_p", dummy=True)
-    rail_stubs(half, dummy_n, frame.vss_rail, "vss")
-    rail_stubs(half, dummy_p, frame.vdd_rail, "vdd")
+    rail_stubs(half, dummy_n, frame.vss_rail)
+    rail_stubs(half, dummy_p, frame.vdd_rail)
     nwell_start = x - 1.0
     x = max(dummy_n.x2, dummy_p.x2) + 1.2
 
@@ -568,9 +581,9 @@ def draw_tia_pair(layout, circuits):
         nmos = nmos_row(layout, half, n_device, x, name + "_n")
         pmos = pmos_row(layout, half, p_device, x, frame.pmos_top, name + "_p")
         if index > 0:
-            rail_stubs(half, nmos, frame.vss_rail, "vss")
-            rail_stubs(half, pmos, frame.vdd_rail, "vdd")
-        columns.append(Column(nmos, pmos, None, None))
+            rail_stubs(half, nmos, frame.vss_rail)
+            rail_stubs(half, pmos, frame.vdd_rail)
+        columns.append(Column(nmos, pmos))
         x = max(nmos.x2, pmos.x2) + 1.6
     half_width = snap(x + 1.0)
     feedback, input_stage, output_stage = columns
@@ -625,7 +638,8 @@ def draw_tia_pair(layout, circuits):
     dummy_canvas = Canvas(layout, dummy_cell)
     mdum, ref_x = mean_current_source(layout, dummy_canvas, "tia_pair_mdum_p", pair["xmdum"], pair["xrcd"], 1.2,
                                       frame)
-    gate_x = mdum.gate.x1 + 0.25
+    gate_x = gate_line_x([mdum], ref_x)
+    reach_gate_line(dummy_canvas, [mdum], gate_x)
     dummy_canvas.via(gate_x, mdum.gate.cy, "metal1", "metal3", bottom_pad=False)
     dummy_canvas.vwire("metal3", gate_x, mdum.gate.cy, frame.vdd_rail)
     dummy_canvas.via(gate_x, frame.vdd_rail, "metal2", "metal3", bottom_pad=False)
@@ -686,5 +700,16 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__" or "cells" in globals():
-    sys.exit(main(globals()["cells"].split(",") if "cells" in globals() else None))
+def klayout_arguments():
+    """Arguments given to `klayout -zz -r` as -rd NAME=VALUE, or the command line's."""
+    given = globals()
+    if "cells" not in given:
+        return None
+    argv = given["cells"].split(",")
+    for name in ("output", "circuits"):
+        if name in given:
+            argv += [f"--{name}", given[name]]
+    return argv
+
+
+sys.exit(main(klayout_arguments()))
