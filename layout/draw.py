@@ -6,10 +6,7 @@ import os
 import re
 import sys
 
-try:
-    import pya
-except ImportError:
-    import klayout.db as pya
+import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIBRARY = "SG13_dev"

@@ -45,6 +45,14 @@ The figures come from `signoff run signoff/tia_pair.toml` and `signoff run signo
 | `tia_pair_loop.phase_margin` (deg) | 65.11 | 77.18 | -180 (latched) | 45.98 |
 | `postamp_loop.phase_margin` (deg) | 70.42 | 75.53 | -180 (latched) | 70.15 |
 
+The receiver's own benches simulate both drawn cells as extracted and the other cells as schematics. `signoff sim signoff/receiver.toml BENCH --corner CORNER` gave:
+
+| Bench | `typical` | `slow_hot` | `fast_cold` |
+|---|---|---|---|
+| `ac` | 67.69 dBΩ, 3.28 GHz, 0 dB peaking, 0.348 MHz low corner | 34.59 dBΩ, 1.31 GHz | 80.23 dBΩ, 6.12 GHz, 0.31 dB peaking, 1.12 MHz low corner |
+| `tia_loop` | 65.27 deg | not run | 46.37 deg |
+| `stage_loop` | 70.69 deg | not run | 70.37 deg |
+
 At `slow_cold` the chain latches with both wells at zero forward bias, as it does on the schematic, so both rows stand in `signoff/pending` until the body-bias loop is built. The TIA pair's margin at `fast_cold` is 1.1 degrees below the schematic's 47.1 and only 0.98 degrees above the limit.
 
 ## Caveats
