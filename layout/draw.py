@@ -99,7 +99,7 @@ class Canvas:
         self.box(layer, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
 
     def via(self, x, y, bottom, top, bottom_pad=True, top_pad=True):
-        """Vias from one metal to another, with pads on every level but the ends left out."""
+        """Vias from one metal to another, with a pad on each level and none at an end that is turned off."""
         low, high = METALS.index(bottom), METALS.index(top)
         for level in range(low, high):
             self.box(VIAS[level], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
@@ -112,7 +112,7 @@ class Canvas:
         self.cell.shapes(self.index["label"]).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
 
     def pcell(self, name, params, trans):
-        cell = self.layout.create_cell(name, LIBRARY, {key: value for key, value in params.items()})
+        cell = self.layout.create_cell(name, LIBRARY, params)
         if cell is None:
             raise RuntimeError(f"the kit has no PCell {name}")
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
@@ -168,7 +168,6 @@ class Transistor:
         if len(strips) != fingers + 1 or len(fingers_drawn) != fingers:
             raise RuntimeError(f"{name}: PCell gave {len(strips)} strips and {len(fingers_drawn)} fingers")
         top = strips[0].top
-        self.finger = top
         self.right = max(box.right for box in strips)
 
         # source bus below the active area
@@ -220,7 +219,6 @@ class Placed:
 
     def __init__(self, canvas, transistor, trans):
         canvas.cell.insert(pya.DCellInstArray(transistor.cell.cell_index(), trans))
-        self.transistor = transistor
         self.gate = transistor.gate.moved(trans)
         self.source = transistor.source.moved(trans)
         self.drain = transistor.drain.moved(trans) if transistor.drain else None
