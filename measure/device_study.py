@@ -2,10 +2,12 @@
 """Device study of sg13_lv_nmos and sg13_lv_pmos against gate length"""
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CORNERS = {
@@ -17,6 +19,9 @@ CORNERS = {
 LENGTHS = (0.13, 0.2, 0.3, 0.5, 1.0)
 WIDTH_N, WIDTH_P = 1.0, 2.5
 WELL_BIAS = (0.0, 0.2, 0.4)
+FORWARD_LENGTHS = (0.13, 0.2)
+FORWARD_BIAS = tuple(round(0.1 * step, 1) for step in range(8))
+WANTED = ("vm", "id", "gmn", "gmp", "cin", "vtn", "vtp", "ibn", "ibp")
 
 DECK = """device study {corner} L={length}u
 .lib {models}/cornerMOSlv.lib mos_{process}
@@ -24,22 +29,26 @@ DECK = """device study {corner} L={length}u
 .param vdd={vdd}
 vdd vdd 0 {vdd}
 vwell well 0 {well}
+vpwell pwell 0 {pwell}
 
 * inverter held at its own threshold, copied so that its input can be driven
-xbiasn bias bias 0 0 sg13_lv_nmos w={wn}u l={length}u
-xbiasp bias bias vdd well sg13_lv_pmos w={wp}u l={length}u
+* The self-biased pair has wells of its own so that their sources read its body current.
+vbodyn bodyn pwell 0
+vbodyp well bodyp 0
+xbiasn bias bias 0 bodyn sg13_lv_nmos w={wn}u l={length}u
+xbiasp bias bias vdd bodyp sg13_lv_pmos w={wp}u l={length}u
 * hold the bias node at AC, or the copy's current moves it and halves the drive
 cbias bias 0 1
 vin gate bias dc 0 ac 1
 vdn outn bias 0
 vdp outp bias 0
-xn outn gate 0 0 sg13_lv_nmos w={wn}u l={length}u
+xn outn gate 0 pwell sg13_lv_nmos w={wn}u l={length}u
 xp outp gate vdd well sg13_lv_pmos w={wp}u l={length}u
 
 * threshold by constant current, 100 nA x W/L at |Vds| = vdd/2
 vgn gn 0 0
 vdsn dn 0 {{vdd/2}}
-xtn dn gn 0 0 sg13_lv_nmos w=1u l={length}u
+xtn dn gn 0 pwell sg13_lv_nmos w=1u l={length}u
 vgp gp vdd 0
 vdsp dp vdd {{-vdd/2}}
 xtp dp gp vdd well sg13_lv_pmos w=1u l={length}u
@@ -48,8 +57,12 @@ xtp dp gp vdd well sg13_lv_pmos w=1u l={length}u
 op
 let vm = v(bias)
 let id = i(vdn)
+let ibn = i(vbodyn)
+let ibp = i(vbodyp)
 echo "vm = $&vm"
 echo "id = $&id"
+echo "ibn = $&ibn"
+echo "ibp = $&ibp"
 ac lin 1 100e6 100e6
 let gmn = real(i(vdn))
 let gmp = real(i(vdp))
@@ -68,23 +81,38 @@ echo "vtp = $&vtp"
 """
 
 
-def run(folder, corner, length, forward=0.0):
+def read_values(text):
+    """Figures printed by one run, with the body currents as forward currents into each well"""
+    found = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    missing = [name for name in WANTED if name not in found]
+    if missing:
+        raise ValueError(f"run printed no {', '.join(missing)}")
+    values = {name: float(found[name]) for name in WANTED}
+    for name in ("id", "gmn", "gmp"):
+        values[name] = abs(values[name])
+
+    # forward body current leaves both probes at their negative terminal
+    values["ibn"] = -values["ibn"]
+    values["ibp"] = -values["ibp"]
+    return values
+
+
+def run(folder, corner, length, forward=0.0, forward_n=0.0):
     process, vdd, temp = CORNERS[corner]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
     icrit = 100e-9 / length
     deck = DECK.format(corner=corner, length=length, models=models, process=process, temp=temp, vdd=vdd,
-                       mvdd=-vdd, well=vdd - forward, wn=WIDTH_N, wp=WIDTH_P, icrit=-icrit, micrit=icrit)
-    path = folder / f"{corner}_{length}_{forward:g}.sp"
+                       mvdd=-vdd, well=vdd - forward, pwell=forward_n, wn=WIDTH_N, wp=WIDTH_P, icrit=-icrit,
+                       micrit=icrit)
+    path = folder / f"{corner}_{length}_{forward:g}_{forward_n:g}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    values = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
-    wanted = ("vm", "id", "gmn", "gmp", "cin", "vtn", "vtp")
-    if done.returncode or any(name not in values for name in wanted):
-        raise RuntimeError(f"ngspice failed on {path}:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    values = {name: float(values[name]) for name in wanted}
-    for name in ("id", "gmn", "gmp"):
-        values[name] = abs(values[name])
-    return values
+    try:
+        if done.returncode:
+            raise ValueError(f"exit status {done.returncode}")
+        return read_values(done.stdout)
+    except ValueError as error:
+        raise RuntimeError(f"ngspice failed on {path} ({error}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
 
 
 def write_spiceinit(folder):
@@ -93,51 +121,95 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def inverter_row(corner, length, forward, values):
+    gm = values["gmn"] + values["gmp"]
+    return dict(corner=corner, length=length, forward=forward, vtn=values["vtn"], vtp=values["vtp"],
+                vm=values["vm"], id=values["id"] * 1e6, gm=gm * 1e3, gmn_id=values["gmn"] / values["id"],
+                gmp_id=values["gmp"] / values["id"], cin=values["cin"] * 1e15,
+                ft=gm / (2 * math.pi * values["cin"]) / 1e9, ibn=values["ibn"] * 1e9, ibp=values["ibp"] * 1e9)
+
+
+def best_length(rows, corner, forward, key="gm"):
+    """Gate length with the highest figure at one corner and forward bias"""
+    found = [row for row in rows if row["corner"] == corner and math.isclose(row["forward"], forward)]
+    if len({row["length"] for row in found}) < 2:
+        raise ValueError(f"fewer than two gate lengths at {corner}, {forward:g} V")
+    return max(found, key=lambda row: row[key])["length"]
+
+
+def sweep(folder, points, workers):
+    """Run (corner, length, PMOS forward bias, NMOS forward bias) points, two at a time"""
+    def one(point):
+        corner, length, forward, forward_n = point
+        print(f"device study: {corner} L={length} um, n-well {forward:g} V, p-well {forward_n:g} V", file=sys.stderr)
+        return run(folder, *point)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, points))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default="build/device_study")
     parser.add_argument("--plot", help="PNG to write")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
-    rows = []
-    for corner in CORNERS:
-        for length in LENGTHS:
-            print(f"device study: {corner} L={length} um", file=sys.stderr)
-            values = run(folder, corner, length)
-            gm = values["gmn"] + values["gmp"]
-            rows.append(dict(corner=corner, length=length, vtn=values["vtn"], vtp=values["vtp"], vm=values["vm"],
-                             id=values["id"] * 1e6, gm=gm * 1e3, gmn_id=values["gmn"] / values["id"],
-                             gmp_id=values["gmp"] / values["id"], cin=values["cin"] * 1e15,
-                             ft=gm / (2 * 3.141592653589793 * values["cin"]) / 1e9))
 
+    # gate length at zero bias
+    points = [(corner, length, 0.0, 0.0) for corner in CORNERS for length in LENGTHS]
+    rows = [inverter_row(point[0], point[1], 0.0, values)
+            for point, values in zip(points, sweep(folder, points, args.workers))]
     print("| corner | L (um) | V_TN (V) | V_TP (V) | V_M (V) | I_D (uA) | g_m (mS) | g_mn/I_D (1/V) | g_mp/I_D (1/V) | C_in (fF) | f_T (GHz) |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
         print(f"| {row['corner']} | {row['length']:g} | {row['vtn']:.3f} | {row['vtp']:.3f} | {row['vm']:.3f} | {row['id']:.1f} | "
               f"{row['gm']:.3f} | {row['gmn_id']:.1f} | {row['gmp_id']:.1f} | {row['cin']:.2f} | {row['ft']:.1f} |")
 
+    # PMOS n-well alone
+    points = [("slow_cold", 0.13, forward, 0.0) for forward in WELL_BIAS]
     print("\n| corner | L (um) | PMOS well below VDD (V) | g_m (mS) | f_T (GHz) |")
     print("|---|---|---|---|---|")
-    for forward in WELL_BIAS:
-        values = run(folder, "slow_cold", 0.13, forward)
-        gm = values["gmn"] + values["gmp"]
-        print(f"| slow_cold | 0.13 | {forward:g} | {gm * 1e3:.3f} | {gm / (2 * 3.141592653589793 * values['cin']) / 1e9:.1f} |")
+    for point, values in zip(points, sweep(folder, points, args.workers)):
+        row = inverter_row(point[0], point[1], point[2], values)
+        print(f"| slow_cold | 0.13 | {point[2]:g} | {row['gm']:.3f} | {row['ft']:.1f} |")
+
+    # both wells forward-biased by the same amount
+    points = [(corner, length, forward, forward)
+              for corner in CORNERS for length in FORWARD_LENGTHS for forward in FORWARD_BIAS]
+    biased = [inverter_row(point[0], point[1], point[2], values)
+              for point, values in zip(points, sweep(folder, points, args.workers))]
+    print("\n| corner | L (um) | forward bias, both wells (V) | I_D (uA) | g_m (mS) | f_T (GHz) | "
+          "p-well body current (nA) | n-well body current (nA) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in biased:
+        print(f"| {row['corner']} | {row['length']:g} | {row['forward']:.1f} | {row['id']:.1f} | {row['gm']:.3f} | "
+              f"{row['ft']:.1f} | {row['ibn']:.3g} | {row['ibp']:.3g} |")
+
+    # gate length at the slow corners with the bias applied
+    print("\n| corner | forward bias (V) | L with the higher g_m (um) | L with the higher f_T (um) |")
+    print("|---|---|---|---|")
+    for corner in ("slow_cold", "slow_hot"):
+        for forward in FORWARD_BIAS:
+            print(f"| {corner} | {forward:.1f} | {best_length(biased, corner, forward):g} | "
+                  f"{best_length(biased, corner, forward, 'ft'):g} |")
     if args.plot:
-        plot(rows, args.plot)
+        plot(rows, biased, args.plot)
     return 0
 
 
-def plot(rows, path):
+def plot(rows, biased, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 2, figsize=(8, 6), dpi=90)
-    panels = (("vtn", "V_TN (V)"), ("gm", "inverter g_m at V_M (mS)"), ("id", "inverter I_D at V_M (uA)"), ("ft", "inverter g_m / 2 pi C_in (GHz)"))
-    for axis, (key, label) in zip(axes.flat, panels):
+    figure, axes = plt.subplots(2, 3, figsize=(10, 5.6), dpi=72)
+    panels = (("vtn", "V_TN (V)"), ("gm", "inverter g_m at V_M (mS)"), ("id", "inverter I_D at V_M (uA)"),
+              ("ft", "inverter g_m / 2 pi C_in (GHz)"))
+    for axis, (key, label) in zip((axes[0, 0], axes[0, 1], axes[1, 0], axes[1, 1]), panels):
         for corner in CORNERS:
             points = [(row["length"], row[key]) for row in rows if row["corner"] == corner]
             axis.plot(*zip(*points), marker="o", label=corner)
@@ -148,7 +220,23 @@ def plot(rows, path):
         axis.set_ylabel(label)
         axis.grid(True, which="both", alpha=0.3)
     axes[0, 0].legend(fontsize=8)
-    figure.suptitle("Inverter W_n = 1 um, W_p = 2.5 um at its own threshold (measure/device_study.py)", fontsize=9)
+
+    # forward bias of both wells
+    for number, corner in enumerate(CORNERS):
+        for length, style in zip(FORWARD_LENGTHS, ("-", "--")):
+            points = [row for row in biased if row["corner"] == corner and row["length"] == length]
+            forward = [row["forward"] for row in points]
+            axes[0, 2].plot(forward, [row["gm"] for row in points], style, color=f"C{number}", marker=".",
+                            label=f"{corner}, L={length:g}")
+            axes[1, 2].semilogy(forward, [max(row["ibn"] + row["ibp"], 1e-3) for row in points], style,
+                                color=f"C{number}", marker=".")
+    axes[0, 2].set_ylabel("g_m, both wells biased (mS)")
+    axes[1, 2].set_ylabel("body current, both wells (nA)")
+    axes[0, 2].legend(fontsize=6)
+    for axis in axes[:, 2]:
+        axis.set_xlabel("forward bias (V)")
+        axis.grid(True, which="both", alpha=0.3)
+    figure.suptitle("Inverter W_n = 1 um, W_p = 2.5 um at its own threshold (make device-study)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
