@@ -15,4 +15,16 @@ let offset = (v(outp) - v(outn)) * 1e3
 let vcan = v(xdut.vcan)
 echo "offset = $&offset"
 echo "vcan = $&vcan"
+
+* well biases and the parasitic PNP of the chain
+let vbn = v(xdut.vbn)
+let vbp = v(xdut.vbp)
+let forward_n = v(xdut.vbn)
+let forward_p = v(vdd) - v(xdut.vbp)
+let pnp_ua = @q.xdut.xpnp.qpnpmpa[ic] * -1e6
+echo "vbn = $&vbn"
+echo "vbp = $&vbp"
+echo "forward_n = $&forward_n"
+echo "forward_p = $&forward_p"
+echo "pnp_ua = $&pnp_ua"
 .endc

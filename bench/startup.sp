@@ -16,6 +16,14 @@ op
 let target = v(outp) - v(outn)
 set target = "$&target"
 echo "op_diff = $target"
+let bias_n = v(xdut.vbn)
+let bias_p = v(xdut.vbp)
+let bias_tail = v(xdut.xbias.nb)
+set bias_n = "$&bias_n"
+set bias_p = "$&bias_p"
+set bias_tail = "$&bias_tail"
+echo "op_vbn = $bias_n"
+echo "op_vbp = $bias_p"
 
 tran 2n 30u 0 10n
 let error = abs(v(outp) - v(outn) - $target)
@@ -26,4 +34,18 @@ let settle = vecmax(time * outside) * 1e6
 let final_error = error[length(error) - 1]
 echo "settle = $&settle"
 echo "final_error = $&final_error"
+
+* well biases and the bias block's current reference against the operating point
+* The reference is judged as well because at fast_cold both wells settle at zero forward
+* bias, where a bias block with no current would also leave them.
+let bias_error = abs(v(xdut.vbn) - $bias_n)
+let bias_error_p = abs(v(xdut.vbp) - $bias_p)
+let bias_error_tail = abs(v(xdut.xbias.nb) - $bias_tail)
+let bias_outside = (bias_error gt 0.01) + (bias_error_p gt 0.01) + (bias_error_tail gt 0.01)
+let bias_settle = vecmax(time * (bias_outside gt 0)) * 1e6
+let end_vbn = v(xdut.vbn)[length(time) - 1]
+let end_vbp = v(xdut.vbp)[length(time) - 1]
+echo "bias_settle = $&bias_settle"
+echo "end_vbn = $&end_vbn"
+echo "end_vbp = $&end_vbp"
 .endc

@@ -1,8 +1,59 @@
 Well bias
 .subckt body_bias vbp vbn vdd vss
-* zero forward bias until the regulating loop is in place
-xrp vdd vbp vss rppd w=0.5u l=5u b=0
-xrn vbn vss vss rppd w=0.5u l=5u b=0
-xcp vbp vdd cap_cmim w=50u l=50u
-xcn vbn vss cap_cmim w=50u l=50u
+
+* replica inverter in the chain's wells
+* Half the device-study inverter, at the chain's length and P/N ratio.
+xmrn vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+
+* copy of the replica current into the sense resistor
+* rppd, the post-amplifier's feedback type, so that a high-R corner asks for less current.
+xmcn sense vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xrs vdd sense vss rppd w=0.5u l=100u b=0
+
+* reference one PMOS source-gate drop below the supply
+* The drop rises with the threshold, so the slow and cold corners ask for more current.
+xmref ref ref vdd vdd sg13_lv_pmos w=1u l=1u
+xrref ref vss vss rhigh w=0.5u l=46u b=0
+
+* tail bias, about 7 uA
+xrb vdd nb vss rhigh w=0.5u l=30u b=0
+xmbd nb nb vss vss sg13_lv_nmos w=2u l=1u
+xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
+
+* error amplifier, a symmetric OTA with one output for each well
+* A sense node above the reference means too little replica current, so d1 takes the
+* tail current, vbn rises and vbp falls.
+xma d1 sense tail vss sg13_lv_nmos w=4u l=0.5u
+xmb d2 ref tail vss sg13_lv_nmos w=4u l=0.5u
+xmpa d1 d1 vdd vdd sg13_lv_pmos w=4u l=2u
+xmpb d2 d2 vdd vdd sg13_lv_pmos w=4u l=2u
+xmpan vbn d1 vdd vdd sg13_lv_pmos w=4u l=2u
+xmpam m1 d1 vdd vdd sg13_lv_pmos w=4u l=2u
+xmpbp vbp d2 vdd vdd sg13_lv_pmos w=4u l=2u
+xmpbm m2 d2 vdd vdd sg13_lv_pmos w=4u l=2u
+xmnm1 m1 m1 vss vss sg13_lv_nmos w=2u l=2u
+xmnm2 m2 m2 vss vss sg13_lv_nmos w=2u l=2u
+xmnp vbp m1 vss vss sg13_lv_nmos w=2u l=2u
+xmnn vbn m2 vss vss sg13_lv_nmos w=2u l=2u
+
+* well loads, equal so that both wells take the same forward bias
+xrn vbn vss vss rhigh w=0.5u l=47u b=0
+xrp vdd vbp vss rhigh w=0.5u l=47u b=0
+
+* forward-bias limit
+* Each well's full drive current ends in a junction of the chain's own kind, so the bias
+* stops where that junction's density is reached and falls about 2 mV/K with temperature.
+xmln vss vss vss vbn sg13_lv_nmos w=400u l=0.13u ng=40
+xmlp vdd vdd vdd vbp sg13_lv_pmos w=400u l=0.13u ng=40
+
+* vertical PNP of the n-well limit junction, both of its p+ regions at vdd
+xpnp vss vbp vdd pnpMPA a=240p p=1.6m ac=400p pc=100u
+
+* well bypasses
+xcn vbn vss cap_cmim w=175u l=175u
+xcp vbp vdd cap_cmim w=104u l=104u
+
+* replica p-well, ring and buried layer at vdd
+xiso vbn vdd vss isolbox l=26u w=16u
 .ends body_bias

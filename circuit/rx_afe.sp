@@ -12,6 +12,11 @@ xisotia vbn vdd vss isolbox l=40u w=20u
 xisopost vbn vdd vss isolbox l=60u w=20u
 xisobuf vbn vdd vss isolbox l=20u w=12u
 
+* vertical PNP of the chain's PMOS sources, n-well base, substrate collector
+* The MOS models leave it out. 792 um of PMOS source width on vbp with about 0.3 um of
+* diffusion each gives the emitter area, and the n-wells are taken as 5600 um2.
+xpnp vss vbp vdd pnpMPA a=238p p=1.6m ac=5600p pc=704u
+
 * estimated wire loads between blocks
 xwpd pd vss cparasitic c=4f
 xwtp tiap vss cparasitic c=3f
