@@ -43,6 +43,23 @@ let bias_error_p = abs(v(xdut.vbp) - $bias_p)
 let bias_error_tail = abs(v(xdut.xbias.nb) - $bias_tail)
 let bias_outside = (bias_error gt 0.01) + (bias_error_p gt 0.01) + (bias_error_tail gt 0.01)
 let bias_settle = vecmax(time * (bias_outside gt 0)) * 1e6
+
+* check that the wells end where the error amplifier drives them
+* A loop of the wrong sign latches at a limit that its own .op shares, so the .op alone can't
+* catch it. Off balance by more than 30 mV, the amplifier pushes both wells to one limit, above
+* 0.3 V of forward bias for too little replica current and below 0.05 V for too much.
+let last = length(time) - 1
+let demand = v(xdut.xbias.sense)[last] - v(xdut.xbias.ref)[last]
+let forward_n = v(xdut.vbn)[last]
+let forward_p = v(vdd)[last] - v(xdut.vbp)[last]
+let pushed_up = (demand gt 0.03) * ((forward_n lt 0.3) + (forward_p lt 0.3))
+let pushed_down = (demand lt -0.03) * ((forward_n gt 0.05) + (forward_p gt 0.05))
+let wrong_limit = (pushed_up + pushed_down) gt 0
+echo "bias_demand = $&demand"
+if wrong_limit
+  let bias_settle = time[last] * 1e6
+  echo "bias_loop: the wells sit at the limit that the error amplifier pushes away from"
+end
 let end_vbn = v(xdut.vbn)[length(time) - 1]
 let end_vbp = v(xdut.vbp)[length(time) - 1]
 echo "bias_settle = $&bias_settle"

@@ -370,7 +370,8 @@ def fixture_lines(current):
     ]) + "\n"
 
 
-def build_deck(loop, netlist_text, top_text, header, sweep):
+def build_deck(loop, netlist_text, top_text, header, sweep, inject=0.0):
+    """Deck of both injections. inject is a DC current into the driving side of the break, in A."""
     netlist, top = break_loop(netlist_text, top_text, loop)
     points, start, stop = sweep
     analysis = f"ac dec {points} {start:g} {stop:g}"
@@ -381,7 +382,7 @@ def build_deck(loop, netlist_text, top_text, header, sweep):
         netlist.rstrip("\n"),
         top.rstrip("\n"),
         f"{VOLTAGE_SOURCE} {LOAD_NET} {DRIVE_NET} dc 0 ac 1",
-        f"{CURRENT_SOURCE} 0 {DRIVE_NET} dc 0 ac 0",
+        f"{CURRENT_SOURCE} 0 {DRIVE_NET} dc {inject:.6e} ac 0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

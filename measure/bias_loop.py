@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Phase margin of the body-bias loop"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+import loop_gain
+from loop_gain import LoopError
+
+BREAK = "bias=xbias:sense:xma.1"
+TARGET_FORWARD = 0.25
+TOLERANCE = 0.02
+INJECT_RANGE = (-40e-6, 40e-6)
+STEPS = 16
+
+OPERATING_POINT = """.control
+op
+let forward_n = v(xdut.vbn)
+let forward_p = v(vdd) - v(xdut.vbp)
+echo "forward_n = $&forward_n"
+echo "forward_p = $&forward_p"
+.endc
+.end
+"""
+
+BLOCK_ALONE = """body_bias alone
+.include {header}
+.include {netlist}
+xbias vbp vbn vdd 0 body_bias
+vdd vdd 0 {{vdd}}
+.control
+op
+let current = -i(vdd) * 1e6
+echo "bias_current_ua = $&current"
+.endc
+.end
+"""
+
+
+def at_limit(entry, gain):
+    """A loop of the right sign that stays below unity gain sits at one of its limits"""
+    if entry["fc"] is not None:
+        return False
+    return bool(gain[0].real > 0)
+
+
+def find_injection(forward_of, target=TARGET_FORWARD, span=INJECT_RANGE, steps=STEPS, tolerance=TOLERANCE):
+    """Current into the sense node that settles the forward bias at target, by bisection.
+
+    forward_of must rise with the current, as it does for a loop of the right sign.
+    """
+    low, high = span
+    forward_low, forward_high = forward_of(low), forward_of(high)
+    if not forward_low < target < forward_high:
+        raise LoopError(f"forward bias runs from {forward_low:.3f} to {forward_high:.3f} V over "
+                        f"{low * 1e6:g} to {high * 1e6:g} uA, which does not bracket {target:g} V")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        forward = forward_of(middle)
+        if abs(forward - target) <= tolerance:
+            return middle, forward
+        if forward < target:
+            low = middle
+        else:
+            high = middle
+    raise LoopError(f"no current within {steps} steps gives {target:g} V")
+
+
+def read_figure(text, name):
+    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    if not found:
+        raise LoopError(f"the run printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise LoopError(f"the run printed {name} = {found[-1]}, not a number") from None
+
+
+def run_deck(deck, name, workdir, header):
+    path = os.path.join(workdir, f"{name}.cir")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(["set num_threads=1", "set ng_nomodcheck"] + loop_gain.osdi_lines(header)) + "\n")
+    done = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=workdir, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(text)
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b|aborted", line, re.I)]
+    if done.returncode or errors:
+        raise LoopError(f"{name}: ngspice failed ({errors[0] if errors else done.returncode}), see {workdir}")
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, corner and vdd")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the cells' netlist")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="folder for decks and results")
+    parser.add_argument("--root", default=".", help="project root")
+    parser.add_argument("--points", type=int, default=40, help="points a decade")
+    args = parser.parse_args(argv)
+
+    try:
+        # read the netlists
+        for label, path in (("header", args.header), ("netlist", args.netlist)):
+            if not path or not os.path.isfile(path):
+                raise LoopError(f"no {label} file ({path or 'not given'}); set SIGNOFF_{label.upper()} or --{label}")
+        header = os.path.abspath(args.header)
+        parts = [loop_gain.expand_includes(open(args.netlist).read(), os.path.dirname(os.path.abspath(args.netlist)))]
+        for relative in ("circuit/rx_afe.sp", "bench/photodiode.sp"):
+            path = os.path.join(args.root, relative)
+            if not os.path.isfile(path):
+                raise LoopError(f"no {path}")
+            parts.append(loop_gain.drop_title(open(path).read()))
+        netlist_text = "\n".join(parts)
+        workdir = args.dir or tempfile.mkdtemp(prefix="bias_loop_")
+        os.makedirs(workdir, exist_ok=True)
+        loop = loop_gain.parse_loop(BREAK)
+        fixture = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
+        sweep = (args.points, 1.0, 1e9)
+
+        # bias block current on its own wells
+        text = run_deck(BLOCK_ALONE.format(header=header, netlist=os.path.abspath(args.netlist)), "block", workdir,
+                        header)
+        print(f"bias_current_ua = {read_figure(text, 'bias_current_ua'):.2f}")
+
+        def forward_at(inject):
+            deck = loop_gain.build_deck(loop, netlist_text, fixture, header, sweep, inject)
+            deck = deck[:deck.index(".control")] + OPERATING_POINT
+            text = run_deck(deck, "operating_point", workdir, header)
+            forward_n, forward_p = read_figure(text, "forward_n"), read_figure(text, "forward_p")
+            print(f"bias_loop: {inject * 1e6:+.3f} uA into the sense node gives forward biases of "
+                  f"{forward_n:.3f} V (p-well) and {forward_p:.3f} V (n-well)", file=sys.stderr)
+            return forward_n, forward_p
+
+        def gain_at(inject):
+            deck = loop_gain.build_deck(loop, netlist_text, fixture, header, sweep, inject)
+            return loop_gain.run_ngspice(deck, loop, workdir, header)
+
+        # loop as the corner leaves it
+        forward_n, forward_p = forward_at(0.0)
+        print(f"forward_n = {forward_n:.4f}")
+        print(f"forward_p = {forward_p:.4f}")
+        frequency, gain = gain_at(0.0)
+        entry = loop_gain.margins(frequency, gain)
+
+        # move the reference where the loop sits at a limit, since it has no loop gain there
+        moved = 0.0
+        if at_limit(entry, gain):
+            print(f"bias_loop: the loop sits at a limit at this corner ({entry['gain_db']:.1f} dB at "
+                  f"{frequency[0]:g} Hz, no crossover), so the bench moves its reference", file=sys.stderr)
+            moved, forward = find_injection(lambda inject: forward_at(inject)[0])
+            frequency, gain = gain_at(moved)
+            entry = loop_gain.margins(frequency, gain)
+            print(f"bias_loop: reference moved by {moved * 1e6:+.3f} uA into the sense node, where the loop "
+                  f"settles at {forward:.3f} V of forward bias; the margin below is measured there", file=sys.stderr)
+            if entry["fc"] is None:
+                raise LoopError("the moved loop still has no crossover, so its margin can't be shown")
+
+        # report
+        if entry["fc"] is None:
+            print(f"bias_loop: {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, wrong sign and below unity gain, "
+                  f"margin set to {entry['pm']:.0f} deg", file=sys.stderr)
+        else:
+            print(f"bias_loop: {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, crossover {entry['fc']:.4g} Hz, "
+                  f"margin {entry['pm']:.1f} deg", file=sys.stderr)
+            print(f"crossover_khz = {entry['fc'] / 1e3:.4g}")
+        print(f"moved_ua = {moved * 1e6:.3f}")
+        print(f"gain_db = {entry['gain_db']:.2f}")
+        print(f"phase_margin = {entry['pm']:.2f}")
+    except LoopError as error:
+        print(f"bias_loop: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
