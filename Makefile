@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/receiver.toml
-BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop
+BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop bias_loop
 empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
@@ -45,7 +45,9 @@ ripple-nodes:
 	signoff sim $(CONFIG) ripple_nodes --corner typical
 	grep '^node' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
 
-device-study:
+# inverter study, both-well forward bias and the chain's body current, two ngspice runs at a time
+device-study: build-folder
+	mkdir -p build/device_study
 	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md
 
 build-folder:

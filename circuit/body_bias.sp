@@ -9,14 +9,16 @@ xmrp vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
 * copy of the replica current into the sense resistor
 * rppd, the post-amplifier's feedback type, so that a high-R corner asks for less current.
 xmcn sense vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
-xrs vdd sense vss rppd w=0.5u l=100u b=0
+* 56 kohm puts typical at about 0.06 V of forward bias
+xrs vdd sense vss rppd w=0.5u l=108u b=0
 
 * reference one PMOS source-gate drop below the supply
 * The drop rises with the threshold, so the slow and cold corners ask for more current.
+* 150 kohm, about 4 uA in a long device so that the drop follows the threshold, not the length
 xmref ref ref vdd vdd sg13_lv_pmos w=1u l=1u
 xrref ref vss vss rhigh w=0.5u l=46u b=0
 
-* tail bias, about 7 uA
+* tail bias, about 7 uA, long devices for the mirror ratio
 xrb vdd nb vss rhigh w=0.5u l=30u b=0
 xmbd nb nb vss vss sg13_lv_nmos w=2u l=1u
 xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
@@ -24,8 +26,11 @@ xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
 * error amplifier, a symmetric OTA with one output for each well
 * A sense node above the reference means too little replica current, so d1 takes the
 * tail current, vbn rises and vbp falls.
+* weak-inversion pair, for the most transconductance from the tail current
 xma d1 sense tail vss sg13_lv_nmos w=4u l=0.5u
 xmb d2 ref tail vss sg13_lv_nmos w=4u l=0.5u
+* mirrors at L = 2 um, because near zero bias their outputs sit at the rails and a shorter
+* length splits the two wells' bias by channel-length modulation
 xmpa d1 d1 vdd vdd sg13_lv_pmos w=4u l=2u
 xmpb d2 d2 vdd vdd sg13_lv_pmos w=4u l=2u
 xmpan vbn d1 vdd vdd sg13_lv_pmos w=4u l=2u
@@ -38,22 +43,28 @@ xmnp vbp m1 vss vss sg13_lv_nmos w=2u l=2u
 xmnn vbn m2 vss vss sg13_lv_nmos w=2u l=2u
 
 * well loads, equal so that both wells take the same forward bias
+* 150 kohm with the whole tail current gives about 1 V, above the junction limit
 xrn vbn vss vss rhigh w=0.5u l=47u b=0
 xrp vdd vbp vss rhigh w=0.5u l=47u b=0
 
 * forward-bias limit
 * Each well's full drive current ends in a junction of the chain's own kind, so the bias
 * stops where that junction's density is reached and falls about 2 mV/K with temperature.
+* 400 um with 1 to 3 uA in it stops near 0.67 V at 0 C and 0.44 V at 100 C
 xmln vss vss vss vbn sg13_lv_nmos w=400u l=0.13u ng=40
 xmlp vdd vdd vdd vbp sg13_lv_pmos w=400u l=0.13u ng=40
 
 * vertical PNP of the n-well limit junction, both of its p+ regions at vdd
 xpnp vss vbp vdd pnpMPA a=240p p=1.6m ac=400p pc=100u
 
-* well bypasses
+* well bypasses, at least 20 times each well's junction to the other rail
+* p-well to its buried layer and ring: 1.95 pF at slow_cold and 1.61 pF at fast_cold for the four
+* isolbox devices at the loop's bias, against about 46 pF here at typical.
 xcn vbn vss cap_cmim w=175u l=175u
+* n-well to substrate: 0.62 pF at slow_cold for an estimated 5600 um2 of chain n-well and this
+* block's own, against about 16 pF. No simulated netlist carries this junction.
 xcp vbp vdd cap_cmim w=104u l=104u
 
-* replica p-well, ring and buried layer at vdd
+* p-well of the replica, its copy and the limit junction, ring and buried layer at vdd
 xiso vbn vdd vss isolbox l=26u w=16u
 .ends body_bias

@@ -16,6 +16,7 @@ TARGET_FORWARD = 0.25
 TOLERANCE = 0.02
 INJECT_RANGE = (-40e-6, 40e-6)
 STEPS = 16
+MIN_GAIN_DB = 6.0
 
 OPERATING_POINT = """.control
 op
@@ -41,11 +42,15 @@ echo "bias_current_ua = $&current"
 """
 
 
-def at_limit(entry, gain):
-    """A loop of the right sign that stays below unity gain sits at one of its limits"""
-    if entry["fc"] is not None:
+def at_limit(entry, gain, minimum_db=MIN_GAIN_DB):
+    """Whether a loop of the right sign sits at or against one of its limits.
+
+    Such a loop has too little gain to halve an error at the lowest frequency. Where that gain
+    lies just above unity, the crossover that it gives belongs to the limit and not to the loop.
+    """
+    if gain[0].real <= 0:
         return False
-    return bool(gain[0].real > 0)
+    return bool(entry["gain_db"] < minimum_db)
 
 
 def find_injection(forward_of, target=TARGET_FORWARD, span=INJECT_RANGE, steps=STEPS, tolerance=TOLERANCE):
@@ -153,14 +158,16 @@ def main(argv=None):
         moved = 0.0
         if at_limit(entry, gain):
             print(f"bias_loop: the loop sits at a limit at this corner ({entry['gain_db']:.1f} dB at "
-                  f"{frequency[0]:g} Hz, no crossover), so the bench moves its reference", file=sys.stderr)
+                  f"{frequency[0]:g} Hz, below {MIN_GAIN_DB:g} dB), so the bench moves its reference",
+                  file=sys.stderr)
             moved, forward = find_injection(lambda inject: forward_at(inject)[0])
             frequency, gain = gain_at(moved)
             entry = loop_gain.margins(frequency, gain)
             print(f"bias_loop: reference moved by {moved * 1e6:+.3f} uA into the sense node, where the loop "
                   f"settles at {forward:.3f} V of forward bias; the margin below is measured there", file=sys.stderr)
-            if entry["fc"] is None:
-                raise LoopError("the moved loop still has no crossover, so its margin can't be shown")
+            if at_limit(entry, gain) or entry["fc"] is None:
+                raise LoopError(f"the moved loop has {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, so its "
+                                f"margin can't be shown")
 
         # report
         if entry["fc"] is None:

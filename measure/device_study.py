@@ -22,6 +22,37 @@ WELL_BIAS = (0.0, 0.2, 0.4)
 FORWARD_LENGTHS = (0.13, 0.2)
 FORWARD_BIAS = tuple(round(0.1 * step, 1) for step in range(8))
 WANTED = ("vm", "id", "gmn", "gmp", "cin", "vtn", "vtp", "ibn", "ibp")
+CHAIN_CELLS = ("xtia", "xpost", "xbuf")
+
+# forward bias (p-well, n-well) where the loop leaves the wells, printed by the offset bench
+LOOP_BIAS = {
+    "typical": (0.055, 0.084),
+    "slow_hot": (0.438, 0.413),
+    "slow_cold": (0.668, 0.652),
+    "fast_cold": (0.0, 0.0),
+}
+
+# p-well boxes of the chain (rx_afe) and of the bias block, and the n-wells estimated as 2.5
+# times the chain's p-well boxes plus one box for the bias block's PMOS, l and w in um
+PWELL_BOXES = ((40, 20), (60, 20), (20, 12), (26, 16))
+NWELL_BOXES = ((100, 20), (150, 20), (50, 12), (26, 16))
+
+JUNCTION_DECK = """well junction capacitance {corner}
+.lib {models}/cornerDIO.lib dio_{process}
+.temp {temp}
+vdd vdd 0 {vdd}
+vbn vbn 0 {pwell} ac 1
+vbp vbp 0 {well} ac 1
+{boxes}
+.control
+ac lin 1 1e6 1e6
+let cpwell = imag(-i(vbn)) / (2 * pi * 1e6)
+let cnwell = imag(-i(vbp)) / (2 * pi * 1e6)
+echo "cpwell = $&cpwell"
+echo "cnwell = $&cnwell"
+.endc
+.end
+"""
 
 DECK = """device study {corner} L={length}u
 .lib {models}/cornerMOSlv.lib mos_{process}
@@ -115,6 +146,67 @@ def run(folder, corner, length, forward=0.0, forward_n=0.0):
         raise RuntimeError(f"ngspice failed on {path} ({error}):\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
 
 
+def junction_capacitance(folder, corner):
+    """Each well's junction capacitance to the other rail at the loop's forward bias, in F"""
+    process, vdd, temp = CORNERS[corner]
+    forward_n, forward_p = LOOP_BIAS[corner]
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    boxes = [f"xiso{index} vbn vdd 0 isolbox l={length}u w={width}u"
+             for index, (length, width) in enumerate(PWELL_BOXES)]
+    boxes += [f"xnwell{index} vbp 0 ddnwpsub l={length}u w={width}u"
+              for index, (length, width) in enumerate(NWELL_BOXES)]
+    deck = JUNCTION_DECK.format(corner=corner, models=models, process=process, temp=temp, vdd=vdd,
+                                pwell=forward_n, well=vdd - forward_p, boxes="\n".join(boxes))
+    path = folder / f"junction_{corner}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    if done.returncode or "cpwell" not in found or "cnwell" not in found:
+        raise RuntimeError(f"ngspice failed on {path}:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    return float(found["cpwell"]), float(found["cnwell"])
+
+
+def chain_widths(root):
+    """Summed gate width (um) of the chain's NMOS on vbn and PMOS on vbp, counted through rx_afe"""
+    subckts = {}
+    name = None
+    for path in sorted(Path(root, "circuit").glob("*.sp")):
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt":
+                name = fields[1].lower()
+                subckts[name] = []
+            elif fields[0].lower() == ".ends":
+                name = None
+            elif name and fields[0].lower().startswith("x"):
+                subckts[name].append(fields)
+    if "rx_afe" not in subckts:
+        raise ValueError("no rx_afe in circuit/")
+
+    totals = {"vbn": 0.0, "vbp": 0.0}
+
+    def visit(cell, depth):
+        for fields in subckts[cell]:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model = nodes[-1].lower()
+            if depth == 0 and fields[0].lower() not in CHAIN_CELLS:
+                continue
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                body = nodes[3].lower()
+                width = [field for field in fields if field.lower().startswith("w=")]
+                if body in totals and width:
+                    totals[body] += float(width[0][2:].rstrip("uU"))
+            elif model in subckts:
+                visit(model, depth + 1)
+
+    visit("rx_afe", 0)
+    if not totals["vbn"] or not totals["vbp"]:
+        raise ValueError(f"no chain devices on the wells: {totals}")
+    return totals["vbn"], totals["vbp"]
+
+
 def write_spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
@@ -127,6 +219,11 @@ def inverter_row(corner, length, forward, values):
                 vm=values["vm"], id=values["id"] * 1e6, gm=gm * 1e3, gmn_id=values["gmn"] / values["id"],
                 gmp_id=values["gmp"] / values["id"], cin=values["cin"] * 1e15,
                 ft=gm / (2 * math.pi * values["cin"]) / 1e9, ibn=values["ibn"] * 1e9, ibp=values["ibp"] * 1e9)
+
+
+def current_text(value):
+    """Body current for a table, with reverse leakage shown as zero"""
+    return f"{max(value, 0.0):.3f}" if value < 1 else f"{value:.3g}"
 
 
 def best_length(rows, corner, forward, key="gm"):
@@ -182,12 +279,15 @@ def main(argv=None):
               for corner in CORNERS for length in FORWARD_LENGTHS for forward in FORWARD_BIAS]
     biased = [inverter_row(point[0], point[1], point[2], values)
               for point, values in zip(points, sweep(folder, points, args.workers))]
-    print("\n| corner | L (um) | forward bias, both wells (V) | I_D (uA) | g_m (mS) | f_T (GHz) | "
-          "p-well body current (nA) | n-well body current (nA) |")
+    print("\n| corner | forward bias, both wells (V) | g_m at 0.13 um (mS) | g_m/2piC_in at 0.13 um (GHz) | "
+          "g_m at 0.2 um (mS) | g_m/2piC_in at 0.2 um (GHz) | p-well body current (nA) | n-well body current (nA) |")
     print("|---|---|---|---|---|---|---|---|")
-    for row in biased:
-        print(f"| {row['corner']} | {row['length']:g} | {row['forward']:.1f} | {row['id']:.1f} | {row['gm']:.3f} | "
-              f"{row['ft']:.1f} | {row['ibn']:.3g} | {row['ibp']:.3g} |")
+    for corner in CORNERS:
+        for forward in FORWARD_BIAS:
+            short, long = (next(row for row in biased if row["corner"] == corner and row["length"] == length
+                                and math.isclose(row["forward"], forward)) for length in FORWARD_LENGTHS)
+            print(f"| {corner} | {forward:.1f} | {short['gm']:.3f} | {short['ft']:.1f} | {long['gm']:.3f} | "
+                  f"{long['ft']:.1f} | {current_text(short['ibn'])} | {current_text(short['ibp'])} |")
 
     # gate length at the slow corners with the bias applied
     print("\n| corner | forward bias (V) | L with the higher g_m (um) | L with the higher f_T (um) |")
@@ -196,6 +296,19 @@ def main(argv=None):
         for forward in FORWARD_BIAS:
             print(f"| {corner} | {forward:.1f} | {best_length(biased, corner, forward):g} | "
                   f"{best_length(biased, corner, forward, 'ft'):g} |")
+
+    # whole chain at the loop's forward bias, scaled from the study inverter
+    width_n, width_p = chain_widths(Path(__file__).resolve().parents[1])
+    points = [(corner, 0.13, LOOP_BIAS[corner][1], LOOP_BIAS[corner][0]) for corner in CORNERS]
+    print(f"\nChain widths: {width_n:.1f} um of NMOS on vbn, {width_p:.1f} um of PMOS on vbp\n")
+    print("| corner | p-well bias (V) | n-well bias (V) | p-well body current (uA) | n-well body current (uA) | "
+          "p-well junction to vdd (pF) | n-well junction to substrate (pF) |")
+    print("|---|---|---|---|---|---|---|")
+    for point, values in zip(points, sweep(folder, points, args.workers)):
+        corner = point[0]
+        cpwell, cnwell = junction_capacitance(folder, corner)
+        print(f"| {corner} | {point[3]:.3f} | {point[2]:.3f} | {current_text(values['ibn'] * width_n / WIDTH_N * 1e6)} | "
+              f"{current_text(values['ibp'] * width_p / WIDTH_P * 1e6)} | {cpwell * 1e12:.2f} | {cnwell * 1e12:.2f} |")
     if args.plot:
         plot(rows, biased, args.plot)
     return 0

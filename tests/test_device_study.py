@@ -58,3 +58,46 @@ def test_best_length_picks_the_higher_figure_in_either_order(first, second):
 def test_best_length_needs_both_lengths():
     with pytest.raises(ValueError):
         device_study.best_length([row("slow_cold", 0.13, 0.6, 0.3, 1.0)], "slow_cold", 0.6)
+
+
+def write_cells(folder, top):
+    circuit = folder / "circuit"
+    circuit.mkdir()
+    (circuit / "half.sp").write_text("""Half
+.subckt half in out vbp vbn vdd vss
+xmn out in vss vbn sg13_lv_nmos w=3u l=0.13u
+xmp out in vdd vbp sg13_lv_pmos w=7.5u l=0.13u ng=3
+xmcan in g s s sg13_lv_pmos w=8u l=0.13u
+.ends half
+.subckt pair in out vbp vbn vdd vss
+xa in out vbp vbn vdd vss half
+xb in out vbp vbn vdd vss half
+.ends pair
+.subckt body_bias vbp vbn vdd vss
+xmrn vm vm vss vbn sg13_lv_nmos w=100u l=0.13u
+.ends body_bias
+""")
+    (circuit / "top.sp").write_text(top)
+
+
+def test_chain_widths_count_instances_and_skip_the_bias_block(tmp_path):
+    write_cells(tmp_path, """Top
+.subckt rx_afe pd outp outn vdd vss
+xtia pd x vbp vbn vdd vss pair
+xbuf x y vbp vbn vdd vss half
+xbias vbp vbn vdd vss body_bias
+.ends rx_afe
+""")
+    assert device_study.chain_widths(tmp_path) == (9.0, 22.5)
+
+
+def test_chain_widths_need_the_top_level(tmp_path):
+    write_cells(tmp_path, "Top\n")
+    with pytest.raises(ValueError):
+        device_study.chain_widths(tmp_path)
+
+
+def test_reverse_leakage_reads_as_zero():
+    assert device_study.current_text(-2.9e-5) == "0.000"
+    assert device_study.current_text(0.426) == "0.426"
+    assert device_study.current_text(4680.0) == "4.68e+03"
