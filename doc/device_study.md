@@ -1,6 +1,6 @@
 # Device study
 
-Every gain in the receiver is a g_m·R product of a self-biased inverter, so the spread of an inverter's g_m and speed over the corners sets what sizing can hold. The study biases an inverter (W_n = 1 µm, W_p = 2.5 µm, both at the same L) at its own threshold V_M and reads, at each corner of the specification, the constant-current threshold of each device (100 nA·W/L at |V_DS| = VDD/2), the inverter's current, g_m = g_mn + g_mp, its input capacitance with the output held at AC ground, and g_m/(2π C_in). You can rerun it with `make device-study`, which writes the table below and the plot `doc/device_study.png`. All figures on this page come from that run, on the schematic.
+Every gain in the receiver is a g_m·R product of a self-biased inverter, so the spread of an inverter's g_m and speed over the corners sets what sizing can hold. The study biases an inverter (W_n = 1 µm, W_p = 2.5 µm, both at the same L) at its own threshold V_M and reads, at each corner of the specification, the constant-current threshold of each device (100 nA·W/L at |V_DS| = VDD/2), the inverter's current, g_m = g_mn + g_mp, its input capacitance with the output held at AC ground, and g_m/(2π C_in). It then forward-biases the wells of the same inverter and reads the body current of each well. You can rerun it with `make device-study`, which writes the tables below and the plot `doc/device_study.png`. All figures on this page come from that run, on the schematic.
 
 ![Device study](device_study.png)
 
@@ -27,7 +27,7 @@ Every gain in the receiver is a g_m·R product of a self-biased inverter, so the
 | fast_cold | 0.5 | 0.202 | -0.328 | 0.581 | 38.7 | 0.409 | 5.9 | 4.7 | 17.31 | 3.8 |
 | fast_cold | 1 | 0.175 | -0.316 | 0.565 | 22.6 | 0.228 | 5.8 | 4.3 | 32.91 | 1.1 |
 
-A forward bias on the PMOS n-wells, the plan's fallback, was run on the same inverter at `slow_cold` with L = 0.13 µm:
+A forward bias on the PMOS n-well alone, with the NMOS body at ground, was run on the same inverter at `slow_cold` with L = 0.13 µm:
 
 | Corner | L (µm) | n-well below VDD (V) | g_m (mS) | g_m/2πC_in (GHz) |
 |---|---|---|---|---|
@@ -35,12 +35,72 @@ A forward bias on the PMOS n-wells, the plan's fallback, was run on the same inv
 | slow_cold | 0.13 | 0.2 | 0.165 | 5.6 |
 | slow_cold | 0.13 | 0.4 | 0.202 | 6.8 |
 
+## Forward bias of both wells
+
+The receiver forward-biases both wells of the gain chain by about the same amount, the NMOS p-wells above ground and the PMOS n-wells below VDD. The table gives the inverter at both gate lengths with both wells biased alike. The body currents are those of one inverter, the p-well current of its 1 µm NMOS and the n-well current of its 2.5 µm PMOS. They are the same at both lengths and at `slow_cold` and `fast_cold`, because the junction models depend on temperature and area but not on the process corner. Reverse leakage is shown as zero.
+
+| Corner | Forward bias, both wells (V) | g_m, L = 0.13 µm (mS) | g_m/2πC_in, L = 0.13 µm (GHz) | g_m, L = 0.2 µm (mS) | g_m/2πC_in, L = 0.2 µm (GHz) | p-well body current (nA) | n-well body current (nA) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.0 | 0.483 | 15.1 | 0.436 | 9.5 | 0.000 | 0.000 |
+| typical | 0.1 | 0.528 | 16.5 | 0.473 | 10.3 | 0.000 | 0.000 |
+| typical | 0.2 | 0.579 | 18.0 | 0.513 | 11.1 | 0.000 | 0.000 |
+| typical | 0.3 | 0.635 | 19.6 | 0.557 | 11.9 | 0.000 | 0.001 |
+| typical | 0.4 | 0.699 | 21.4 | 0.605 | 12.8 | 0.001 | 0.008 |
+| typical | 0.5 | 0.771 | 23.5 | 0.657 | 13.9 | 0.018 | 0.076 |
+| typical | 0.6 | 0.852 | 25.9 | 0.715 | 15.0 | 0.805 | 1.27 |
+| typical | 0.7 | 0.943 | 28.5 | 0.776 | 16.1 | 38 | 43.7 |
+| slow_hot | 0.0 | 0.229 | 7.8 | 0.236 | 5.6 | 0.000 | 0.000 |
+| slow_hot | 0.1 | 0.259 | 8.7 | 0.261 | 6.1 | 0.000 | 0.000 |
+| slow_hot | 0.2 | 0.293 | 9.8 | 0.289 | 6.7 | 0.001 | 0.060 |
+| slow_hot | 0.3 | 0.331 | 11.0 | 0.321 | 7.4 | 0.020 | 0.371 |
+| slow_hot | 0.4 | 0.376 | 12.3 | 0.355 | 8.1 | 0.426 | 2.18 |
+| slow_hot | 0.5 | 0.427 | 13.9 | 0.394 | 8.9 | 9.37 | 17.6 |
+| slow_hot | 0.6 | 0.486 | 15.7 | 0.437 | 9.7 | 209 | 238 |
+| slow_hot | 0.7 | 0.555 | 17.7 | 0.483 | 10.6 | 4.68e+03 | 4.57e+03 |
+| slow_cold | 0.0 | 0.134 | 4.7 | 0.189 | 4.6 | 0.000 | 0.000 |
+| slow_cold | 0.1 | 0.161 | 5.5 | 0.217 | 5.2 | 0.000 | 0.000 |
+| slow_cold | 0.2 | 0.192 | 6.5 | 0.249 | 5.8 | 0.000 | 0.000 |
+| slow_cold | 0.3 | 0.227 | 7.6 | 0.286 | 6.6 | 0.000 | 0.000 |
+| slow_cold | 0.4 | 0.269 | 8.9 | 0.326 | 7.4 | 0.000 | 0.001 |
+| slow_cold | 0.5 | 0.319 | 10.4 | 0.373 | 8.4 | 0.001 | 0.005 |
+| slow_cold | 0.6 | 0.378 | 12.2 | 0.427 | 9.5 | 0.069 | 0.114 |
+| slow_cold | 0.7 | 0.450 | 14.4 | 0.488 | 10.7 | 4.69 | 5.65 |
+| fast_cold | 0.0 | 0.912 | 26.8 | 0.735 | 15.0 | 0.000 | 0.000 |
+| fast_cold | 0.1 | 0.973 | 28.5 | 0.780 | 15.9 | 0.000 | 0.000 |
+| fast_cold | 0.2 | 1.041 | 30.4 | 0.829 | 16.8 | 0.000 | 0.000 |
+| fast_cold | 0.3 | 1.115 | 32.5 | 0.882 | 17.8 | 0.000 | 0.000 |
+| fast_cold | 0.4 | 1.196 | 34.7 | 0.938 | 18.8 | 0.000 | 0.001 |
+| fast_cold | 0.5 | 1.286 | 37.2 | 0.998 | 19.9 | 0.001 | 0.006 |
+| fast_cold | 0.6 | 1.384 | 39.9 | 1.063 | 21.1 | 0.070 | 0.121 |
+| fast_cold | 0.7 | 1.490 | 42.7 | 1.129 | 22.3 | 4.69 | 5.71 |
+
+Both wells together give about twice the gain of the n-well alone: at `slow_cold` and 0.4 V, g_m rises to 0.269 mS against 0.202 mS with the n-well alone. The body current grows about tenfold for every 0.1 V of bias, and the bias that gives a set current falls by about 0.2 V from 0 °C to 100 °C. For one inverter it stays near 10 nA up to 0.7 V at 0 °C and up to about 0.45 V at 100 °C.
+
+Note that the architecture plan's body currents for this inverter are twice the ones above, because that run counted the self-biased inverter and its driven copy.
+
 ## Gate length
 
-The signal path uses L = 0.13 µm. At typical it gives the highest g_m/2πC_in (15.1 GHz against 9.5 GHz at 0.2 µm), and at `slow_hot` it still leads (7.8 against 5.6 GHz). At `slow_cold` the two lengths are equally slow (4.7 and 4.6 GHz), because the threshold sum of about 0.99 V leaves both in weak inversion on a 1.08 V supply, so a longer gate buys nothing there that typical does not pay for. Longer gates are kept for the parts where speed does not count and threshold does: MN1 and MP1 of the TIA, where a lower threshold leaves room for the degeneration drop, and the input pair of the cancellation integrator, whose inputs sit near VDD/2.
+The signal path uses L = 0.13 µm. The choice is made at the slow corners with the forward bias where the body-bias loop leaves it, about 0.65 V at `slow_cold` and 0.45 V at `slow_hot`.
+
+At `slow_cold` without bias, L = 0.2 µm gives 1.41 times the g_m of 0.13 µm at the same width (0.189 against 0.134 mS), because the longer device has the lower threshold. Forward bias lowers both thresholds, so that advantage shrinks to 1.13 times at 0.6 V and 1.08 times at 0.7 V. The g_m/2πC_in of 0.2 µm stays about 25 % lower all the way (9.5 against 12.2 GHz at 0.6 V, 10.7 against 14.4 GHz at 0.7 V). At `slow_hot` the longer gate is ahead only below 0.2 V of bias. At 0.4 and 0.5 V, 0.13 µm gives both the higher g_m (0.376 and 0.427 mS against 0.355 and 0.394 mS) and the higher g_m/2πC_in (12.3 and 13.9 against 8.1 and 8.9 GHz).
+
+Once the bias is applied, 0.13 µm therefore wins at `slow_hot` on both counts and at `slow_cold` on speed, which sets every stage's bandwidth. The few percent of g_m that 0.2 µm keeps at `slow_cold` can be bought with width at 0.13 µm for less input capacitance. Longer gates are kept for the parts where speed does not count and threshold does, such as the input pair of the cancellation integrator.
 
 ## Can sizing alone hold the corners?
 
-It can't. At a fixed width the inverter's g_m falls to 0.47 of typical at `slow_hot` and to 0.28 at `slow_cold`, and rises to 1.9 times typical at `fast_cold`. A chain of about five g_m·R products therefore loses far more than the 8 dB between the typical target (66 dBΩ) and the limit (58 dBΩ) at `slow_cold`. Widening every device by 3.6 times to restore g_m at `slow_cold` would take 3.6 times the typical current, about 32 mW against the 12 mW limit. Width does not move g_m/2πC_in at all, and that ratio, 4.7 GHz at `slow_cold` against 15.1 GHz at typical, bounds every stage's bandwidth. The g_m spread of 6.8 between `slow_cold` and `fast_cold` also sets the damping spread, so peaking at `fast_cold` and bandwidth at `slow_cold` pull the same resistor in opposite directions.
+It can't. At a fixed width and no bias, the inverter's g_m falls to 0.47 of typical at `slow_hot` and to 0.28 at `slow_cold`, and rises to 1.9 times typical at `fast_cold`. Widening every device by 3.6 times to restore g_m at `slow_cold` would take about 32 mW against the 12 mW limit, and width does not move g_m/2πC_in at all.
 
-The PMOS well-bias fallback of the architecture plan is therefore needed to close the slow corners. A forward well bias of 0.4 V at `slow_cold` raises g_m from 0.134 to 0.202 mS and g_m/2πC_in from 4.7 to 6.8 GHz (second table). That recovers part of the loss, not all of it, so the loop will also have to reverse-bias the wells at `fast_cold`. The first cut of the receiver is sized at typical without the loop, and the corner rows that it misses stand on the pending list with their figures.
+With both wells forward-biased, g_m/2πC_in at L = 0.13 µm reaches 12.2 to 14.4 GHz at `slow_cold` (0.6 to 0.7 V) and 12.3 to 13.9 GHz at `slow_hot` (0.4 to 0.5 V), against 15.1 GHz at typical without bias. That is 0.8 to 0.95 of typical, against 0.31 and 0.52 without bias. The body-bias loop in `circuit/body_bias.sp` applies this bias at the slow corners and none at `fast_cold`, where it can't reverse-bias, so a g_m spread of about 0.8 to 1.9 times typical remains for the chain's sizing.
+
+## Body current and well junctions of the chain
+
+The last table scales the study inverter to the whole chain at the forward bias where the loop leaves the wells (the `forward_n` and `forward_p` figures of `signoff sim signoff/receiver.toml offset --corner C --samples 0`). The chain holds 314.6 µm of NMOS on `vbn` and 791.6 µm of PMOS on `vbp`, counted through `rx_afe` from the circuit files. The junction capacitances are those that the well bypasses of `body_bias` must exceed 20 times. The p-well figure is the kit's `isolbox` model of the chain's three boxes in `rx_afe` and of the bias block's own box, at their `l` and `w`. The n-well figure is an estimate, because the n-well to substrate junction of the PMOS wells is in no simulated netlist. It uses the kit's `ddnwpsub` diode on an assumed n-well of 2.5 times each p-well box plus one box for the bias block, about 6000 µm² in all.
+
+| Corner | p-well bias (V) | n-well bias (V) | p-well body current (µA) | n-well body current (µA) | p-well junction to vdd (pF) | n-well junction to substrate (pF) |
+|---|---|---|---|---|---|---|
+| typical | 0.055 | 0.084 | 0.000 | 0.000 | 1.68 | 0.53 |
+| slow_hot | 0.438 | 0.413 | 0.432 | 0.884 | 1.94 | 0.58 |
+| slow_cold | 0.668 | 0.652 | 0.380 | 0.257 | 1.95 | 0.62 |
+| fast_cold | 0.000 | 0.000 | 0.000 | 0.000 | 1.61 | 0.50 |
+
+The chain's body current stays below 1.4 µA at every corner, under the 5 µA that the architecture plan allows. The parasitic vertical PNP of the PMOS sources adds its collector current to the supply. The offset bench prints it from the `pnpMPA` devices in `rx_afe` and `body_bias` (`pnp_ua` and `pnp_limit_ua`).
