@@ -9,8 +9,8 @@ xmrp vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
 * copy of the replica current into the sense resistor
 * rppd, the post-amplifier's feedback type, so that a high-R corner asks for less current.
 xmcn sense vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
-* 56 kohm puts typical at about 0.06 V of forward bias
-xrs vdd sense vss rppd w=0.5u l=108u b=0
+* 54 kohm puts typical at about 0.05 V of forward bias
+xrs vdd sense vss rppd w=0.5u l=104u b=0
 
 * reference one PMOS source-gate drop below the supply
 * The drop rises with the threshold, so the slow and cold corners ask for more current.
@@ -23,24 +23,33 @@ xrb vdd nb vss rhigh w=0.5u l=30u b=0
 xmbd nb nb vss vss sg13_lv_nmos w=2u l=1u
 xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
 
-* error amplifier, a symmetric OTA with one output for each well
-* A sense node above the reference means too little replica current, so d1 takes the
-* tail current, vbn rises and vbp falls.
+* error amplifier, a symmetric OTA
+* A sense node above the reference means too little replica current, so d1 takes more of
+* the tail current.
 * weak-inversion pair, for the most transconductance from the tail current
 xma d1 sense tail vss sg13_lv_nmos w=4u l=0.5u
 xmb d2 ref tail vss sg13_lv_nmos w=4u l=0.5u
-* mirrors at L = 2 um, because near zero bias their outputs sit at the rails and a shorter
-* length splits the two wells' bias by channel-length modulation
-xmpa d1 d1 vdd vdd sg13_lv_pmos w=4u l=2u
-xmpb d2 d2 vdd vdd sg13_lv_pmos w=4u l=2u
-xmpan vbn d1 vdd vdd sg13_lv_pmos w=4u l=2u
-xmpam m1 d1 vdd vdd sg13_lv_pmos w=4u l=2u
-xmpbp vbp d2 vdd vdd sg13_lv_pmos w=4u l=2u
-xmpbm m2 d2 vdd vdd sg13_lv_pmos w=4u l=2u
-xmnm1 m1 m1 vss vss sg13_lv_nmos w=2u l=2u
-xmnm2 m2 m2 vss vss sg13_lv_nmos w=2u l=2u
-xmnp vbp m1 vss vss sg13_lv_nmos w=2u l=2u
-xmnn vbn m2 vss vss sg13_lv_nmos w=2u l=2u
+* mirrors at L = 4 um, because their copies sit at other drain voltages than their inputs
+* and a shorter length splits the two wells' bias by channel-length modulation
+xmpa d1 d1 vdd vdd sg13_lv_pmos w=4u l=4u
+xmpb d2 d2 vdd vdd sg13_lv_pmos w=4u l=4u
+xmpam m1 d1 vdd vdd sg13_lv_pmos w=4u l=4u
+xmpbm m2 d2 vdd vdd sg13_lv_pmos w=4u l=4u
+xmnm1 m1 m1 vss vss sg13_lv_nmos w=2u l=4u
+xmnm2 m2 m2 vss vss sg13_lv_nmos w=2u l=4u
+
+* rectified drive for each well
+* The difference of the two halves' currents is taken at a diode-loaded node, and only its
+* positive part is mirrored onto the well. The well drivers are then plain current sources
+* that stay in saturation at zero forward bias, which keeps the loop gain near typical.
+xmpup up d1 vdd vdd sg13_lv_pmos w=4u l=4u
+xmnup up m2 vss vss sg13_lv_nmos w=2u l=4u
+xmdup up up vss vss sg13_lv_nmos w=2u l=4u
+xmnp vbp up vss vss sg13_lv_nmos w=2u l=4u
+xmndown down m1 vss vss sg13_lv_nmos w=2u l=4u
+xmpdown down d2 vdd vdd sg13_lv_pmos w=4u l=4u
+xmddown down down vdd vdd sg13_lv_pmos w=4u l=4u
+xmpn vbn down vdd vdd sg13_lv_pmos w=4u l=4u
 
 * well loads, equal so that both wells take the same forward bias
 * 150 kohm with the whole tail current gives about 1 V, above the junction limit

@@ -42,6 +42,10 @@ echo "bias_current_ua = $&current"
 """
 
 
+class WrongSign(LoopError):
+    pass
+
+
 def at_limit(entry, gain, minimum_db=MIN_GAIN_DB):
     """Whether a loop of the right sign sits at or against one of its limits.
 
@@ -60,6 +64,9 @@ def find_injection(forward_of, target=TARGET_FORWARD, span=INJECT_RANGE, steps=S
     """
     low, high = span
     forward_low, forward_high = forward_of(low), forward_of(high)
+    if forward_high < forward_low:
+        raise WrongSign(f"forward bias falls from {forward_low:.3f} to {forward_high:.3f} V as the current into "
+                        f"the sense node rises from {low * 1e6:g} to {high * 1e6:g} uA")
     if not forward_low < target < forward_high:
         raise LoopError(f"forward bias runs from {forward_low:.3f} to {forward_high:.3f} V over "
                         f"{low * 1e6:g} to {high * 1e6:g} uA, which does not bracket {target:g} V")
@@ -160,7 +167,13 @@ def main(argv=None):
             print(f"bias_loop: the loop sits at a limit at this corner ({entry['gain_db']:.1f} dB at "
                   f"{frequency[0]:g} Hz, below {MIN_GAIN_DB:g} dB), so the bench moves its reference",
                   file=sys.stderr)
-            moved, forward = find_injection(lambda inject: forward_at(inject)[0])
+            try:
+                moved, forward = find_injection(lambda inject: forward_at(inject)[0])
+            except WrongSign as error:
+                print(f"bias_loop: {error}, so the loop has the wrong sign; margin set to -180 deg", file=sys.stderr)
+                print(f"gain_db = {entry['gain_db']:.2f}")
+                print("phase_margin = -180.00")
+                return 0
             frequency, gain = gain_at(moved)
             entry = loop_gain.margins(frequency, gain)
             print(f"bias_loop: reference moved by {moved * 1e6:+.3f} uA into the sense node, where the loop "

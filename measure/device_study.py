@@ -26,9 +26,9 @@ CHAIN_CELLS = ("xtia", "xpost", "xbuf")
 
 # forward bias (p-well, n-well) where the loop leaves the wells, printed by the offset bench
 LOOP_BIAS = {
-    "typical": (0.055, 0.084),
-    "slow_hot": (0.438, 0.413),
-    "slow_cold": (0.668, 0.652),
+    "typical": (0.053, 0.054),
+    "slow_hot": (0.448, 0.413),
+    "slow_cold": (0.669, 0.652),
     "fast_cold": (0.0, 0.0),
 }
 

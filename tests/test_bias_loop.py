@@ -58,8 +58,8 @@ def test_target_outside_the_range_fails():
         bias_loop.find_injection(sigmoid, target=0.8)
 
 
-def test_falling_bias_fails():
-    with pytest.raises(LoopError):
+def test_falling_bias_is_a_wrong_sign():
+    with pytest.raises(bias_loop.WrongSign, match="falls"):
         bias_loop.find_injection(lambda current: sigmoid(-current))
 
 

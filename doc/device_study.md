@@ -98,9 +98,26 @@ The last table scales the study inverter to the whole chain at the forward bias 
 
 | Corner | p-well bias (V) | n-well bias (V) | p-well body current (µA) | n-well body current (µA) | p-well junction to vdd (pF) | n-well junction to substrate (pF) |
 |---|---|---|---|---|---|---|
-| typical | 0.055 | 0.084 | 0.000 | 0.000 | 1.68 | 0.53 |
-| slow_hot | 0.438 | 0.413 | 0.432 | 0.884 | 1.94 | 0.58 |
-| slow_cold | 0.668 | 0.652 | 0.380 | 0.257 | 1.95 | 0.62 |
+| typical | 0.053 | 0.054 | 0.000 | 0.000 | 1.68 | 0.53 |
+| slow_hot | 0.448 | 0.413 | 0.589 | 0.884 | 1.94 | 0.58 |
+| slow_cold | 0.669 | 0.652 | 0.397 | 0.257 | 1.95 | 0.62 |
 | fast_cold | 0.000 | 0.000 | 0.000 | 0.000 | 1.61 | 0.50 |
 
-The chain's body current stays below 1.4 µA at every corner, under the 5 µA that the architecture plan allows. The parasitic vertical PNP of the PMOS sources adds its collector current to the supply. The offset bench prints it from the `pnpMPA` devices in `rx_afe` and `body_bias` (`pnp_ua` and `pnp_limit_ua`).
+The chain's body current stays below 1.5 µA at every corner, under the 5 µA that the architecture plan allows. The parasitic vertical PNP of the PMOS sources adds its collector current to the supply. The offset bench prints it from the `pnpMPA` devices in `rx_afe` and `body_bias` (`pnp_ua` and `pnp_limit_ua`).
+
+## Body-bias loop
+
+`circuit/body_bias.sp` holds a replica of the study inverter at half its width (W_n = 0.5 µm, W_p = 1.25 µm, L = 0.13 µm) in the chain's own wells, self-biased at its threshold. A copy of its NMOS draws the replica current through an `rppd` sense resistor, and an error amplifier compares the drop with one PMOS source-gate drop below the supply. A low replica current raises the forward bias of both wells through equal 150 kΩ loads. Each well's drive ends in a junction of the chain's kind, so the bias stops about 0.67 V above the rail at 0 °C and 0.45 V at 100 °C. The reference, the tail current and the replica are all set by resistors or by the replica's own self-bias, so the block has no zero-current state and needs no start-up circuit. The table gives the loop at each corner, on the schematic with the first-cut gain chain.
+
+| Corner | p-well bias (V) | n-well bias (V) | `bias_settle` (µs) | Loop gain at 1 Hz (dB) | `bias_loop.phase_margin` (deg) | Reference moved by (µA) | Block current (µA) | PNP collector current, chain and limit junction (µA) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.053 | 0.054 | 7.85 | 16.4 | 96.9 | 0 | 60.3 | 0.0001 |
+| slow_hot | 0.448 | 0.413 | 9.79 | 9.3 | 120.7 | -3.1 | 56.5 | 1.05 |
+| slow_cold | 0.669 | 0.652 | 15.51 | 10.5 | 109.1 | -7.5 | 50.2 | 0.45 |
+| fast_cold | 0.000 | 0.000 | 12.73 | 23.7 | 88.4 | +27.5 | 95.1 | 0 |
+
+The biases and PNP currents are the `forward_n`, `forward_p`, `pnp_ua` and `pnp_limit_ua` figures of `signoff sim signoff/receiver.toml offset --corner C --samples 0`. `bias_settle` comes from the `startup` bench, and the loop figures and block current from the `bias_loop` bench, each run with `signoff sim signoff/receiver.toml BENCH --corner C`.
+
+At `slow_hot`, `slow_cold` and `fast_cold` the loop sits at one of its limits and has less than 6 dB of loop gain, so `bias_loop` moves its reference by a DC current into the sense node until the loop settles at 0.25 V of forward bias, and measures the margin there. Its output says so. The loop gain and margin in the table are those at the moved point, and the biases are those where the corner leaves the loop. At `fast_cold` the replica draws less than its target while the supply ramps, so the loop drives both wells forward, and after the ramp they fall back to 0 V through their 150 kΩ loads. The rectified drive can't pull a well back, so that discharge (about 7 µs for the p-well) sets the 12.7 µs.
+
+The PNP figure is an estimate. The kit's `pnpMPA` is placed at the chain's summed PMOS source area in `rx_afe` and at the limit junction's area in `body_bias`, and its base current adds to the junction current that the MOS models already carry, which overstates the well current by about as much. The n-well to substrate junction is in no simulated netlist. The kit's `ddnwpsub` diode (n-well to substrate, with `l` and `w`) models it and could be placed beside the `isolbox` devices in `rx_afe` once the layout gives the n-well areas.

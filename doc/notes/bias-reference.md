@@ -10,4 +10,4 @@ A target of vdd·(1 - k)/R_s falls by 10 % at 1.08 V, and by the `rppd` rise at 
 
 ## Fix
 
-The reference is now one PMOS source-gate drop below the supply (`xmref`, fed by `rhigh`). The drop rises with the threshold, so the slow and cold corners ask for more current and the fast corner for less. With R_s = `rppd` w = 0.5 µm, l = 100 µm, typical settles at 0.079 V and 0.118 V, both slow corners at the junction limit and `fast_cold` at 0 V (`signoff sim signoff/receiver.toml offset --corner C --samples 0`, schematic).
+The reference is now one PMOS source-gate drop below the supply (`xmref`, fed by `rhigh`). The drop rises with the threshold, so the slow and cold corners ask for more current and the fast corner for less. With R_s = `rppd` w = 0.5 µm, l = 100 µm, typical settled at 0.079 V and 0.118 V, both slow corners at the junction limit and `fast_cold` at 0 V (`signoff sim signoff/receiver.toml offset --corner C --samples 0`, schematic). With the rectified well drive described in the note on unequal forward bias, R_s is l = 104 µm and typical settles at about 0.05 V on both wells.
