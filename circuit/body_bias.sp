@@ -68,10 +68,10 @@ xpnp vss vbp vdd pnpMPA a=240p p=1.6m ac=400p pc=100u
 
 * well bypasses, at least 20 times each well's junction to the other rail
 * p-well to its buried layer and ring: 1.95 pF at slow_cold and 1.61 pF at fast_cold for the four
-* isolbox devices at the loop's bias, against about 46 pF here at typical.
+* isolbox devices at the loop's bias, against 42 to 51 pF here over the MIM corners.
 xcn vbn vss cap_cmim w=175u l=175u
 * n-well to substrate: 0.62 pF at slow_cold for an estimated 5600 um2 of chain n-well and this
-* block's own, against about 16 pF. No simulated netlist carries this junction.
+* block's own, against 15 to 18 pF. No simulated netlist carries this junction.
 xcp vbp vdd cap_cmim w=104u l=104u
 
 * p-well of the replica, its copy and the limit junction, ring and buried layer at vdd

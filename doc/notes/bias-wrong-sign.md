@@ -17,4 +17,13 @@ The `.op` does not stop at the unstable balance. It settles in the latched state
 
 ## Fix
 
-`startup` now also checks that the wells end where the error amplifier drives them. When `sense - ref` is more than 30 mV off balance, the amplifier pushes both wells to one limit, above 0.3 V of forward bias for a positive error and below 0.05 V for a negative one. If the wells end at the other limit, `bias_settle` is the whole 30 µs window. The swapped copy then prints `bias_demand = -0.43296` and `bias_settle = 30` at typical and fails the 20 µs limit, and the correct loop is unchanged at every corner (`signoff sim signoff/receiver.toml startup --corner C`, schematic).
+`startup` now also checks that the wells end where the error amplifier drives them. When `sense - ref` is more than 30 mV off balance, the amplifier pushes both wells to one limit, above 0.3 V of forward bias for a positive error and below 0.05 V for a negative one. If the wells end at the other limit, `bias_settle` is the whole 30 µs window. `bias_loop` also reports a wrong sign where the loop's gain is too small to read one: if the forward bias falls as the bench raises the sense node, it prints a margin of -180 degrees.
+
+The final `body_bias`, with the pair's drains swapped in a scratch copy, then fails both rows at every corner (`signoff sim signoff/receiver.toml startup --corner C` and `... bias_loop --corner C`, schematic), while the correct loop passes both at every corner:
+
+| Corner, inputs swapped | Latched state, p-well and n-well | `startup.bias_settle` | `bias_loop.phase_margin` |
+|---|---|---|---|
+| typical | 0.650 V, 0.631 V | 30 µs | -180 deg (-102.9 dB at 1 Hz) |
+| slow_hot | 0 V, 0.125 V | 30 µs | -180 deg (-91.2 dB at 1 Hz) |
+| slow_cold | 0 V, 0 V | 30 µs | -180 deg (-191.3 dB at 1 Hz) |
+| fast_cold | 0.716 V, 0.701 V | 30 µs | -180 deg (bias falls as the sense node rises) |
