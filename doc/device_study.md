@@ -74,7 +74,7 @@ The receiver forward-biases both wells of the gain chain by about the same amoun
 | fast_cold | 0.6 | 1.384 | 39.9 | 1.063 | 21.1 | 0.070 | 0.121 |
 | fast_cold | 0.7 | 1.490 | 42.7 | 1.129 | 22.3 | 4.69 | 5.71 |
 
-Both wells together give about twice the gain of the n-well alone: at `slow_cold` and 0.4 V, g_m rises to 0.269 mS against 0.202 mS with the n-well alone. The body current grows about tenfold for every 0.1 V of bias, and the bias that gives a set current falls by about 0.2 V from 0 °C to 100 °C. For one inverter it stays near 10 nA up to 0.7 V at 0 °C and up to about 0.45 V at 100 °C.
+Both wells together give about twice the rise in g_m of the n-well alone. At `slow_cold` and 0.4 V, g_m rises from 0.134 mS to 0.269 mS, against 0.202 mS with the n-well alone. The body current grows about tenfold for every 0.1 V of bias, and the bias that gives a set current falls by about 0.2 V from 0 °C to 100 °C. For one inverter it stays near 10 nA up to 0.7 V at 0 °C and up to about 0.45 V at 100 °C.
 
 Note that the architecture plan's body currents for this inverter are twice the ones above, because that run counted the self-biased inverter and its driven copy.
 
@@ -82,9 +82,9 @@ Note that the architecture plan's body currents for this inverter are twice the 
 
 The signal path uses L = 0.13 µm. The choice is made at the slow corners with the forward bias where the body-bias loop leaves it, about 0.65 V at `slow_cold` and 0.45 V at `slow_hot`.
 
-At `slow_cold` without bias, L = 0.2 µm gives 1.41 times the g_m of 0.13 µm at the same width (0.189 against 0.134 mS), because the longer device has the lower threshold. Forward bias lowers both thresholds, so that advantage shrinks to 1.13 times at 0.6 V and 1.08 times at 0.7 V. The g_m/2πC_in of 0.2 µm stays about 25 % lower all the way (9.5 against 12.2 GHz at 0.6 V, 10.7 against 14.4 GHz at 0.7 V). At `slow_hot` the longer gate is ahead only below 0.2 V of bias. At 0.4 and 0.5 V, 0.13 µm gives both the higher g_m (0.376 and 0.427 mS against 0.355 and 0.394 mS) and the higher g_m/2πC_in (12.3 and 13.9 against 8.1 and 8.9 GHz).
+At `slow_cold` without bias, L = 0.2 µm gives 1.41 times the g_m of 0.13 µm at the same width (0.189 against 0.134 mS), because the longer device has the lower threshold. Forward bias lowers both thresholds, so that advantage shrinks to 1.13 times at 0.6 V and 1.08 times at 0.7 V. The g_m/2πC_in of 0.2 µm falls further behind as the bias rises, to about 25 % below 0.13 µm at 0.6 and 0.7 V (9.5 against 12.2 GHz and 10.7 against 14.4 GHz). At `slow_hot` the longer gate is ahead only below 0.2 V of bias. At 0.4 and 0.5 V, 0.13 µm gives both the higher g_m (0.376 and 0.427 mS against 0.355 and 0.394 mS) and the higher g_m/2πC_in (12.3 and 13.9 against 8.1 and 8.9 GHz).
 
-Once the bias is applied, 0.13 µm therefore wins at `slow_hot` on both counts and at `slow_cold` on speed, which sets every stage's bandwidth. The few percent of g_m that 0.2 µm keeps at `slow_cold` can be bought with width at 0.13 µm for less input capacitance. Longer gates are kept for the parts where speed does not count and threshold does, such as the input pair of the cancellation integrator.
+Once the bias is applied, 0.13 µm therefore wins at `slow_hot` on both counts and at `slow_cold` on speed, which sets every stage's bandwidth. The 8 to 13 % of g_m that 0.2 µm keeps at `slow_cold` can be bought with width at 0.13 µm for less input capacitance. Longer gates are kept for the parts where speed does not count and threshold does, such as the input pair of the cancellation integrator.
 
 ## Can sizing alone hold the corners?
 
