@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := tia_pair,postamp
 CONFIG := signoff/receiver.toml
-BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop
+BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop bias_loop
 empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
@@ -57,7 +57,7 @@ ripple-nodes:
 	grep '^node' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
 
 # shortest bench of each block at every process, supply end and temperature end
-CROSSED_BENCHES := ac tia_loop stage_loop cancel_loop startup
+CROSSED_BENCHES := ac tia_loop stage_loop cancel_loop bias_loop startup
 CROSSED_CORNERS := typical,slow_hot,fast_cold,fast_wcs,slow_bcs
 JOBS ?= 4
 crossed-corners: setup
@@ -67,7 +67,9 @@ crossed-corners: setup
 	$(PYTHON) measure/crossed_table.py build/crossed/spec/values.csv > build/crossed/crossings.md; \
 	cat build/crossed/crossings.md; exit $$status
 
-device-study:
+# inverter study, both-well forward bias and the chain's body current, two ngspice runs at a time
+device-study: build-folder
+	mkdir -p build/device_study
 	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md
 
 build-folder:
