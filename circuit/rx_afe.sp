@@ -12,6 +12,12 @@ xisotia vbn vdd vss isolbox l=110.3u w=9.55u
 xisopost vbn vdd vss isolbox l=108.3u w=8.49u
 xisobuf vbn vdd vss isolbox l=20u w=12u
 
+* chain n-wells to the substrate, at the drawn sizes and the buffer's estimate
+* The kit has no plain n-well diode, so the buried-layer junction stands in for it.
+xnwtia vbp vss ddnwpsub l=85.2u w=6u
+xnwpost vbp vss ddnwpsub l=104.3u w=6.4u
+xnwbuf vbp vss ddnwpsub l=50u w=6u
+
 * vertical PNP of the chain's PMOS sources, n-well base, substrate collector
 * The MOS models leave it out. 792 um of PMOS source width on vbp with about 0.3 um of
 * diffusion each gives the emitter area, and the n-wells are taken as 5600 um2.
