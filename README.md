@@ -66,13 +66,16 @@ make test
 
 ## Blocks
 
-| Cell | Ports | File |
-|---|---|---|
-| `tia_pair` | `pd vcan tiap tian vdd vss` | `circuit/tia_pair.sp` |
-| `postamp` | `inp inn outp outn vdd vss` | `circuit/postamp.sp` |
-| `outbuf` | `inp inn outp outn vdd vss` | `circuit/outbuf.sp` |
-| `avg_loop` | `senp senn vcan vdd vss` | `circuit/avg_loop.sp` |
-| `rx_afe` | `pd outp outn vdd vss` | `circuit/rx_afe.sp` (top level, connects the four cells) |
+| Cell | Ports | File | Drawn |
+|---|---|---|---|
+| `tia_pair` | `pd vcan tiap tian vbp vbn vdd vss` | `circuit/tia_pair.sp` | yes, `layout/draw.py` |
+| `postamp` | `inp inn outp outn vbp vbn vdd vss` | `circuit/postamp.sp` | yes, `layout/draw.py` |
+| `outbuf` | `inp inn outp outn vbp vbn vdd vss` | `circuit/outbuf.sp` | no |
+| `avg_loop` | `senp senn vcan vdd vss` | `circuit/avg_loop.sp` | no |
+| `body_bias` | `vbp vbn vdd vss` | `circuit/body_bias.sp` | no |
+| `rx_afe` | `pd outp outn vdd vss` | `circuit/rx_afe.sp` (top level, connects the five cells and holds the well junctions) | no |
+
+The NMOS devices of `tia_pair`, `postamp` and `outbuf` sit in isolated p-wells biased at `vbn`, and their PMOS devices in n-wells at `vbp`. `body_bias` forward-biases both wells so that the inverters keep their g_m at the slow corners.
 
 ## Benches
 
