@@ -40,10 +40,10 @@ signoff:
 ripple-prbs:
 	signoff sim $(CONFIG) eye ripple_prbs --corner typical
 
-# ripple of each node along both halves after a step to 20 uA
+# ripple of each stage's two halves after steps of 15 to 100 uA from the mean
 ripple-nodes:
 	signoff sim $(CONFIG) ripple_nodes --corner typical
-	grep '^node' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
+	grep '^ripple step' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
 
 device-study:
 	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md

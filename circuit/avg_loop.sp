@@ -43,10 +43,10 @@ xc4 vcan nbc x4 vss sg13_lv_nmos w=32u l=4u ng=4
 xn3 x3 n3 vss vss sg13_lv_nmos w=8u l=8u ng=2
 xn4 x4 n3 vss vss sg13_lv_nmos w=8u l=8u ng=2
 
-* integrate on 4.4 pF to vdd
-* Sized for a 1.1 MHz loop corner at fast_cold. Returned to vdd so that the MCAN gate
-* follows the supply above the loop corner.
-xci vcan vdd cap_cmim w=54u l=54u
+* integrate on 12 pF to vdd
+* Sized for a loop corner near 1.2 MHz at fast_cold, where Z_T is highest and R_C is lowest.
+* Returned to vdd so that the MCAN gate follows the supply above the loop corner.
+xci vcan vdd cap_cmim w=90u l=90u
 
 * estimated wire loads
 xwfp fp vss cparasitic c=2f

@@ -20,14 +20,19 @@ xwn2 n2 vss cparasitic c=3f
 
 * First stage, whose input noise adds to the TIA's
 .subckt postamp_ch1 in out vbp vbn vdd vss
-* transconductor, 12 fingers of 1 um
-xmn1 x in vss vbn sg13_lv_nmos w=12u l=0.13u ng=12
-xmp1 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=12
-* feedback inverter, equal size so both nodes settle at one threshold
+* transconductor, 8 fingers of 1 um
+* Narrower than the feedback inverter to lighten the TIA output node, which sets the
+* AVCF margin at fast_cold.
+xmn1 x in vss vbn sg13_lv_nmos w=8u l=0.13u ng=8
+xmp1 x in vdd vbp sg13_lv_pmos w=20u l=0.13u ng=8
+* feedback inverter
 xmn2 out x vss vbn sg13_lv_nmos w=12u l=0.13u ng=12
 xmp2 out x vdd vbp sg13_lv_pmos w=30u l=0.13u ng=12
-* 840 ohm sets about 2.7x of gain with no peaking
-xrf out x vss rppd w=1u l=3u b=0
+* R_F, 420 ohm of silicided poly and 420 ohm of high-resistance poly
+* The pair rises 22 % at slow_hot and 18 % at slow_cold, against 11 % and 9 % for rppd,
+* so G_m2 R_F stays near 4.8 at both slow corners.
+xrf out xf vss rsil w=0.5u l=29.5u b=0
+xrfh xf x vss rhigh w=3.55u l=0.96u b=0
 xwx x vss cparasitic c=2f
 .ends postamp_ch1
 
@@ -36,8 +41,11 @@ xmn1 x in vss vbn sg13_lv_nmos w=10u l=0.13u ng=10
 xmp1 x in vdd vbp sg13_lv_pmos w=25u l=0.13u ng=10
 xmn2 out x vss vbn sg13_lv_nmos w=13u l=0.13u ng=13
 xmp2 out x vdd vbp sg13_lv_pmos w=32.5u l=0.13u ng=13
-* 890 ohm, gain taken here because it lowers the noise figure
-xrf out x vss rppd w=1u l=3.2u b=0
+* R_F, 445 ohm and 445 ohm as in the first stage
+* Keep the transconductor at 10 um. A narrower one, or a lower R_F, raised the ripple
+* referred to the input at the bit levels from 9 to 17 uA at typical.
+xrf out xf vss rsil w=0.5u l=31.3u b=0
+xrfh xf x vss rhigh w=3.35u l=0.96u b=0
 xwx x vss cparasitic c=2f
 .ends postamp_ch2
 
@@ -48,7 +56,8 @@ xmn1 x in vss vbn sg13_lv_nmos w=5u l=0.13u ng=5
 xmp1 x in vdd vbp sg13_lv_pmos w=12.5u l=0.13u ng=5
 xmn2 out x vss vbn sg13_lv_nmos w=20u l=0.13u ng=20
 xmp2 out x vdd vbp sg13_lv_pmos w=50u l=0.13u ng=20
-* 330 ohm
-xrf out x vss rppd w=1u l=1u b=0
+* R_F, 155 ohm and 165 ohm, with G_m2 R_F of 3.1 at both slow corners
+xrf out xf vss rsil w=1u l=21.3u b=0
+xrfh xf x vss rhigh w=9u l=0.96u b=0
 xwx x vss cparasitic c=2f
 .ends postamp_ch3

@@ -6,16 +6,16 @@ xsig pd tiap vbp vbn vdd vss tia_pair_half
 xref ref tian vbp vbn vdd vss tia_pair_half
 
 * mean-current source
-* R_C holds G_C near 0.26 mS and the source noise near 2.4 pA/rtHz. W = 8 um still reaches
-* 160 uA at vcan = 0.1 V at typical while adding only about 4 fF to pd. The body sits on the
-* source because a body at vdd would add the R_C drop to the threshold.
+* R_C of 1.25 kohm lets MCAN give 140 uA with vcan at 0.2 V at slow_hot and 0.16 V at
+* slow_cold. W = 8 um adds only about 4 fF to pd. The body sits on the source because a
+* body at vdd would add the R_C drop to the threshold.
 xmcan pd vcan cs cs sg13_lv_pmos w=8u l=0.13u ng=4
-xrc vdd cs vss rppd w=0.5u l=4.59u b=0
+xrc vdd cs vss rppd w=1u l=4.59u b=0
 xwcs cs vss cparasitic c=1f
 
 * replica input load
 xmdum ref vdd cd cd sg13_lv_pmos w=8u l=0.13u ng=4
-xrcd vdd cd vss rppd w=0.5u l=4.59u b=0
+xrcd vdd cd vss rppd w=1u l=4.59u b=0
 xwcd cd vss cparasitic c=1f
 
 * stand-in for the photodiode and bump (40 fF) and the pd wire (4 fF)
@@ -26,32 +26,35 @@ xwref ref vss cparasitic c=4f
 .subckt tia_pair_half in out vbp vbn vdd vss
 
 * feedback pair
-* 130 uA with a 60 mV drop on each 462 ohm resistor. The short length and P/N = 2.75 keep
-* the balance voltage of this pair within 10 mV of the inverter threshold at every corner, so
-* the input node stays at the G_m2 threshold.
-xmn1 in out sn vbn sg13_lv_nmos w=10.3u l=0.13u ng=5
-xmp1 in out sp vbp sg13_lv_pmos w=28.3u l=0.13u ng=14
-xrsn sn vss vss rppd w=1u l=1.52u b=0
-xrsp vdd sp vss rppd w=1u l=1.52u b=0
+* About 90 uA on 580 ohm resistors gives Z_T1 near 760 ohm, and the heavier degeneration
+* lowers the noise of the pair and its resistors. The short length and P/N = 2.75 keep the
+* balance voltage of this pair near the inverter threshold at every corner, so the input
+* node stays at the G_m2 threshold.
+xmn1 in out sn vbn sg13_lv_nmos w=6u l=0.13u ng=3
+xmp1 in out sp vbp sg13_lv_pmos w=16.5u l=0.13u ng=8
+xrsn sn vss vss rppd w=1u l=2.0u b=0
+xrsp vdd sp vss rppd w=1u l=2.0u b=0
 
 * input inverter G_m2
-* G_m2 sets A_v, with G_m3 R_FB near 1.7 at typical. The 10 um width lets R_FB stay low
-* at the same forward gain, which keeps its noise down.
-xmn2 x in vss vbn sg13_lv_nmos w=10u l=0.13u ng=5
-xmp2 x in vdd vbp sg13_lv_pmos w=25u l=0.13u ng=12
+* G_m2 sets A_v. The 12 um width keeps its noise, and that of R_FB referred through it, low.
+xmn2 x in vss vbn sg13_lv_nmos w=12u l=0.13u ng=6
+xmp2 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=6
 
 * output inverter G_m3 and R_FB
-* R_FB is silicided poly because its resistance falls about 20 % from typical to fast_cold
-* (rppd falls 8 %). That offsets the g_m rise of G_m2 and G_m3, so the AVCF crossover moves
-* less and keeps 45 deg at fast_cold with about 3.3 GHz at typical. Its rise at slow_hot
-* keeps G_m3 R_FB above 1 there. 235 ohm, about 33 squares.
+* R_FB is about 140 ohm of silicided poly in series with 150 ohm of high-resistance poly.
+* The first rises 38 % at slow_hot and the second 33 % at slow_cold, so the forward gain
+* holds at both slow corners. Both fall 20 % at fast_cold, and the second falls 37 % at
+* 100 C with fast devices, which keeps the AVCF margin and the peaking there.
+* G_m3 R_FB is 4.5 at typical and 4.3 at both slow corners with their well bias.
 xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
-xrfb out x vss rsil w=1u l=32.9u b=0
+xrfb out xf vss rsil w=1u l=18.5u b=0
+xrfbh xf x vss rhigh w=10u l=0.96u b=0
 
 * wire loads
 xwin in vss cparasitic c=2f
 xwx x vss cparasitic c=2f
+xwxf xf vss cparasitic c=1f
 xwout out vss cparasitic c=2f
 xwsn sn vss cparasitic c=1f
 xwsp sp vss cparasitic c=1f
