@@ -1,26 +1,79 @@
 # Supply ripple at the bit levels
 
-The pseudo-differential chain rejects supply ripple well on the mean photocurrent, where both halves sit at their own thresholds. Within a bit the signal half sits at 20 µA or 220 µA while the replica stays balanced, and the ripple that reaches the differential output then grows by two orders of magnitude.
+The pseudo-differential chain rejects supply ripple well on the mean photocurrent, where both halves sit at their own thresholds (0.21 µA referred to the input at typical). Within a bit the signal half sits at 20 µA or 220 µA while the replica stays balanced, and the ripple that reaches the differential output then grows about 40 times. The specification's limit is 3 µA, and the row is the worst of the `.ac` on the mean and the two bit levels (`measure/ripple.py`, unchanged).
 
 ## Failure
 
-The `ripple` bench at typical (`make typical`, schematic) gives 0.21 µA referred to the input in the `.ac` on the mean, but 11.5 µA (100 MHz) and 12.4 µA (1 GHz) right after a step to 20 µA, and 4.4 and 3.8 µA after a step to 220 µA. Over 20 mismatch samples the worst is 14.4 µA. The limit is 3 µA.
+With the chain sized for the well-biased corners (see the note on that sizing), the `ripple` bench gives 9.03 µA at typical, 7.60 µA at `slow_hot`, 9.61 µA at `slow_cold` and 2.47 µA at `fast_cold`. Each figure is from `signoff sim signoff/receiver.toml ripple --corner CORNER --samples 0` on the schematic, with both wells held at a fixed forward bias by a stand-in for the body-bias loop (0.05, 0.45, 0.65 and 0 V). The worst is always the low level (20 µA).
 
-## Cause
+## Ripple against the step
 
-`make ripple-nodes` steps the input to 20 µA and prints the peak-to-peak ripple of each node for 10 mV tones at 100 MHz and 1 GHz. Both TIA outputs follow the supply alike (about 20 mV each), so the TIA pair does what the plan expects. The first two Cherry-Hooper stages of the signal half do not. Driven 53 mV off balance by the TIA, their outputs sit 180 mV and 510 mV above the replica's, and their ripple grows to 43 mV and 92 mV against 14 mV and 18 mV on the replica side. An inverter's threshold follows about half the supply, while an output pushed toward a rail follows that rail, and each stage after it amplifies the difference. The cause is therefore the gain of the post-amplifier off balance, not the TIA's first-stage current, which design-review finding 7 addressed.
+A copy of the `ripple` deck with its two levels moved to smaller steps gave, at typical:
 
-## Fix
+| Step from the 120 µA mean | ±15 µA | ±30 µA | ±60 µA | ±100 µA |
+|---|---|---|---|---|
+| First cut (µA) | 2.8 | 5.5 | 10.8 | 12.4 |
+| This chain (µA) | 2.58 | 5.09 | 9.81 | 9.03 |
 
-None yet. The row stands on the pending list with its figure. The candidates left are a post-amplifier stage whose threshold does not follow the supply, or a supply for the post-amplifier that the signal and replica halves share through a filter. Attempts so far:
+The figure is linear in the step up to ±60 µA, at about 17 /V in the plan's first-order terms (2.58 µA for a 15 µA step and 10 mV tones). The sum of s'_k therefore hardly moved from the first cut's 18 /V, while 3 µA at ±100 µA needs about 3 /V. Beyond ±60 µA the post-amplifier limits, which is why the ±100 µA figure falls below the ±60 µA one.
 
-| Attempt | Change | `ripple_in` at typical |
+## Ripple along the chain
+
+`make ripple-nodes` steps the input from the mean by 0, ±15, ±30, ±60 and ±100 µA and prints, for each stage, the mean level of both halves and the peak-to-peak difference between their ripple (both 10 mV tones). At typical:
+
+| Step (µA) | TIA (mV) | CH1 (mV) | CH2 (mV) | CH3 (mV) | Buffer (mV) |
+|---|---|---|---|---|---|
+| 0 | 0.5 | 1.4 | 4.7 | 1.0 | 2.3 |
+| -15 | 0.4 | 5.0 | 31.1 | 10.3 | 28.8 |
+| +15 | 1.3 | 3.3 | 24.2 | 9.2 | 26.1 |
+| -30 | 1.1 | 9.1 | 58.3 | 19.9 | 56.2 |
+| +30 | 2.0 | 7.3 | 50.5 | 18.9 | 52.5 |
+| -60 | 2.7 | 17.0 | 103.4 | 37.7 | 107.1 |
+| +60 | 3.6 | 15.3 | 82.8 | 25.8 | 72.4 |
+| -100 | 4.9 | 27.1 | 73.2 | 29.8 | 98.1 |
+| +100 | 5.8 | 25.3 | 26.8 | 12.4 | 46.9 |
+
+At -100 µA the signal half's CH2 output sits 508 mV above the replica's and the buffer output 259 mV below it, so CH2 and the buffer limit at both bit levels. The node differences include the ripple that each stage receives from the one before, so they do not give a stage's own share.
+
+## Each block's share
+
+To find each block's own share, scratch copies of the top level fed the rippled supply to one block only and held every other block on a clean supply of the same voltage. The `ripple` bench at typical then gave, referred to the input in µA (100 MHz and 1 GHz tones):
+
+| Block on the rippled supply | Low level | High level |
 |---|---|---|
-| 1 | First cut, post-amplifier at 64.3 dBΩ in the whole chain | 18.4 µA |
-| 2 | Second stage's R_F from 690 Ω to 890 Ω, 67.2 dBΩ in the whole chain | 14.1 µA |
-| 3 | Wider TIA with a silicided-poly R_FB, 67.7 dBΩ and 3.34 GHz | 12.4 µA |
-| 4 | Gain moved from CH1 and CH2 toward CH3 (five splits of the three feedback resistors, 460 to 1000 Ω) | 13.5 to 18.4 µA |
+| TIA halves (MN1/MP1 pair, G_m2, G_m3) | 6.3, 5.9 | 6.9, 6.4 |
+| of which R_SP and MP1 alone | 6.5, 6.5 | 7.0, 6.9 |
+| of which G_m2 alone | 0.4, 2.8 | 0.5, 2.7 |
+| of which G_m3 alone | 0.4, 3.5 | 0.5, 4.2 |
+| CH1 | 4.9, 5.0 | 4.1, 4.2 |
+| CH2 | 4.3, 4.2 | 1.9, 2.0 |
+| CH3 | 4.0, 4.0 | 2.7, 2.7 |
+| Buffer | 2.3, 2.3 | 1.4, 1.4 |
+| MCAN, R_C and the integrator | 0.1, 0.3 | 0.04, 0.3 |
+| Wells (`isolbox` rings, well bias) | 1.0, 1.5 | 0.4, 0.1 |
+| Whole receiver | 8.4, 9.0 | 4.5, 3.9 |
 
-Attempt 4 ran `ac`, `noise`, `ripple` and `eye` at typical in one scratch copy per split. Every split with less gain in the first two stages gave more ripple, not less, so the first stages' operating point alone does not explain the loss. The design keeps the split of attempt 3.
+The shares add to about 23 µA at the low level, while the whole receiver gives 9 µA, so the TIA's share and the post-amplifier's partly cancel. MCAN fed alone injects 4.4 µA on the mean, and the integrator alone cancels it because C_I is returned to `vdd`. Together they leave under 0.3 µA.
 
-The transient check of the plan confirms it. `make ripple-prbs` runs the PRBS7 eye at typical with 10 mV tones at 100 MHz and 1 GHz on the supply, and the eye falls from 411 mV to 320 mV.
+The largest share is the TIA's feedback pair. Its output `out` follows about half of the supply ripple, so MP1 and MN1 each see a gate-source ripple, and at balance their degenerated transconductances, g_m/(1 + g_m R_S), are equal and their currents cancel at `in`. Within a bit the pair splits to about 140 µA and 40 µA (90 µA at balance). A hand estimate from the pair's g_m puts the difference of the two transconductances near 0.4 mS, which turns the 5 mV of gate-source ripple into about 2 µA at `in`, the same order as the measured share. This matches the plan's first-order model, in which each stage adds s'_k·I_bit·ΔV_dd whatever the gain around it. The post-amplifier's shares come from the same cause in each inverter whose input or output is moved off its threshold.
+
+## Attempts
+
+Every attempt was run with `signoff sim signoff/receiver.toml ripple --corner typical --samples 0` on the schematic with the stand-in bias of 0.05 V, and changes only what the table names.
+
+| Attempt | Change | `ripple_in` at typical | Other effect |
+|---|---|---|---|
+| First cut | Sizes before the well bias | 10.0 µA (12.4 µA at zero bias) | |
+| 1 | Chain as committed (Z_T1 = 762 Ω, CH2 transconductor 10 µm) | 9.03 µA | every other row met |
+| 2 | As 1 with the CH2 transconductor at 5 µm | 17.0 µA | `fast_cold` at 78 dBΩ instead of 83 |
+| 3 | As 1 with CH2 R_F at 0.55 times | 17.2 µA | `fast_cold` at 78 dBΩ |
+| 4 | As 1 with MN1/MP1 at 10.3 µm (121 µA, Z_T1 = 630 Ω) | 12.4 µA | 34.6° AVCF margin at `fast_cold` |
+| 5 | As 1 with MN1/MP1 at 4.5 µm and R_S of 760 Ω (Z_T1 = 985 Ω) | 6.77 µA | 2.87 GHz at `slow_hot` |
+
+Attempts 2 and 3 show that less gain ahead of CH3 and the buffer raises their referred shares. Attempts 4 and 5 show that the TIA pair's share falls as its degeneration rises (larger g_m R_S at each bit level), not as its current rises.
+
+## Why the limit is out of reach
+
+To reach 3 µA every main share must fall to about 1 µA and the TIA pair's by about six times. The pair's share scales with the difference of 1/(R_S + 1/g_m) between its two branches at the bit levels. By the same hand estimate, a sixth of it needs g_m R_S of about 4 in the branch that carries 40 µA, which means an R_S of about 2.5 kΩ and 0.23 V across each degeneration resistor at 90 µA. At 1.08 V that leaves no headroom for the pair and G_m2, and Z_T1 near 1.3 kΩ would need an AVCF loop whose margin at `fast_cold` is already at 45° for 3 GHz at `slow_hot` (attempt 5 loses that bandwidth already). The four post-amplifier stages each add 1.4 to 5 µA by the same mechanism. Their s'_k is roughly the relative change of an inverter's g_m with its input level, which the sizes hardly move at a fixed supply, and attempts 2 and 3 show that lowering their gain only raises their referred shares. A post-amplifier supply filtered for both halves would lower their shares, but a first-order RC with a useful corner below 100 MHz needs hundreds of picofarads of MIM at the post-amplifier's 4 mA, with the drop it causes taken from a 1.08 V supply.
+
+The row therefore stays printed as unmet, with 9.03 µA at typical as the best figure of a design that meets every other row.

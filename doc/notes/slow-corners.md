@@ -16,3 +16,7 @@ Three effects add up.
 ## Fix
 
 The device study shows that sizing can't recover the g_m lost at the slow corners within 12 mW, so the fix is the PMOS well-bias loop that the architecture plan names as its fallback, together with a lower R_C or a wider MCAN once the noise budget allows it. Until then every row that fails at the slow corners stands on the pending list with its figure.
+
+## Later change
+
+With both wells forward-biased at 0.45 V (`slow_hot`) and 0.65 V (`slow_cold`), the chain sized for those corners meets every row but the supply ripple at both slow corners on the schematic. The figures and sizes are in the note on the chain sized for the well-biased corners.
