@@ -20,11 +20,11 @@ xwn2 n2 vss cparasitic c=3f
 
 * First stage, whose input noise adds to the TIA's
 .subckt postamp_ch1 in out vbp vbn vdd vss
-* transconductor, 8 fingers of 1 um
+* transconductor, 7 fingers of 1 um
 * Narrower than the feedback inverter to lighten the TIA output node, which sets the
 * AVCF margin at fast_cold.
-xmn1 x in vss vbn sg13_lv_nmos w=8u l=0.13u ng=8
-xmp1 x in vdd vbp sg13_lv_pmos w=20u l=0.13u ng=8
+xmn1 x in vss vbn sg13_lv_nmos w=7u l=0.13u ng=7
+xmp1 x in vdd vbp sg13_lv_pmos w=17.5u l=0.13u ng=7
 * feedback inverter
 xmn2 out x vss vbn sg13_lv_nmos w=12u l=0.13u ng=12
 xmp2 out x vdd vbp sg13_lv_pmos w=30u l=0.13u ng=12

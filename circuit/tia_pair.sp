@@ -30,10 +30,15 @@ xwref ref vss cparasitic c=4f
 * lowers the noise of the pair and its resistors. The short length and P/N = 2.75 keep the
 * balance voltage of this pair near the inverter threshold at every corner, so the input
 * node stays at the G_m2 threshold.
-xmn1 in out sn vbn sg13_lv_nmos w=6u l=0.13u ng=3
-xmp1 in out sp vbp sg13_lv_pmos w=16.5u l=0.13u ng=8
-xrsn sn vss vss rppd w=1u l=2.0u b=0
-xrsp vdd sp vss rppd w=1u l=2.0u b=0
+xmn1 in out sn vbn sg13_lv_nmos w=5u l=0.13u ng=2
+xmp1 in out sp vbp sg13_lv_pmos w=13.75u l=0.13u ng=7
+xrsn sn vss vss rppd w=1u l=2.4u b=0
+xrsp vdd sp vss rppd w=1u l=2.4u b=0
+* bypass each degeneration resistor with about 40 fF
+* The zero it adds in the pair's transconductance gives the AVCF loop phase lead near its
+* crossover. That bought about 8 deg at fast_cold, which R_FB then spent on slow-corner bandwidth.
+xcsn sn vss cap_cmim w=5u l=5u
+xcsp sp vdd cap_cmim w=5u l=5u
 
 * input inverter G_m2
 * G_m2 sets A_v. The 12 um width keeps its noise, and that of R_FB referred through it, low.
@@ -48,8 +53,8 @@ xmp2 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=6
 * G_m3 R_FB is 4.5 at typical and 4.3 at both slow corners with their well bias.
 xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
-xrfb out xf vss rsil w=1u l=18.5u b=0
-xrfbh xf x vss rhigh w=10u l=0.96u b=0
+xrfb out xf vss rsil w=1u l=23.5u b=0
+xrfbh xf x vss rhigh w=7.7u l=0.96u b=0
 
 * wire loads
 xwin in vss cparasitic c=2f
