@@ -26,7 +26,7 @@ xwref ref vss cparasitic c=4f
 .subckt tia_pair_half in out vbp vbn vdd vss
 
 * feedback pair
-* About 90 uA on 580 ohm resistors gives Z_T1 near 760 ohm, and the heavier degeneration
+* About 77 uA on 690 ohm resistors gives Z_T1 near 910 ohm, and the heavier degeneration
 * lowers the noise of the pair and its resistors. The short length and P/N = 2.75 keep the
 * balance voltage of this pair near the inverter threshold at every corner, so the input
 * node stays at the G_m2 threshold.
@@ -46,11 +46,11 @@ xmn2 x in vss vbn sg13_lv_nmos w=12u l=0.13u ng=6
 xmp2 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=6
 
 * output inverter G_m3 and R_FB
-* R_FB is about 140 ohm of silicided poly in series with 150 ohm of high-resistance poly.
+* R_FB is about 170 ohm of silicided poly in series with 190 ohm of high-resistance poly.
 * The first rises 38 % at slow_hot and the second 33 % at slow_cold, so the forward gain
 * holds at both slow corners. Both fall 20 % at fast_cold, and the second falls 37 % at
 * 100 C with fast devices, which keeps the AVCF margin and the peaking there.
-* G_m3 R_FB is 4.5 at typical and 4.3 at both slow corners with their well bias.
+* G_m3 R_FB is 5.8 at typical and 5.5 at both slow corners with their well bias.
 xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
 xrfb out xf vss rsil w=1u l=23.5u b=0
