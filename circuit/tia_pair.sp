@@ -36,7 +36,7 @@ xrsn sn vss vss rppd w=1u l=2.4u b=0
 xrsp vdd sp vss rppd w=1u l=2.4u b=0
 * bypass each degeneration resistor with about 40 fF
 * The zero it adds in the pair's transconductance gives the AVCF loop phase lead near its
-* crossover. That bought about 8 deg at fast_cold, which R_FB then spent on slow-corner bandwidth.
+* crossover. That bought about 12 deg at fast_cold, which R_FB then spent on slow-corner bandwidth.
 xcsn sn vss cap_cmim w=5u l=5u
 xcsp sp vdd cap_cmim w=5u l=5u
 

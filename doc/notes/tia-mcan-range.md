@@ -14,4 +14,4 @@ Keep MCAN at L = 0.13 µm and tie its body to its source, which gives about 10 %
 
 ## Later change
 
-With the wells forward-biased the noise budget allows the lower R_C. R_C is now 1.25 kΩ (`rppd`, 1 µm wide), and a copy of the `offset` deck at a 140 µA mean gives `vcan` of 0.19 V at `slow_hot` and 0.15 V at `slow_cold` (schematic, both wells held at 0.45 V and 0.65 V by a stand-in for the body-bias loop). MCAN and R_C now give 7 % of the input noise power. The loop corner at `fast_cold` rose with G_C, so C_I grew to 12 pF (see the note on the chain sized for the well-biased corners).
+With the wells forward-biased the noise budget allows the lower R_C. R_C is now 1.25 kΩ (`rppd`, 1 µm wide), and a copy of the `offset` deck at a 140 µA mean gives `vcan` of 0.19 V at `slow_hot` and 0.15 V at `slow_cold` (schematic, both wells held at 0.45 V and 0.65 V by a stand-in for the body-bias loop). MCAN and R_C now give 8 % of the input noise power. The loop corner at `fast_cold` rose with G_C, so C_I grew to 12 pF (see the note on the chain sized for the well-biased corners).
