@@ -56,6 +56,18 @@ At the fast, hot crossing the same runs give 83.2 dBΩ, 6.08 GHz, no peaking (0.
 
 Every row but the supply ripple is met at the four corners with the stand-in bias. The power at typical stays under the limit but above the 11.3 mW budget. Over 30 mismatch samples at typical the offset is 5.90 mV at 3σ (`signoff sim signoff/receiver.toml offset --corner typical`), and the supply ripple over 20 samples is 7.10 to 9.87 µA.
 
+## Sensitivity to the well bias
+
+The slow-corner rows depend on the bias that the loop reaches. The same `ac` and `tia_loop` runs with the stand-in set to other values gave:
+
+| Corner | Forward bias (V) | Z_T (dBΩ) | Bandwidth (GHz) | AVCF margin (°) |
+|---|---|---|---|---|
+| `typical` | 0 / 0.05 / 0.1 | 67.6 / 69.5 / 71.4 | 3.66 / 3.86 / 4.07 | 62.7 / 61.2 / 59.5 |
+| `slow_hot` | 0.40 / 0.45 / 0.50 | 64.8 / 67.6 / 70.3 | 2.94 / 3.17 / 3.40 | 65.2 / 63.1 / 60.9 |
+| `slow_cold` | 0.55 / 0.65 / 0.70 | 60.8 / 68.7 / 72.4 | 2.68 / 3.36 / 3.69 | 67.0 / 61.4 / 58.3 |
+
+The bandwidth row therefore needs about 0.42 V at `slow_hot` and 0.61 V at `slow_cold`. A loop that stops short of those values leaves the slow-corner bandwidth below 3 GHz.
+
 ## Slow-corner bandwidth and the AVCF margin
 
 With the first cut's silicided-poly R_FB the TIA half reached only 2.85 GHz at `slow_cold` (2.44 GHz for the whole receiver), because that resistor rises just 3 % there while G_m3 falls to 0.82 of typical. Replacing part of it with high-resistance poly raised the TIA to 3.6 GHz at both slow corners with the same typical gain.
