@@ -51,10 +51,10 @@ signoff:
 ripple-prbs:
 	signoff sim $(CONFIG) eye ripple_prbs --corner typical
 
-# ripple of each node along both halves after a step to 20 uA
+# ripple of each stage's two halves after steps of 15 to 100 uA from the mean
 ripple-nodes:
 	signoff sim $(CONFIG) ripple_nodes --corner typical
-	grep '^node' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
+	grep '^ripple step' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
 
 # shortest bench of each block at every process, supply end and temperature end
 CROSSED_BENCHES := ac tia_loop stage_loop cancel_loop bias_loop startup
