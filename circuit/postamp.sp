@@ -10,8 +10,6 @@ xp3 p2 outp vbp vbn vdd vss postamp_ch3
 xn1 inn n1 vbp vbn vdd vss postamp_ch1
 xn2 n1 n2 vbp vbn vdd vss postamp_ch2
 xn3 n2 outn vbp vbn vdd vss postamp_ch3
-
-
 .ends postamp
 
 * First stage, whose input noise adds to the TIA's
