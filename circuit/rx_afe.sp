@@ -8,14 +8,14 @@ xbias vbp vbn vdd vss body_bias
 
 * isolated p-well of each block, ring and buried layer at vdd
 * Kept here because signoff can't extract a drawn cell that holds an isolbox.
-xisotia vbn vdd vss isolbox l=110.3u w=9.55u
-xisopost vbn vdd vss isolbox l=108.3u w=8.49u
+xisotia vbn vdd vss isolbox l=97.88u w=9.99u
+xisopost vbn vdd vss isolbox l=103.2u w=8.49u
 xisobuf vbn vdd vss isolbox l=20u w=12u
 
 * chain n-wells to the substrate, at the drawn sizes and the buffer's estimate
 * The kit has no plain n-well diode, so the buried-layer junction stands in for it.
-xnwtia vbp vss ddnwpsub l=85.2u w=6u
-xnwpost vbp vss ddnwpsub l=104.3u w=6.4u
+xnwtia vbp vss ddnwpsub l=72.7u w=8.9u
+xnwpost vbp vss ddnwpsub l=99.2u w=6.4u
 xnwbuf vbp vss ddnwpsub l=50u w=6u
 
 * vertical PNP of the chain's PMOS sources, n-well base, substrate collector

@@ -25,6 +25,7 @@ VIA = 0.19
 PAD = 0.40
 WIRE = 0.30
 GRID = 0.005
+ROW_PITCH = 3.2
 
 
 # Read the sizes from the schematic
@@ -253,18 +254,22 @@ def pcell_width(device):
 # Resistors and capacitors
 
 class Resistor:
-    """A poly resistor lying along x, centred at (x, y), with its two Metal1 pads."""
+    """A poly resistor centred at (x, y), lying along x or upright along y, with its two Metal1 pads."""
 
-    def __init__(self, canvas, device, x, y):
+    def __init__(self, canvas, device, x, y, upright=False):
         width, length = device.size("w"), device.size("l")
-        kind = {"rppd": "rppd", "rsil": "rsil"}[device.model]
+        kind = {"rppd": "rppd", "rsil": "rsil", "rhigh": "rhigh"}[device.model]
         params = {"w": f"{width:.4g}u", "l": f"{length:.4g}u"}
-        if kind == "rppd":
+        if kind != "rsil":
             params["b"] = "0"
-        trans = pya.DTrans(pya.DTrans.R90, pya.DVector(snap(x + length / 2), snap(y - width / 2)))
+        if upright:
+            trans = pya.DTrans(pya.DVector(snap(x - width / 2), snap(y - length / 2)))
+        else:
+            trans = pya.DTrans(pya.DTrans.R90, pya.DVector(snap(x + length / 2), snap(y - width / 2)))
         cell = canvas.pcell(kind, params, trans)
-        pads = sorted(canvas.shapes_of(cell, "metal1", trans), key=lambda b: b.left)
-        pads = [pad for index, pad in enumerate(pads) if index == 0 or pad.left != pads[index - 1].left]
+        key = (lambda b: b.bottom) if upright else (lambda b: b.left)
+        pads = sorted(canvas.shapes_of(cell, "metal1", trans), key=key)
+        pads = [pad for index, pad in enumerate(pads) if index == 0 or key(pad) != key(pads[index - 1])]
         if len(pads) != 2:
             raise RuntimeError(f"{device.name}: PCell gave {len(pads)} pads")
         self.pads = [Box(pad.left, pad.bottom, pad.right, pad.top) for pad in pads]
@@ -274,8 +279,8 @@ class Resistor:
 # Common pieces of a block
 
 class Column:
-    def __init__(self, nmos, pmos):
-        self.nmos, self.pmos = nmos, pmos
+    def __init__(self, nmos, pmos, spread=0.8):
+        self.nmos, self.pmos, self.spread = nmos, pmos, spread
 
     @property
     def drain_x(self):
@@ -283,12 +288,12 @@ class Column:
 
     @property
     def gate_x(self):
-        return gate_line_x([self.nmos, self.pmos], self.drain_x)
+        return gate_line_x([self.nmos, self.pmos], self.drain_x, self.spread)
 
 
-def gate_line_x(devices, drain_x):
+def gate_line_x(devices, drain_x, spread=0.8):
     """Gate line inside the gate bars, or left of them where a narrow device leaves no room."""
-    return min(max(device.gate.x1 for device in devices) + 0.25, drain_x - 0.8)
+    return min(max(device.gate.x1 for device in devices) + 0.25, drain_x - spread)
 
 
 def reach_gate_line(canvas, devices, gate_x):
@@ -334,6 +339,35 @@ def resistor_to_line(canvas, pad, line_x):
     x, y = pad.cx, pad.cy
     canvas.via(x, y, "metal1", "metal3", bottom_pad=False)
     canvas.hwire("metal3", x, line_x, y)
+
+
+def feedback_string(canvas, series, wide, x_line, out_line, y, low, high):
+    """Feedback resistor of silicided poly in series with a short, wide high-resistance one.
+
+    The high-resistance part stands upright at the x end of the row and the silicided part
+    lies along x after it. Both ends reach their Metal3 lines through Metal2 jogs, so the
+    rows can cross other lines. Returns the heights at which the x and out lines end.
+    """
+    wide_span = wide.size("w") + 0.4
+    series_span = series.size("l") + 1.06
+    span = wide_span + 1.0 + series_span
+    start = min(max((x_line + out_line) / 2 - span / 2, low), high - span)
+    high_part = Resistor(canvas, wide, start + wide_span / 2, y, upright=True)
+    silicided = Resistor(canvas, series, start + wide_span + 1.0 + series_span / 2, y)
+
+    # middle node xf in Metal1
+    upper, near = high_part.pads[1], silicided.pads[0]
+    canvas.box("metal1", upper.x2 - 0.4, upper.y1, near.x2, upper.y2)
+    canvas.box("metal1", near.x1, min(near.y1, upper.y1), near.x2, upper.y2)
+
+    # jogs to the x and out lines
+    ends = []
+    for pad, line_x in ((high_part.pads[0], x_line), (silicided.pads[1], out_line)):
+        canvas.via(pad.cx, pad.cy, "metal1", "metal2", bottom_pad=False)
+        canvas.hwire("metal2", pad.cx, line_x, pad.cy)
+        canvas.via(line_x, pad.cy, "metal2", "metal3")
+        ends.append(pad.cy)
+    return ends
 
 
 def plain_nwell_tap(canvas, x1, x2, y):
@@ -415,15 +449,26 @@ def frame_top(canvas, frame, x1, x2, pwell_x1, pwell_x2, nwell_boxes, tie_x):
     pwell_tap(canvas, pwell_x1, pwell_x2, frame.vbn_tap)
 
     # PMOS n-wells and their vbp tap
+    wells = pya.Region()
     for well in nwell_boxes:
         canvas.box("nwell", well.x1, frame.nwell_bottom, well.x2, frame.nwell_top)
         plain_nwell_tap(canvas, well.x1 + 0.5, well.x2 - 0.5, frame.vbp_tap)
+        wells.insert(pya.Box(pya.DBox(snap(well.x1), frame.nwell_bottom, snap(well.x2), frame.nwell_top)
+                             .to_itype(canvas.layout.dbu)))
 
     # substrate tie at vss below the box
     canvas.pcell("ptap1", {"w": "1u", "l": "1u"}, pya.DTrans(pya.DVector(snap(tie_x - 0.5), snap(frame.ptap - 0.5))))
     canvas.via(tie_x, frame.ptap, "metal1", "metal2", bottom_pad=False)
     canvas.vwire("metal2", tie_x, frame.ptap, frame.vss_rail)
-    return length, width
+    return (length, width), rectangle_of(wells.merged(), canvas.layout.dbu)
+
+
+def rectangle_of(region, dbu):
+    """Sides of the rectangle with the area and perimeter of a region, for the well diode's l and w."""
+    area = region.area() * dbu * dbu
+    half_perimeter = region.perimeter() * dbu / 2
+    root = max(half_perimeter ** 2 / 4 - area, 0.0) ** 0.5
+    return half_perimeter / 2 + root, half_perimeter / 2 - root
 
 
 # Post-amplifier
@@ -459,17 +504,17 @@ def draw_postamp(layout, circuits):
             x = max(nmos.x2, pmos.x2) + 1.6
     half_width = snap(x + 1.0)
 
-    # gate and drain lines, stage wiring and feedback resistors
+    # gate and drain lines, stage wiring and feedback resistors, one row for each stage
     for index, stage in enumerate(stages):
         first, second = columns[2 * index], columns[2 * index + 1]
-        column_lines(half, first, top_extra=frame.resistor_row)
-        column_lines(half, second, top_extra=frame.resistor_row)
+        row = frame.resistor_row + ROW_PITCH * index
+        x_end, out_end = feedback_string(half, stage["xrf"], stage["xrfh"], first.drain_x, second.drain_x, row,
+                                         1.0, half_width - 1.0)
+        column_lines(half, first, top_extra=x_end)
+        column_lines(half, second, top_extra=out_end)
         track(half, first.drain_x, second.gate_x, frame.tracks[0])
         if index + 1 < len(stages):
             track(half, second.drain_x, columns[2 * index + 2].gate_x, frame.tracks[0])
-        resistor = Resistor(half, stage["xrf"], (first.drain_x + second.drain_x) / 2, frame.resistor_row)
-        resistor_to_line(half, resistor.pads[0], first.drain_x)
-        resistor_to_line(half, resistor.pads[1], second.drain_x)
 
     # both halves, the signal side on the left
     canvas = Canvas(layout, top)
@@ -497,25 +542,33 @@ def draw_postamp(layout, circuits):
 
 # TIA pair
 
-def mim_to_line(canvas, device, x, y, line_x, line_top, vss_y):
-    """Replica MIM with its lower left corner at (x, y), top plate to a Metal3 line and bottom plate to vss."""
-    width, length = device.size("w"), device.size("l")
-    canvas.pcell("cmim", {"w": f"{width:.4g}u", "l": f"{length:.4g}u"}, pya.DTrans(pya.DVector(snap(x), snap(y))))
+def mim(canvas, device, via_x, middle, side):
+    """MIM beside a TopVia1 at (via_x, middle), on the right for side 1 or the left for side -1.
 
-    # top plate over to a TopVia1 on the line's side
-    middle = y + length / 2
-    via_x = x - 2.2
-    canvas.box("topmetal1", via_x - 0.84, middle - 0.82, x + width - 0.03, middle + 0.82)
+    The top plate comes down to a Metal3 pad at the via, and the bottom plate leaves on the
+    far side to a Metal2 pad, whose x is returned. Keeping the two plates on opposite sides
+    stops their via stacks from crossing.
+    """
+    width, length = device.size("w"), device.size("l")
+    x = via_x + 2.2 if side > 0 else via_x - 2.2 - width
+    canvas.pcell("cmim", {"w": f"{width:.4g}u", "l": f"{length:.4g}u"},
+                 pya.DTrans(pya.DVector(snap(x), snap(middle - length / 2))))
+
+    # top plate over to the TopVia1
+    if side > 0:
+        canvas.box("topmetal1", via_x - 0.84, middle - 0.82, x + width - 0.03, middle + 0.82)
+    else:
+        canvas.box("topmetal1", x + 0.03, middle - 0.82, via_x + 0.84, middle + 0.82)
     canvas.box("topvia1", via_x - 0.21, middle - 0.21, via_x + 0.21, middle + 0.21)
     canvas.box("metal5", via_x - 0.41, middle - 0.41, via_x + 0.41, middle + 0.41)
     canvas.via(via_x, middle, "metal3", "metal5", top_pad=False)
-    canvas.hwire("metal3", via_x, line_x, middle)
-    canvas.vwire("metal3", line_x, middle, line_top)
 
-    # bottom plate out to the other side and up to the vss rail
-    canvas.box("metal5", x + width + 0.6, middle - 0.4, x + width + 2.2, middle + 0.4)
-    canvas.via(x + width + 1.8, middle, "metal2", "metal5", top_pad=False)
-    canvas.vwire("metal2", x + width + 1.8, middle, vss_y)
+    # bottom plate out on the far side
+    edge = x + width + 0.6 if side > 0 else x - 0.6
+    canvas.box("metal5", edge, middle - 0.4, edge + 1.6 * side, middle + 0.4)
+    bottom_x = edge + 1.2 * side
+    canvas.via(bottom_x, middle, "metal2", "metal5", top_pad=False)
+    return bottom_x
 
 
 def mean_current_source(layout, canvas, name, device, resistor_device, x, frame):
@@ -541,7 +594,7 @@ def mean_current_source(layout, canvas, name, device, resistor_device, x, frame)
     canvas.via(drain_x, pmos.drain.cy, "metal2", "metal3", bottom_pad=False)
     canvas.vwire("metal3", drain_x, pmos.drain.cy, frame.tracks[0])
     canvas.via(drain_x, frame.tracks[0], "metal3", "metal4")
-    return pmos, drain_x
+    return pmos, drain_x, supply.cx
 
 
 def draw_tia_pair(layout, circuits):
@@ -567,7 +620,7 @@ def draw_tia_pair(layout, circuits):
     rail_stubs(half, dummy_n, frame.vss_rail)
     rail_stubs(half, dummy_p, frame.vdd_rail)
     nwell_start = x - 1.0
-    x = max(dummy_n.x2, dummy_p.x2) + 1.2
+    x = max(dummy_n.x2, dummy_p.x2) + 1.6
 
     # feedback pair, G_m2 and G_m3 from the outside in
     columns = []
@@ -582,67 +635,81 @@ def draw_tia_pair(layout, circuits):
         x = max(nmos.x2, pmos.x2) + 1.6
     half_width = snap(x + 1.0)
     feedback, input_stage, output_stage = columns
+
+    # Keep the feedback pair's gate line (out) 1.6 um from its drain line (in), because the
+    # coupling between them feeds out forward to in against the pair and costs AVCF margin.
+    feedback.spread = 1.6
     second_row = frame.resistor_row + 3.0
-
-    # column lines, input track (in) and x track, then the out track
-    column_lines(half, feedback)
-    column_lines(half, input_stage, top_extra=second_row)
-    column_lines(half, output_stage, top_extra=second_row)
-    track(half, feedback.drain_x, input_stage.gate_x, frame.tracks[0])
-    track(half, input_stage.drain_x, output_stage.gate_x, frame.tracks[0])
-    track(half, feedback.gate_x, output_stage.drain_x, frame.tracks[1])
-
-    # R_FB in the second resistor row, kept inside the half
-    rfb = half_devices["xrfb"]
-    centre = min((input_stage.drain_x + output_stage.drain_x) / 2, half_width - rfb.size("l") / 2 - 1.5)
-    resistor = Resistor(half, rfb, centre, second_row)
-    resistor_to_line(half, resistor.pads[0], input_stage.drain_x)
-    resistor_to_line(half, resistor.pads[1], output_stage.drain_x)
-
-    # R_SP from vdd to the feedback PMOS source
-    sp_x = feedback.pmos.source.cx
-    half.via(sp_x, feedback.pmos.source.cy, "metal1", "metal3", bottom_pad=False)
-    half.vwire("metal3", sp_x, feedback.pmos.source.cy, frame.resistor_row)
-    rsp = half_devices["xrsp"]
-    resistor = Resistor(half, rsp, sp_x + rsp.size("l") / 2 + 1.2, frame.resistor_row)
-    resistor_to_line(half, resistor.pads[0], sp_x)
-    supply = resistor.pads[1]
-    half.via(supply.cx, supply.cy, "metal1", "metal2", bottom_pad=False)
-    half.vwire("metal2", supply.cx, supply.cy, frame.vdd_rail)
-
-    # R_SN from the feedback NMOS source to vss below the box
-    sn_x = feedback.nmos.source.cx
-    half.via(sn_x, feedback.nmos.source.cy, "metal1", "metal3", bottom_pad=False)
-    half.vwire("metal3", sn_x, feedback.nmos.source.cy, frame.ptap)
-    rsn = half_devices["xrsn"]
-    resistor = Resistor(half, rsn, sn_x + rsn.size("l") / 2 + 1.2, frame.ptap)
-    resistor_to_line(half, resistor.pads[0], sn_x)
-    ground = resistor.pads[1]
-    half.via(ground.cx, ground.cy, "metal1", "metal2", bottom_pad=False)
-    half.hwire("metal2", ground.cx, half_width, frame.ptap)
 
     # MCAN on the signal side, its dummy with the replica MIM on the other
     left = pya.DTrans(pya.DVector(-half_width, 0))
     right = pya.DTrans(pya.DTrans.M90, pya.DVector(half_width, 0))
     mcan_cell = layout.create_cell("tia_pair_mcan")
     mcan_canvas = Canvas(layout, mcan_cell)
-    mcan, mcan_drain_x = mean_current_source(layout, mcan_canvas, "tia_pair_mcan_p", pair["xmcan"], pair["xrc"],
-                                             1.2, frame)
+    mcan, mcan_drain_x, rc_supply_x = mean_current_source(layout, mcan_canvas, "tia_pair_mcan_p", pair["xmcan"],
+                                                          pair["xrc"], 1.2, frame)
     half.hwire("metal4", mcan_drain_x, feedback.drain_x, frame.tracks[0])
     dummy_cell = layout.create_cell("tia_pair_mdum")
     dummy_canvas = Canvas(layout, dummy_cell)
-    mdum, ref_x = mean_current_source(layout, dummy_canvas, "tia_pair_mdum_p", pair["xmdum"], pair["xrcd"], 1.2,
-                                      frame)
+    mdum, ref_x, _ = mean_current_source(layout, dummy_canvas, "tia_pair_mdum_p", pair["xmdum"], pair["xrcd"], 1.2,
+                                         frame)
     gate_x = gate_line_x([mdum], ref_x)
     reach_gate_line(dummy_canvas, [mdum], gate_x)
     dummy_canvas.via(gate_x, mdum.gate.cy, "metal1", "metal3", bottom_pad=False)
     dummy_canvas.vwire("metal3", gate_x, mdum.gate.cy, frame.vdd_rail)
     dummy_canvas.via(gate_x, frame.vdd_rail, "metal2", "metal3", bottom_pad=False)
     capacitor = pair["xcref"]
-    mim_y = frame.ptap - 2.0 - capacitor.size("l")
-    mim_to_line(dummy_canvas, capacitor, ref_x + 4.0, mim_y, ref_x, frame.tracks[0], frame.vss_rail)
+    middle = frame.ptap - 2.0 - capacitor.size("l") / 2
+    ground_x = mim(dummy_canvas, capacitor, ref_x, middle, 1)
+    dummy_canvas.vwire("metal3", ref_x, middle, frame.tracks[0])
+    dummy_canvas.vwire("metal2", ground_x, middle, frame.vss_rail)
     for cell, trans in ((half_cell, left), (half_cell, right), (mcan_cell, left), (dummy_cell, right)):
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    # R_SP from vdd to the feedback PMOS source, bypassed by C_SP above R_FB
+    sp_x = feedback.pmos.source.cx
+    rsp = half_devices["xrsp"]
+    resistor = Resistor(half, rsp, sp_x + rsp.size("l") / 2 + 1.2, frame.resistor_row)
+    resistor_to_line(half, resistor.pads[0], sp_x)
+    supply = resistor.pads[1]
+    half.via(supply.cx, supply.cy, "metal1", "metal2", bottom_pad=False)
+    half.vwire("metal2", supply.cx, supply.cy, frame.vdd_rail)
+    csp = half_devices["xcsp"]
+    middle = second_row + 2.7 + csp.size("l") / 2
+    bypass_x = mim(half, csp, sp_x, middle, -1)
+    half.via(sp_x, feedback.pmos.source.cy, "metal1", "metal3", bottom_pad=False)
+    half.vwire("metal3", sp_x, feedback.pmos.source.cy, middle)
+    # drop the C_SP bottom plate onto the R_C supply line, which is vdd as well, so the two never notch
+    half.hwire("metal2", bypass_x, rc_supply_x, middle)
+    half.vwire("metal2", rc_supply_x, middle, frame.resistor_row)
+
+    # R_FB in the second resistor row, clear of the C_SP drop to vdd
+    x_end, out_end = feedback_string(half, half_devices["xrfb"], half_devices["xrfbh"], input_stage.drain_x,
+                                     output_stage.drain_x, second_row, max(bypass_x, rc_supply_x) + 1.5,
+                                     half_width - 1.5)
+
+    # column lines, input track (in) and x track, then the out track
+    column_lines(half, feedback)
+    column_lines(half, input_stage, top_extra=x_end)
+    column_lines(half, output_stage, top_extra=out_end)
+    track(half, feedback.drain_x, input_stage.gate_x, frame.tracks[0])
+    track(half, input_stage.drain_x, output_stage.gate_x, frame.tracks[0])
+    track(half, feedback.gate_x, output_stage.drain_x, frame.tracks[2])
+
+    # R_SN from the feedback NMOS source to vss below the box, bypassed by C_SN below it
+    sn_x = feedback.nmos.source.cx
+    rsn = half_devices["xrsn"]
+    resistor = Resistor(half, rsn, sn_x + rsn.size("l") / 2 + 1.2, frame.ptap)
+    resistor_to_line(half, resistor.pads[0], sn_x)
+    ground = resistor.pads[1]
+    half.via(ground.cx, ground.cy, "metal1", "metal2", bottom_pad=False)
+    csn = half_devices["xcsn"]
+    middle = frame.ptap - 2.0 - csn.size("l") / 2
+    bypass_x = mim(half, csn, sn_x, middle, 1)
+    half.via(sn_x, feedback.nmos.source.cy, "metal1", "metal3", bottom_pad=False)
+    half.vwire("metal3", sn_x, feedback.nmos.source.cy, middle)
+    half.vwire("metal2", bypass_x, middle, frame.ptap)
+    half.hwire("metal2", min(ground.cx, bypass_x), half_width, frame.ptap)
 
     # wells, rails and taps common to both halves
     canvas = Canvas(layout, top)
@@ -674,7 +741,6 @@ DRAWERS = {"postamp": draw_postamp, "tia_pair": draw_tia_pair}
 def main(argv=None):
     args = parse_arguments(argv)
     os.makedirs(args.output, exist_ok=True)
-    sizes = {}
     for name in args.cells:
         if name not in DRAWERS:
             print(f"draw: no drawing for cell {name}", file=sys.stderr)
@@ -683,15 +749,16 @@ def main(argv=None):
         layout.technology_name = TECHNOLOGY
         layout.dbu = 0.001
         print(f"draw: {name}")
-        top, box = DRAWERS[name](layout, args.circuits)
+        top, (isolation, well) = DRAWERS[name](layout, args.circuits)
         for cell in list(layout.each_cell()):
             if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
                 cell.delete()
         path = os.path.join(args.output, f"{name}.gds")
         layout.write(path)
         bounds = top.dbbox()
-        sizes[name] = box
-        print(f"draw: {os.path.relpath(path)}, {bounds.width():.2f} x {bounds.height():.2f} um, isolbox l={box[0]:.4g}u w={box[1]:.4g}u")
+        print(f"draw: {os.path.relpath(path)}, {bounds.width():.2f} x {bounds.height():.2f} um")
+        print(f"draw: {name} isolbox l={isolation[0]:.4g}u w={isolation[1]:.4g}u, "
+              f"vbp n-well l={well[0]:.4g}u w={well[1]:.4g}u")
     return 0
 
 

@@ -12,9 +12,11 @@ Both blocks share one floorplan. The signal half is on the left and the replica 
 
 Every NMOS of a block sits in one isolated p-well, drawn by the `isolbox` PCell with its contact ring. The ring is tied to `vdd` at both ends of the block. The p-well is tapped to `vbn` by a strip of raw Activ, pSD, Cont and Metal1 under the NMOS row, and the PMOS row sits in one n-well tapped to `vbp` by an n+ strip above it. A `ptap1` outside the box ties the substrate to `vss`. The rails are Metal2, `vss` inside the box and `vdd` over the PMOS sources.
 
-In `tia_pair` each half holds the feedback pair (MN1, MP1) at the outer end, then G_m2 and G_m3 towards the centre. R_SN lies below the box, R_SP above the n-well, and R_FB (silicided poly) in a second row above that. MCAN sits at the outer end of the signal half in an n-well of its own, tapped to its source `cs`, with R_C above it. The dummy MCAN sits at the mirrored place of the replica half, in its own n-well tapped to `cd`, with its gate on `vdd`. The 40 fF replica MIM lies below the replica end of the box, with its top plate on `ref` and its bottom plate on `vss`. `pd` runs on one Metal4 track from the MCAN drain to the feedback pair and the G_m2 gates.
+In `tia_pair` each half holds the feedback pair (MN1, MP1) at the outer end, then G_m2 and G_m3 towards the centre. R_SN lies below the box with its bypass MIM (C_SN) under it, and R_SP lies above the n-well. R_FB is drawn as its two parts in a second row above that. The high-resistance part (`xrfbh`) stands upright near the x line, and the silicided part (`xrfb`) lies along the row towards the centre, joined to it by Metal1 at `xf`. The two ends reach the x and out lines through Metal2 jogs. C_SP lies above R_FB, on the outer side of the R_SP line, and its bottom plate drops to the vdd rail on Metal2 clear of the R_FB row. The feedback pair's gate line (out) is kept 1.6 µm from its drain line (in), and the out track runs two tracks above the in track, because any coupling from out to in works against the pair and costs AVCF margin.
 
-In `postamp` each half holds the three Cherry-Hooper stages from the input at the outer end to the output near the centre, and each stage's R_F lies above its two columns.
+MCAN sits at the outer end of the signal half in an n-well of its own, tapped to its source `cs`, with R_C above it. The dummy MCAN sits at the mirrored place of the replica half, in its own n-well tapped to `cd`, with its gate on `vdd`. The 40 fF replica MIM lies below the replica end of the box, with its top plate on `ref` and its bottom plate on `vss`. `pd` runs on one Metal4 track from the MCAN drain to the feedback pair and the G_m2 gates.
+
+In `postamp` each half holds the three Cherry-Hooper stages from the input at the outer end to the output near the centre. Each stage's R_F has a row of its own above the n-well, the first stage lowest, drawn as the same two-part string as R_FB. The silicided part is longer than its stage, so the string is centred between the stage's x and out lines as far as the half allows, and its Metal2 jogs pass under the Metal3 lines of the other stages.
 
 ## Ports
 
@@ -27,37 +29,38 @@ Every port is a text label on Metal1 (8/25) in the top cell.
 
 ## Building and checking
 
-You draw both cells into `build/layout/` with `make layout`, which `make build` also runs. `make layout-pictures` redraws them and writes the two pictures above. The draw step prints the outer size of each block's `isolbox`. The `isolbox` devices `xisotia` and `xisopost` in `circuit/rx_afe.sp` must carry those sizes (`l` is the width along x, `w` the height).
+You draw both cells into `build/layout/` with `make layout`, which `make build` also runs. `make layout-pictures` redraws them and writes the two pictures above. The draw step prints the outer size of each block's `isolbox` and the size of the rectangle that has the area and perimeter of the block's vbp n-well. The `isolbox` devices `xisotia` and `xisopost` and the n-well diodes `xnwtia` and `xnwpost` in `circuit/rx_afe.sp` must carry those sizes (`l` is the width along x, `w` the height).
 
 `signoff extract signoff/tia_pair.toml tia_pair` runs the extraction and the LVS match in a few seconds. `signoff run signoff/tia_pair.toml` adds DRC, the loop bench at every corner and the planted fault (`tests/faults/mcan_well_on_vdd.patch`, which straps the n-wells of MCAN and its dummy to `vdd` and must fail LVS). The same holds for `postamp`, which has no fault of its own.
 
 ## Results
 
-The figures come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells. The phase margins are the blocks' own rows, each block extracted in a receiver whose other cells are schematics.
+The figures come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells, after the resized chain was drawn. Both runs signed off. The phase margins are the blocks' own rows, each block extracted in a receiver whose other cells are schematics.
 
-| Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) |
-|---|---|---|---|---|---|---|
-| `tia_pair` | 110.3 × 33.1 | 3653 | 175.3 | no violation | 23 devices and 8 ports match | 110.3, 9.55 |
-| `postamp` | 108.3 × 22.3 | 2417 | 194.1 | no violation | 30 devices and 8 ports match | 108.3, 8.49 |
+| Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) | vbp n-well l, w (µm) |
+|---|---|---|---|---|---|---|---|
+| `tia_pair` | 97.88 × 44.09 | 4316 | 178.7 | no violation | 29 devices and 8 ports match | 97.88, 9.99 | 72.7, 8.9 |
+| `postamp` | 103.20 × 29.11 | 3004 | 225.8 | no violation | 36 devices and 8 ports match | 103.2, 8.49 | 99.2, 6.4 |
 
 | Row | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|
-| `tia_pair_loop.phase_margin` (deg) | 65.11 | 77.18 | -180 (latched) | 45.98 |
-| `postamp_loop.phase_margin` (deg) | 70.42 | 75.53 | -180 (latched) | 70.15 |
+| `tia_pair_loop.phase_margin` (deg) | 59.26 | 62.10 | 58.77 | 45.72 |
+| `postamp_loop.phase_margin` (deg) | 68.59 | 67.94 | 65.91 | 69.09 |
+
+The AVCF loop sets the TIA pair's margin at every corner (the G_m3 loop stays above 70 degrees). The third post-amplifier stage's loop gain stays below unity (-4.5 dB at typical), so its bench prints 180 degrees and the first stage sets that row. Neither block latches at `slow_cold` in these runs, so neither row stands in `signoff/pending` any more.
 
 The receiver's own benches simulate both drawn cells as extracted and the other cells as schematics. `signoff sim signoff/receiver.toml BENCH --corner CORNER` gave:
 
-| Bench | `typical` | `slow_hot` | `fast_cold` |
-|---|---|---|---|
-| `ac` | 67.69 dBΩ, 3.28 GHz, 0 dB peaking, 0.348 MHz low corner | 34.59 dBΩ, 1.31 GHz | 80.23 dBΩ, 6.12 GHz, 0.31 dB peaking, 1.12 MHz low corner |
-| `tia_loop` | 65.27 deg | not run | 46.37 deg |
-| `stage_loop` | 70.69 deg | not run | 70.37 deg |
+| Bench | Corner | Result |
+|---|---|---|
+| `ac` | `slow_hot` | 66.14 dBΩ, 3.06 GHz, 0 dB peaking, 0.105 MHz low corner |
+| `tia_loop` | `fast_cold` | 46.11 deg (AVCF), 75.63 deg (G_m3) |
 
-At `slow_cold` the chain latches with both wells at zero forward bias, as it does on the schematic, so both rows stand in `signoff/pending` until the body-bias loop is built. The TIA pair's margin at `fast_cold` is 1.1 degrees below the schematic's 47.1 and only 0.98 degrees above the limit.
+The other benches and corners were not run on the extracted cells. Both figures are close to their limits, and the schematic no longer carries estimated wire loads inside the cells, so all of the drawn wiring shows in them. Keep the wires on `pd`, `x`, `tiap`, `tian` and the stage nodes as short and narrow as they are now, and keep out and in apart on the feedback pair.
 
 ## Caveats
 
-- Magic gives all of a rail's diffusion that it can't assign to a transistor to one device on that rail. In the extracted `postamp` a `vdd` dummy carries 146 µm² and 1.25 mm of source junction to `vbp`, and in `tia_pair` a `vss` dummy carries 24 µm² and 0.23 mm to `vbn`. Both land between a supply and a bypassed well node.
+- Magic gives all of a rail's diffusion that it can't assign to a transistor to one device on that rail. In the extracted `postamp` a `vdd` dummy carries 137 µm² and 1.18 mm of source junction to `vbp`. In `tia_pair` a `vdd` dummy carries 112 µm² and 0.92 mm to `vbp`, and a `vss` dummy 26 µm² and 0.25 mm to `vbn`. All land between a supply and a bypassed well node.
 - Magic extracts only about 1 % of the p-well's junction capacitance to its ring, which is why the `isolbox` devices stay in `rx_afe`.
 - Only capacitance is extracted.
 - The 4 fF that stood in for the `pd` wire on the replica input went with the other estimated wire loads, because LVS can't match it. The extracted `ref` wire and the MIM now carry that side's load.
