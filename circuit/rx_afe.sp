@@ -19,9 +19,10 @@ xnwpost vbp vss ddnwpsub l=99.2u w=6.4u
 xnwbuf vbp vss ddnwpsub l=50u w=6u
 
 * vertical PNP of the chain's PMOS sources, n-well base, substrate collector
-* The MOS models leave it out. 792 um of PMOS source width on vbp with about 0.3 um of
-* diffusion each gives the emitter area, and the n-wells are taken as 5600 um2.
-xpnp vss vbp vdd pnpMPA a=238p p=1.6m ac=5600p pc=704u
+* The MOS models leave it out. 748 um of PMOS source width on vbp with about 0.3 um of
+* diffusion each gives the emitter area, and the drawn n-wells with the buffer's estimate
+* give 1580 um2.
+xpnp vss vbp vdd pnpMPA a=224p p=1.5m ac=1580p pc=486u
 
 * estimated wire loads between blocks
 xwpd pd vss cparasitic c=4f
