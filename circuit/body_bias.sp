@@ -18,8 +18,8 @@ xrs vdd sense vss rppd w=0.5u l=104u b=0
 xmref ref ref vdd vdd sg13_lv_pmos w=1u l=1u
 xrref ref vss vss rhigh w=0.5u l=46u b=0
 
-* tail bias, about 7 uA, long devices for the mirror ratio
-xrb vdd nb vss rhigh w=0.5u l=30u b=0
+* tail bias, about 9.5 uA for loop gain at the slow, hot crossings, long devices for the mirror ratio
+xrb vdd nb vss rhigh w=0.5u l=22u b=0
 xmbd nb nb vss vss sg13_lv_nmos w=2u l=1u
 xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
 
@@ -51,15 +51,31 @@ xmpdown down d2 vdd vdd sg13_lv_pmos w=4u l=4u
 xmddown down down vdd vdd sg13_lv_pmos w=4u l=4u
 xmpn vbn down vdd vdd sg13_lv_pmos w=4u l=4u
 
+* rest drive, pulling each well to its rail once the amplifier steers the other way
+* Without it a well that the amplifier releases rests only on its 150 kohm load, and at 100 C
+* the n-well's junction leakage holds it 0.1 V or more forward of vdd.
+* The copy of the forward half is 1.25 times the copy of the other half, so the rest drive stays
+* off near balance, where mirror offsets would otherwise turn it on and split the two wells.
+* The output devices are four times their diodes. At the rail they sit in triode and carry only
+* the well's leakage.
+xmprest restp d1 vdd vdd sg13_lv_pmos w=2.5u l=4u
+xmnrest restp m2 vss vss sg13_lv_nmos w=1u l=4u
+xmdrest restp restp vdd vdd sg13_lv_pmos w=2u l=4u
+xmpp vbp restp vdd vdd sg13_lv_pmos w=8u l=4u
+xmnrestn restn m1 vss vss sg13_lv_nmos w=1.25u l=4u
+xmprestn restn d2 vdd vdd sg13_lv_pmos w=2u l=4u
+xmdrestn restn restn vss vss sg13_lv_nmos w=1u l=4u
+xmnn vbn restn vss vss sg13_lv_nmos w=4u l=4u
+
 * well loads, equal so that both wells take the same forward bias
-* 150 kohm with the whole tail current gives about 1 V, above the junction limit
+* 150 kohm with the whole tail current gives about 1.4 V, above the junction limit
 xrn vbn vss vss rhigh w=0.5u l=47u b=0
 xrp vdd vbp vss rhigh w=0.5u l=47u b=0
 
 * forward-bias limit
 * Each well's full drive current ends in a junction of the chain's own kind, so the bias
 * stops where that junction's density is reached and falls about 2 mV/K with temperature.
-* 400 um with 1 to 3 uA in it stops near 0.67 V at 0 C and 0.44 V at 100 C
+* 400 um with 3 to 5 uA in it stops near 0.68 V at 0 C and 0.45 V at 100 C
 xmln vss vss vss vbn sg13_lv_nmos w=400u l=0.13u ng=40
 xmlp vdd vdd vdd vbp sg13_lv_pmos w=400u l=0.13u ng=40
 

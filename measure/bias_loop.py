@@ -14,9 +14,10 @@ from loop_gain import LoopError
 BREAK = "bias=xbias:sense:xma.1"
 TARGET_FORWARD = 0.25
 TOLERANCE = 0.02
-INJECT_RANGE = (-40e-6, 40e-6)
+INJECT_RANGE = (-100e-6, 100e-6)
 STEPS = 16
 MIN_GAIN_DB = 6.0
+SIGN_FLOOR_DB = -150.0
 
 OPERATING_POINT = """.control
 op
@@ -46,12 +47,16 @@ class WrongSign(LoopError):
     pass
 
 
-def at_limit(entry, gain, minimum_db=MIN_GAIN_DB):
+def at_limit(entry, gain, minimum_db=MIN_GAIN_DB, floor_db=SIGN_FLOOR_DB):
     """Whether a loop of the right sign sits at or against one of its limits.
 
     Such a loop has too little gain to halve an error at the lowest frequency. Where that gain
     lies just above unity, the crossover that it gives belongs to the limit and not to the loop.
+    Below floor_db the sign of the gain is rounding noise, so the loop is moved and the sweep of
+    find_injection judges its sign instead.
     """
+    if entry["gain_db"] < floor_db:
+        return True
     if gain[0].real <= 0:
         return False
     return bool(entry["gain_db"] < minimum_db)

@@ -45,6 +45,12 @@ def test_wrong_sign_is_never_moved():
     assert not bias_loop.at_limit(entry, np.array([-1e-5 + 0j, -1e-6 + 0j]))
 
 
+@pytest.mark.parametrize("real", [1e-10, -1e-10, 0.0])
+def test_gain_below_the_sign_floor_is_moved(real):
+    entry = {"pm": -180.0, "fc": None, "gain_db": -200.0}
+    assert bias_loop.at_limit(entry, np.array([real + 0j, 1e-11 + 0j]))
+
+
 @pytest.mark.parametrize("target", [0.1, 0.25, 0.6])
 def test_injection_reaches_the_target(target):
     current, forward = bias_loop.find_injection(sigmoid, target=target, tolerance=0.005)
