@@ -107,17 +107,17 @@ The chain's body current stays below 1.5 µA at every corner, under the 5 µA th
 
 ## Body-bias loop
 
-`circuit/body_bias.sp` holds a replica of the study inverter at half its width (W_n = 0.5 µm, W_p = 1.25 µm, L = 0.13 µm) in the chain's own wells, self-biased at its threshold. A copy of its NMOS draws the replica current through an `rppd` sense resistor, and an error amplifier compares the drop with one PMOS source-gate drop below the supply. A low replica current raises the forward bias of both wells through equal 150 kΩ loads. Each well's drive ends in a junction of the chain's kind, so the bias stops about 0.67 V above the rail at 0 °C and 0.45 V at 100 °C. The reference, the tail current and the replica are all set by resistors or by the replica's own self-bias, so the block has no zero-current state and needs no start-up circuit. The table gives the loop at each corner, on the schematic with the first-cut gain chain.
+`circuit/body_bias.sp` holds a replica of the study inverter at half its width (W_n = 0.5 µm, W_p = 1.25 µm, L = 0.13 µm) in the chain's own wells, self-biased at its threshold. A copy of its NMOS draws the replica current through an `rppd` sense resistor, and an error amplifier compares the drop with one PMOS source-gate drop below the supply. A low replica current raises the forward bias of both wells through equal 150 kΩ loads, and a high one turns on a rest drive that pulls each well to its own rail. Each well's drive ends in a junction of the chain's kind, so the bias stops about 0.68 V above the rail at 0 °C and 0.45 V at 100 °C. The reference, the tail current and the replica are all set by resistors or by the replica's own self-bias, so the block has no zero-current state and needs no start-up circuit. The table gives the loop at each corner, on the schematic with the resized gain chain.
 
 | Corner | p-well bias (V) | n-well bias (V) | `bias_settle` (µs) | Loop gain at 1 Hz (dB) | `bias_loop.phase_margin` (deg) | Reference moved by (µA) | Block current (µA) | PNP collector current, chain and limit junction (µA) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.053 | 0.054 | 7.85 | 16.4 | 96.9 | 0 | 60.3 | 0.0001 |
-| slow_hot | 0.448 | 0.413 | 9.79 | 9.3 | 120.7 | -3.1 | 56.5 | 1.05 |
-| slow_cold | 0.669 | 0.652 | 15.51 | 10.5 | 109.1 | -7.5 | 50.2 | 0.45 |
-| fast_cold | 0.000 | 0.000 | 12.73 | 23.7 | 88.4 | +27.5 | 95.1 | 0 |
+| typical | 0.045 | 0.063 | 7.93 | 17.6 | 94.6 | 0 | 75.1 | 0.0001 |
+| slow_hot | 0.458 | 0.421 | 8.49 | 10.9 | 114.1 | -3.5 | 66.2 | 1.12 |
+| slow_cold | 0.685 | 0.667 | 10.56 | 11.8 | 105.9 | -7.8 | 59.5 | 0.84 |
+| fast_cold | 0.000 | 0.000 | 1.60 | 25.3 | 86.0 | +28.1 | 120.9 | 0 |
 
-The biases and PNP currents are the `forward_n`, `forward_p`, `pnp_ua` and `pnp_limit_ua` figures of `signoff sim signoff/receiver.toml offset --corner C --samples 0`. `bias_settle` comes from the `startup` bench, and the loop figures and block current from the `bias_loop` bench, each run with `signoff sim signoff/receiver.toml BENCH --corner C`.
+The biases and PNP currents are the `forward_n`, `forward_p`, `pnp_ua` and `pnp_limit_ua` figures of `signoff sim signoff/receiver.toml offset --corner C --samples 0`. `bias_settle` comes from the `startup` bench, and the loop figures and block current from the `bias_loop` bench, each run with `signoff sim signoff/receiver.toml BENCH --corner C --schematic --samples 0`. The note on the body bias at the crossed corners gives the same figures over the supply and temperature ranges.
 
-At `slow_hot`, `slow_cold` and `fast_cold` the loop sits at one of its limits and has less than 6 dB of loop gain, so `bias_loop` moves its reference by a DC current into the sense node until the loop settles at 0.25 V of forward bias, and measures the margin there. Its output says so. The loop gain and margin in the table are those at the moved point, and the biases are those where the corner leaves the loop. At `fast_cold` the replica draws less than its target while the supply ramps, so the loop drives both wells forward, and after the ramp they fall back to 0 V through their 150 kΩ loads. The rectified drive can't pull a well back, so that discharge (about 7 µs for the p-well) sets the 12.7 µs.
+At `slow_hot`, `slow_cold` and `fast_cold` the loop sits at one of its limits and has less than 6 dB of loop gain, so `bias_loop` moves its reference by a DC current into the sense node until the loop settles at 0.25 V of forward bias, and measures the margin there. Its output says so. The loop gain and margin in the table are those at the moved point, and the biases are those where the corner leaves the loop. At `fast_cold` the replica draws less than its target while the supply ramps, so the loop drives both wells forward, and after the ramp the rest drive pulls them back to 0 V in about 1.6 µs. Without it they would fall back through their 150 kΩ loads alone, about 7 µs for the p-well.
 
 The PNP figure is an estimate. The kit's `pnpMPA` is placed at the chain's summed PMOS source area in `rx_afe` and at the limit junction's area in `body_bias`, and its base current adds to the junction current that the MOS models already carry, which overstates the well current by about as much. The n-well to substrate junction is in no simulated netlist. The kit's `ddnwpsub` diode (n-well to substrate, with `l` and `w`) models it and could be placed beside the `isolbox` devices in `rx_afe` once the layout gives the n-well areas.

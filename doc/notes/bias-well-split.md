@@ -11,3 +11,5 @@ Near zero forward bias, the device that pulls each well toward its own rail sits
 ## Fix
 
 The difference of the two halves' currents is now taken at a diode-loaded internal node, one for each well, and only its positive part is mirrored onto the well by a single current source (`xmpn` into `vbn`, `xmnp` out of `vbp`). Both well drivers stay in saturation at zero forward bias, and the 150 kΩ loads alone pull a well to its rail when the drive is off. The mirrors were lengthened to L = 4 µm so that channel-length modulation no longer splits the wells. Typical now settles at 0.053 V and 0.054 V with 15.5 dB of loop gain, and `fast_cold` at 0 V on both wells.
+
+The rest drive that was added later for the hot crossings (see the note on the body bias at the crossed corners) has the same hazard. Its rectifier nodes copy the forward half at 1.25 times the other half, so it stays off near balance. With equal copies it turned on at typical and split the wells to 0.024 V and 0.075 V. Doubling the well drives for loop gain split them as well (0.020 V and 0.088 V at typical), because it doubles the mirror offsets at the wells.

@@ -19,11 +19,13 @@ The `.op` does not stop at the unstable balance. It settles in the latched state
 
 `startup` now also checks that the wells end where the error amplifier drives them. When `sense - ref` is more than 30 mV off balance, the amplifier pushes both wells to one limit, above 0.3 V of forward bias for a positive error and below 0.05 V for a negative one. If the wells end at the other limit, `bias_settle` is the whole 30 µs window. `bias_loop` also reports a wrong sign where the loop's gain is too small to read one: if the forward bias falls as the bench raises the sense node, it prints a margin of -180 degrees.
 
-The final `body_bias`, with the pair's drains swapped in a scratch copy, then fails both rows at every corner (`signoff sim signoff/receiver.toml startup --corner C` and `... bias_loop --corner C`, schematic), while the correct loop passes both at every corner:
+The final `body_bias`, with the pair's drains swapped in a scratch copy, then fails both rows at every corner (`signoff sim signoff/receiver.toml startup bias_loop --corner C --schematic --samples 0`), while the correct loop passes both at every corner:
 
 | Corner, inputs swapped | Latched state, p-well and n-well | `startup.bias_settle` | `bias_loop.phase_margin` |
 |---|---|---|---|
-| typical | 0.650 V, 0.631 V | 30 µs | -180 deg (-102.9 dB at 1 Hz) |
-| slow_hot | 0 V, 0.125 V | 30 µs | -180 deg (-91.2 dB at 1 Hz) |
-| slow_cold | 0 V, 0 V | 30 µs | -180 deg (-191.3 dB at 1 Hz) |
-| fast_cold | 0.716 V, 0.701 V | 30 µs | -180 deg (bias falls as the sense node rises) |
+| typical | 0.663 V, 0.644 V | 30 µs | -180 deg (-103.9 dB at 1 Hz) |
+| slow_hot | 0 V, 0.012 V | 30 µs | -180 deg (-71.7 dB at 1 Hz) |
+| slow_cold | 0 V, 0 V | 30 µs | -180 deg (-213.1 dB at 1 Hz, bias falls from 0.563 to 0.391 V as the sense node rises) |
+| fast_cold | 0.726 V, 0.712 V | 30 µs | -180 deg (-162.8 dB at 1 Hz, bias falls from 0.722 to 0.038 V as the sense node rises) |
+
+These figures are for the block with the rest drive and the 9.5 µA tail. Below -150 dB at 1 Hz the sign of the loop gain is rounding noise, so `bias_loop` moves such a loop like one at its limit, and its sweep of -100 to 100 µA into the sense node shows the wrong sign.
