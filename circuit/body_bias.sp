@@ -18,7 +18,7 @@ xrs vdd sense vss rppd w=0.5u l=104u b=0
 xmref ref ref vdd vdd sg13_lv_pmos w=1u l=1u
 xrref ref vss vss rhigh w=0.5u l=46u b=0
 
-* tail bias, about 9.5 uA for loop gain at the slow, hot crossings, long devices for the mirror ratio
+* tail bias, about 10 uA at typical for loop gain at the slow, hot crossings, long devices for the mirror ratio
 xrb vdd nb vss rhigh w=0.5u l=22u b=0
 xmbd nb nb vss vss sg13_lv_nmos w=2u l=1u
 xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
@@ -75,7 +75,7 @@ xrp vdd vbp vss rhigh w=0.5u l=47u b=0
 * forward-bias limit
 * Each well's full drive current ends in a junction of the chain's own kind, so the bias
 * stops where that junction's density is reached and falls about 2 mV/K with temperature.
-* 400 um with 3 to 5 uA in it stops near 0.68 V at 0 C and 0.45 V at 100 C
+* 400 um with the drive's excess current in it stops near 0.68 V at 0 C and 0.45 V at 100 C
 xmln vss vss vss vbn sg13_lv_nmos w=400u l=0.13u ng=40
 xmlp vdd vdd vdd vbp sg13_lv_pmos w=400u l=0.13u ng=40
 

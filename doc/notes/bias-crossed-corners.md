@@ -16,7 +16,7 @@ The first `bias_loop` failure is in the bench. With both wells at the zero-bias 
 ## Fix
 
 - A rest drive was added to `body_bias`. A second pair of rectifier nodes (`restp`, `restn`) takes the part of the difference of the two halves' currents that steers away from forward bias and mirrors it, four times, onto a PMOS from `vdd` to `vbp` and an NMOS from `vbn` to `vss`. Once a well is at its rail its device sits in triode and carries only the well's leakage. The copy of the forward half at these nodes is 1.25 times the copy of the other half, so the rest drive stays off near balance, where mirror offsets would otherwise turn it on and split the two wells.
-- The tail resistor `xrb` was shortened from 30 to 22 µm, which raises the tail from about 7 to about 9.5 µA and the loop's DC gain by 1.3 to 2 dB. The forward-bias limits rise by 10 to 16 mV, because more of the drive ends in the limit junctions.
+- The tail resistor `xrb` was shortened from 30 to 22 µm, which raises the tail to about 10 µA at typical (an `.op` of the `startup` deck gave 9.93 µA in `xmtail`) and the loop's DC gain by 1.3 to 2 dB. The forward-bias limits rise by 10 to 16 mV, because more of the drive ends in the limit junctions.
 - `bias_loop` moves the reference over -100 to 100 µA instead of -40 to 40 µA, and it prints the current that it moved. A loop gain below -150 dB at 1 Hz has no readable sign, so the bench moves such a loop as well. The sweep then judges the sign, and a forward bias that falls as the sense node rises still prints a margin of -180 deg.
 
 The table gives every crossing before and after the fix. The figures after it come from `signoff sim bench/crossed.toml startup bias_loop --corner typical,slow_hot,fast_cold,fast_wcs,slow_bcs --at vdd=1.08,1.32 --at temp=0,100 --samples 0 --schematic -j 3`. The loop gain and margin are those at the moved point where `bias_loop` moves the reference.
@@ -71,4 +71,4 @@ The crossed run and the signed run below are the two commands above, each on the
 | As above, with the well drives at twice their diodes, limit junctions at 1200 µm and the bench's wider range and sign floor | Every crossing passed (`bias_settle` at most 18.1 µs, margin at least 69 deg, 10.7 dB at `slow_bcs`, 1.08 V, 100 C), but typical split to 0.020 / 0.088 V and `typical` at 1.08 V and 0 C to 0.418 / 0.501 V | crossed and signed runs |
 | As above, with the rest drive's dead band at 1.5, 1.25 and 1.1 | The splits near balance stayed (typical at 0.025 / 0.085 V with 1.1), because the doubled well drive doubles the mirror offsets, and at 1.5 and 1.25 `slow_hot` at 1.32 V and 0 C settled in 20.7 and 20.6 µs | crossed runs, signed run at 1.1 |
 | Scratch `.op` at typical, `typical` at 1.08 V and 0 C, `slow_bcs` at 1.32 V and 100 C and `slow_hot` at 1.32 V and 0 C, well drive at one, one and a half and two times | Only the single drive keeps the splits of the merged block | scratch `.op` decks |
-| Single well drive, dead band 1.25, limit junctions back at 400 µm, tail at about 9.5 µA | Every crossing and signed corner passes, as tabled above | crossed and signed runs |
+| Single well drive, dead band 1.25, limit junctions back at 400 µm, tail at about 10 µA | Every crossing and signed corner passes, as tabled above | crossed and signed runs |

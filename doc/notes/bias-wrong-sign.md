@@ -28,4 +28,4 @@ The final `body_bias`, with the pair's drains swapped in a scratch copy, then fa
 | slow_cold | 0 V, 0 V | 30 µs | -180 deg (-213.1 dB at 1 Hz, bias falls from 0.563 to 0.391 V as the sense node rises) |
 | fast_cold | 0.726 V, 0.712 V | 30 µs | -180 deg (-162.8 dB at 1 Hz, bias falls from 0.722 to 0.038 V as the sense node rises) |
 
-These figures are for the block with the rest drive and the 9.5 µA tail. Below -150 dB at 1 Hz the sign of the loop gain is rounding noise, so `bias_loop` moves such a loop like one at its limit, and its sweep of -100 to 100 µA into the sense node shows the wrong sign.
+These figures are for the block with the rest drive and the 10 µA tail. Below -150 dB at 1 Hz the sign of the loop gain is rounding noise, so `bias_loop` moves such a loop like one at its limit, and its sweep of -100 to 100 µA into the sense node shows the wrong sign.
