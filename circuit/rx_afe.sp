@@ -12,16 +12,11 @@ xisotia vbn vdd vss isolbox l=97.88u w=9.99u
 xisopost vbn vdd vss isolbox l=103.2u w=8.49u
 xisobuf vbn vdd vss isolbox l=20u w=12u
 
-* chain n-wells to the substrate, at the drawn sizes and the buffer's estimate
-* The kit has no plain n-well diode, so the buried-layer junction stands in for it.
-xnwtia vbp vss ddnwpsub l=72.7u w=8.9u
-xnwpost vbp vss ddnwpsub l=99.2u w=6.4u
-xnwbuf vbp vss ddnwpsub l=50u w=6u
-
 * vertical PNP of the chain's PMOS sources, n-well base, substrate collector
 * The MOS models leave it out. 748 um of PMOS source width on vbp with about 0.3 um of
-* diffusion each gives the emitter area, and the drawn n-wells with the buffer's estimate
-* give 1580 um2.
+* diffusion each gives the emitter area. Its collector junction is the n-well's junction to
+* the substrate, sized from the drawn vbp n-wells (647 and 635 um2) and the buffer's
+* estimate (300 um2).
 xpnp vss vbp vdd pnpMPA a=224p p=1.5m ac=1580p pc=486u
 
 * estimated wire loads between blocks

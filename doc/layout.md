@@ -29,7 +29,7 @@ Every port is a text label on Metal1 (8/25) in the top cell.
 
 ## Building and checking
 
-You draw both cells into `build/layout/` with `make layout`, which `make build` also runs. `make layout-pictures` redraws them and writes the two pictures above. The draw step prints the outer size of each block's `isolbox` and the size of the rectangle that has the area and perimeter of the block's vbp n-well. The `isolbox` devices `xisotia` and `xisopost` and the n-well diodes `xnwtia` and `xnwpost` in `circuit/rx_afe.sp` must carry those sizes (`l` is the width along x, `w` the height).
+You draw both cells into `build/layout/` with `make layout`, which `make build` also runs. `make layout-pictures` redraws them and writes the two pictures above. The draw step prints the outer size of each block's `isolbox` and the size of the rectangle that has the area and perimeter of the block's vbp n-well. The `isolbox` devices `xisotia` and `xisopost` in `circuit/rx_afe.sp` must carry those sizes (`l` is the width along x, `w` the height), and the collector area and perimeter of `xpnp` there must carry the n-well sizes, because that junction is the n-well's junction to the substrate.
 
 `signoff extract signoff/tia_pair.toml tia_pair` runs the extraction and the LVS match in a few seconds. `signoff run signoff/tia_pair.toml` adds DRC, the loop bench at every corner and the planted fault (`tests/faults/mcan_well_on_vdd.patch`, which straps the n-wells of MCAN and its dummy to `vdd` and must fail LVS). The same holds for `postamp`, which has no fault of its own.
 
