@@ -31,11 +31,12 @@ xmn1 in out sn vbn sg13_lv_nmos w=5u l=0.13u ng=2
 xmp1 in out sp vbp sg13_lv_pmos w=13.75u l=0.13u ng=7
 xrsn sn vss vss rppd w=1u l=2.4u b=0
 xrsp vdd sp vss rppd w=1u l=2.4u b=0
-* bypass each degeneration resistor with about 40 fF
+* bypass each degeneration resistor with about 28 fF
 * The zero it adds in the pair's transconductance gives the AVCF loop phase lead near its
-* crossover. That bought about 12 deg at fast_cold, which R_FB then spent on slow-corner bandwidth.
-xcsn sn vss cap_cmim w=5u l=5u
-xcsp sp vdd cap_cmim w=5u l=5u
+* crossover, which R_FB spends on slow-corner bandwidth. 40 fF lowered the margin at the
+* fast, hot crossing (ff, 1.32 V, 100 C) below 45 deg once the cell was extracted.
+xcsn sn vss cap_cmim w=4.2u l=4.2u
+xcsp sp vdd cap_cmim w=4.2u l=4.2u
 
 * input inverter G_m2
 * G_m2 sets A_v. The 12 um width keeps its noise, and that of R_FB referred through it, low.
@@ -43,13 +44,13 @@ xmn2 x in vss vbn sg13_lv_nmos w=12u l=0.13u ng=6
 xmp2 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=6
 
 * output inverter G_m3 and R_FB
-* R_FB is about 170 ohm of silicided poly in series with 190 ohm of high-resistance poly.
+* R_FB is about 160 ohm of silicided poly in series with 190 ohm of high-resistance poly.
 * The first rises 38 % at slow_hot and the second 33 % at slow_cold, so the forward gain
 * holds at both slow corners. Both fall 20 % at fast_cold, and the second falls 37 % at
 * 100 C with fast devices, which keeps the AVCF margin and the peaking there.
-* G_m3 R_FB is 5.8 at typical and 5.5 at both slow corners with their well bias.
+* G_m3 R_FB is about 5.6 at typical and 5.3 at both slow corners with their well bias.
 xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
-xrfb out xf vss rsil w=1u l=23.5u b=0
+xrfb out xf vss rsil w=1u l=22.2u b=0
 xrfbh xf x vss rhigh w=7.7u l=0.96u b=0
 .ends tia_pair_half

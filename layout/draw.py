@@ -682,6 +682,9 @@ def draw_tia_pair(layout, circuits):
     # drop the C_SP bottom plate onto the R_C supply line, which is vdd as well, so the two never notch
     half.hwire("metal2", bypass_x, rc_supply_x, middle)
     half.vwire("metal2", rc_supply_x, middle, frame.resistor_row)
+    # Fill between the via pad and the drop, because a smaller C_SP brings them within a notch.
+    half.box("metal2", min(bypass_x, rc_supply_x) - 0.2, middle - 0.2, max(bypass_x, rc_supply_x) + 0.2,
+             middle + 0.2)
 
     # R_FB in the second resistor row, clear of the C_SP drop to vdd
     x_end, out_end = feedback_string(half, half_devices["xrfb"], half_devices["xrfbh"], input_stage.drain_x,

@@ -35,28 +35,21 @@ You draw both cells into `build/layout/` with `make layout`, which `make build` 
 
 ## Results
 
-The figures come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells, after the resized chain was drawn. Both runs signed off. The phase margins are the blocks' own rows, each block extracted in a receiver whose other cells are schematics.
+The figures come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells, after the resized chain was drawn, and for `tia_pair` after its bypass MIMs were reduced to 4.2 µm squares and its silicided R_FB part to 22.2 µm. Both runs signed off. The phase margins are the blocks' own rows, each block extracted in a receiver whose other cells are schematics.
 
 | Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) | vbp n-well l, w (µm) |
 |---|---|---|---|---|---|---|---|
-| `tia_pair` | 97.88 × 44.09 | 4316 | 178.7 | no violation | 29 devices and 8 ports match | 97.88, 9.99 | 72.7, 8.9 |
+| `tia_pair` | 97.88 × 43.29 | 4237 | 176.5 | no violation | 29 devices and 8 ports match | 97.88, 9.99 | 72.7, 8.9 |
 | `postamp` | 103.20 × 29.11 | 3004 | 225.8 | no violation | 36 devices and 8 ports match | 103.2, 8.49 | 99.2, 6.4 |
 
 | Row | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|
-| `tia_pair_loop.phase_margin` (deg) | 59.26 | 62.10 | 58.77 | 45.72 |
+| `tia_pair_loop.phase_margin` (deg) | 59.11 | 61.99 | 57.70 | 46.39 |
 | `postamp_loop.phase_margin` (deg) | 68.59 | 67.94 | 65.91 | 69.09 |
 
 The AVCF loop sets the TIA pair's margin at every corner (the G_m3 loop stays above 70 degrees). The third post-amplifier stage's loop gain stays below unity (-4.5 dB at typical), so its bench prints 180 degrees and the first stage sets that row. Neither block latches at `slow_cold` in these runs, so neither row stands in `signoff/pending` any more.
 
-The receiver's own benches simulate both drawn cells as extracted and the other cells as schematics. `signoff sim signoff/receiver.toml BENCH --corner CORNER` gave:
-
-| Bench | Corner | Result |
-|---|---|---|
-| `ac` | `slow_hot` | 66.14 dBΩ, 3.06 GHz, 0 dB peaking, 0.105 MHz low corner |
-| `tia_loop` | `fast_cold` | 46.11 deg (AVCF), 75.63 deg (G_m3) |
-
-The other benches and corners were not run on the extracted cells. Both figures are close to their limits, and the schematic no longer carries estimated wire loads inside the cells, so all of the drawn wiring shows in them. Keep the wires on `pd`, `x`, `tiap`, `tian` and the stage nodes as short and narrow as they are now, and keep out and in apart on the feedback pair.
+The receiver's own benches simulate both drawn cells as extracted and the other cells as schematics. Their figures at every corner are in the README's results table. The bandwidth at `slow_hot` and the TIA margin at `fast_cold` and at the fast, hot crossing are close to their limits, and the schematic no longer carries estimated wire loads inside the cells, so all of the drawn wiring shows in them. Keep the wires on `pd`, `x`, `tiap`, `tian` and the stage nodes as short and narrow as they are now, and keep out and in apart on the feedback pair.
 
 ## Caveats
 
