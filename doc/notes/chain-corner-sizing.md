@@ -7,9 +7,9 @@ The gain chain is sized at each corner with both wells forward-biased where the 
 | Block | Device | Size | Reason |
 |---|---|---|---|
 | `tia_pair` | MN1, MP1 | 5 µm and 13.75 µm, L = 0.13 µm | A lighter load on `out`, which sets the AVCF margin at `fast_cold` |
-| | R_SN, R_SP | `rppd`, 687 Ω, each bypassed by 40 fF of MIM | Z_T1 = 909 Ω at typical and lower noise from the pair and its resistors. The bypass adds phase lead to the AVCF loop |
+| | R_SN, R_SP | `rppd`, 687 Ω, each bypassed by 28 fF of MIM (40 fF on the schematic) | Z_T1 = 909 Ω at typical and lower noise from the pair and its resistors. The bypass adds phase lead to the AVCF loop |
 | | G_m2 | 12 µm and 30 µm | Keeps the noise of G_m2 and of R_FB, referred through it, low |
-| | R_FB | `rsil` 170 Ω in series with `rhigh` 192 Ω | Holds the forward gain at both slow corners and lowers it at the fast, hot crossing |
+| | R_FB | `rsil` 160 Ω in series with `rhigh` 192 Ω (170 Ω of `rsil` on the schematic) | Holds the forward gain at both slow corners and lowers it at the fast, hot crossing |
 | | R_C | `rppd`, 1.25 kΩ | MCAN gives 140 µA with `vcan` at 0.19 V (`slow_hot`) and 0.15 V (`slow_cold`) |
 | `postamp` | CH1 transconductor | 7 µm and 17.5 µm | Lighter load on the TIA output |
 | | R_F of CH1, CH2, CH3 | `rsil` and `rhigh` in equal parts, 836, 886 and 319 Ω | The pair rises 22 % at `slow_hot` and 18 % at `slow_cold` |
@@ -91,3 +91,5 @@ The budget caps the `fast_cold` transimpedance near 70 dBΩ. This sizing gives 8
 | Loop corner of 3.3 MHz and 44° of cancellation margin at `fast_cold` | Lower R_C and higher Z_T raise the loop gain | C_I from 4.4 pF to 12 pF |
 | 15.3 pA/√Hz at typical and 16.0 at `slow_hot` with a lower-gain post-amplifier | Post-amplifier noise referred through a lower gain | Z_T1 raised from 523 Ω to 909 Ω and the post-amplifier's gain kept |
 | 3.00 GHz at `slow_hot` with 45.4° at `fast_cold`, both at their limits | The AVCF margin falls as g_m and the crossover rise at `fast_cold` | 40 fF across R_SN and R_SP, then a larger R_FB |
+
+Once both cells were extracted, the bypass and R_FB were trimmed to 28 fF and 160 Ω of silicided poly for margin at the fast, hot crossing (see the note on the TIA margin there).
