@@ -1,6 +1,6 @@
 # jal-avcf-optical-receiver
 
-A pseudo-differential, inverter-based optical receiver front end on IHP SG13G2. It receives one 6 Gb/s NRZ lane from a photodiode and gives a differential output to a slicer, on a 1.2 V rail that it shares with busy core logic. The TIA is a modified active voltage-current feedback (AVCF) stage in inverter form with source degeneration. A dark replica of it, loaded with a matching 40 fF, forms the reference half, so supply ripple reaches both halves alike and only their mismatch turns it into a differential signal. Three inverter Cherry-Hooper stages and a shunt-feedback inverter buffer follow, and an average-current cancellation loop supplies the mean photocurrent at the TIA input and nulls the offset of the whole chain.
+A pseudo-differential, inverter-based optical receiver front end on IHP SG13G2. It receives one 6 Gb/s NRZ lane from a photodiode and gives a differential output to a slicer, on a 1.2 V rail that it shares with busy core logic. The TIA is a modified active voltage-current feedback (AVCF) stage in inverter form with source degeneration. A dark replica of it, loaded with a matching 40 fF, forms the reference half, so supply ripple reaches both halves alike and only their mismatch turns it into a differential signal. Three inverter Cherry-Hooper stages and a shunt-feedback inverter buffer follow, and an average-current cancellation loop supplies the mean photocurrent at the TIA input and nulls the offset of the whole chain. A body-bias loop forward-biases the wells of the gain chain at the slow corners, so that the self-biased inverters keep their g_m from `slow_cold` to `fast_cold`.
 
 ```
               bump 30 fF
@@ -11,6 +11,9 @@ A pseudo-differential, inverter-based optical receiver front end on IHP SG13G2. 
              │                                                               │
   40 fF MIM ─┴─ replica TIA half ─ tian ─► CH1 ─► CH2 ─► CH3 ─ pan ─► INV ─ outn ─► 60 fF slicer
                  (dummy MCAN, off)
+
+  body_bias: replica inverter, reference and well drivers ─► vbp (PMOS n-wells), vbn (NMOS p-wells)
+             of tia_pair, postamp and outbuf
 ```
 
 More light draws more current out of `pd`, so `outp - outn` rises with light.
@@ -42,7 +45,7 @@ On the transistors every row but supply ripple is met at typical, and the same h
 
 ## Getting started
 
-You need the machine image's ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It comes with the machine image, not from a package registry. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need the machine image's ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It comes with the machine image, not from a package registry. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run every bench at the typical corner and print the results table (this installs the Python packages of `requirements.txt` first). It exits non-zero while a row is missed at typical:
 
@@ -62,7 +65,16 @@ Run the tests:
 make test
 ```
 
-`make signoff` runs the whole sign-off over every corner and the mismatch samples, as CI does with `bash .ci/run`.
+`make signoff` runs the whole sign-off of the receiver over every corner and the mismatch samples. CI runs `bash .ci/run`, which builds, tests and runs `signoff run` on every configuration in `signoff/`:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/receiver.toml` | models | every row of the specification on the whole receiver, with the drawn cells extracted |
+| `signoff/tia_pair.toml` | analog | DRC, LVS and extraction of the drawn TIA pair, and its own loop margin |
+| `signoff/postamp.toml` | analog | DRC, LVS and extraction of the drawn post-amplifier, and its own loop margin |
+| `signoff/crossed.toml` | models | the crossings of the ranges where a row failed (`make crossed-corners`), kept as corners of their own |
+
+Longer runs are make targets whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at every process, supply end and temperature end), `make ripple-nodes` (ripple of each stage at several bit levels), `make ripple-prbs` and `make device-study`.
 
 ## Blocks
 
@@ -79,7 +91,7 @@ The NMOS devices of `tia_pair`, `postamp` and `outbuf` sit in isolated p-wells b
 
 ## Benches
 
-Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with the photodiode model (0.9 A/W, 40 nA dark current, 10 fF, held at 27 °C), the 30 fF bump and a 60 fF slicer load on each output. The three loop benches are commands that run Tian's double injection through `measure/loop_gain.py`.
+Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with the photodiode model (0.9 A/W, 40 nA dark current, 10 fF, held at 27 °C), the 30 fF bump and a 60 fF slicer load on each output. The loop benches are commands that run Tian's double injection through `measure/loop_gain.py`. The cells and benches are listed once, in `bench/benches.toml`, which the receiver's configurations include.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -88,15 +100,18 @@ Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with t
 | `ripple` | 10 mV on `vdd` in `.ac` on the mean, and two-tone transients (100 MHz, 1 GHz) right after steps to 20 µA and 220 µA, `measure/ripple.py` | `ripple_in` (µA peak) |
 | `offset` | `.op` with mismatch | `offset` (mV) |
 | `eye` | two PRBS7 periods at 6 Gb/s after 2 ns, `measure/eye.py` | `eye` (mV), `power` (mW) |
-| `startup` | 1 µs supply ramp from 0 V with C_I discharged, 30 µs | `settle` (µs) |
+| `startup` | 1 µs supply ramp from 0 V with C_I and the well bypasses discharged, 30 µs | `settle` (µs), `bias_settle` (µs) |
 | `tia_loop` | AVCF loop and inner G_m3 loop of the signal TIA half | `phase_margin` (deg) |
 | `stage_loop` | each Cherry-Hooper stage and the buffer | `phase_margin` (deg) |
 | `cancel_loop` | cancellation loop, broken at the MCAN gate | `phase_margin` (deg) |
+| `bias_loop` | body-bias loop, with its reference moved into range where a corner leaves it at a limit, `measure/bias_loop.py` | `phase_margin` (deg) |
+| `tia_pair_loop`, `postamp_loop` | the drawn block alone, its neighbours as schematics (block configurations) | `phase_margin` (deg) |
 
 ## Documents
 
 - `doc/datasheet.md`: the datasheet.
 - `doc/device_study.md`: gate length and corner spread of the kit's devices.
 - `doc/layout.md`: floorplan, checks and results of the drawn cells.
+- `doc/crossed_corners.md`: the record of `make crossed-corners`.
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/notes/`: design failures met on the way, each with its cause and fix.

@@ -93,3 +93,5 @@ The budget caps the `fast_cold` transimpedance near 70 dBΩ. This sizing gives 8
 | 3.00 GHz at `slow_hot` with 45.4° at `fast_cold`, both at their limits | The AVCF margin falls as g_m and the crossover rise at `fast_cold` | 40 fF across R_SN and R_SP, then a larger R_FB |
 
 Once both cells were extracted, the bypass and R_FB were trimmed to 28 fF and 160 Ω of silicided poly for margin at the fast, hot crossing (see the note on the TIA margin there).
+
+With the real body-bias loop in place, typical power reached 11.99 mW against the 12 mW limit (`signoff sim signoff/receiver.toml eye --corner typical`, drawn cells extracted). The output buffer was narrowed from 35 to 33 fingers, which gives 11.86 mW, 3.08 GHz at `slow_hot` and 8.71 µA of supply ripple at typical (8.60 µA before), in runs of `ac`, `eye`, `stage_loop`, `ripple` and `noise` at typical and `slow_hot`.

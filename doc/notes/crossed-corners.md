@@ -1,6 +1,6 @@
 # Crossed corners
 
-`make crossed-corners` runs the shortest bench of each block (`ac`, `tia_loop`, `stage_loop`, `cancel_loop`, `bias_loop` and `startup`) at every process with its own passives, at both supply ends and both temperature ends, and at fast transistors with high R and C and slow transistors with low R and C. The record is `doc/crossed_corners.md`, which names its run. The drawn cells are simulated as extracted.
+`make crossed-corners` runs the shortest bench of each block (`ac`, `tia_loop`, `stage_loop`, `cancel_loop`, `bias_loop` and `startup`) at every process with its own passives, at both supply ends and both temperature ends, and at fast transistors with high R and C and slow transistors with low R and C. The record that it writes into the documents (Crossed corners) names its run. The drawn cells are simulated as extracted.
 
 ## First cut
 
@@ -20,7 +20,7 @@ These crossings failed in the first runs of the new chain with both drawn cells 
 | eight crossings at 100 °C | bias start-up | 30 µs | ≤ 20 µs |
 | three crossings at 1.32 V or 100 °C | bias loop margin | no figure | ≥ 60° |
 
-The last two groups belonged to the body-bias block and are mended (see the note on the body bias at the crossed corners). The fast, hot TIA margin is mended by the trim of the bypass MIM and R_FB in the note on the TIA margin at the fast, hot crossing, after which the record in `doc/crossed_corners.md` was made.
+The last two groups belonged to the body-bias block and are mended (see the note on the body bias at the crossed corners). The fast, hot TIA margin is mended by the trim of the bypass MIM and R_FB in the note on the TIA margin at the fast, hot crossing, after which the crossed-corner record was made.
 
 ## Cause of the rest
 
