@@ -13,11 +13,11 @@ xisopost vbn vdd vss isolbox l=103.2u w=8.49u
 xisobuf vbn vdd vss isolbox l=20u w=12u
 
 * vertical PNP of the chain's PMOS sources, n-well base, substrate collector
-* The MOS models leave it out. 748 um of PMOS source width on vbp with about 0.3 um of
+* The MOS models leave it out. 738 um of PMOS source width on vbp with about 0.3 um of
 * diffusion each gives the emitter area. Its collector junction is the n-well's junction to
 * the substrate, sized from the drawn vbp n-wells (647 and 635 um2) and the buffer's
 * estimate (300 um2).
-xpnp vss vbp vdd pnpMPA a=224p p=1.5m ac=1580p pc=486u
+xpnp vss vbp vdd pnpMPA a=221p p=1.48m ac=1580p pc=486u
 
 * estimated wire loads between blocks
 xwpd pd vss cparasitic c=4f
