@@ -66,8 +66,8 @@ def main(argv=None):
             print(f"plots: error: no record at {source}; run make typical first", file=sys.stderr)
             return 1
     print("plots: writing doc/ac.png and doc/eye.png", file=sys.stderr)
-    plot_ac(sources["ac"], out / "ac.png", "Transimpedance, typical, TIA pair and post-amplifier extracted (make typical, make plots)")
-    plot_eye(sources["eye"], out / "eye.png", "PRBS7 at 6 Gb/s, typical, TIA pair and post-amplifier extracted (make typical, make plots)")
+    plot_ac(sources["ac"], out / "ac.png", "Transimpedance, typical, drawn cells extracted (signoff sim, make plots)")
+    plot_eye(sources["eye"], out / "eye.png", "PRBS7, 6 Gb/s, typical, drawn cells extracted (signoff sim)")
     return 0
 
 

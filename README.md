@@ -20,28 +20,33 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-The figures below come from `signoff run signoff/receiver.toml` on the schematic, with estimated wire loads, before the TIA pair and the post-amplifier were drawn. Those two cells are now simulated as extracted (see `doc/layout.md`). At that time the typical column also matched `make typical`. The Verilog-A model is not built, so no figure comes from it. Every row that is missed stands in `signoff/pending` with its reason.
+The figures below come from `signoff sim signoff/receiver.toml BENCH --corner typical,slow_hot,slow_cold,fast_cold --samples 0` over every bench, and the mismatch rows from the same command at `typical` with its samples. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, which is also what `signoff run signoff/receiver.toml` judges. No figure comes from the Verilog-A model, which is not built yet. Every row that is missed stands in `signoff/pending` with its reason.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| Transimpedance at 100 MHz | ≥ 58 dBΩ | 67.7 dBΩ | -24.2 dBΩ (`slow_cold`, latched) | pending |
-| -3 dB bandwidth | ≥ 3 GHz | 3.34 GHz | 1.35 GHz (`slow_hot`) | pending |
-| Peaking | ≤ 1.5 dB | 0 dB | 10.4 dB (`slow_cold`) | pending |
-| Low corner of the cancellation loop | ≤ 2 MHz | 0.35 MHz | not measured at the slow corners | pending |
-| Input-referred noise | ≤ 15 pA/√Hz | 14.0 pA/√Hz | 90.9 pA/√Hz (`slow_hot`) | pending |
-| Supply ripple referred to the input | ≤ 3 µA | 12.4 µA | 563 µA (`slow_cold`) | pending |
-| Supply ripple, 20 mismatch samples | ≤ 3 µA | 14.4 µA worst | | pending |
-| Output offset, 3σ of 30 mismatch samples | ≤ 30 mV | 5.3 mV | | met |
-| Vertical eye, typical | ≥ 110 mV | 411 mV | | met |
-| Vertical eye, every corner | ≥ 110 mV | 411 mV | closed at `slow_hot` and `slow_cold` | pending |
-| Power, typical | ≤ 12 mW | 11.3 mW | | met |
-| TIA phase margin (AVCF and G_m3 loops) | ≥ 45° | 65.3° | -180° (`slow_cold`) | pending |
-| Stage phase margin (Cherry-Hooper stages and buffer) | ≥ 45° | 69.9° | -180° (`slow_cold`, latched) | pending |
-| Cancellation loop phase margin | ≥ 60° | 86.4° | -180° (`slow_cold`) | pending |
-| Start-up settling | ≤ 20 µs | 2.9 µs | 4.7 µs (`fast_cold`) | met |
-| Model bandwidth against the transistors | ≤ 10 % | | | pending, no model yet |
+| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 69.3 | 66.1 | 69.8 | 83.2 |
+| -3 dB bandwidth | ≥ 3 GHz | 3.92 | 3.08 | 3.50 | 6.39 |
+| Peaking | ≤ 1.5 dB | 0.00 | 0.00 | 0.00 | 0.00 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.25 | 0.10 | 0.20 | 1.58 |
+| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 11.4 | 11.6 | 10.2 | 11.1 |
+| Supply ripple referred to the input | ≤ 3 µA | 8.71 | 8.32 | 8.33 | 2.81 |
+| Vertical eye | ≥ 110 mV | 451 | 263 | 421 | 933 |
+| Power (typical only) | ≤ 12 mW | 11.86 | 8.02 | 8.21 | 28.50 |
+| TIA phase margin | ≥ 45° | 59.3 | 62.3 | 58.1 | 46.8 |
+| Stage phase margin | ≥ 45° | 68.7 | 68.0 | 65.9 | 69.1 |
+| Cancellation loop phase margin | ≥ 60° | 87.0 | 90.0 | 88.1 | 71.2 |
+| Start-up settling | ≤ 20 µs | 5.0 | 11.1 | 9.5 | 2.9 |
+| Body-bias loop phase margin | ≥ 60° | 94.7 | 115.5 | 106.5 | 85.5 |
+| Body-bias start-up | ≤ 20 µs | 3.1 | 7.6 | 10.3 | 1.4 |
+| Output offset, 3σ of 30 mismatch samples (typical) | ≤ 30 mV | 6.7 | | | |
+| Supply ripple, worst of 20 mismatch samples (typical) | ≤ 3 µA | 11.35 | | | |
+| Model bandwidth against the transistors | ≤ 10 % | not built | | | |
 
-On the transistors every row but supply ripple is met at typical, and the same holds at `fast_cold`, where the ripple is 3.65 µA. At the slow corners the self-biased inverters lose too much g_m and the first cut stops working, as `doc/device_study.md` predicts. The PMOS well-bias loop that closes them is the next part to build.
+Every row is met at every corner except supply ripple, which stays pending with its best figure. Analysis and six recorded attempts on the resized chain show that 3 µA is out of reach for this architecture, because within a bit the TIA's feedback pair and every post-amplifier stage turn supply ripple into signal in proportion to the bit excursion. Several rows are met only narrowly: the bandwidth at `slow_hot` (3.08 GHz), the TIA margin at `fast_cold` (46.8°) and power at typical (11.86 mW). The stretch rows (4 GHz, 1.5 µA) are missed.
+
+The forward well bias that `body_bias` sets is 0.045 and 0.063 V (p-well and n-well) at typical, 0.44 and 0.42 V at `slow_hot`, 0.68 and 0.66 V at `slow_cold`, and zero at `fast_cold` (the `offset` bench). The parasitic PNP of the forward-biased PMOS sources carries at most 0.5 µA, at `slow_hot`.
+
+The drawn blocks sign off on their own (`signoff run signoff/tia_pair.toml` and `signoff/postamp.toml`): no DRC violation, an LVS match, and block margins of 46.4° or more (TIA pair) and 65.9° or more (post-amplifier) at every corner, as `doc/layout.md` lists. At the crossings of the ranges (`make crossed-corners`, recorded in `doc/crossed_corners.md`) every row holds except at slow transistors with low R and C at 1.08 V (52.5 to 55.1 dBΩ, 2.31 to 2.59 GHz) and at fast transistors with high R and C at 1.32 V (TIA margin 27.5 to 28.8°, start-up not settled). Those crossings are corners of `signoff/crossed.toml`, and their rows stand in `signoff/pending`.
 
 ## Getting started
 
