@@ -46,7 +46,7 @@ Every row is met at every corner except supply ripple, which stays pending with 
 
 The forward well bias that `body_bias` sets is 0.045 and 0.063 V (p-well and n-well) at typical, 0.44 and 0.42 V at `slow_hot`, 0.68 and 0.66 V at `slow_cold`, and zero at `fast_cold` (the `offset` bench). The parasitic PNP of the forward-biased PMOS sources carries at most 0.5 µA, at `slow_hot`.
 
-The drawn blocks sign off on their own (`signoff run signoff/tia_pair.toml` and `signoff/postamp.toml`): no DRC violation, an LVS match, and block margins of 46.4° or more (TIA pair) and 65.9° or more (post-amplifier) at every corner, as `doc/layout.md` lists. At the crossings of the ranges (`make crossed-corners`, recorded in `doc/crossed_corners.md`) every row holds except at slow transistors with low R and C at 1.08 V (52.5 to 55.1 dBΩ, 2.31 to 2.59 GHz) and at fast transistors with high R and C at 1.32 V (TIA margin 27.5 to 28.8°, start-up not settled). Those crossings are corners of `signoff/crossed.toml`, and their rows stand in `signoff/pending`.
+The drawn blocks sign off on their own (`signoff run signoff/tia_pair.toml` and `signoff/postamp.toml`): no DRC violation, an LVS match, and block margins of 46.4° or more (TIA pair) and 65.9° or more (post-amplifier) at every corner, as `doc/layout.md` lists. At the crossings of the ranges (`make crossed-corners`, recorded in `doc/crossed_corners.md`) every row holds except at slow transistors with low R and C at 1.08 V (52.0 to 54.7 dBΩ, 2.32 to 2.60 GHz) and at fast transistors with high R and C at 1.32 V (TIA margin 27.5 to 28.8°, start-up not settled). Those crossings are corners of `signoff/crossed.toml`, and their rows stand in `signoff/pending`.
 
 ## Getting started
 

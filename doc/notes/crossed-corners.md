@@ -12,15 +12,15 @@ These crossings failed in the first runs of the new chain with both drawn cells 
 
 | Crossing | Row | Figure | Limit |
 |---|---|---|---|
-| ss, low R and C, 1.08 V, 0 and 100 °C | transimpedance | 55.1 and 52.5 dBΩ | ≥ 58 dBΩ |
-| ss, low R and C, 1.08 V, 0 and 100 °C | bandwidth | 2.61 and 2.37 GHz (2.59 and 2.31 GHz after the trim) | ≥ 3 GHz |
-| ff, high R and C, 1.32 V, 0 and 100 °C | TIA phase margin | 23.8 and 24.6° (27.5 and 28.8° after the trim) | ≥ 45° |
+| ss, low R and C, 1.08 V, 0 and 100 °C | transimpedance | 55.1 and 52.6 dBΩ (54.7 and 52.0 dBΩ in the record) | ≥ 58 dBΩ |
+| ss, low R and C, 1.08 V, 0 and 100 °C | bandwidth | 2.61 and 2.37 GHz (2.60 and 2.32 GHz in the record) | ≥ 3 GHz |
+| ff, high R and C, 1.32 V, 0 and 100 °C | TIA phase margin | 23.8 and 24.6° (27.5 and 28.8° in the record) | ≥ 45° |
 | ff, high R and C, 1.32 V, 0 and 100 °C | start-up | not settled in 30 µs (the output ends 28 and 25 mV from its operating point) | ≤ 20 µs |
 | ff and tt with their own passives, 1.32 V, 100 °C | TIA phase margin | 44.4 and 44.5° | ≥ 45° |
 | eight crossings at 100 °C | bias start-up | 30 µs | ≤ 20 µs |
 | three crossings at 1.32 V or 100 °C | bias loop margin | no figure | ≥ 60° |
 
-The last two groups belonged to the body-bias block and are mended (see the note on the body bias at the crossed corners). The fast, hot TIA margin is mended by the trim of the bypass MIM and R_FB in the note on the TIA margin at the fast, hot crossing, after which the crossed-corner record was made.
+The last two groups belonged to the body-bias block and are mended (see the note on the body bias at the crossed corners). The fast, hot TIA margin is mended by the trim of the bypass MIM and R_FB in the note on the TIA margin at the fast, hot crossing, after which the crossed-corner record was made, on the receiver as it stands, with the output buffer at 33 fingers.
 
 ## Cause of the rest
 
