@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
@@ -97,22 +96,6 @@ def read_figure(text, name):
         raise LoopError(f"the run printed {name} = {found[-1]}, not a number") from None
 
 
-def run_deck(deck, name, workdir, header):
-    path = os.path.join(workdir, f"{name}.cir")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(["set num_threads=1", "set ng_nomodcheck"] + loop_gain.osdi_lines(header)) + "\n")
-    done = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=workdir, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
-        handle.write(text)
-    errors = [line for line in text.splitlines() if re.search(r"\berror\b|aborted", line, re.I)]
-    if done.returncode or errors:
-        raise LoopError(f"{name}: ngspice failed ({errors[0] if errors else done.returncode}), see {workdir}")
-    return text
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, corner and vdd")
@@ -124,17 +107,8 @@ def main(argv=None):
 
     try:
         # read the netlists
-        for label, path in (("header", args.header), ("netlist", args.netlist)):
-            if not path or not os.path.isfile(path):
-                raise LoopError(f"no {label} file ({path or 'not given'}); set SIGNOFF_{label.upper()} or --{label}")
+        netlist_text = loop_gain.read_netlists(args.header, args.netlist, args.root)
         header = os.path.abspath(args.header)
-        parts = [loop_gain.expand_includes(open(args.netlist).read(), os.path.dirname(os.path.abspath(args.netlist)))]
-        for relative in ("circuit/rx_afe.sp", "bench/photodiode.sp"):
-            path = os.path.join(args.root, relative)
-            if not os.path.isfile(path):
-                raise LoopError(f"no {path}")
-            parts.append(loop_gain.drop_title(open(path).read()))
-        netlist_text = "\n".join(parts)
         workdir = args.dir or tempfile.mkdtemp(prefix="bias_loop_")
         os.makedirs(workdir, exist_ok=True)
         loop = loop_gain.parse_loop(BREAK)
@@ -142,14 +116,14 @@ def main(argv=None):
         sweep = (args.points, 1.0, 1e9)
 
         # bias block current on its own wells
-        text = run_deck(BLOCK_ALONE.format(header=header, netlist=os.path.abspath(args.netlist)), "block", workdir,
-                        header)
+        block = BLOCK_ALONE.format(header=header, netlist=os.path.abspath(args.netlist))
+        text = loop_gain.run_deck(block, "block", workdir, header)
         print(f"bias_current_ua = {read_figure(text, 'bias_current_ua'):.2f}")
 
         def forward_at(inject):
             deck = loop_gain.build_deck(loop, netlist_text, fixture, header, sweep, inject)
             deck = deck[:deck.index(".control")] + OPERATING_POINT
-            text = run_deck(deck, "operating_point", workdir, header)
+            text = loop_gain.run_deck(deck, "operating_point", workdir, header)
             forward_n, forward_p = read_figure(text, "forward_n"), read_figure(text, "forward_p")
             print(f"bias_loop: {inject * 1e6:+.3f} uA into the sense node gives forward biases of "
                   f"{forward_n:.3f} V (p-well) and {forward_p:.3f} V (n-well)", file=sys.stderr)

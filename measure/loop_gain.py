@@ -505,19 +505,14 @@ def osdi_lines(header):
     return []
 
 
-def run_ngspice(deck, loop, workdir, header):
-    # write the deck and a one-thread init that loads the kit's OSDI models
-    deck_path = os.path.join(workdir, f"loop_{loop.name}.cir")
+def run_deck(deck, stem, workdir, header, label=None):
+    """Run a deck in workdir with a one-thread init that loads the kit's OSDI models, failing on any error line."""
+    deck_path = os.path.join(workdir, f"{stem}.cir")
     with open(deck_path, "w") as handle:
         handle.write(deck)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("\n".join(["set num_threads=1", "set ng_nomodcheck"] + osdi_lines(header)) + "\n")
-    for stale in (f"{loop.name}_voltage.txt", f"{loop.name}_current.txt"):
-        if os.path.exists(os.path.join(workdir, stale)):
-            os.remove(os.path.join(workdir, stale))
-
-    # run both injections, and fail on any error line
-    log_path = os.path.join(workdir, f"loop_{loop.name}.log")
+    log_path = os.path.join(workdir, f"{stem}.log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -525,7 +520,16 @@ def run_ngspice(deck, loop, workdir, header):
     errors = [line for line in log_text.splitlines() if re.search(r"\berror\b|aborted", line, re.I)]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise LoopError(f"{loop.name}: ngspice failed ({detail}), see {log_path}")
+        raise LoopError(f"{label or stem}: ngspice failed ({detail}), see {log_path}")
+    return log_text
+
+
+def run_ngspice(deck, loop, workdir, header):
+    # clear the last results, then run both injections
+    for stale in (f"{loop.name}_voltage.txt", f"{loop.name}_current.txt"):
+        if os.path.exists(os.path.join(workdir, stale)):
+            os.remove(os.path.join(workdir, stale))
+    run_deck(deck, f"loop_{loop.name}", workdir, header, loop.name)
 
     # read both runs back
     frequency, (drive, load) = read_wrdata(os.path.join(workdir, f"{loop.name}_voltage.txt"), 2)
@@ -632,6 +636,20 @@ def worst(figures):
 
 # Run from the command line
 
+def read_netlists(header, netlist, root, includes=()):
+    """The cells' netlist with the top level, the bench models and any extra schematics, titles dropped."""
+    for label, path in (("header", header), ("netlist", netlist)):
+        if not path or not os.path.isfile(path):
+            raise LoopError(f"no {label} file ({path or 'not given'}); set SIGNOFF_{label.upper()} or --{label}")
+    parts = [expand_includes(open(netlist).read(), os.path.dirname(os.path.abspath(netlist)))]
+    for relative in list(includes) + ["circuit/rx_afe.sp", "bench/photodiode.sp"]:
+        path = os.path.join(root, relative)
+        if not os.path.isfile(path):
+            raise LoopError(f"no {path}")
+        parts.append(drop_title(open(path).read()))
+    return "\n".join(parts)
+
+
 def choose(forms, netlist_text, top_text):
     """The first form whose break, and hold if any, fits the netlist."""
     errors = []
@@ -675,16 +693,7 @@ def main(argv=None):
         names += [held_loop(forms[0]).name for forms in choices if any(form.hold_net for form in forms)]
         if len(set(names)) != len(names):
             raise LoopError(f"loop names repeat: {', '.join(names)}")
-        for label, path in (("header", args.header), ("netlist", args.netlist)):
-            if not path or not os.path.isfile(path):
-                raise LoopError(f"no {label} file ({path or 'not given'}); set SIGNOFF_{label.upper()} or --{label}")
-        parts = [expand_includes(open(args.netlist).read(), os.path.dirname(os.path.abspath(args.netlist)))]
-        for relative in args.include + ["circuit/rx_afe.sp", "bench/photodiode.sp"]:
-            path = os.path.join(args.root, relative)
-            if not os.path.isfile(path):
-                raise LoopError(f"no {path}")
-            parts.append(drop_title(open(path).read()))
-        netlist_text = "\n".join(parts)
+        netlist_text = read_netlists(args.header, args.netlist, args.root, args.include)
         workdir = args.dir or tempfile.mkdtemp(prefix="loop_gain_")
         os.makedirs(workdir, exist_ok=True)
         header = os.path.abspath(args.header)
