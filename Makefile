@@ -10,11 +10,15 @@ empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus layout layout-pictures setup test typical plots signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study clean
+.PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study clean
 
 all: build test
 
-build: stimulus layout
+build: stimulus layout model
+
+# compile the Verilog-A model for ngspice
+model: build-folder
+	openvaf model/rx_afe.va -o build/rx_afe.osdi
 
 # regenerate the PRBS7 stimulus and fail if it differs from the committed copy
 stimulus: build-folder
