@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := tia_pair,postamp
 CONFIG := signoff/receiver.toml
-BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop bias_loop
+BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop bias_loop model
 empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec

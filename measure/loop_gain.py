@@ -505,13 +505,14 @@ def osdi_lines(header):
     return []
 
 
-def run_deck(deck, stem, workdir, header, label=None):
-    """Run a deck in workdir with a one-thread init that loads the kit's OSDI models, failing on any error line."""
+def run_deck(deck, stem, workdir, header, label=None, osdi=()):
+    """Run a deck in workdir with a one-thread init that loads the kit's OSDI models and any others given, failing on any error line."""
     deck_path = os.path.join(workdir, f"{stem}.cir")
     with open(deck_path, "w") as handle:
         handle.write(deck)
+    loads = osdi_lines(header) + [f"osdi {os.path.abspath(path)}" for path in osdi]
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(["set num_threads=1", "set ng_nomodcheck"] + osdi_lines(header)) + "\n")
+        handle.write("\n".join(["set num_threads=1", "set ng_nomodcheck"] + loads) + "\n")
     log_path = os.path.join(workdir, f"{stem}.log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,

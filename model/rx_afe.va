@@ -9,46 +9,54 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
     inout pd, outp, outn, vdd, vss;
     electrical pd, outp, outn, vdd, vss;
     // states: mean of the input current, TIA, three Cherry-Hooper stages, buffer, supply paths
-    electrical navg, y1, z1, y2, z2, y3, z3, y4, z4, y5, ys0, ys1, nf;
+    electrical navg, y0, y1, z1, y2, z2, y3, z3, y4, z4, y5, ys0, ys1, ys2a, ys2, nf;
 
     // input: the TIA holds pd at vpd0 through its closed-loop input resistance rin
     parameter real vpd0 = 0.6 from (0:inf);
     parameter real rin = 10 from (0:inf);
-    // TIA: low-frequency differential transimpedance (ohm), second-order response
-    parameter real zt0 = 1000 from (0:inf);
-    parameter real f0_tia = 6e9 from (0:inf);
-    parameter real q_tia = 0.6 from (0:inf);
-    // Cherry-Hooper stages: gain, pole-pair frequency and quality factor each
-    parameter real a1 = 1.5 from (0:inf);
+    // TIA: low-frequency differential transimpedance (ohm, signed), second-order response and a real pole
+    parameter real zt0 = -930;
+    parameter real f0_tia = 5.5e9 from (0:inf);
+    parameter real q_tia = 1.1 from (0:inf);
+    parameter real fp_tia = 3.6e9 from (0:inf);
+    // Cherry-Hooper stages: signed gain, pole-pair frequency and quality factor each
+    parameter real a1 = 1.5;
     parameter real f1 = 10e9 from (0:inf);
     parameter real q1 = 0.6 from (0:inf);
-    parameter real a2 = 1.5 from (0:inf);
+    parameter real a2 = 1.5;
     parameter real f2 = 10e9 from (0:inf);
     parameter real q2 = 0.6 from (0:inf);
-    parameter real a3 = 1.5 from (0:inf);
+    parameter real a3 = 1.5;
     parameter real f3 = 10e9 from (0:inf);
     parameter real q3 = 0.6 from (0:inf);
-    // output buffer: gain and its pole with the slicer load
-    parameter real ab = 0.8 from (0:inf);
+    // output buffer: signed gain and its pole with the slicer load
+    parameter real ab = 0.8;
     parameter real fb = 15e9 from (0:inf);
-    // cancellation loop: low corner of the high-pass on the mean input current, residual offset
+    // cancellation loop: small-signal low corner, and the output offset that it leaves
     parameter real f_low = 250e3 from (0:inf);
     parameter real voff = 0;
-    // output: common mode, differential limit, drive resistance
+    // output: common mode, differential limits above and below zero, drive resistance
     parameter real vcm = 0.6;
-    parameter real vlim = 0.5 from (0:inf);
+    parameter real vlim_p = 0.2 from (0:inf);
+    parameter real vlim_n = 0.26 from (0:inf);
     parameter real rout = 10 from (0:inf);
-    // input noise current density: s0 + s2 f^2 (A^2/Hz)
+    // input noise current density: s1 / f + s0 + s2 f^2 (A^2/Hz)
+    parameter real s1 = 0 from [0:inf);
     parameter real s0 = 1e-22 from [0:inf);
     parameter real s2 = 0 from [0:inf);
-    // supply path on the mean: gain ks0 from vdd to the differential output, zero fz_s, pole fp_s
-    parameter real ks0 = 0.01;
-    parameter real fz_s = 1e9 from (0:inf);
-    parameter real fp_s = 10e9 from (0:inf);
-    // supply path that grows with the signal excursion e (A): (k1 e + k2 e^2), pole f_s1
+    // supply to differential output on the mean: ks0 (1 + s / wz) / (1 + s / wp), the zero signed
+    parameter real ks0 = 0.05;
+    parameter real fz_s = 1e15 exclude 0;
+    parameter real fp_s = 1e15 from (0:inf);
+    // supply terms that grow with the signal excursion e (A): k1 e on a lead-lag, k2 e^2 on two
     parameter real k1 = 0;
+    parameter real fz_s1 = 1e15 exclude 0;
+    parameter real fp_s1 = 1e15 from (0:inf);
     parameter real k2 = 0;
-    parameter real f_s1 = 10e9 from (0:inf);
+    parameter real fz_s2a = 1e15 exclude 0;
+    parameter real fp_s2a = 1e15 from (0:inf);
+    parameter real fz_s2b = 1e15 exclude 0;
+    parameter real fp_s2b = 1e15 from (0:inf);
     // supply current: idd0 at vdd0, with slope gdd
     parameter real vdd0 = 1.2 from (0:inf);
     parameter real idd0 = 10e-3 from [0:inf);
@@ -57,7 +65,7 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
     // scale of the mean-current state, so that it reads in volts
     localparam real ravg = 1000;
 
-    real w_low, w0, w1, w2, w3, wb, i_light, i_sig, e, vs, vlin, vd;
+    real w_low, w0, w1, w2, w3, wb, gain, i_light, i_sig, e, vs, vlin, vd;
 
     analog begin
         w_low = 2 * `M_PI * f_low;
@@ -66,25 +74,28 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
         w2 = 2 * `M_PI * f2;
         w3 = 2 * `M_PI * f3;
         wb = 2 * `M_PI * fb;
+        gain = zt0 * a1 * a2 * a3 * ab;
 
         // input current: the photocurrent that the model supplies into pd
         I(pd, vss) <+ (V(pd, vss) - vpd0) / rin;
         i_light = (vpd0 - V(pd, vss)) / rin;
 
-        // input noise: white s0, and s2 f^2 as a white voltage on nf differentiated into pd
+        // input noise: flicker s1, white s0, and s2 f^2 as a white voltage on nf differentiated into pd
+        I(pd, vss) <+ flicker_noise(s1, 1.0, "input_flicker");
         I(pd, vss) <+ white_noise(s0, "input_white");
-        I(nf) <+ V(nf);
-        I(nf) <+ white_noise(1.0, "input_rising");
-        I(pd, vss) <+ sqrt(s2) / (2 * `M_PI) * ddt(V(nf));
+        // The shaping node is referred to vss: ngspice's noise analysis dropped the ddt of a
+        // ground-referred internal node in a trial, while the same node on vss came through.
+        I(nf, vss) <+ V(nf, vss);
+        I(nf, vss) <+ white_noise(1.0, "input_rising");
+        I(pd, vss) <+ sqrt(s2) / (2 * `M_PI) * ddt(V(nf, vss));
 
-        // cancellation loop: i_avg follows the input with corner f_low, and the TIA sees the rest
-        I(navg) <+ V(navg) - ravg * i_light;
-        I(navg) <+ ddt(V(navg)) / w_low;
+        // current left for the TIA after the cancellation loop's share
         i_sig = i_light - V(navg) / ravg;
 
-        // TIA: zt0 w0^2 / (s^2 + s w0 / Q + w0^2), with z1 = y1' / w0
+        // TIA: zt0 / (1 + s / wp) w0^2 / (s^2 + s w0 / Q + w0^2), with z1 = y1' / w0
+        I(y0) <+ V(y0) - zt0 * i_sig + ddt(V(y0)) / (2 * `M_PI * fp_tia);
         I(z1) <+ V(z1) - ddt(V(y1)) / w0;
-        I(y1) <+ V(y1) - zt0 * i_sig + V(z1) / q_tia + ddt(V(z1)) / w0;
+        I(y1) <+ V(y1) - V(y0) + V(z1) / q_tia + ddt(V(z1)) / w0;
 
         // Cherry-Hooper stages: a_k w_k^2 / (s^2 + s w_k / Q_k + w_k^2) each
         I(z2) <+ V(z2) - ddt(V(y2)) / w1;
@@ -97,16 +108,32 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
         // buffer: ab / (1 + s / wb)
         I(y5) <+ V(y5) - ab * V(y4) + ddt(V(y5)) / wb;
 
-        // supply on the mean: ks0 (1 + s / wz) / (1 + s / wp)
+        // supply paths, each a lead-lag on the supply
         vs = V(vdd, vss) - vdd0;
         I(ys0) <+ V(ys0) - ks0 * (vs + ddt(vs) / (2 * `M_PI * fz_s)) + ddt(V(ys0)) / (2 * `M_PI * fp_s);
-        // supply with the signal excursion: the TIA's output over its gain is the excursion
-        I(ys1) <+ V(ys1) - vs + ddt(V(ys1)) / (2 * `M_PI * f_s1);
+        I(ys1) <+ V(ys1) - (vs + ddt(vs) / (2 * `M_PI * fz_s1)) + ddt(V(ys1)) / (2 * `M_PI * fp_s1);
+        I(ys2a) <+ V(ys2a) - (vs + ddt(vs) / (2 * `M_PI * fz_s2a)) + ddt(V(ys2a)) / (2 * `M_PI * fp_s2a);
+        I(ys2) <+ V(ys2) - (V(ys2a) + ddt(V(ys2a)) / (2 * `M_PI * fz_s2b)) + ddt(V(ys2)) / (2 * `M_PI * fp_s2b);
+
+        // excursion: the TIA's output over its gain
         e = V(y1) / zt0;
 
-        // differential output with its offset and supply terms, limited to +-vlim
-        vlin = V(y5) + voff + V(ys0) + (k1 * e + k2 * e * e) * V(ys1);
-        vd = vlim * tanh(vlin / vlim);
+        // differential output, limited to vlim_p above and vlim_n below zero
+        vlin = V(y5);
+        if (vlin > 0)
+            vd = vlim_p * tanh(vlin / vlim_p);
+        else
+            vd = vlim_n * tanh(vlin / vlim_n);
+
+        // cancellation loop: integrate the limited output into the current taken from the input
+        // On small signals this is a high-pass on the input current with its corner at f_low.
+        // When the output limits, the loop slows down as the transistors' loop does.
+        I(navg) <+ ddt(V(navg)) / w_low - ravg * (vd - voff) / gain;
+
+        // supply terms
+        // They are added after the limit because their gains at the bit levels were fitted on
+        // the transistors' compressed chain.
+        vd = vd + V(ys0) + k1 * e * V(ys1) + k2 * e * e * V(ys2);
         I(outp, vss) <+ (V(outp, vss) - (vcm + vd / 2)) / rout;
         I(outn, vss) <+ (V(outn, vss) - (vcm - vd / 2)) / rout;
 
