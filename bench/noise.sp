@@ -20,4 +20,13 @@ noise v(outp,outn) vopt dec 50 10e6 4.5e9 1
 setplot noise2
 let irn = onoise_total / $zt100 / sqrt(3e9) * 1e12
 echo "irn = $&irn"
+
+* save the output noise density and the transimpedance on the same frequencies
+* Take Z_T from the noise analysis's own gain: an ac sweep spaces its points to end on
+* the stop frequency, so its grid drifts from the noise grid by up to 3 %.
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+let zt = onoise_spectrum / inoise_spectrum / 0.9
+wrdata noise_density.txt onoise_spectrum zt
 .endc
