@@ -10,7 +10,7 @@ empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study clean
+.PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots datasheet-runs signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study clean
 
 all: build test
 
@@ -43,6 +43,42 @@ test: setup
 typical: setup
 	status=0; signoff sim $(CONFIG) $(BENCHES) --corner typical || status=$$?; \
 	cat $(TYPICAL)/table.md; exit $$status
+
+# runs of the datasheet's curves, each group in a folder of build/datasheet
+DATASHEET := build/datasheet
+CORNERS := typical,slow_hot,slow_cold,fast_cold
+NOISE_CORNERS := typical,slow_hot
+EYE_CORNERS := typical,slow_hot
+SUPPLIES := 1.08,1.2,1.32
+TEMPERATURES := 0,27,100
+DATASHEET_JOBS := 3
+
+# run one group, keeping its command beside its folder
+# signoff sim exits 1 for a missed row as well as for a failed run, and supply ripple is
+# missed at every corner, so a group fails only when signoff stops with an error of its own
+# or a run line carries anything but figures.
+define datasheet-group
+{ command="signoff sim $(CONFIG) $(2) --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET)/$(1)"; \
+  echo "datasheet-runs: $$command"; echo "$$command" > $(DATASHEET)/$(1).command; \
+  $$command > $(DATASHEET)/$(1).log; code=$$?; cat $(DATASHEET)/$(1).log; \
+  [ $$code -le 1 ] && awk '/^row |^Not a sign-off/ { next } \
+    { runs++; line = $$0; sub(/^[^:]*: /, ""); count = split($$0, words, ", "); \
+      for (i = 1; i <= count; i++) if (words[i] !~ /^[A-Za-z_][A-Za-z0-9_]*=[-+0-9.eE]+$$/) \
+        { print "datasheet-runs: failed run: " line; failed = 1; break } } \
+    END { exit failed || !runs }' $(DATASHEET)/$(1).log; }
+endef
+
+datasheet-runs: setup build
+	mkdir -p $(DATASHEET)
+	@status=0; \
+	$(call datasheet-group,zt_corners,ac --corner $(CORNERS)) || status=1; \
+	$(call datasheet-group,pvt,ac --corner typical --at vdd=$(SUPPLIES) --at temp=$(TEMPERATURES)) || status=1; \
+	$(call datasheet-group,noise,noise --corner $(NOISE_CORNERS)) || status=1; \
+	$(call datasheet-group,eye,eye --corner $(EYE_CORNERS)) || status=1; \
+	$(call datasheet-group,ripple,ripple ripple_tones --corner typical) || status=1; \
+	$(call datasheet-group,body_bias,offset --corner $(CORNERS) --at temp=$(TEMPERATURES)) || status=1; \
+	if [ $$status -ne 0 ]; then echo "datasheet-runs: a group failed, see its log in $(DATASHEET)"; fi; \
+	exit $$status
 
 # datasheet plots from the last make typical
 plots:
