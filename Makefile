@@ -10,7 +10,7 @@ empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots datasheet-runs signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study clean
+.PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots datasheet-runs datasheet-plots signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study clean
 
 all: build test
 
@@ -80,9 +80,11 @@ datasheet-runs: setup build
 	if [ $$status -ne 0 ]; then echo "datasheet-runs: a group failed, see its log in $(DATASHEET)"; fi; \
 	exit $$status
 
-# datasheet plots from the last make typical
-plots:
-	$(PYTHON) measure/plots.py --spec $(TYPICAL)
+# every datasheet figure into doc/ from the last make datasheet-runs
+datasheet-plots: setup
+	$(PYTHON) measure/datasheet_plots.py --runs $(DATASHEET) --out doc
+
+plots: datasheet-plots
 
 signoff:
 	signoff run $(CONFIG)
