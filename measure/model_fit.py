@@ -368,10 +368,6 @@ def probe_lines(vdd):
     return first, last
 
 
-def noise_lines():
-    return [], ["setplot noise1", "set wr_singlescale", "set wr_vecnames", "wrdata noise_density.txt onoise_spectrum"]
-
-
 def echoed(log_text, name):
     values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, re.M)
     if len(values) != 1:
@@ -448,8 +444,7 @@ def transistor_runs(root, header, netlist, workdir, vdd):
 
     # noise
     print("model_fit: transistors: noise", file=sys.stderr)
-    deck = with_control(with_circuit(read_bench(root, "noise"), circuit, root, front), *noise_lines())
-    log = run(deck, "noise", folder, header)
+    log = run(with_circuit(read_bench(root, "noise"), circuit, root, front), "noise", folder, header)
     point["irn"] = echoed(log, "irn")
 
     # held loop at the bit levels

@@ -189,7 +189,7 @@ def test_model_ac_follows_its_equations(compiled):
 
 
 def test_model_noise_follows_its_equations(compiled):
-    run_model(compiled, "noise", {}, last=model_fit.noise_lines()[1])
+    run_model(compiled, "noise", {})
     record = np.loadtxt(compiled / "noise_density.txt", skiprows=1)
     frequency = record[:, 0]
     expected = np.abs(model_fit.chain(frequency, PARAMS)) * np.sqrt(1e-15 / frequency + 7e-23 + 7e-42 * frequency ** 2)
