@@ -547,8 +547,8 @@ def main(argv=None):
         folder, point = transistor_runs(args.root, args.header, args.netlist, workdir, args.vdd)
         params, full, ripple_transistors = fit(folder, point, args.vdd, args.limit)
 
-        # write the parameters and the wrapper
-        target = os.path.join(args.params, args.corner)
+        # write the parameters and the wrapper, in a folder named as the run's, such as typical_vdd_1.32
+        target = os.path.join(args.params, os.path.basename(workdir.rstrip(os.sep)) or args.corner)
         os.makedirs(target, exist_ok=True)
         wrapper = os.path.join(target, "rx_afe_model.sp")
         with open(wrapper, "w") as handle:
