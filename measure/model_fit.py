@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares, nnls
 
 import ac
+import eye
 import ripple
 from loop_gain import LoopError, read_wrdata, run_deck
 from records import RecordError, read_table
@@ -329,7 +330,8 @@ def held_deck(circuit, root, front, vhold):
         "set numdgt=12",
         f"dc vopt 0 {sweep_top:.6e} {sweep_top / 150:.6e}",
         "let vdiff = v(outp) - v(outn)",
-        "wrdata held_dc.txt vdiff",
+        "let idd = -i(vdd)",
+        "wrdata held_dc.txt vdiff idd",
     ]
     for name, level in (("mean", MEAN), ("low", LOW), ("high", HIGH)):
         lines += [
@@ -379,8 +381,22 @@ def echoed(log_text, name):
 
 
 def read_static(path):
-    table = read_table(path, ("v-sweep", "vdiff"), "static transfer", least_rows=20)
-    return table["v-sweep"] * RESPONSIVITY, table["vdiff"]
+    table = read_table(path, ("v-sweep", "vdiff", "idd"), "static transfer", least_rows=20)
+    return table["v-sweep"] * RESPONSIVITY, table["vdiff"], table["idd"]
+
+
+def fit_supply_current(current, idd):
+    """Rise of the supply current with the excursion over the input range, ki1 e + ki2 e^2."""
+    inside = (current >= LOW * 0.999) & (current <= HIGH * 1.001)
+    if inside.sum() < 10:
+        raise FitError(f"the static transfer has only {inside.sum()} points in the input range")
+    excursion = current[inside] - MEAN
+    rise = idd[inside] - np.interp(MEAN, current, idd)
+    (first, second), *_ = np.linalg.lstsq(np.column_stack([excursion, excursion ** 2]), rise, rcond=None)
+    spread = np.max(np.abs(first * excursion + second * excursion ** 2 - rise))
+    print(f"model_fit: supply current: {first:.4g} A/A and {second:.4g} A/A^2 with the excursion, "
+          f"within {spread * 1e6:.0f} uA", file=sys.stderr)
+    return {"ki1": float(first), "ki2": float(second)}
 
 
 # Model wrapper
@@ -397,7 +413,9 @@ def wrapper_text(params, corner):
 
 
 def model_front(vdd, temp):
-    return [f".temp {temp:g}", f".param vdd={vdd:g}", ".option method=gear reltol=1e-4"]
+    # A tighter truncation tolerance than the default 7, because at fast_cold's gain the
+    # model's PRBS7 transient stopped once on a step too small at an input edge.
+    return [f".temp {temp:g}", f".param vdd={vdd:g}", ".option method=gear reltol=1e-4 trtol=1"]
 
 
 # Comparison
@@ -472,6 +490,12 @@ def model_runs(root, wrapper, workdir, vdd, temp, osdi):
     print("model_fit: model: ripple", file=sys.stderr)
     run(with_circuit(read_bench(root, "ripple"), wrapper, root, front), "ripple", folder, None, osdi)
     figures["ripple_in"] = ripple.measure(folder, 1.5e-9, 21.5e-9, (10e6, 1e9))["ripple_in"]
+
+    print("model_fit: model: eye", file=sys.stderr)
+    run(with_circuit(read_bench(root, "eye"), wrapper, root, front), "eye", folder, None, osdi)
+    record = eye.read_record(os.path.join(folder, "eye.txt"))
+    figures.update({name: value for name, value in eye.measure(record, 6e9, 2e-9, 254, 1e-9, 385).items()
+                    if name in ("eye", "power")})
     return figures
 
 
@@ -502,9 +526,10 @@ def fit(folder, point, vdd, limit):
     for name in ("mean", "low", "high"):
         supply_frequency, (supply[name],) = read_wrdata(os.path.join(folder, f"held_{name}.txt"), 1)
     params.update(fit_supply(supply_frequency, supply["mean"], supply["low"], supply["high"], HIGH - MEAN, limit))
-    current, vdiff = read_static(os.path.join(folder, "held_dc.txt"))
+    current, vdiff, idd = read_static(os.path.join(folder, "held_dc.txt"))
     offset = float(np.interp(MEAN, current, vdiff))
     params.update(fit_limit(current, vdiff - offset, gain))
+    params.update(fit_supply_current(current, idd))
 
     # operating point and supply current
     params.update({
@@ -575,6 +600,8 @@ def main(argv=None):
             "irn": model["irn"],
             "ripple_in": model["ripple_in"],
             "ripple_transistors": ripple_transistors,
+            "eye": model["eye"],
+            "power": model["power"],
         }
     except (FitError, RecordError, LoopError) as error:
         print(f"model_fit: error: {error}", file=sys.stderr)

@@ -57,10 +57,12 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
     parameter real fp_s2a = 1e15 from (0:inf);
     parameter real fz_s2b = 1e15 exclude 0;
     parameter real fp_s2b = 1e15 from (0:inf);
-    // supply current: idd0 at vdd0, with slope gdd
+    // supply current: idd0 at vdd0 on the mean, slope gdd, and its rise with the excursion (ki1 e + ki2 e^2)
     parameter real vdd0 = 1.2 from (0:inf);
-    parameter real idd0 = 10e-3 from [0:inf);
+    parameter real idd0 = 8e-3 from [0:inf);
     parameter real gdd = 8e-3 from [0:inf);
+    parameter real ki1 = 0;
+    parameter real ki2 = 0;
 
     // scale of the mean-current state, so that it reads in volts
     localparam real ravg = 1000;
@@ -138,6 +140,6 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
         I(outn, vss) <+ (V(outn, vss) - (vcm - vd / 2)) / rout;
 
         // supply current
-        I(vdd, vss) <+ idd0 + gdd * vs;
+        I(vdd, vss) <+ idd0 + gdd * vs + ki1 * e + ki2 * e * e;
     end
 endmodule

@@ -115,6 +115,14 @@ def test_asymmetric_limits_are_recovered():
     assert limits["vlim_n"] == pytest.approx(0.3, rel=0.01)
 
 
+def test_supply_current_rise_is_recovered():
+    current = np.linspace(0, 300e-6, 151)
+    excursion = current - model_fit.MEAN
+    fitted = model_fit.fit_supply_current(current, 8e-3 + 2.0 * excursion + 1.5e5 * excursion ** 2)
+    assert fitted["ki1"] == pytest.approx(2.0, rel=1e-3)
+    assert fitted["ki2"] == pytest.approx(1.5e5, rel=1e-3)
+
+
 def test_a_transfer_without_compression_fails():
     current = np.linspace(0, 300e-6, 151)
     with pytest.raises(model_fit.FitError):
