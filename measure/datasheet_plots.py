@@ -345,12 +345,34 @@ def plot_body_bias(runs, out, corners, rows):
     return path
 
 
+def plot_model(runs, out, corners, rows):
+    group = Group(runs, "model", corners)
+    figure, axis = new_figure()
+    for index, (corner, _, folder) in enumerate(group.runs("model")):
+        color = f"C{index}"
+        transistors = ac.measure(*ac.read_sweep(folder / "transistors" / "ac.txt"))
+        frequency, level = ac.read_sweep(folder / "model" / "ac.txt")
+        model = ac.measure(frequency, level)
+        axis.semilogx(*ac.read_sweep(folder / "transistors" / "ac.txt"), color=color, linewidth=1.5, alpha=0.45)
+        axis.semilogx(frequency, level, color=color, linewidth=0.9, linestyle="--",
+                      label=f"{corner}: {model['bw']:.2f} GHz on the model, {transistors['bw']:.2f} on transistors")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("differential Z_T (dBΩ)")
+    axis.set_xlim(1e4, 2e10)
+    axis.set_ylim(30, 95)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, loc="lower center")
+    path = out / "model_zt.png"
+    finish(figure, "Transimpedance of the fitted Verilog-A model (dashed) over the transistors' (solid)", group, path)
+    return path
+
+
 def extra_figures(args, corners, rows):
     """Figures of runs outside make datasheet-runs, such as the model's long records; none yet."""
     return []
 
 
-FIGURES = (plot_zt_corners, plot_noise_density, plot_eye, plot_ripple, plot_pvt, plot_body_bias)
+FIGURES = (plot_zt_corners, plot_noise_density, plot_eye, plot_ripple, plot_pvt, plot_body_bias, plot_model)
 
 
 def main(argv=None):
