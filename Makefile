@@ -10,7 +10,7 @@ empty :=
 space := $(empty) $(empty)
 TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
-.PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study clean
+.PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study model-patterns model-eye model-runs clean
 
 all: build test
 
@@ -81,6 +81,27 @@ crossed-record:
 device-study: build-folder
 	mkdir -p build/device_study
 	$(PYTHON) measure/device_study.py --plot doc/device_study.png | tee build/device_study/table.md
+
+# long records on the Verilog-A model, from the fitted wrappers in MODEL_DIR/CORNER
+MODEL_DIR ?= build/model
+RECORD_CORNERS ?= typical slow_hot
+PATTERNS := build/records/patterns
+RECORD_MODELS = $(addprefix $(MODEL_DIR)/,$(RECORD_CORNERS))
+
+model-patterns: build-folder
+	mkdir -p $(PATTERNS)
+	$(PYTHON) bench/long_patterns.py eye --output $(PATTERNS)/eye.inc
+	$(PYTHON) bench/long_patterns.py eye --low 115e-6 --high 125e-6 --output $(PATTERNS)/eye_small.inc
+	$(PYTHON) bench/long_patterns.py runs --output $(PATTERNS)/runs.inc
+	$(PYTHON) bench/long_patterns.py dark --output $(PATTERNS)/dark.inc
+
+# PRBS15 eye, bathtub and sensitivity
+model-eye: setup model model-patterns
+	$(PYTHON) measure/model_records.py eye --patterns $(PATTERNS) $(RECORD_MODELS)
+
+# baseline wander over runs of equal bits, and recovery from loss of light
+model-runs: setup model model-patterns
+	$(PYTHON) measure/model_records.py runs --patterns $(PATTERNS) $(RECORD_MODELS)
 
 build-folder:
 	mkdir -p build
