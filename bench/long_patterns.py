@@ -6,7 +6,7 @@ import json
 import sys
 from pathlib import Path
 
-from prbs7 import RAMP_SHARE, RESPONSIVITY
+from prbs7 import RESPONSIVITY, level_points
 
 PERIOD_15 = 2 ** 15 - 1
 RUNS = (("ones", 100), ("zeros", 100), ("ones", 1000), ("zeros", 1000))
@@ -29,19 +29,6 @@ class Prbs15:
 
 def prbs15(count, state=0x7FFF):
     return Prbs15(state).take(count)
-
-
-def level_points(levels, period, edge_20_80):
-    """PWL corners of a level held for one period each, with linear edges."""
-    ramp = edge_20_80 / RAMP_SHARE
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            start = index * period
-            points.append((start, levels[index - 1]))
-            points.append((start + ramp, levels[index]))
-    points.append((len(levels) * period, levels[-1]))
-    return points
 
 
 def eye_symbols(lead, tail):

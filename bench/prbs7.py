@@ -17,11 +17,9 @@ def prbs7(count, state=0x7F):
     return bits
 
 
-def pwl_points(bits, period, edge_20_80, low, high):
-    # Hold the mean for the first bit period so that the operating point
-    # and the loop capacitor start at the mean photocurrent.
+def level_points(levels, period, edge_20_80):
+    """PWL corners of a level held for one period each, with linear edges."""
     ramp = edge_20_80 / RAMP_SHARE
-    levels = [(low + high) / 2] + [high if bit else low for bit in bits]
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
@@ -30,6 +28,12 @@ def pwl_points(bits, period, edge_20_80, low, high):
             points.append((start + ramp, levels[index]))
     points.append((len(levels) * period, levels[-1]))
     return points
+
+
+def pwl_points(bits, period, edge_20_80, low, high):
+    # Hold the mean for the first bit period so that the operating point
+    # and the loop capacitor start at the mean photocurrent.
+    return level_points([(low + high) / 2] + [high if bit else low for bit in bits], period, edge_20_80)
 
 
 def main(argv=None):

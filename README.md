@@ -20,7 +20,7 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-The figures below come from `signoff sim signoff/receiver.toml BENCH --corner typical,slow_hot,slow_cold,fast_cold --samples 0` over every bench, and the mismatch rows from the same command at `typical` with its samples. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, which is also what `signoff run signoff/receiver.toml` judges. No figure comes from the Verilog-A model, which is not built yet. Every row that is missed stands in `signoff/pending` with its reason.
+The figures below come from `signoff sim signoff/receiver.toml BENCH --corner typical,slow_hot,slow_cold,fast_cold --samples 0` over every bench, and the mismatch rows from the same command at `typical` with its samples. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, which is also what `signoff run signoff/receiver.toml` judges. The last two rows compare the Verilog-A model, fitted at each corner by the `model` bench, with those transistors. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives the same table with the curves, the model and its long records.
 
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -40,9 +40,10 @@ The figures below come from `signoff sim signoff/receiver.toml BENCH --corner ty
 | Body-bias start-up | ≤ 20 µs | 3.1 | 7.6 | 10.3 | 1.4 |
 | Output offset, 3σ of 30 mismatch samples (typical) | ≤ 30 mV | 6.7 | | | |
 | Supply ripple, worst of 20 mismatch samples (typical) | ≤ 3 µA | 11.35 | | | |
-| Model bandwidth against the transistors | ≤ 10 % | not built | | | |
+| Model bandwidth against the transistors | ≤ 10 % | 2.40 | 2.59 | 1.86 | 3.32 |
+| Low corner of the fitted model (the project's own row) | ≤ 2 MHz | 0.25 | 0.10 | 0.20 | 1.58 |
 
-Every row is met at every corner except supply ripple, which stays pending with its best figure. Analysis and six recorded attempts on the resized chain show that 3 µA is out of reach for this architecture, because within a bit the TIA's feedback pair and every post-amplifier stage turn supply ripple into signal in proportion to the bit excursion. Several rows are met only narrowly: the bandwidth at `slow_hot` (3.08 GHz), the TIA margin at `fast_cold` (46.8°) and power at typical (11.86 mW). The stretch rows (4 GHz, 1.5 µA) are missed.
+Every row is met at every corner except supply ripple, which stays pending with its best figure. The model's bandwidth lies within 1.9 to 3.3 % of the transistors'. Analysis and six recorded attempts on the resized chain show that 3 µA is out of reach for this architecture, because within a bit the TIA's feedback pair and every post-amplifier stage turn supply ripple into signal in proportion to the bit excursion. Several rows are met only narrowly: the bandwidth at `slow_hot` (3.08 GHz), the TIA margin at `fast_cold` (46.8°) and power at typical (11.86 mW). The stretch rows (4 GHz, 1.5 µA) are missed.
 
 The forward well bias that `body_bias` sets is 0.045 and 0.063 V (p-well and n-well) at typical, 0.44 and 0.42 V at `slow_hot`, 0.68 and 0.66 V at `slow_cold`, and zero at `fast_cold` (the `offset` bench). The parasitic PNP of the forward-biased PMOS sources carries at most 0.5 µA, at `slow_hot`.
 
@@ -50,7 +51,7 @@ The drawn blocks sign off on their own (`signoff run signoff/tia_pair.toml` and 
 
 ## Getting started
 
-You need the machine image's ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It comes with the machine image, not from a package registry. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+You need the machine image's ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It comes with the machine image, not from a package registry. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Run every bench at the typical corner and print the results table (this installs the Python packages of `requirements.txt` first). It exits non-zero while a row is missed at typical:
 
@@ -79,7 +80,15 @@ make test
 | `signoff/postamp.toml` | analog | DRC, LVS and extraction of the drawn post-amplifier, and its own loop margin |
 | `signoff/crossed.toml` | models | the crossings of the ranges where a row failed (`make crossed-corners`), kept as corners of their own |
 
-Longer runs are make targets whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at every process, supply end and temperature end), `make ripple-nodes` (ripple of each stage at several bit levels), `make ripple-prbs` and `make device-study`.
+Each configuration can plant a fault, a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and the named row or check must then fail:
+
+| Fault | Configuration | Must fail |
+|---|---|---|
+| `swapped_integrator_inputs.patch`: the integrator's inputs swapped, so the cancellation loop turns positive | `signoff/receiver.toml` | `spec:startup` |
+| `small_integrator_cap.patch`: C_I drawn at a tenth of its area | `signoff/receiver.toml` | `spec:model_loop_corner`, the fitted model's low corner |
+| `mcan_well_on_vdd.patch`: the n-well taps of MCAN and its dummy strapped to `vdd` in `layout/draw.py` | `signoff/tia_pair.toml` | `lvs` |
+
+Longer runs are make targets whose results are recorded in `doc/`: `make crossed-corners` (each block's shortest bench at every process, supply end and temperature end), `make ripple-nodes` (ripple of each stage at several bit levels), `make ripple-prbs`, `make device-study`, `make datasheet-runs` with `make datasheet-plots` (the datasheet's curves), `make model-fit` (the model at every corner into `build/model/`) and `make model-eye` and `make model-runs` (PRBS15 eye, bathtub and sensitivity, long runs of equal bits and loss of light, on the model).
 
 ## Blocks
 
@@ -111,6 +120,8 @@ Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with t
 | `cancel_loop` | cancellation loop, broken at the MCAN gate | `phase_margin` (deg) |
 | `bias_loop` | body-bias loop, with its reference moved into range where a corner leaves it at a limit, `measure/bias_loop.py` | `phase_margin` (deg) |
 | `tia_pair_loop`, `postamp_loop` | the drawn block alone, its neighbours as schematics (block configurations) | `phase_margin` (deg) |
+| `model` | probed `.ac`, `.noise` and a held-loop run of the transistors, the model's fit (`measure/model_fit.py`), then the `ac`, `noise`, `ripple` and `eye` decks on the model | `bw_error`, `zt_error`, `noise_error`, `ripple_error` (%), `hp_corner` (MHz), and the model's own `bw`, `irn`, `ripple_in`, `eye` and `power` |
+| `ripple_tones` | one supply tone a transient from 100 MHz to 1 GHz after steps to each bit level, no row (`make datasheet-runs`) | `ripple_*` (µA peak) |
 
 ## Documents
 
