@@ -3,8 +3,11 @@
 
 import argparse
 import itertools
+import os
 import re
 import shlex
+import shutil
+import subprocess
 import sys
 import textwrap
 import tomllib
@@ -18,6 +21,7 @@ import matplotlib.pyplot as plt
 
 import ac
 import eye
+import model_records
 import ripple
 import ripple_tones
 from records import RecordError, read_table
@@ -367,18 +371,37 @@ def plot_model(runs, out, corners, rows):
     return path
 
 
+def plot_layout(runs, out, corners, rows, cells=("tia_pair", "postamp")):
+    """Pictures of the drawn cells from build/layout, by KLayout."""
+    missing = [cell for cell in cells if not (ROOT / "build" / "layout" / f"{cell}.gds").is_file()]
+    if missing:
+        raise DatasheetError(f"no layout of {', '.join(missing)} in build/layout; run make layout first")
+    if shutil.which("klayout") is None:
+        raise DatasheetError("klayout is not on PATH")
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+                                                    / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    command = ["klayout", "-zz", "-r", str(ROOT / "layout" / "picture.py"), "-rd", f"cells={','.join(cells)}",
+               "-rd", f"folder={ROOT / 'build' / 'layout'}", "-rd", f"output={out}"]
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"layout/picture.py failed: {(result.stderr or result.stdout).strip()[-300:]}")
+    return ", ".join(str(out / f"layout_{cell}.png") for cell in cells)
+
+
 def extra_figures(args, corners, rows):
-    """Figures of runs outside make datasheet-runs, such as the model's long records; none yet."""
-    return []
+    """The model's long records of make model-eye and make model-runs."""
+    return model_records.plot_records(args.records, args.out)
 
 
-FIGURES = (plot_zt_corners, plot_noise_density, plot_eye, plot_ripple, plot_pvt, plot_body_bias, plot_model)
+FIGURES = (plot_zt_corners, plot_noise_density, plot_eye, plot_ripple, plot_pvt, plot_body_bias, plot_model,
+           plot_layout)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/datasheet", help="folder of make datasheet-runs")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
+    parser.add_argument("--records", default="build/records", help="folder of make model-eye and make model-runs")
     args = parser.parse_args(argv)
 
     corners, rows = read_limits()

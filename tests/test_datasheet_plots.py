@@ -51,7 +51,8 @@ def test_missing_group_fails(tmp_path, capsys):
     print("plotting from an empty runs folder")
     assert datasheet_plots.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "run make datasheet-runs first" in capsys.readouterr().err
-    assert not list(tmp_path.glob("*.png"))
+    # the layout pictures need no run, only build/layout
+    assert not [path for path in tmp_path.glob("*.png") if not path.name.startswith("layout_")]
 
 
 def test_noise_density_is_output_noise_over_transimpedance(tmp_path):
