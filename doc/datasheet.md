@@ -1,8 +1,20 @@
-# Datasheet
+# Receiver front end datasheet
 
 The receiver converts the current of a photodiode into a differential voltage for a slicer, for one 6 Gb/s NRZ lane on IHP SG13G2. It is built from self-biased inverters on a 1.2 V rail that it shares with core logic. The signal half is a modified AVCF TIA, and a dark replica of it, loaded with 40 fF, makes the reference half, so supply ripple reaches both halves alike. Three Cherry-Hooper stages and a shunt-feedback buffer follow on each side. An integrator senses the averaged outputs and drives MCAN, a degenerated PMOS that supplies the mean photocurrent at the TIA input, which also nulls the offset of the whole chain. A body-bias loop compares a replica inverter's current with a resistor-set reference and forward-biases the NMOS p-wells and PMOS n-wells of the gain chain, up to a junction limit of about 0.65 V at 0 °C and 0.45 V at 100 °C, so that the inverters keep their g_m at the slow corners.
 
-The figures on this page come from `signoff sim signoff/receiver.toml` over every bench at the four corners (with `--samples 0`, and at typical with its mismatch samples for the mismatch rows). The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. `signoff run signoff/receiver.toml`, which CI makes, judges the same netlists. You can repeat the typical column with `make typical`.
+```
+              bump 30 fF
+  PD 10 fF ──┬── pd ─► TIA half ─ tiap ─► CH1 ─► CH2 ─► CH3 ─ pap ─► INV ─ outp ─► 60 fF slicer
+             │    ▲                                                          │
+             │   MCAN, R_C from vdd                                          │
+             │    ▲ vcan ◄── integrator ◄── RC low-pass (avg_loop) ◄──────────┤
+             │                                                               │
+  40 fF MIM ─┴─ replica TIA half ─ tian ─► CH1 ─► CH2 ─► CH3 ─ pan ─► INV ─ outn ─► 60 fF slicer
+                 (dummy MCAN, off)
+
+  body_bias: replica inverter, reference and well drivers ─► vbp (PMOS n-wells), vbn (NMOS p-wells)
+             of tia_pair, postamp and outbuf
+```
 
 ## Pins
 
@@ -26,6 +38,8 @@ The figures on this page come from `signoff sim signoff/receiver.toml` over ever
 
 ## Performance
 
+The table comes from `signoff sim signoff/receiver.toml` over every bench at the four corners with `--samples 0`, and at typical with its mismatch samples for the mismatch rows, which is what `signoff run signoff/receiver.toml` judges in CI. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. You can repeat the typical column with `make typical`. The last two rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner.
+
 | Row | Limit | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
 | Transimpedance at 100 MHz | ≥ 58 dBΩ | 69.3 | 66.1 | 69.8 | 83.2 |
@@ -42,17 +56,167 @@ The figures on this page come from `signoff sim signoff/receiver.toml` over ever
 | Start-up settling | ≤ 20 µs | 5.0 | 11.1 | 9.5 | 2.9 |
 | Body-bias loop phase margin | ≥ 60° | 94.7 | 115.5 | 106.5 | 85.5 |
 | Body-bias start-up | ≤ 20 µs | 3.1 | 7.6 | 10.3 | 1.4 |
+| Model bandwidth against the transistors (model) | ≤ 10 % | 2.40 | 2.59 | 1.86 | 3.32 |
+| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.25 | 0.10 | 0.20 | 1.58 |
+
+Supply ripple misses its limit at every corner but `fast_cold`, and analysis with six recorded attempts shows 3 µA out of reach for this architecture (see Supply ripple below). Every other row is met. The bandwidth at `slow_hot` (3.08 GHz), the TIA margin at `fast_cold` (46.8°) and power at typical (11.86 mW) are met with little margin. The stretch rows, 4 GHz of bandwidth and 1.5 µA of ripple, are missed.
 
 Over 30 mismatch samples at typical the output offset spans -4.8 to 2.9 mV, and its mean plus or minus 3σ lies within -6.7 and 5.4 mV (limit ±30 mV). Over 20 samples the supply ripple referred to the input spans 5.4 to 11.3 µA. Mismatch in the bias block moves the typical forward bias from 0 to about 0.2 V over the same samples, which the rows above tolerate.
 
-The body-bias loop leaves 0.045 and 0.063 V of forward bias (p-well, n-well) at typical, 0.44 and 0.42 V at `slow_hot`, 0.68 and 0.66 V at `slow_cold` and none at `fast_cold`. The parasitic vertical PNP of the PMOS sources, estimated with the kit's `pnpMPA` in `rx_afe`, carries 0.49 µA at `slow_hot`, 0.32 µA at `slow_cold` and under 0.1 nA at typical, and its current is part of the power figures.
+## Curves
 
-With 10 mV tones at 100 MHz and 1 GHz on the supply, the PRBS7 eye at typical of the first cut fell from 411 mV to 320 mV (`make ripple-prbs`). That run has not been repeated on the resized chain.
+Every curve below is made by `make datasheet-plots` (`measure/datasheet_plots.py`) from the runs of `make datasheet-runs`, which simulates the transistors with `tia_pair` and `postamp` extracted and the other cells as schematics. The foot of each picture gives the `signoff sim` command of its run.
 
-![Transimpedance at typical](ac.png)
+![Transimpedance at each corner](zt_corners.png)
 
-![PRBS7 eye at typical](eye.png)
+![Input-referred noise density](noise_density.png)
 
-## Status
+The input-referred noise density is 8.9 pA/√Hz at its lowest, near 420 MHz at typical, and rises to 14.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 12.7 pA/√Hz at 10 MHz.
 
-The TIA pair and the post-amplifier are drawn, and every row is met on their extracted netlists at every corner except supply ripple, which analysis and six recorded attempts show out of reach for this architecture (8.71 µA at typical against 3 µA). The bandwidth at `slow_hot`, the TIA margin at `fast_cold` and power at typical are met with little margin. At the crossings of slow transistors with low R and C at 1.08 V, and of fast transistors with high R and C at 1.32 V, the gain, bandwidth, TIA margin and start-up rows fail (`doc/crossed_corners.md`). The Verilog-A model is not built yet. `signoff/pending` lists each open row with its best figure, and `doc/notes/` describes each failure with its cause.
+![PRBS7 eye at typical and slow_hot](eye.png)
+
+### Supply and temperature
+
+![Bandwidth and transimpedance over supply and temperature](pvt.png)
+
+| Supply | Bandwidth at 0 / 27 / 100 °C (GHz) | Z_T at 100 MHz at 0 / 27 / 100 °C (dBΩ) |
+|---|---|---|
+| 1.08 V | 3.76 / 3.62 / 3.30 | 68.5 / 67.3 / 65.0 |
+| 1.20 V | 4.05 / 3.92 / 4.13 | 70.2 / 69.3 / 72.6 |
+| 1.32 V | 5.19 / 5.26 / 5.31 | 79.6 / 80.5 / 82.0 |
+
+These are typical transistors and passives. The transimpedance rises by 11 dB from 1.2 to 1.32 V. The fitted model shows where: the TIA's gain falls from 910 to 822 Ω, while the gains of the three Cherry-Hooper stages and the buffer rise by 36 to 50 % each (`signoff sim signoff/receiver.toml model --corner typical --at vdd=1.32`). A self-biased inverter's g_m grows with its overdrive. The bias loop holds only about 0.05 V of forward bias at typical, and it cannot reverse-bias the wells, so it has little to take away at 1.32 V. The slicer sees a larger but limited swing, and the supply current rises with the supply.
+
+### Body bias
+
+![Forward body bias over corner and temperature](body_bias.png)
+
+| Process and supply | 0 °C | 27 °C | 100 °C |
+|---|---|---|---|
+| typical, 1.2 V | 0.123 / 0.135 V | 0.045 / 0.063 V | 0.000 / 0.011 V |
+| ss, 1.08 V (`slow_hot`, `slow_cold`) | 0.679 / 0.663 V | 0.623 / 0.607 V | 0.444 / 0.421 V |
+| ff, 1.32 V (`fast_cold`) | 0 / 0 V | 0 / 0 V | 0.000 / 0.009 V |
+
+Each cell gives the p-well and then the n-well forward bias, from the `offset` bench. At ss the bias sits at the replica junction's limit. The parasitic vertical PNP of the PMOS sources, estimated with the kit's `pnpMPA` in `rx_afe`, carries 0.49 µA at `slow_hot`, 0.32 µA at `slow_cold` and under 0.1 nA at typical, and its current is part of the power figures.
+
+### Supply ripple
+
+![Supply ripple referred to the input](ripple.png)
+
+A 10 mV supply tone gives only 0.20 µA referred to the input on the mean photocurrent, from 10 MHz to 1 GHz, because the replica half sees it alike. Right after a step to a bit level, the TIA's feedback pair and every post-amplifier stage sit away from their operating point, and the halves no longer cancel:
+
+| Tone | 100 MHz | 200 MHz | 300 MHz | 500 MHz | 700 MHz | 1 GHz |
+|---|---|---|---|---|---|---|
+| after a step to 20 µA | 7.95 µA | 7.99 µA | 8.03 µA | 8.17 µA | 8.36 µA | 8.70 µA |
+| after a step to 220 µA | 3.81 µA | 3.77 µA | 3.73 µA | 3.59 µA | 3.40 µA | 3.02 µA |
+
+These are typical, from the `ripple_tones` bench, one tone a transient. The specification's 3 µA is missed at both levels. The design notes (Supply ripple at the bit levels) give the analysis and the six attempts.
+
+With 10 mV tones at 100 MHz and at 1 GHz on the supply together, the PRBS7 eye at typical falls from 451 mV to 379 mV, and power stays at 11.9 mW (`make ripple-prbs`, that is `signoff sim signoff/receiver.toml eye ripple_prbs --corner typical`).
+
+## Verilog-A model
+
+`model/rx_afe.va` is a continuous-time model for OpenVAF with the same ports as `rx_afe`. It is meant for link simulation, where records are far too long for the transistors. It contains:
+
+| Part | Parameters |
+|---|---|
+| Input held at `vpd0` through `rin` | `vpd0`, `rin` |
+| TIA: second-order response and a real pole | `zt0`, `f0_tia`, `q_tia`, `fp_tia` |
+| Three Cherry-Hooper stages, one pole pair each | `a1`..`a3`, `f1`..`f3`, `q1`..`q3` |
+| Buffer pole with the slicer load | `ab`, `fb` |
+| Cancellation loop, integrating the limited output into the input | `f_low` (small-signal low corner), `voff` (offset left) |
+| Output limits and common mode | `vlim_p`, `vlim_n`, `vcm`, `rout` |
+| Input noise current, `s1/f + s0 + s2 f²` | `s1`, `s0`, `s2` |
+| Supply to differential output on the mean, and its growth with the signal excursion `e` as `k1 e` and `k2 e²` | `ks0`, `fz_s`, `fp_s`, `k1`, `fz_s1`, `fp_s1`, `k2`, `fz_s2a`, `fp_s2a`, `fz_s2b`, `fp_s2b` |
+| Supply current, with its rise over the excursion | `vdd0`, `idd0`, `gdd`, `ki1`, `ki2` |
+
+The `model` bench fits every parameter at each corner (`measure/model_fit.py`). It simulates the transistors three times through the corner's header and netlist, with `tia_pair` and `postamp` extracted: an AC run of the whole receiver on the mean photocurrent, probed at the output of each block so that each block is loaded by its next, the `noise` deck, and a run with the MCAN gate held a fixed voltage below `vdd` (as C_I holds it within a bit) for the static transfer, the supply current and the supply gain at the mean and at both bit levels. It writes `build/model/CORNER/params.json` and a wrapper, `build/model/CORNER/rx_afe_model.sp`, then runs the `ac`, `noise`, `ripple` and `eye` decks on the model and compares.
+
+### Using the model
+
+Build the model and fit it at the four corners (about a minute):
+
+```
+make build
+make model-fit
+```
+
+In your own deck, include the wrapper of the corner you want in place of the transistor-level `rx_afe`, and load the compiled model. The wrapper defines the subcircuit `rx_afe` with the same ports.
+
+```
+.include /path/to/build/model/typical/rx_afe_model.sp
+xrx pd outp outn vdd vss rx_afe
+```
+
+Load `build/rx_afe.osdi` before the netlist is parsed, with a line in the `.spiceinit` beside your deck,
+
+```
+osdi /path/to/build/rx_afe.osdi
+```
+
+or with `pre_osdi /path/to/build/rx_afe.osdi` in a `.control` section. The model needs no process kit. Drive `pd` with a photodiode model as `bench/photodiode.sp` does, and run transients with `.option method=gear reltol=1e-4 trtol=1`. A model transient with the default `trtol` once stopped with a step too small at `fast_cold`.
+
+### Agreement with the transistors
+
+From `signoff sim signoff/receiver.toml model --corner typical,slow_hot,slow_cold,fast_cold --samples 0`:
+
+| Figure | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Bandwidth, model / transistors (GHz) | 3.82 / 3.92 | 3.00 / 3.08 | 3.43 / 3.50 | 6.18 / 6.39 |
+| Error of Z_T at 100 MHz | 0.03 % | 0.01 % | 0.03 % | 0.13 % |
+| Error of the input-referred noise | 0.01 % | 0.03 % | 0.01 % | 0.05 % |
+| Supply ripple, model / transistors with the loop held (µA) | 8.62 / 8.68 | 8.26 / 8.30 | 8.16 / 8.31 | 2.59 / 2.82 |
+| PRBS7 eye, model / `eye` bench (mV) | 430 / 451 | 250 / 263 | 405 / 421 | 957 / 933 |
+| Power during PRBS7, model / `eye` bench (mW) | 12.2 / 11.9 | 8.20 / 8.02 | 8.65 / 8.21 | 29.3 / 28.5 |
+
+The transistors' ripple in that table comes from the held-loop supply gains at the points that the `ripple` bench reads, and lies within 0.3 % of that bench's figure at typical. The model's PRBS7 eye is 4 to 5 % smaller than the transistors' at typical and the slow corners, and 3 % larger at `fast_cold`.
+
+![Transimpedance of the model and the transistors](model_zt.png)
+
+The model does not carry the 2 dB rise of the transistors' transimpedance near 5 MHz at `fast_cold`, where the cancellation loop has its least margin (71°). It also leaves out the loop's large-signal limits: MCAN can only sink, and the integrator can rail. Its noise sources are silent in a transient, so the long records below take the noise from `.noise` on the model.
+
+## Long records on the model
+
+`make model-eye` and `make model-runs` (`measure/model_records.py`) run the fitted model at typical and at `slow_hot`, the corner with the smallest eye on the transistors, with stimuli from `bench/long_patterns.py`. The figures below are from the model alone.
+
+| Figure | typical | slow_hot |
+|---|---|---|
+| PRBS15 eye, one whole period (mV) | 403 | 240 |
+| Output noise, rms from 1 MHz to 50 GHz at the mean (mV) | 1.98 | 1.31 |
+| Input-referred noise, rms (µA) | 0.678 | 0.648 |
+| Bathtub width at a BER of 1e-12 (ps) | 156 | 148 |
+| Sensitivity, OMA at a BER of 1e-12, noise only | 10.6 µW (-19.75 dBm) | 10.1 µW (-19.95 dBm) |
+| Sensitivity, OMA at a BER of 1e-12, with the eye's ISI | 11.8 µW (-19.30 dBm) | 12.9 µW (-18.91 dBm) |
+| Drift over 100 ones / 100 zeros (mV) | 1.1 / 4.1 | 0.2 / 0.7 |
+| Drift over 1000 ones / 1000 zeros (mV) | 12.7 / 44.0 | 2.5 / 7.3 |
+| Eye open to 110 mV after 10 µs without light (µs) | 0.67 | 3.05 |
+| Eye within 10 % of its steady value after 10 µs without light (µs) | 2.2 | 7.5 |
+| The same to 110 mV with a threshold free to move (µs) | 0 | 0.89 |
+
+The eye is the lowest sampled one less the highest sampled zero over every bit of a PRBS15 period (32767 bits) between 20 and 220 µA, at the best sampling phase. The model's noise sources are silent in a transient, so the bathtub treats every bit as Gaussian about its noiseless sample with the rms output noise that `.noise` on the model gives at the mean photocurrent, at the best threshold for each phase. That noise is taken where the output limit is steepest, so the bathtub is pessimistic for a compressed eye, and it carries no shot noise of the photocurrent and no floor. The sensitivity is the optical modulation amplitude for Q = 7.03 at 0.9 A/W. With ISI it uses the eye gain of a 10 µA PRBS15, where the model is linear (2628 Ω at typical and 1598 Ω at `slow_hot`, against 2917 and 2028 Ω of transimpedance at 100 MHz).
+
+The drift is the change of the sampled level along a run of equal bits inserted in PRBS15, from the run's eighth bit to its last but one, measured towards the threshold. Runs of zeros drift more than runs of ones, because the output limits less on the low side and the loop sees a larger error there. A run of 1000 zeros costs 10.5 % of the eye at typical and 3.0 % at `slow_hot`, whose loop corner is lower.
+
+For loss of light, the input is held at the photodiode's 40 nA dark current for 10 µs, then PRBS15 returns. The times count from the return of the light until every later 64-bit window has a vertical eye about the slicer's zero threshold of 110 mV, or within 10 % of the steady eye. With a fixed threshold the eye stays shut until the loop has found the new mean, 0.67 µs at typical and 3.05 µs at `slow_hot`. A slicer whose threshold is free to move sees an eye at once at typical and after 0.89 µs at `slow_hot`. The model's loop integrates its own limited output, so it slows down in compression as the transistors' loop does, but it leaves out the other large-signal limits, so these times are the model's estimate and have not been run on the transistors.
+
+![PRBS15 eye at typical on the model](model_eye_typical.png)
+
+![PRBS15 eye at slow_hot on the model](model_eye_slow_hot.png)
+
+![Bathtub on the model](model_bathtub.png)
+
+![Recovery after loss of light on the model](model_loss_of_light.png)
+
+`make model-eye` and `make model-runs` took about 12 minutes together on this machine, with the fit at every corner, two ngspice runs at a time.
+
+## Layout
+
+![TIA pair](layout_tia_pair.png)
+
+![Post-amplifier](layout_postamp.png)
+
+`layout/draw.py` draws both cells from the circuit files. `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml`, which CI runs, find no DRC violation and an LVS match in each. The floorplan, the checks and the block margins are in the layout document (Layout of the TIA pair and the post-amplifier).
+
+## Open items
+
+Supply ripple is the one row of the specification that the receiver misses, at 8.71 µA against 3 µA at typical. At the crossings of slow transistors with low R and C at 1.08 V, and of fast transistors with high R and C at 1.32 V, the transimpedance, bandwidth, TIA margin and start-up rows fail (Crossed corners). `signoff/pending` lists each open row with its best figure, and the design notes describe each failure with its cause.
