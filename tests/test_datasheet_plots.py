@@ -49,7 +49,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_missing_group_fails(tmp_path, capsys):
     print("plotting from an empty runs folder")
-    assert datasheet_plots.main(["--runs", str(tmp_path), "--out", str(tmp_path)]) == 1
+    assert datasheet_plots.main(["--runs", str(tmp_path), "--out", str(tmp_path), "--records", str(tmp_path)]) == 1
     assert "run make datasheet-runs first" in capsys.readouterr().err
     # the layout pictures need no run, only build/layout
     assert not [path for path in tmp_path.glob("*.png") if not path.name.startswith("layout_")]
