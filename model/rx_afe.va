@@ -11,58 +11,60 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
     // states: mean of the input current, TIA, three Cherry-Hooper stages, buffer, supply paths
     electrical navg, y0, y1, z1, y2, z2, y3, z3, y4, z4, y5, ys0, ys1, ys2a, ys2, nf;
 
+    // Defaults are the typical corner's fit, rounded. Fit each corner with the model bench.
+
     // input: the TIA holds pd at vpd0 through its closed-loop input resistance rin
-    parameter real vpd0 = 0.6 from (0:inf);
+    parameter real vpd0 = 0.625 from (0:inf);
     parameter real rin = 10 from (0:inf);
     // TIA: low-frequency differential transimpedance (ohm, signed), second-order response and a real pole
-    parameter real zt0 = -930;
-    parameter real f0_tia = 5.5e9 from (0:inf);
-    parameter real q_tia = 1.1 from (0:inf);
-    parameter real fp_tia = 3.6e9 from (0:inf);
+    parameter real zt0 = -910;
+    parameter real f0_tia = 5.53e+09 from (0:inf);
+    parameter real q_tia = 1.14 from (0:inf);
+    parameter real fp_tia = 3.68e+09 from (0:inf);
     // Cherry-Hooper stages: signed gain, pole-pair frequency and quality factor each
-    parameter real a1 = 1.5;
-    parameter real f1 = 10e9 from (0:inf);
-    parameter real q1 = 0.6 from (0:inf);
-    parameter real a2 = 1.5;
-    parameter real f2 = 10e9 from (0:inf);
-    parameter real q2 = 0.6 from (0:inf);
-    parameter real a3 = 1.5;
-    parameter real f3 = 10e9 from (0:inf);
-    parameter real q3 = 0.6 from (0:inf);
+    parameter real a1 = 2.18;
+    parameter real f1 = 5.05e+09 from (0:inf);
+    parameter real q1 = 0.777 from (0:inf);
+    parameter real a2 = 3.34;
+    parameter real f2 = 5.58e+09 from (0:inf);
+    parameter real q2 = 0.767 from (0:inf);
+    parameter real a3 = 0.214;
+    parameter real f3 = 7.01e+09 from (0:inf);
+    parameter real q3 = 0.972 from (0:inf);
     // output buffer: signed gain and its pole with the slicer load
-    parameter real ab = 0.8;
-    parameter real fb = 15e9 from (0:inf);
+    parameter real ab = -2.06;
+    parameter real fb = 5.37e+09 from (0:inf);
     // cancellation loop: small-signal low corner, and the output offset that it leaves
-    parameter real f_low = 250e3 from (0:inf);
-    parameter real voff = 0;
+    parameter real f_low = 2.54e+05 from (0:inf);
+    parameter real voff = -0.00049;
     // output: common mode, differential limits above and below zero, drive resistance
-    parameter real vcm = 0.6;
-    parameter real vlim_p = 0.2 from (0:inf);
-    parameter real vlim_n = 0.26 from (0:inf);
+    parameter real vcm = 0.656;
+    parameter real vlim_p = 0.226 from (0:inf);
+    parameter real vlim_n = 0.443 from (0:inf);
     parameter real rout = 10 from (0:inf);
     // input noise current density: s1 / f + s0 + s2 f^2 (A^2/Hz)
-    parameter real s1 = 0 from [0:inf);
-    parameter real s0 = 1e-22 from [0:inf);
-    parameter real s2 = 0 from [0:inf);
+    parameter real s1 = 9.26e-16 from [0:inf);
+    parameter real s0 = 7.46e-23 from [0:inf);
+    parameter real s2 = 7.38e-42 from [0:inf);
     // supply to differential output on the mean: ks0 (1 + s / wz) / (1 + s / wp), the zero signed
-    parameter real ks0 = 0.05;
-    parameter real fz_s = 1e15 exclude 0;
-    parameter real fp_s = 1e15 from (0:inf);
+    parameter real ks0 = -0.0545;
+    parameter real fz_s = -1.03e+09 exclude 0;
+    parameter real fp_s = 9.98e+08 from (0:inf);
     // supply terms that grow with the signal excursion e (A): k1 e on a lead-lag, k2 e^2 on two
-    parameter real k1 = 0;
-    parameter real fz_s1 = 1e15 exclude 0;
-    parameter real fp_s1 = 1e15 from (0:inf);
-    parameter real k2 = 0;
-    parameter real fz_s2a = 1e15 exclude 0;
-    parameter real fp_s2a = 1e15 from (0:inf);
-    parameter real fz_s2b = 1e15 exclude 0;
-    parameter real fp_s2b = 1e15 from (0:inf);
+    parameter real k1 = 1.74e+04;
+    parameter real fz_s1 = 5.34e+11 exclude 0;
+    parameter real fp_s1 = 4.22e+09 from (0:inf);
+    parameter real k2 = -5.56e+07;
+    parameter real fz_s2a = -2.41e+09 exclude 0;
+    parameter real fp_s2a = 3.92e+09 from (0:inf);
+    parameter real fz_s2b = 9.32e+08 exclude 0;
+    parameter real fp_s2b = 3.92e+09 from (0:inf);
     // supply current: idd0 at vdd0 on the mean, slope gdd, and its rise with the excursion (ki1 e + ki2 e^2)
     parameter real vdd0 = 1.2 from (0:inf);
-    parameter real idd0 = 8e-3 from [0:inf);
-    parameter real gdd = 8e-3 from [0:inf);
-    parameter real ki1 = 0;
-    parameter real ki2 = 0;
+    parameter real idd0 = 0.00815 from [0:inf);
+    parameter real gdd = 0.00757 from [0:inf);
+    parameter real ki1 = 3.38;
+    parameter real ki2 = 2.55e+05;
 
     // scale of the mean-current state, so that it reads in volts
     localparam real ravg = 1000;
