@@ -505,8 +505,8 @@ def osdi_lines(header):
     return []
 
 
-def run_deck(deck, stem, workdir, header, label=None, osdi=()):
-    """Run a deck in workdir with a one-thread init that loads the kit's OSDI models and any others given, failing on any error line."""
+def run_deck(deck, stem, workdir, header, label=None, osdi=(), timeout=None):
+    """Run a deck in workdir with a one-thread init that loads the kit's OSDI models and any others given, failing on any error line or after timeout seconds."""
     deck_path = os.path.join(workdir, f"{stem}.cir")
     with open(deck_path, "w") as handle:
         handle.write(deck)
@@ -515,8 +515,13 @@ def run_deck(deck, stem, workdir, header, label=None, osdi=()):
         handle.write("\n".join(["set num_threads=1", "set ng_nomodcheck"] + loads) + "\n")
     log_path = os.path.join(workdir, f"{stem}.log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT)
+        try:
+            result = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=workdir,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise LoopError(f"{label or stem}: ngspice timed out after {timeout} s, see {log_path}") from None
+        except FileNotFoundError:
+            raise LoopError("ngspice is not on PATH") from None
     log_text = open(log_path).read()
     errors = [line for line in log_text.splitlines() if re.search(r"\berror\b|aborted", line, re.I)]
     if result.returncode != 0 or errors:

@@ -441,10 +441,7 @@ def ripple_estimate(frequency_zt, transimpedance, frequency, mean, low, high):
 
 def run(deck, stem, workdir, header, osdi=()):
     os.makedirs(workdir, exist_ok=True)
-    try:
-        return run_deck(deck, stem, workdir, header, stem, osdi)
-    except LoopError as error:
-        raise FitError(str(error)) from None
+    return run_deck(deck, stem, workdir, header, stem, osdi)
 
 
 def transistor_runs(root, header, netlist, workdir, vdd):

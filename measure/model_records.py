@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +15,7 @@ from numpy.lib.stride_tricks import sliding_window_view
 from scipy import optimize, special
 
 import eye
+from loop_gain import LoopError, run_deck
 from records import RecordError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -204,28 +204,15 @@ def run_ngspice(deck, folder, name, osdi):
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(osdi).is_file():
         raise RecordError(f"no compiled model at {osdi}; run make model")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {Path(osdi).resolve()}\n")
-    (folder / f"{name}.sp").write_text(deck)
     output = folder / f"{name}.txt"
     if output.exists():
         output.unlink()
-
-    # Keep the log whole, since ngspice reports some errors on a zero exit.
     started = time.monotonic()
-    with open(folder / f"{name}.log", "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=RUN_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise RecordError(f"{folder / name}: ngspice timed out after {RUN_TIMEOUT} s") from None
-        except FileNotFoundError:
-            raise RecordError("ngspice is not on PATH") from None
+    try:
+        run_deck(deck, name, str(folder), None, str(folder / name), osdi=[osdi], timeout=RUN_TIMEOUT)
+    except LoopError as error:
+        raise RecordError(str(error)) from None
     elapsed = time.monotonic() - started
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if done.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit {done.returncode}"
-        raise RecordError(f"{folder / name}: ngspice failed ({detail}), see {folder / name}.log")
     if not output.is_file():
         raise RecordError(f"{folder / name}: ngspice wrote no {output.name}")
     return elapsed
