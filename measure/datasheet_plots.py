@@ -31,9 +31,6 @@ LIMITS = ROOT / "signoff" / "receiver.limits.toml"
 SIZE = (6, 3.6)
 DPI = 80
 NETLISTS = "tia_pair and postamp extracted, the other cells schematic"
-RIPPLE_WINDOW = (1.5e-9, 21.5e-9)
-EYE_RATE = 6e9
-EYE_START = 2e-9
 
 
 class DatasheetError(Exception):
@@ -203,7 +200,7 @@ def plot_noise_density(runs, out, corners, rows):
     return path
 
 
-def fold_eye(record, figures, rate=EYE_RATE, start=EYE_START):
+def fold_eye(record, figures, rate=eye.RATE, start=eye.START):
     """Pieces of the differential output, each two bits long and centred on the sampling phase."""
     period = 1 / rate
     centre = (np.ceil(start / period - 0.5) + 0.5) * period + figures["latency_ps"] * 1e-12
@@ -222,7 +219,7 @@ def plot_eye(runs, out, corners, rows):
     openings = []
     for axis, (corner, _, folder) in zip(np.atleast_1d(axes), chosen):
         record = eye.read_record(folder / "eye.txt")
-        figures = eye.measure(record, EYE_RATE, EYE_START, 254, 1e-9, 385)
+        figures = eye.measure(record, eye.RATE, eye.START, eye.BITS, eye.LATENCY_MAX, eye.STEPS)
         for time, value in fold_eye(record, figures):
             axis.plot(time, value, color="tab:blue", linewidth=0.4, alpha=0.5)
         axis.axvline(0, color="grey", linestyle=":", linewidth=1)
@@ -249,7 +246,7 @@ def plot_ripple(runs, out, corners, rows):
                     label=f"{corner}, on the 120 µA mean, ac sweep")
     worst = 0.0
     for corner, _, folder in tone_runs:
-        figures = ripple_tones.measure(str(folder), *RIPPLE_WINDOW)
+        figures = ripple_tones.measure(str(folder), *ripple.WINDOW)
         worst = max(worst, *figures.values())
         tones = np.array(ripple_tones.TONES_MHZ) * 1e6
         for level, current, colour in (("low", 20, "tab:blue"), ("high", 220, "tab:red")):

@@ -11,6 +11,13 @@ from records import RecordError, read_table
 
 COLUMNS = ("time", "vdiff", "iin", "vsupply", "isupply")
 
+# the eye bench's record: PRBS7 at 6 Gb/s, two periods after 2 ns, 1 ns of latency searched
+RATE = 6e9
+START = 2e-9
+BITS = 254
+LATENCY_MAX = 1e-9
+STEPS = 385
+
 
 def read_record(path):
     return read_table(path, COLUMNS, "transient record", least_rows=10)
@@ -68,11 +75,11 @@ def measure(record, rate, start, bits_wanted, latency_max, steps):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", help="wrdata file (default: eye.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--rate", type=float, default=6e9, help="bit rate, b/s")
-    parser.add_argument("--start", type=float, default=2e-9, help="first bit centre after this time, s")
-    parser.add_argument("--bits", type=int, default=254, help="bits in the window")
-    parser.add_argument("--latency-max", type=float, default=1e-9, help="longest delay searched, s")
-    parser.add_argument("--steps", type=int, default=385, help="delays searched")
+    parser.add_argument("--rate", type=float, default=RATE, help="bit rate, b/s")
+    parser.add_argument("--start", type=float, default=START, help="first bit centre after this time, s")
+    parser.add_argument("--bits", type=int, default=BITS, help="bits in the window")
+    parser.add_argument("--latency-max", type=float, default=LATENCY_MAX, help="longest delay searched, s")
+    parser.add_argument("--steps", type=int, default=STEPS, help="delays searched")
     args = parser.parse_args(argv)
 
     path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "eye.txt")

@@ -486,13 +486,13 @@ def model_runs(root, wrapper, workdir, vdd, temp, osdi):
 
     print("model_fit: model: ripple", file=sys.stderr)
     run(with_circuit(read_bench(root, "ripple"), wrapper, root, front), "ripple", folder, None, osdi)
-    figures["ripple_in"] = ripple.measure(folder, 1.5e-9, 21.5e-9, (10e6, 1e9))["ripple_in"]
+    figures["ripple_in"] = ripple.measure(folder, *ripple.WINDOW, ripple.BAND)["ripple_in"]
 
     print("model_fit: model: eye", file=sys.stderr)
     run(with_circuit(read_bench(root, "eye"), wrapper, root, front), "eye", folder, None, osdi)
     record = eye.read_record(os.path.join(folder, "eye.txt"))
-    figures.update({name: value for name, value in eye.measure(record, 6e9, 2e-9, 254, 1e-9, 385).items()
-                    if name in ("eye", "power")})
+    measured = eye.measure(record, eye.RATE, eye.START, eye.BITS, eye.LATENCY_MAX, eye.STEPS)
+    figures.update(eye=measured["eye"], power=measured["power"])
     return figures
 
 

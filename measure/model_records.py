@@ -26,8 +26,6 @@ EYE_LIMIT = 0.110
 NOISE_BAND = (1e6, 50e9)
 WINDOW_BITS = 64
 RUN_TIMEOUT = 3600
-LATENCY_MAX = 1e-9
-LATENCY_STEPS = 385
 BATHTUB_STEPS = 129
 MODEL_NAME = "Verilog-A model rx_afe_va"
 
@@ -342,7 +340,7 @@ def period_bits(record, layout):
 
 
 def best_phase(record, centres, bits):
-    delays = np.linspace(0, LATENCY_MAX, LATENCY_STEPS)
+    delays = np.linspace(0, eye.LATENCY_MAX, eye.STEPS)
     openings = eye.eye_opening(record, centres, bits, delays)
     best = int(np.argmax(openings))
     return float(delays[best]), float(openings[best])
@@ -461,7 +459,7 @@ def analyse_dark(record, layout, window=WINDOW_BITS):
     light_time = start * period
 
     # Take the sampling phase from the settled end of the record, short of the latency search.
-    usable = count - int(np.ceil(LATENCY_MAX / period)) - 2
+    usable = count - int(np.ceil(eye.LATENCY_MAX / period)) - 2
     quarter = usable // 4
     centres, bits, _ = symbol_samples(record, layout, start + usable - quarter, quarter, 0.0)
     delay, _ = best_phase(record, centres, bits)

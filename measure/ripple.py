@@ -10,6 +10,8 @@ import numpy as np
 from records import RecordError, read_table
 
 TONES = (100e6, 1e9)
+WINDOW = (1.5e-9, 21.5e-9)
+BAND = (10e6, 1e9)
 
 
 def read_columns(path, names):
@@ -63,14 +65,14 @@ def measure(folder, start, stop, band):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--start", type=float, default=1.5e-9, help="fit window start, s")
-    parser.add_argument("--stop", type=float, default=21.5e-9, help="fit window end, s")
+    parser.add_argument("--start", type=float, default=WINDOW[0], help="fit window start, s")
+    parser.add_argument("--stop", type=float, default=WINDOW[1], help="fit window end, s")
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
     print(f"ripple: reading records in {folder}", file=sys.stderr)
     try:
-        figures = measure(folder, args.start, args.stop, (10e6, 1e9))
+        figures = measure(folder, args.start, args.stop, BAND)
     except RecordError as error:
         print(f"ripple: error: {error}", file=sys.stderr)
         return 1

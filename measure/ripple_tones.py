@@ -6,7 +6,7 @@ import os
 import sys
 
 from records import RecordError
-from ripple import read_columns, tone_amplitudes, transimpedance
+from ripple import WINDOW, read_columns, tone_amplitudes, transimpedance
 
 TONES_MHZ = (100, 200, 300, 500, 700, 1000)
 LEVELS = ("low", "high")
@@ -29,8 +29,8 @@ def measure(folder, start, stop, tones_mhz=TONES_MHZ):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--start", type=float, default=1.5e-9, help="fit window start, s")
-    parser.add_argument("--stop", type=float, default=21.5e-9, help="fit window end, s")
+    parser.add_argument("--start", type=float, default=WINDOW[0], help="fit window start, s")
+    parser.add_argument("--stop", type=float, default=WINDOW[1], help="fit window end, s")
     args = parser.parse_args(argv)
 
     folder = args.folder or os.environ.get("SIGNOFF_DIR", ".")
