@@ -428,12 +428,13 @@ def relative_error(model, transistors):
 
 def ripple_estimate(frequency_zt, transimpedance, frequency, mean, low, high):
     """Input-referred ripple of the held-loop supply gains at the points that the ripple bench reads, uA."""
-    zt = lambda f: np.interp(np.log(f), np.log(frequency_zt), np.abs(transimpedance))
-    figures = {"mean": np.max(SUPPLY_TONE * np.abs(mean) / zt(frequency)) * 1e6}
+    table = (frequency_zt, np.abs(transimpedance))
+    figures = {"mean": max(SUPPLY_TONE * abs(value) / ripple.transimpedance(point, table)
+                           for point, value in zip(frequency, mean)) * 1e6}
     for name, gain in (("low", low), ("high", high)):
         for tone in ripple.TONES:
             at = np.interp(np.log(tone), np.log(frequency), np.abs(gain))
-            figures[f"{name}_{tone / 1e6:g}m"] = SUPPLY_TONE * at / zt(tone) * 1e6
+            figures[f"{name}_{tone / 1e6:g}m"] = SUPPLY_TONE * at / ripple.transimpedance(tone, table) * 1e6
     return max(figures.values()), figures
 
 
