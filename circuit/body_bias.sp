@@ -1,5 +1,5 @@
 Well bias
-.subckt body_bias vbp vbn vdd vss
+.subckt body_bias vtune vbp vbn vdd vss
 
 * replica inverter in the chain's wells
 * Half the device-study inverter, at the chain's length and P/N ratio.
@@ -92,4 +92,9 @@ xcp vbp vdd cap_cmim w=104u l=104u
 
 * p-well of the replica, its copy and the limit junction, ring and buried layer at vdd
 xiso vbn vdd vss isolbox l=26u w=16u
+
+* interim shunt drive, a fixed divider until the g_m R loop is built
+xrt1 vdd vtune vss rhigh w=0.5u l=10u b=0
+xrt2 vtune vss vss rhigh w=0.5u l=40u b=0
+xct vtune vdd cap_cmim w=20u l=20u
 .ends body_bias

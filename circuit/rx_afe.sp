@@ -1,10 +1,10 @@
 * Receiver top level
 .subckt rx_afe pd outp outn vdd vss
-xtia pd vcan tiap tian vbp vbn vdd vss tia_pair
-xpost tiap tian pap pan vbp vbn vdd vss postamp
+xtia pd vcan tiap tian vtune vbp vbn vdd vss tia_pair
+xpost tiap tian pap pan vtune vbp vbn vdd vss postamp
 xbuf pap pan outp outn vbp vbn vdd vss outbuf
 xloop outp outn vcan vdd vss avg_loop
-xbias vbp vbn vdd vss body_bias
+xbias vtune vbp vbn vdd vss body_bias
 
 * isolated p-well of each block, ring and buried layer at vdd
 * Kept here because signoff can't extract a drawn cell that holds an isolbox.
@@ -30,4 +30,5 @@ xwon outn vss cparasitic c=5f
 xwcan vcan vss cparasitic c=5f
 xwbp vbp vss cparasitic c=10f
 xwbn vbn vss cparasitic c=10f
+xwtune vtune vss cparasitic c=10f
 .ends rx_afe

@@ -1,9 +1,9 @@
 AVCF TIA pair with dark replica
-.subckt tia_pair pd vcan tiap tian vbp vbn vdd vss
+.subckt tia_pair pd vcan tiap tian vtune vbp vbn vdd vss
 
 * signal and replica halves
-xsig pd tiap vbp vbn vdd vss tia_pair_half
-xref ref tian vbp vbn vdd vss tia_pair_half
+xsig pd tiap vtune vbp vbn vdd vss tia_pair_half
+xref ref tian vtune vbp vbn vdd vss tia_pair_half
 
 * mean-current source
 * R_C of 1.25 kohm lets MCAN give 140 uA with vcan at 0.2 V at slow_hot and 0.16 V at
@@ -20,7 +20,7 @@ xrcd vdd cd vss rppd w=1u l=4.59u b=0
 xcref ref vss cap_cmim w=5.1u l=5.1u
 .ends tia_pair
 
-.subckt tia_pair_half in out vbp vbn vdd vss
+.subckt tia_pair_half in out vtune vbp vbn vdd vss
 
 * feedback pair
 * About 77 uA on 690 ohm resistors gives Z_T1 near 910 ohm, and the heavier degeneration
@@ -52,5 +52,7 @@ xmp2 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=6
 xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
 xrfb out xf vss rsil w=1u l=22.2u b=0
-xrfbh xf x vss rhigh w=7.7u l=0.96u b=0
+xrfbh xf x vss rhigh w=4.96u l=0.96u b=0
+* triode shunt across the x segment, gate on vtune
+xmsh x xf vtune vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends tia_pair_half

@@ -31,7 +31,7 @@ echo "forward_p = $&forward_p"
 BLOCK_ALONE = """body_bias alone
 .include {header}
 .include {netlist}
-xbias vbp vbn vdd 0 body_bias
+xbias vtune vbp vbn vdd 0 body_bias
 vdd vdd 0 {{vdd}}
 .control
 op
