@@ -39,7 +39,8 @@ def measure(frequency, level):
         raise RecordError("the sweep does not span 100 MHz")
     reference = float(np.interp(np.log(REFERENCE), np.log(frequency), level))
     above = frequency >= REFERENCE
-    figures = {"zt_100m": reference, "peaking": max(0.0, float(level[above].max()) - reference)}
+    # peaking over the whole sweep, so that a rise of the cancellation loop below 100 MHz counts
+    figures = {"zt_100m": reference, "peaking": max(0.0, float(level.max()) - reference)}
     high = crossing(frequency[above], level[above], reference - 3, upward=True)
     low = crossing(frequency[~above], level[~above], reference - 3, upward=False)
     if high is not None:

@@ -40,6 +40,18 @@ def test_known_peaking():
     assert result["bw"] > 5.0
 
 
+def test_low_frequency_rise_counts_as_peaking():
+    # 2 dB resonant rise at 5 MHz, flat above 100 MHz
+    s = 2j * np.pi * FREQUENCY
+    wn = 2 * np.pi * 5e6
+    rise = 10 ** (2 / 20)
+    shelf = (s ** 2 + s * wn / 2.0 + wn ** 2) / (s ** 2 + s * wn / (2.0 * rise) + wn ** 2)
+    result = figures(response(corner=1e4) * np.abs(shelf))
+    assert result["zt_100m"] == pytest.approx(66.02, abs=0.05)
+    assert result["peaking"] == pytest.approx(2.0, abs=0.1)
+    assert figures(response())["peaking"] == pytest.approx(0.0, abs=0.01)
+
+
 @pytest.mark.parametrize("corner", [0.3e6, 3e6])
 def test_low_corner_tracks(corner):
     assert figures(response(corner=corner))["hp_corner"] == pytest.approx(corner / 1e6, rel=0.01)
