@@ -7,7 +7,8 @@ xpd pd popt 0 photodiode
 xslp outp 0 slicer_load
 xsln outn 0 slicer_load
 vdd vdd 0 {vdd}
-vopt popt 0 dc {120u/0.9}
+* mean light for the operating point, then 1010 at 6 Gb/s from 20 to 220 uA for the power
+vopt popt 0 dc {120u/0.9} pulse({20u/0.9} {220u/0.9} 0 35p 35p {166.67p - 35p} 333.33p)
 
 .control
 op
@@ -29,4 +30,13 @@ echo "forward_n = $&forward_n"
 echo "forward_p = $&forward_p"
 echo "pnp_ua = $&pnp_ua"
 echo "pnp_limit_ua = $&pnp_limit_ua"
+
+* supply power over eight periods of 1010 around the mean light, not from the operating point
+* Large swings draw current through every feedback resistor, so the static current alone read
+* 2.6 mW under the PRBS7 power at typical, and 1010 reads within 0.4 mW of it. A failed
+* operating point silently becomes a transient one, so its current can't be trusted either.
+tran 5p 4n 1.3333n 5p
+linearize i(vdd) v(vdd)
+let supply = -mean(i(vdd) * v(vdd)) * 1e3
+echo "power = $&supply"
 .endc
