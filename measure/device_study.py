@@ -166,8 +166,8 @@ def junction_capacitance(folder, corner):
     return float(found["cpwell"]), float(found["cnwell"])
 
 
-def chain_widths(root):
-    """Summed gate width (um) of the chain's NMOS on vbn and PMOS on vbp, counted through rx_afe"""
+def chain_devices(root):
+    """Summed gate width (um) and finger count of the chain's NMOS on vbn and PMOS on vbp, counted through rx_afe"""
     subckts = {}
     name = None
     for path in sorted(Path(root, "circuit").glob("*.sp")):
@@ -185,7 +185,7 @@ def chain_widths(root):
     if "rx_afe" not in subckts:
         raise ValueError("no rx_afe in circuit/")
 
-    totals = {"vbn": 0.0, "vbp": 0.0}
+    totals = {"vbn": [0.0, 0], "vbp": [0.0, 0]}
 
     def visit(cell, depth):
         for fields in subckts[cell]:
@@ -195,16 +195,23 @@ def chain_widths(root):
                 continue
             if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
                 body = nodes[3].lower()
-                width = [field for field in fields if field.lower().startswith("w=")]
-                if body in totals and width:
-                    totals[body] += float(width[0][2:].rstrip("uU"))
+                values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+                if body in totals and "w" in values:
+                    totals[body][0] += float(values["w"].rstrip("u"))
+                    totals[body][1] += int(values.get("ng", "1"))
             elif model in subckts:
                 visit(model, depth + 1)
 
     visit("rx_afe", 0)
-    if not totals["vbn"] or not totals["vbp"]:
+    if not totals["vbn"][0] or not totals["vbp"][0]:
         raise ValueError(f"no chain devices on the wells: {totals}")
-    return totals["vbn"], totals["vbp"]
+    return {body: tuple(total) for body, total in totals.items()}
+
+
+def chain_widths(root):
+    """Summed gate width (um) of the chain's NMOS on vbn and PMOS on vbp"""
+    devices = chain_devices(root)
+    return devices["vbn"][0], devices["vbp"][0]
 
 
 def write_spiceinit(folder):

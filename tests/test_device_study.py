@@ -1,5 +1,7 @@
 """Device study helpers"""
 
+from pathlib import Path
+
 import pytest
 
 import device_study
@@ -101,3 +103,14 @@ def test_reverse_leakage_reads_as_zero():
     assert device_study.current_text(-2.9e-5) == "0.000"
     assert device_study.current_text(0.426) == "0.426"
     assert device_study.current_text(4680.0) == "4.68e+03"
+
+
+def test_offset_probe_carries_the_chain_nmos():
+    root = Path(__file__).resolve().parents[1]
+    width, fingers = device_study.chain_devices(root)["vbn"]
+    probe = [line.split() for line in (root / "bench" / "offset.sp").read_text().splitlines()
+             if line.startswith("xprobe ")]
+    assert len(probe) == 1
+    values = dict(field.split("=", 1) for field in probe[0] if "=" in field)
+    assert float(values["w"].rstrip("u")) == pytest.approx(width)
+    assert int(values["ng"]) == fingers
