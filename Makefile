@@ -100,7 +100,7 @@ ripple-nodes:
 	grep '^ripple step' build/signoff/receiver.sim.ripple_nodes/spec/ripple_nodes/typical/run.log
 
 # shortest bench of each block at every process, supply end and temperature end
-CROSSED_BENCHES := ac tia_loop stage_loop cancel_loop bias_loop startup
+CROSSED_BENCHES := ac noise eye tia_loop stage_loop cancel_loop bias_loop startup
 CROSSED_CORNERS := typical,slow_hot,fast_cold,fast_wcs,slow_bcs
 JOBS ?= 4
 crossed-corners: setup
