@@ -1,6 +1,6 @@
 # Receiver front end datasheet
 
-The receiver converts the current of a photodiode into a differential voltage for a slicer, for one 6 Gb/s NRZ lane on IHP SG13G2. It is built from self-biased inverters on a 1.2 V rail that it shares with core logic. The signal half is a modified AVCF TIA, and a dark replica of it, loaded with 40 fF, makes the reference half, so supply ripple reaches both halves alike. Three Cherry-Hooper stages and a shunt-feedback buffer follow on each side. An integrator senses the averaged outputs and drives MCAN, a degenerated PMOS that supplies the mean photocurrent at the TIA input, which also nulls the offset of the whole chain. A body-bias loop compares a replica inverter's current with a resistor-set reference and forward-biases the NMOS p-wells and PMOS n-wells of the gain chain, up to a junction limit of about 0.65 V at 0 °C and 0.45 V at 100 °C, so that the inverters keep their g_m at the slow corners.
+The receiver converts the current of a photodiode into a differential voltage for a slicer, for one 6 Gb/s NRZ lane on IHP SG13G2. It is built from self-biased inverters on a 1.2 V rail that it shares with core logic. The signal half is a modified AVCF TIA, and a dark replica of it, loaded with 40 fF, makes the reference half, so supply ripple reaches both halves alike. Three Cherry-Hooper stages and a shunt-feedback buffer follow on each side. An integrator senses the averaged outputs and drives MCAN, a degenerated PMOS that supplies the mean photocurrent at the TIA input, which also nulls the offset of the whole chain. A body-bias loop compares a replica inverter's current with a resistor-set reference and forward-biases the NMOS p-wells and PMOS n-wells of the gain chain, up to a junction limit of about 0.68 V at 0 °C and 0.45 V at 100 °C, so that the inverters keep their g_m at the slow corners.
 
 ```
               bump 30 fF

@@ -59,17 +59,19 @@ The largest share is the TIA's feedback pair. Its output `out` follows about hal
 
 ## Attempts
 
-Every attempt was run with `signoff sim signoff/receiver.toml ripple --corner typical --samples 0` on the schematic with the stand-in bias of 0.05 V, and changes only what the table names.
+Every attempt was run with `signoff sim signoff/receiver.toml ripple --corner typical --samples 0` on the schematic, with a stand-in for the body-bias loop that held both wells at 0.05 V, and changes only what the table names. None of the attempts ran the real body-bias loop or the extracted cells.
 
 | Attempt | Change | `ripple_in` at typical | Other effect |
 |---|---|---|---|
-| First cut | Sizes before the well bias | 10.0 µA (12.4 µA at zero bias) | |
-| 1 | Chain resized for the corners (Z_T1 = 762 Ω, CH2 transconductor 10 µm) | 9.03 µA | every other row met |
-| 2 | As 1 with the CH2 transconductor at 5 µm | 17.0 µA | `fast_cold` at 78 dBΩ instead of 83 |
-| 3 | As 1 with CH2 R_F at 0.55 times | 17.2 µA | `fast_cold` at 78 dBΩ |
-| 4 | As 1 with MN1/MP1 at 10.3 µm (121 µA, Z_T1 = 630 Ω) | 12.4 µA | 34.6° AVCF margin at `fast_cold` |
-| 5 | As 1 with MN1/MP1 at 4.5 µm and R_S of 760 Ω (Z_T1 = 985 Ω) | 6.77 µA | 2.87 GHz at `slow_hot` |
-| 6 | MN1/MP1 at 5 µm, R_S of 687 Ω bypassed by 40 fF, R_FB of 362 Ω (Z_T1 = 909 Ω), as committed | 8.68 µA | every other row met |
+| First cut | Sizes before the well bias, stand-in bias | 10.0 µA (12.4 µA at zero bias) | |
+| 1 | Chain resized for the corners (Z_T1 = 762 Ω, CH2 transconductor 10 µm), stand-in bias | 9.03 µA | every other row met |
+| 2 | As 1 with the CH2 transconductor at 5 µm, stand-in bias | 17.0 µA | `fast_cold` at 78 dBΩ instead of 83 |
+| 3 | As 1 with CH2 R_F at 0.55 times, stand-in bias | 17.2 µA | `fast_cold` at 78 dBΩ |
+| 4 | As 1 with MN1/MP1 at 10.3 µm (121 µA, Z_T1 = 630 Ω), stand-in bias | 12.4 µA | 34.6° AVCF margin at `fast_cold` |
+| 5 | As 1 with MN1/MP1 at 4.5 µm and R_S of 760 Ω (Z_T1 = 985 Ω), stand-in bias | 6.77 µA | 2.87 GHz at `slow_hot` |
+| 6 | MN1/MP1 at 5 µm, R_S of 687 Ω bypassed by 40 fF, R_FB of 362 Ω (Z_T1 = 909 Ω), stand-in bias | 8.68 µA | every other row met |
+
+The committed design of that chain, with the real body-bias loop, the bypass of 28 fF and both drawn cells extracted, gave 8.71 µA at typical, 8.32 µA at `slow_hot`, 8.33 µA at `slow_cold` and 2.81 µA at `fast_cold` (`signoff sim signoff/receiver.toml ripple --corner typical,slow_hot,slow_cold,fast_cold --samples 0`).
 
 Attempts 2 and 3 show that less gain ahead of CH3 and the buffer raises their referred shares. Attempts 4 and 5 show that the TIA pair's share falls as its degeneration rises (larger g_m R_S at each bit level), not as its current rises.
 
@@ -77,4 +79,4 @@ Attempts 2 and 3 show that less gain ahead of CH3 and the buffer raises their re
 
 To reach 3 µA every main share must fall to about 1 µA and the TIA pair's by about five times. The pair's share scales with the difference of 1/(R_S + 1/g_m) between its two branches at the bit levels. By the same hand estimate, a fifth of it needs g_m R_S of about 4 in the branch that carries 40 µA, which means an R_S of about 2.5 kΩ and about 0.2 V across each degeneration resistor at the balance current. At 1.08 V that leaves no headroom for the pair and G_m2, and Z_T1 near 1.3 kΩ would need an AVCF loop whose margin at `fast_cold` is already at 45° for 3 GHz at `slow_hot` (attempt 5 loses that bandwidth already). The four post-amplifier stages each add 1.3 to 4.2 µA by the same mechanism. Their s'_k is roughly the relative change of an inverter's g_m with its input level, which the sizes hardly move at a fixed supply, and attempts 2 and 3 show that lowering their gain only raises their referred shares. A post-amplifier supply filtered for both halves would lower their shares, but a first-order RC with a useful corner below 100 MHz needs hundreds of picofarads of MIM at the post-amplifier's 4 mA, with the drop it causes taken from a 1.08 V supply.
 
-The row therefore stays printed as unmet, with 8.68 µA at typical as the best figure of a design that meets every other row.
+The row therefore stays printed as unmet, with 8.71 µA at typical, the committed design's figure, as its best figure.
