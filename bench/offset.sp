@@ -30,12 +30,14 @@ let vbn = v(xdut.vbn)
 let vbp = v(xdut.vbp)
 let forward_n = v(xdut.vbn)
 let forward_p = v(vdd) - v(xdut.vbp)
+let vtune = v(xdut.vtune)
 let pnp_ua = @q.xdut.xpnp.qpnpmpa[ic] * -1e6
 let pnp_limit_ua = @q.xdut.xbias.xpnp.qpnpmpa[ic] * -1e6
 echo "vbn = $&vbn"
 echo "vbp = $&vbp"
 echo "forward_n = $&forward_n"
 echo "forward_p = $&forward_p"
+echo "vtune = $&vtune"
 echo "pnp_ua = $&pnp_ua"
 echo "pnp_limit_ua = $&pnp_limit_ua"
 

@@ -321,27 +321,30 @@ def plot_body_bias(runs, out, corners, rows):
     curves = {}
     for corner, settings, folder in group.runs("offset"):
         figures = printed(folder / "run.log")
-        bias = (figure_of(figures, "forward_n", folder / "run.log"), figure_of(figures, "forward_p", folder / "run.log"))
+        bias = tuple(figure_of(figures, name, folder / "run.log") for name in ("forward_n", "forward_p", "vtune"))
         curves.setdefault(corner, {})[settings["temp"]] = bias
 
     # draw one curve for corners that ran the same conditions
-    figure, axes = new_figure(2, sharey=True)
+    figure, axes = new_figure(3)
     for names, curve in join_equal_curves(curves):
         setting = corners[names[0]]
         label = f"{' = '.join(names)} ({setting['process']}, {setting['vdd']:g} V)"
         temperatures = sorted(curve)
-        for axis, column in zip(axes, (0, 1)):
+        for axis, column in zip(axes, (0, 1, 2)):
             axis.plot(temperatures, [curve[temp][column] for temp in temperatures], marker="o", markersize=3,
                       label=label)
     axes[0].set_title("p-wells (vbn)", fontsize=8)
     axes[1].set_title("n-wells (vdd - vbp)", fontsize=8)
+    axes[2].set_title("shunt gates (vtune)", fontsize=8)
     axes[0].set_ylabel("forward well bias (V)")
+    axes[1].sharey(axes[0])
+    axes[2].set_ylabel("vtune (V)")
     for axis in axes:
         axis.set_xlabel("temperature (°C)")
         axis.grid(True, alpha=0.3)
     axes[1].legend(fontsize=6)
     path = out / "body_bias.png"
-    finish(figure, "Forward body bias from body_bias, each corner's process and supply over temperature",
+    finish(figure, "Forward body bias and shunt drive from body_bias, each corner's process and supply over temperature",
            group, path)
     return path
 

@@ -19,7 +19,7 @@ def offset_runs(tmp_path, skip=()):
                 continue
             folder = tmp_path / "body_bias" / "spec" / "offset" / name
             folder.mkdir(parents=True)
-            folder.joinpath("run.log").write_text("forward_n = 0.1\nforward_p = 0.2\n")
+            folder.joinpath("run.log").write_text("forward_n = 0.1\nforward_p = 0.2\nvtune = 0.9\n")
     return tmp_path
 
 
