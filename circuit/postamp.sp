@@ -27,7 +27,7 @@ xmp2 out x vdd vbp sg13_lv_pmos w=30u l=0.13u ng=12
 * so G_m2 R_F stays near 4.8 at both slow corners.
 xrf out xf vss rsil w=0.5u l=29.5u b=0
 xrfh xf x vss rhigh w=2.22u l=0.96u b=0
-xmsh x xf vtune vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmsh x vtune xf vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends postamp_ch1
 
 .subckt postamp_ch2 in out vtune vbp vbn vdd vss
@@ -40,7 +40,7 @@ xmp2 out x vdd vbp sg13_lv_pmos w=32.5u l=0.13u ng=13
 * referred to the input at the bit levels from 9 to 17 uA at typical.
 xrf out xf vss rsil w=0.5u l=31.3u b=0
 xrfh xf x vss rhigh w=2.09u l=0.96u b=0
-xmsh x xf vtune vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmsh x vtune xf vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends postamp_ch2
 
 * Last stage drives the buffer's low input impedance, so its feedback
@@ -53,5 +53,5 @@ xmp2 out x vdd vbp sg13_lv_pmos w=50u l=0.13u ng=20
 * R_F, 155 ohm and 165 ohm, with G_m2 R_F of 3.1 at both slow corners
 xrf out xf vss rsil w=1u l=21.3u b=0
 xrfh xf x vss rhigh w=5.69u l=0.96u b=0
-xmsh x xf vtune vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmsh x vtune xf vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends postamp_ch3

@@ -54,5 +54,5 @@ xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
 xrfb out xf vss rsil w=1u l=22.2u b=0
 xrfbh xf x vss rhigh w=4.96u l=0.96u b=0
 * triode shunt across the x segment, gate on vtune
-xmsh x xf vtune vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmsh x vtune xf vss sg13_lv_nmos w=4u l=0.13u ng=2
 .ends tia_pair_half
