@@ -176,6 +176,7 @@ class Transistor:
         drains = strips[1::2] if not dummy else []
         for strip in sources:
             canvas.box("metal1", strip.left, -0.5, strip.right, 0)
+        self.source_strips = [Box(strip.left, 0, strip.right, top) for strip in sources]
         last_source = strips[-1 if dummy else (len(strips) - 1) // 2 * 2]
         self.source = Box(strips[0].left, -0.8, max(last_source.right, strips[0].left + 0.6), -0.5)
         canvas.box("metal1", self.source.x1, self.source.y1, self.source.x2, self.source.y2)
@@ -224,6 +225,7 @@ class Placed:
         self.source = transistor.source.moved(trans)
         self.drain = transistor.drain.moved(trans) if transistor.drain else None
         self.drain_strips = [strip.moved(trans) for strip in transistor.drain_strips]
+        self.source_strips = [strip.moved(trans) for strip in transistor.source_strips]
         span = Box(0, 0, transistor.right, 0).moved(trans)
         self.x1, self.x2 = span.x1, span.x2
 
@@ -274,6 +276,8 @@ class Resistor:
             raise RuntimeError(f"{device.name}: PCell gave {len(pads)} pads")
         self.pads = [Box(pad.left, pad.bottom, pad.right, pad.top) for pad in pads]
         self.length = length
+        outline = cell.dbbox().transformed(trans)
+        self.outline = Box(outline.left, outline.bottom, outline.right, outline.top)
 
 
 # Common pieces of a block
@@ -346,7 +350,8 @@ def feedback_string(canvas, series, wide, x_line, out_line, y, low, high):
 
     The high-resistance part stands upright at the x end of the row and the silicided part
     lies along x after it. Both ends reach their Metal3 lines through Metal2 jogs, so the
-    rows can cross other lines. Returns the heights at which the x and out lines end.
+    rows can cross other lines. Returns the heights at which the x and out lines end, and
+    the high-resistance part.
     """
     wide_span = wide.size("w") + 0.4
     series_span = series.size("l") + 1.06
@@ -367,7 +372,88 @@ def feedback_string(canvas, series, wide, x_line, out_line, y, low, high):
         canvas.hwire("metal2", pad.cx, line_x, pad.cy)
         canvas.via(line_x, pad.cy, "metal2", "metal3")
         ends.append(pad.cy)
-    return ends
+    return ends, high_part
+
+
+class Shunt:
+    """Triode shunt of a feedback resistor's x segment, beside its high-resistance part.
+
+    The NMOS sits in the substrate on the outer side of the resistor, with a p+ tap to vss
+    beyond it. The strip next to the resistor is a source and takes xf from the upper pad on
+    Metal1, and the drain bus takes x to the lower pad on Metal2. The gate bar is on top.
+    """
+
+    def __init__(self, layout, canvas, device, high_part, name):
+        width, length, fingers = mos_params(device)
+        finger = width / fingers
+        lower, upper = high_part.pads
+        transistor = Transistor(layout, "nmos", width, length, fingers, name)
+        right = high_part.outline.x1 - 0.8
+        bottom = snap(upper.y2 + 0.05 - finger)
+
+        # odd finger counts are mirrored, so that a source strip faces the resistor
+        if fingers % 2:
+            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(right), bottom))
+        else:
+            trans = pya.DTrans(pya.DVector(snap(right - transistor.right), bottom))
+        self.device = Placed(canvas, transistor, trans)
+
+        # xf on Metal1 from the upper pad to the nearest source strip
+        strip = max(self.device.source_strips, key=lambda box: box.x2)
+        canvas.box("metal1", strip.x1, upper.y1, upper.x1 + 0.3, upper.y2)
+
+        # x on Metal2 from the drain bus down to the lower pad
+        drain = self.device.drain
+        canvas.box("metal2", drain.x1, drain.y1, drain.x2, drain.y2)
+        canvas.vwire("metal2", lower.cx, lower.cy, drain.cy)
+        canvas.hwire("metal2", drain.cx, lower.cx, drain.cy)
+
+        # p+ tap to the substrate on the outer side
+        self.tap_x = snap(self.device.x1 - 0.9)
+        self.tap_y = bottom + finger / 2
+        substrate_tap(canvas, self.tap_x, bottom, bottom + finger)
+
+        # gate contact for the vtune branch
+        gate = self.device.gate
+        self.gate_x, self.gate_y = gate.x1 + 0.2, gate.cy
+        canvas.via(self.gate_x, self.gate_y, "metal1", "metal3", bottom_pad=False)
+
+
+def substrate_tap(canvas, x, y1, y2):
+    """Upright p+ tap strip of raw Activ, pSD, Cont and Metal1 in the substrate."""
+    canvas.box("activ", x - 0.25, y1, x + 0.25, y2)
+    canvas.box("psd", x - 0.45, y1 - 0.2, x + 0.45, y2 + 0.2)
+    position = y1 + 0.17
+    while position + 0.16 <= y2 - 0.17 + 1e-9:
+        canvas.box("cont", x - 0.08, position, x + 0.08, position + 0.16)
+        position += 0.40
+    canvas.box("metal1", x - 0.15, y1 + 0.1, x + 0.15, y2 - 0.1)
+
+
+def tune_lines(canvas, frame, shunts, top):
+    """vtune and vss spines on the outer side of a half, with a branch to each shunt.
+
+    The vtune spine is Metal3 and runs from the top line down to the lowest gate, so no
+    branch crosses a signal line. The vss spine is Metal2 and comes up from the vss rail.
+    Returns the x of the vtune spine.
+    """
+    tune_x = snap(min(min(shunt.tap_x for shunt in shunts) - 0.9, -1.5))
+    ground_x = tune_x - 0.8
+
+    # vtune spine and branches on Metal3
+    lowest = min(shunt.gate_y for shunt in shunts)
+    canvas.vwire("metal3", tune_x, lowest, top)
+    for shunt in shunts:
+        canvas.hwire("metal3", tune_x, shunt.gate_x, shunt.gate_y)
+
+    # vss spine up from the rail, branches on Metal1
+    highest = max(shunt.tap_y for shunt in shunts)
+    canvas.vwire("metal2", ground_x, frame.vss_rail, highest)
+    canvas.hwire("metal2", ground_x, 1.5, frame.vss_rail, width=0.4)
+    for shunt in shunts:
+        canvas.hwire("metal1", ground_x, shunt.tap_x, shunt.tap_y)
+        canvas.via(ground_x, shunt.tap_y, "metal1", "metal2", top_pad=False)
+    return tune_x
 
 
 def plain_nwell_tap(canvas, x1, x2, y):
@@ -439,6 +525,7 @@ def frame_top(canvas, frame, x1, x2, pwell_x1, pwell_x2, nwell_boxes, tie_x):
     """Rails, taps, wells, isolated p-well and substrate tie common to both halves."""
     # isolated p-well and its ring at vdd
     length, width, ring = isolbox(canvas, x1, frame.box_bottom, x2, frame.box_top)
+    frame.ring = ring
     for x in ring:
         canvas.via(x, frame.box_top - 1.5, "metal1", "metal2", bottom_pad=False)
         canvas.vwire("metal2", x, frame.box_top - 1.5, frame.vdd_rail)
@@ -461,6 +548,24 @@ def frame_top(canvas, frame, x1, x2, pwell_x1, pwell_x2, nwell_boxes, tie_x):
     canvas.via(tie_x, frame.ptap, "metal1", "metal2", bottom_pad=False)
     canvas.vwire("metal2", tie_x, frame.ptap, frame.vss_rail)
     return (length, width), rectangle_of(wells.merged(), canvas.layout.dbu)
+
+
+def tune_top(canvas, half_width, tune_x, top_y):
+    """vtune line across the top of the block between the two spines, with its port."""
+    canvas.hwire("metal3", tune_x - half_width, half_width - tune_x, top_y)
+    canvas.via(0, top_y, "metal1", "metal3")
+    canvas.label("vtune", 0, top_y)
+
+
+def bypass_beside_ring(canvas, frame, capacitor, spine_x, top_y):
+    """vtune bypass MIM outside the spine at the height of the rows, its bottom plate on the ring's vdd."""
+    supply_y = frame.box_top - 1.0
+    middle = supply_y + 1.6 + capacitor.size("l") / 2
+    bottom_x = mim(canvas, capacitor, spine_x, middle, -1)
+    canvas.vwire("metal3", spine_x, middle, top_y)
+    canvas.vwire("metal4", bottom_x, middle, supply_y)
+    canvas.hwire("metal4", bottom_x, frame.ring[0], supply_y)
+    canvas.via(frame.ring[0], supply_y, "metal2", "metal4", bottom_pad=False)
 
 
 def rectangle_of(region, dbu):
@@ -504,17 +609,21 @@ def draw_postamp(layout, circuits):
             x = max(nmos.x2, pmos.x2) + 1.6
     half_width = snap(x + 1.0)
 
-    # gate and drain lines, stage wiring and feedback resistors, one row for each stage
+    # gate and drain lines, stage wiring and feedback resistors with their shunts, one row for each stage
+    shunts = []
     for index, stage in enumerate(stages):
         first, second = columns[2 * index], columns[2 * index + 1]
         row = frame.resistor_row + ROW_PITCH * index
-        x_end, out_end = feedback_string(half, stage["xrf"], stage["xrfh"], first.drain_x, second.drain_x, row,
-                                         1.0, half_width - 1.0)
+        (x_end, out_end), high_part = feedback_string(half, stage["xrf"], stage["xrfh"], first.drain_x,
+                                                      second.drain_x, row, 1.0, half_width - 1.0)
+        shunts.append(Shunt(layout, half, stage["xmsh"], high_part, f"postamp_ch{index + 1}_shunt"))
         column_lines(half, first, top_extra=x_end)
         column_lines(half, second, top_extra=out_end)
         track(half, first.drain_x, second.gate_x, frame.tracks[0])
         if index + 1 < len(stages):
             track(half, second.drain_x, columns[2 * index + 2].gate_x, frame.tracks[0])
+    top_y = frame.resistor_row + ROW_PITCH * (len(stages) - 1) + 2.6
+    tune_x = tune_lines(half, frame, shunts, top_y)
 
     # both halves, the signal side on the left
     canvas = Canvas(layout, top)
@@ -525,6 +634,10 @@ def draw_postamp(layout, circuits):
     edge = half_width
     nwell = Box(-edge + 1.5, 0, edge - 1.5, 0)
     box = frame_top(canvas, frame, -edge - 0.5, edge + 0.5, -edge + 1.5, edge - 1.5, [nwell], -edge + 1.5)
+
+    # vtune across the top, bypassed at the signal end
+    tune_top(canvas, half_width, tune_x, top_y)
+    bypass_beside_ring(canvas, frame, subcircuits["postamp"]["devices"]["xcvt"], tune_x - half_width, top_y)
 
     # port labels on Metal1
     entry, exit_ = columns[0], columns[-1]
@@ -676,6 +789,7 @@ def draw_tia_pair(layout, circuits):
     half.vwire("metal2", supply.cx, supply.cy, frame.vdd_rail)
     csp = half_devices["xcsp"]
     middle = second_row + 2.7 + csp.size("l") / 2
+    top_y = snap(middle + csp.size("l") / 2 + 2.0)
     bypass_x = mim(half, csp, sp_x, middle, -1)
     half.via(sp_x, feedback.pmos.source.cy, "metal1", "metal3", bottom_pad=False)
     half.vwire("metal3", sp_x, feedback.pmos.source.cy, middle)
@@ -687,9 +801,13 @@ def draw_tia_pair(layout, circuits):
              middle + 0.2)
 
     # R_FB in the second resistor row, clear of the C_SP drop to vdd
-    x_end, out_end = feedback_string(half, half_devices["xrfb"], half_devices["xrfbh"], input_stage.drain_x,
-                                     output_stage.drain_x, second_row, max(bypass_x, rc_supply_x) + 1.5,
-                                     half_width - 1.5)
+    (x_end, out_end), high_part = feedback_string(half, half_devices["xrfb"], half_devices["xrfbh"],
+                                                  input_stage.drain_x, output_stage.drain_x, second_row,
+                                                  max(bypass_x, rc_supply_x) + 1.5, half_width - 1.5)
+
+    # R_FB's shunt on the outer side of the high-resistance part, and vtune to it
+    shunt = Shunt(layout, half, half_devices["xmsh"], high_part, "tia_pair_shunt")
+    tune_x = tune_lines(half, frame, [shunt], top_y)
 
     # column lines, input track (in) and x track, then the out track
     column_lines(half, feedback)
@@ -719,6 +837,14 @@ def draw_tia_pair(layout, circuits):
     edge = half_width
     nwell = Box(-edge + nwell_start, 0, edge - nwell_start, 0)
     box = frame_top(canvas, frame, -edge - 0.5, edge + 0.5, -edge + 1.5, edge - 1.5, [nwell], 0.0)
+
+    # vtune across the top, bypassed above R_C on the signal side
+    tune_top(canvas, half_width, tune_x, top_y)
+    capacitor = pair["xcvt"]
+    spine_x = tune_x - half_width
+    middle = snap(top_y - 0.4 - capacitor.size("l") / 2)
+    bottom_x = mim(canvas, capacitor, spine_x, middle, 1)
+    canvas.hwire("metal2", bottom_x, rc_supply_x - half_width, middle)
 
     # port labels on Metal1
     canvas.label("pd", *centre_of(feedback.nmos.drain_strips[0].moved(left)))
