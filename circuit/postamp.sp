@@ -10,7 +10,7 @@ xp3 p2 outp vtune vbp vbn vdd vss postamp_ch3
 xn1 inn n1 vtune vbp vbn vdd vss postamp_ch1
 xn2 n1 n2 vtune vbp vbn vdd vss postamp_ch2
 xn3 n2 outn vtune vbp vbn vdd vss postamp_ch3
-xcvt vtune vdd cap_cmim w=4u l=10u
+xcvt vtune vdd cap_cmim w=5u l=5.8u
 .ends postamp
 
 * First stage, whose input noise adds to the TIA's

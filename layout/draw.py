@@ -389,7 +389,8 @@ class Shunt:
         lower, upper = high_part.pads
         transistor = Transistor(layout, "nmos", width, length, fingers, name)
         right = high_part.outline.x1 - 0.8
-        bottom = snap(upper.y2 + 0.05 - finger)
+        # A finger longer than about 2.5 um grows upward, to keep the active clear of the n-well below.
+        bottom = snap(max(upper.y2 + 0.05 - finger, high_part.outline.cy - 1.5))
 
         # odd finger counts are mirrored, so that a source strip faces the resistor
         if fingers % 2:
@@ -557,17 +558,6 @@ def tune_top(canvas, half_width, tune_x, top_y):
     canvas.label("vtune", 0, top_y)
 
 
-def bypass_beside_ring(canvas, frame, capacitor, spine_x, top_y):
-    """vtune bypass MIM outside the spine at the height of the rows, its bottom plate on the ring's vdd."""
-    supply_y = frame.box_top - 1.0
-    middle = supply_y + 1.6 + capacitor.size("l") / 2
-    bottom_x = mim(canvas, capacitor, spine_x, middle, -1)
-    canvas.vwire("metal3", spine_x, middle, top_y)
-    canvas.vwire("metal4", bottom_x, middle, supply_y)
-    canvas.hwire("metal4", bottom_x, frame.ring[0], supply_y)
-    canvas.via(frame.ring[0], supply_y, "metal2", "metal4", bottom_pad=False)
-
-
 def rectangle_of(region, dbu):
     """Sides of the rectangle with the area and perimeter of a region, for the well diode's l and w."""
     area = region.area() * dbu * dbu
@@ -635,9 +625,25 @@ def draw_postamp(layout, circuits):
     nwell = Box(-edge + 1.5, 0, edge - 1.5, 0)
     box = frame_top(canvas, frame, -edge - 0.5, edge + 0.5, -edge + 1.5, edge - 1.5, [nwell], -edge + 1.5)
 
-    # vtune across the top, bypassed at the signal end
+    # vtune across the top, bypassed in the corner above the first stage's shunt on the signal side
     tune_top(canvas, half_width, tune_x, top_y)
-    bypass_beside_ring(canvas, frame, subcircuits["postamp"]["devices"]["xcvt"], tune_x - half_width, top_y)
+    capacitor = subcircuits["postamp"]["devices"]["xcvt"]
+    width, length = capacitor.size("w"), capacitor.size("l")
+    spine_x = tune_x - half_width
+    floor, ceiling = shunts[0].gate_y + 0.75, top_y + 0.15
+    middle = snap((floor + ceiling) / 2)
+    via_x = spine_x + 2.4 + width
+    if length + 1.2 > ceiling - floor or via_x + 0.84 > shunts[1].tap_x - half_width - 0.45:
+        raise RuntimeError(f"xcvt: {width:.4g} x {length:.4g} um does not fit above the first stage's shunt")
+    bottom_x = mim(canvas, capacitor, via_x, middle, -1)
+    canvas.vwire("metal3", via_x, shunts[1].gate_y, middle)
+
+    # Take the bottom plate to the ring's vdd on Metal4 outside the spines, because every
+    # vdd line of the block lies below the resistor rows.
+    supply_y = frame.box_top - 1.0
+    canvas.vwire("metal4", bottom_x, middle, supply_y)
+    canvas.hwire("metal4", bottom_x, frame.ring[0], supply_y)
+    canvas.via(frame.ring[0], supply_y, "metal2", "metal4", bottom_pad=False)
 
     # port labels on Metal1
     entry, exit_ = columns[0], columns[-1]

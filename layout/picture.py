@@ -31,9 +31,11 @@ def picture(gds, png, width=900):
             view.set_layer_properties(layer, properties)
         layer.next()
 
-    box = view.active_cellview().layout().top_cell().dbbox()
+    # leave room above for the port text along the top edge
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    box.top += 1.5
     height = int(width * box.height() / box.width()) + 1
-    view.zoom_box(box.enlarged(1.0, 1.0))
+    view.zoom_box(box)
     view.save_image(png, width, height)
     print(f"picture: {png}, {width} x {height}, {os.path.getsize(png) // 1024} kB")
 

@@ -1,6 +1,6 @@
 # Layout of the TIA pair and the post-amplifier
 
-`layout/draw.py` draws `tia_pair` and `postamp` with `klayout.db` and the kit's PCells (library `SG13_dev`). It reads every transistor's `w`, `l` and `ng`, every resistor's `w` and `l` and the MIM's size from `circuit/tia_pair.sp` and `circuit/postamp.sp` when it runs, so a resized device is redrawn without an edit. Placement and wiring are planned by hand in the script. A device added to or removed from a stage needs an edit there.
+`layout/draw.py` draws `tia_pair` and `postamp` with `klayout.db` and the kit's PCells (library `SG13_dev`). It reads every transistor's `w`, `l` and `ng`, every resistor's `w` and `l` and every MIM's size from `circuit/tia_pair.sp` and `circuit/postamp.sp` when it runs, so a resized device is redrawn without an edit. Placement and wiring are planned by hand in the script. A device added to or removed from a stage needs an edit there.
 
 ![TIA pair](layout_tia_pair.png)
 
@@ -18,14 +18,22 @@ MCAN sits at the outer end of the signal half in an n-well of its own, tapped to
 
 In `postamp` each half holds the three Cherry-Hooper stages from the input at the outer end to the output near the centre. Each stage's R_F has a row of its own above the n-well, the first stage lowest, drawn as the same two-part string as R_FB. The silicided part is longer than its stage, so the string is centred between the stage's x and out lines as far as the half allows, and its Metal2 jogs pass under the Metal3 lines of the other stages.
 
+### Feedback shunts and vtune
+
+The triode shunt of each feedback resistor (`xmsh`, from x to xf) is placed on the outer side of the resistor's high-resistance part, in the substrate above the n-well, so its body is the substrate at `vss`. An upright p+ strip of raw Activ, pSD, Cont and Metal1 beyond it taps the substrate. The source strip next to the resistor takes xf from the upper pad on Metal1, and the drain bus takes x on Metal2 to the lower pad, where the x jog to the x line already starts. A shunt with an odd finger count is mirrored, so a source strip always faces the resistor. The gate bar is on top. The replica half holds the mirror image of every shunt.
+
+`vtune` is a Metal3 line along the top edge of the block. At each outer end it turns down as a spine on the outer side of the shunts and ends at the lowest shunt gate, and a Metal3 branch runs in from the spine to each gate. The spines and branches cross no signal line, because the string of each later stage starts further in than the one below it and every x and out line ends at its own row. A Metal2 spine just outside the vtune spine comes up from the `vss` rail and takes each tap on a Metal1 branch. The port is a Metal1 pad at the middle of the top line.
+
+Each block bypasses `vtune` to `vdd` with a MIM of its own (`xcvt`, top plate on `vtune`) on the signal side, sized to the free corner that holds it: 4 × 10 µm (about 60 fF) in `tia_pair` and 5 × 5.8 µm (about 44 fF) in `postamp`. In `tia_pair` it stands above R_C, and its bottom plate joins the Metal2 drop that takes C_SP to `vdd`. In `postamp` it stands in the corner above the first stage's shunt, and its top plate comes down to the second stage's branch. No `vdd` line of `postamp` lies above the PMOS row, so its bottom plate goes on Metal4 down the outer edge to the `isolbox` ring's `vdd` line. `layout/draw.py` stops with an error when the MIM of `postamp` no longer fits its corner, for example after its shunts grow.
+
 ## Ports
 
 Every port is a text label on Metal1 (8/25) in the top cell.
 
 | Cell | Ports |
 |---|---|
-| `tia_pair` | `pd vcan tiap tian vbp vbn vdd vss` |
-| `postamp` | `inp inn outp outn vbp vbn vdd vss` |
+| `tia_pair` | `pd vcan tiap tian vtune vbp vbn vdd vss` |
+| `postamp` | `inp inn outp outn vtune vbp vbn vdd vss` |
 
 ## Building and checking
 
@@ -35,25 +43,29 @@ You draw both cells into `build/layout/` with `make layout`, which `make build` 
 
 ## Results
 
-The figures come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells, after the resized chain was drawn, and for `tia_pair` after its bypass MIMs were reduced to 4.2 µm squares and its silicided R_FB part to 22.2 µm. Both runs signed off. The phase margins are the blocks' own rows, each block extracted in a receiver whose other cells are schematics.
+The shunts and `vtune` were drawn into the cells that had already signed off. Size, area and DRC come from `signoff run signoff/tia_pair.toml --only lock,drc,lvs,pex` and the same run of `signoff/postamp.toml`, in which lock, DRC and extraction passed and LVS failed. LVS fails because every shunt line of `circuit/tia_pair.sp` and `circuit/postamp.sp` puts the gate on `xf` and the source on `vtune` (see the note on the shunt gate on xf). The LVS match and the wiring figure come from the same checks on a copy of both netlists with those lines in the kit's node order (drain, gate, source, body), and on that copy `signoff run signoff/tia_pair.toml --only faults` showed the planted fault applied and failing LVS. With the netlists as committed, the fault check fails too, because LVS fails without the patch as well.
 
 | Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) | vbp n-well l, w (µm) |
 |---|---|---|---|---|---|---|---|
-| `tia_pair` | 97.88 × 43.29 | 4237 | 176.5 | no violation | 29 devices and 8 ports match | 97.88, 9.99 | 72.7, 8.9 |
-| `postamp` | 103.20 × 29.11 | 3004 | 225.8 | no violation | 36 devices and 8 ports match | 103.2, 8.49 | 99.2, 6.4 |
+| `tia_pair` | 101.88 × 44.89 | 4573 | 191.2 | no violation | 32 devices and 9 ports match, with the shunt gate on `vtune` | 97.88, 9.99 | 72.7, 8.9 |
+| `postamp` | 109.88 × 30.82 | 3387 | 243.9 | no violation | 43 devices and 9 ports match, with the shunt gate on `vtune` | 103.2, 8.49 | 99.2, 6.4 |
+
+The shunts and `vtune` left the `isolbox` and n-well sizes unchanged, so `xisotia`, `xisopost` and `xpnp` in `circuit/rx_afe.sp` keep their values. The cells grew by 4.0 µm (`tia_pair`) and 6.7 µm (`postamp`) in width for the spines and the outer shunts, and `tia_pair` by 1.6 µm and `postamp` by 1.7 µm in height for the top line. Against the cells without shunts (the previous drawing and netlists, extracted with `signoff extract`), each x node carries 0.26 to 0.56 fF more wiring and each xf node 0.35 to 0.48 fF more, from the shunt's drain bus and its jog, and the out, in and `pd` nodes are unchanged within 0.12 fF. No signal node couples more than 0.13 fF to `vtune` (x of the third stage, beside its shunt's gate).
+
+The phase margins below were measured before the shunts were drawn, with `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells of that time. They were not rerun, because the shunts in the netlists are not the drawn ones until their node order is fixed.
 
 | Row | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|
 | `tia_pair_loop.phase_margin` (deg) | 59.11 | 61.99 | 57.70 | 46.39 |
 | `postamp_loop.phase_margin` (deg) | 68.59 | 67.94 | 65.91 | 69.09 |
 
-The AVCF loop sets the TIA pair's margin at every corner (the G_m3 loop stays above 70 degrees). The third post-amplifier stage's loop gain stays below unity (-4.5 dB at typical), so its bench prints 180 degrees and the first stage sets that row. Neither block latches at `slow_cold` in these runs, so neither row stands in `signoff/pending` any more.
+In those runs the AVCF loop set the TIA pair's margin at every corner (the G_m3 loop stayed above 70 degrees). The third post-amplifier stage's loop gain stayed below unity (-4.5 dB at typical), so its bench printed 180 degrees and the first stage set that row.
 
-The receiver's own benches simulate both drawn cells as extracted and the other cells as schematics. Their figures at every corner are in the README's results table. The bandwidth at `slow_hot` and the TIA margin at `fast_cold` and at the fast, hot crossing are close to their limits, and the schematic no longer carries estimated wire loads inside the cells, so all of the drawn wiring shows in them. Keep the wires on `pd`, `x`, `tiap`, `tian` and the stage nodes as short and narrow as they are now, and keep out and in apart on the feedback pair.
+The receiver's own benches simulate both drawn cells as extracted and the other cells as schematics. The bandwidth at `slow_hot` and the TIA margin at `fast_cold` and at the fast, hot crossing were close to their limits, and the schematic no longer carries estimated wire loads inside the cells, so all of the drawn wiring shows in them. Keep the wires on `pd`, `x`, `tiap`, `tian` and the stage nodes as short and narrow as they are now, and keep out and in apart on the feedback pair.
 
 ## Caveats
 
-- Magic gives all of a rail's diffusion that it can't assign to a transistor to one device on that rail. In the extracted `postamp` a `vdd` dummy carries 137 µm² and 1.18 mm of source junction to `vbp`. In `tia_pair` a `vdd` dummy carries 112 µm² and 0.92 mm to `vbp`, and a `vss` dummy 26 µm² and 0.25 mm to `vbn`. All land between a supply and a bypassed well node.
+- Magic gives all of a rail's diffusion that it can't assign to a transistor to one device on that rail. In the extracted `postamp` a `vdd` dummy carries 137 µm² and 1.18 mm of source junction to `vbp`, and a `vss` dummy 80 µm² and 0.66 mm to `vbn`. In `tia_pair` a `vdd` dummy carries 111 µm² and 0.92 mm to `vbp`, and a `vss` dummy 36 µm² and 0.32 mm to `vbn`. Both `vss` figures rose with the substrate taps of the shunts (from 57 µm² and 26 µm²). All land between a supply and a bypassed well node.
 - Magic extracts only about 1 % of the p-well's junction capacitance to its ring, which is why the `isolbox` devices stay in `rx_afe`.
-- Only capacitance is extracted.
+- Only capacitance is extracted, so the resistance of the `vtune` line between `body_bias` and the local bypass MIMs is not simulated.
 - The 4 fF that stood in for the `pd` wire on the replica input went with the other estimated wire loads, because LVS can't match it. The extracted `ref` wire and the MIM now carry that side's load.
