@@ -10,4 +10,4 @@ The kit's `sg13_lv_nmos` takes its nodes in the order drain, gate, source, body.
 
 ## Fix
 
-Each shunt line must read `xmsh x vtune xf vss` with its sizes unchanged. With that order in a scratch copy of both netlists, `signoff extract` matched both cells (32 devices and 9 ports in `tia_pair`, 43 devices and 9 ports in `postamp`), and the planted layout fault failed LVS as it should. Every figure simulated with the old order must be run again.
+Each shunt line now reads `xmsh x vtune xf ...` with its sizes unchanged. With that order, first in a scratch copy of both netlists and then in the committed ones, `signoff extract` matched both cells (32 devices and 9 ports in `tia_pair`, 43 devices and 9 ports in `postamp`), and the planted layout fault failed LVS as it should. The one typical run of the whole receiver made with the old order was discarded, and every figure in the documents comes from runs made after the fix.
