@@ -22,12 +22,17 @@ xmp1 x in vdd vbp sg13_lv_pmos w=17.5u l=0.13u ng=7
 * feedback inverter
 xmn2 out x vss vbn sg13_lv_nmos w=12u l=0.13u ng=12
 xmp2 out x vdd vbp sg13_lv_pmos w=30u l=0.13u ng=12
-* R_F, 420 ohm of silicided poly and 420 ohm of high-resistance poly
-* The pair rises 22 % at slow_hot and 18 % at slow_cold, against 11 % and 9 % for rppd,
-* so G_m2 R_F stays near 4.8 at both slow corners.
-xrf out xf vss rsil w=0.5u l=29.5u b=0
-xrfh xf x vss rhigh w=2.22u l=0.96u b=0
-xmsh x xf vtune vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* tuned R_F, 166 ohm of silicided poly at out and 810 ohm of p+ poly at x
+* 1.17 times the fixed resistor it replaces. The p+ poly moves little with the resistor
+* corner, and the shunt takes out what the corner adds.
+xrf out xf vss rsil w=0.5u l=11u b=0
+xrfh xf x vss rppd w=0.5u l=1.32u b=0
+
+* triode shunt across the x segment, body on the p-well as in the TIA
+* The post-amplifier carries most of the tuning, because the TIA's Z_T1 is set by its
+* feedback pair. 30 um brings the fast crossings with high R to about 71 dBohm at full drive.
+xmsh x vtune xf vbn sg13_lv_nmos w=30u l=0.13u ng=15
 .ends postamp_ch1
 
 .subckt postamp_ch2 in out vtune vbp vbn vdd vss
@@ -35,12 +40,13 @@ xmn1 x in vss vbn sg13_lv_nmos w=10u l=0.13u ng=10
 xmp1 x in vdd vbp sg13_lv_pmos w=25u l=0.13u ng=10
 xmn2 out x vss vbn sg13_lv_nmos w=13u l=0.13u ng=13
 xmp2 out x vdd vbp sg13_lv_pmos w=32.5u l=0.13u ng=13
-* R_F, 445 ohm and 445 ohm as in the first stage
+
+* tuned R_F, 177 ohm and 861 ohm, shunt as in the first stage
 * Keep the transconductor at 10 um. A narrower one, or a lower R_F, raised the ripple
 * referred to the input at the bit levels from 9 to 17 uA at typical.
-xrf out xf vss rsil w=0.5u l=31.3u b=0
-xrfh xf x vss rhigh w=2.09u l=0.96u b=0
-xmsh x xf vtune vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrf out xf vss rsil w=0.5u l=11.8u b=0
+xrfh xf x vss rppd w=0.5u l=1.42u b=0
+xmsh x vtune xf vbn sg13_lv_nmos w=30u l=0.13u ng=15
 .ends postamp_ch2
 
 * Last stage drives the buffer's low input impedance, so its feedback
@@ -50,8 +56,9 @@ xmn1 x in vss vbn sg13_lv_nmos w=5u l=0.13u ng=5
 xmp1 x in vdd vbp sg13_lv_pmos w=12.5u l=0.13u ng=5
 xmn2 out x vss vbn sg13_lv_nmos w=20u l=0.13u ng=20
 xmp2 out x vdd vbp sg13_lv_pmos w=50u l=0.13u ng=20
-* R_F, 155 ohm and 165 ohm, with G_m2 R_F of 3.1 at both slow corners
-xrf out xf vss rsil w=1u l=21.3u b=0
-xrfh xf x vss rhigh w=5.69u l=0.96u b=0
-xmsh x xf vtune vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* tuned R_F, 80 ohm and 286 ohm, shunt as in the first stage
+xrf out xf vss rsil w=1u l=10.3u b=0
+xrfh xf x vss rppd w=1u l=0.84u b=0
+xmsh x vtune xf vbn sg13_lv_nmos w=30u l=0.13u ng=15
 .ends postamp_ch3

@@ -43,16 +43,22 @@ xcsp sp vdd cap_cmim w=4.2u l=4.2u
 xmn2 x in vss vbn sg13_lv_nmos w=12u l=0.13u ng=6
 xmp2 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=6
 
-* output inverter G_m3 and R_FB
-* R_FB is about 160 ohm of silicided poly in series with 190 ohm of high-resistance poly.
-* The first rises 38 % at slow_hot and the second 33 % at slow_cold, so the forward gain
-* holds at both slow corners. Both fall 20 % at fast_cold, and the second falls 37 % at
-* 100 C with fast devices, which keeps the AVCF margin and the peaking there.
-* G_m3 R_FB is about 5.6 at typical and 5.3 at both slow corners with their well bias.
+* output inverter G_m3
 xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
-xrfb out xf vss rsil w=1u l=22.2u b=0
-xrfbh xf x vss rhigh w=4.96u l=0.96u b=0
-* triode shunt across the x segment, gate on vtune
-xmsh x xf vtune vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* tuned R_FB, 88 ohm of silicided poly at out and 317 ohm of p+ poly at x
+* With the shunt off this is 404 ohm at typical and 355 to 474 ohm over the corners and
+* crossings. The p+ poly moves only about 10 % with the resistor corner, so the slow
+* crossings with low R keep their gain with the shunt off, and the shunt does the rest.
+xrfb out xf vss rsil w=1u l=11.4u b=0
+xrfbh xf x vss rppd w=1u l=0.96u b=0
+
+* triode shunt across the x segment, on as vtune rises
+* 24 um keeps the AVCF margin above 50 deg at fast_cold from vtune = 1.22 V, where the
+* post-amplifier's shunts still leave the supply ripple within its fast_cold figure.
+* Its body is the chain's p-well, because with the body at vss and the source near 0.56 V
+* the threshold is too high for the shunt to conduct at 1.08 V. At the fast corners vbn is
+* at vss anyway.
+xmsh x vtune xf vbn sg13_lv_nmos w=24u l=0.13u ng=12
 .ends tia_pair_half
