@@ -15,7 +15,7 @@ Every shunt is `sg13_lv_nmos` at L = 0.13 µm with its body on `vbn`. The fixed 
 
 The shunt's body is the chain's p-well, not the substrate. With the body at `vss` and the source near 0.56 V, the body effect holds the threshold so high that the shunt does not conduct at 1.08 V (R_FB fell by 1 % at `slow_cold` with `vtune` at `vdd`). On `vbn`, which the well loop forward-biases at the slow corners and holds at `vss` at the fast ones, the shunt trims the slow corners and is unchanged at the fast ones.
 
-The post-amplifier's shunts carry most of the tuning. The TIA's Z_T1 is set by its feedback pair, and R_FB moves mainly its bandwidth and AVCF margin. The TIA's 24 µm sets the lower end of the `fast_cold` window through the AVCF margin (16 µm gave 49.9° at 1.24 V, 24 µm gives 51.2° at 1.22 V). The post-amplifier's 30 µm brings the fast crossings with high R down to 67 to 71 dBΩ at full drive, against 77 and 80 dBΩ with 18 µm.
+The post-amplifier's shunts carry most of the tuning. The TIA's Z_T1 is set by its feedback pair, and R_FB moves mainly its bandwidth and AVCF margin. The TIA's 24 µm sets the lower end of the `fast_cold` window through the AVCF margin (16 µm gave 49.9° at 1.24 V, 24 µm gives 51.2° at 1.22 V). The post-amplifier's 30 µm brings the fast crossings with high R down to 67 to 71 dBΩ at full drive, against 77 and 80 dBΩ with 18 µm. A 12 µm shunt in CH3 raised the `slow_hot` bandwidth by 0.05 GHz but left `fast_wcs_hot` at 74.3 dBΩ with full drive, outside the spread.
 
 ## Windows of vtune
 
@@ -60,3 +60,7 @@ At typical the figure is 4.12 to 4.47 µA over 1.00 to 1.10 V and 7.36 µA at 1.
 | +100 µA | 6.1 / 6.5 | 3.4 / 9.8 | 8.0 / 10.0 | 10.0 / 7.0 | 38.5 / 30.2 |
 
 CH2 still carries the largest share at the small steps and the buffer at the bit levels. Turning the shunts on at typical halves the shares of CH1, CH2 and CH3 at the low bit level.
+
+## Start-up
+
+`startup` on the schematic settles in 3.9 µs at `fast_wcs_cold` and 4.0 µs at `fast_wcs_hot` with `vtune` forced to 1.295 V. With the interim divider of `body_bias` (`vtune` at 0.8 times `vdd`) it settles in 4.7 µs at typical and 9.2 µs at `slow_cold`, but takes 24.0 µs at `fast_wcs_cold`, where that drive leaves the shunts nearly off. The fast crossings need the shunt loop.
