@@ -58,7 +58,7 @@ xrfbh xf x vss rppd w=1u l=0.96u b=0
 * 24 um keeps the AVCF margin above 50 deg at fast_cold from vtune = 1.22 V, where the
 * post-amplifier's shunts still leave the supply ripple within its fast_cold figure.
 * Its body is the chain's p-well, because with the body at vss and the source near 0.56 V
-* the threshold is too high for the shunt to conduct at 1.08 V. At the fast corners vbn is
+* the threshold is too high for the shunt to trim at 1.08 V. At the fast corners vbn is
 * at vss anyway.
 xmsh x vtune xf vbn sg13_lv_nmos w=24u l=0.13u ng=12
 .ends tia_pair_half

@@ -13,7 +13,7 @@ Each feedback resistor of the TIA (R_FB) and of the three Cherry-Hooper stages (
 
 Every shunt is `sg13_lv_nmos` at L = 0.13 µm with its body on `vbn`. The fixed totals are about 1.15 times the untuned resistors at typical. The `rppd` segment moves only about 10 % with the resistor corner, so R_FB reaches 1.26 and 1.29 times its untuned value at the slow crossings with low R, where the gain was short, and 1.04 and 1.09 times at `slow_cold` and `slow_hot`, where the shunt trims the rest. The unshunted `rsil` segment at `out` carries the loop-break point of `tia_loop` and `stage_loop`.
 
-The shunt's body is the chain's p-well, not the substrate. With the body at `vss` and the source near 0.56 V, the body effect holds the threshold so high that the shunt does not conduct at 1.08 V (a 10 µm shunt with its body at `vss` lowered a 2 kΩ segment by 1 % at `slow_cold` with `vtune` at `vdd`, against 34 % with its body on `vbn`). On `vbn`, which the well loop forward-biases at the slow corners and holds at `vss` at the fast ones, the shunt trims the slow corners and is unchanged at the fast ones.
+The shunt's body is the chain's p-well, not the substrate. With the body at `vss` and the source near 0.56 V, the body effect holds the threshold so high that the shunt barely conducts at 1.08 V (a 10 µm shunt with its body at `vss` lowered a 2 kΩ segment by 9 % at `slow_cold` with `vtune` at `vdd`, against 42 % with its body on `vbn`). On `vbn`, which the well loop forward-biases at the slow corners and holds at `vss` at the fast ones, the shunt trims the slow corners and is unchanged at the fast ones.
 
 The post-amplifier's shunts carry most of the tuning. The TIA's Z_T1 is set by its feedback pair, and R_FB moves mainly its bandwidth and AVCF margin. The TIA's 24 µm sets the lower end of the `fast_cold` window through the AVCF margin (16 µm gave 49.9° at 1.24 V, 24 µm gives 51.2° at 1.22 V). The post-amplifier's 30 µm brings the fast crossings with high R down to 67 to 71 dBΩ at full drive, against 77 and 80 dBΩ with 18 µm. A 12 µm shunt in CH3 raised the `slow_hot` bandwidth by 0.05 GHz but left `fast_wcs_hot` at 74.3 dBΩ with full drive, outside the spread.
 
