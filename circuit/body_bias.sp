@@ -1,22 +1,32 @@
-Well bias
+Well and shunt bias
 .subckt body_bias vtune vbp vbn vdd vss
 
 * replica inverter in the chain's wells
-* Half the device-study inverter, at the chain's length and P/N ratio.
-xmrn vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
-xmrp vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+* Four units of half the device-study inverter, each its own instance so that their threshold
+* errors average. A single unit is off by about 15 mV at 1 sigma.
+xmrn1 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp1 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmrn2 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp2 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmrn3 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp3 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmrn4 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp4 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
 
 * copy of the replica current into the sense resistor
-* rppd, the post-amplifier's feedback type, so that a high-R corner asks for less current.
-xmcn sense vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
-* 54 kohm puts typical at about 0.05 V of forward bias
-xrs vdd sense vss rppd w=0.5u l=104u b=0
+* Three PMOS units, since a PMOS unit of this size matches about three times better than the
+* NMOS unit. rppd, the post-amplifier's feedback type, so that a high-R corner asks for less current.
+xmcp1 sense vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmcp2 sense vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmcp3 sense vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+* 18 kohm puts typical at about 0.02 V of forward bias, which keeps typical power low over mismatch
+xrs sense vss vss rppd w=1.5u l=104u b=0
 
-* reference one PMOS source-gate drop below the supply
+* reference one PMOS source-gate drop above vss
 * The drop rises with the threshold, so the slow and cold corners ask for more current.
 * 150 kohm, about 4 uA in a long device so that the drop follows the threshold, not the length
-xmref ref ref vdd vdd sg13_lv_pmos w=1u l=1u
-xrref ref vss vss rhigh w=0.5u l=46u b=0
+xmref vss vss ref ref sg13_lv_pmos w=1u l=1u
+xrref vdd ref vss rhigh w=0.5u l=46u b=0
 
 * tail bias, about 10 uA at typical for loop gain at the slow, hot crossings, long devices for the mirror ratio
 xrb vdd nb vss rhigh w=0.5u l=22u b=0
@@ -24,11 +34,11 @@ xmbd nb nb vss vss sg13_lv_nmos w=2u l=1u
 xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
 
 * error amplifier, a symmetric OTA
-* A sense node above the reference means too little replica current, so d1 takes more of
+* A sense node below the reference means too little replica current, so d1 takes more of
 * the tail current.
 * weak-inversion pair, for the most transconductance from the tail current
-xma d1 sense tail vss sg13_lv_nmos w=4u l=0.5u
-xmb d2 ref tail vss sg13_lv_nmos w=4u l=0.5u
+xma d1 ref tail vss sg13_lv_nmos w=4u l=0.5u
+xmb d2 sense tail vss sg13_lv_nmos w=4u l=0.5u
 * mirrors at L = 4 um, because their copies sit at other drain voltages than their inputs
 * and a shorter length splits the two wells' bias by channel-length modulation
 xmpa d1 d1 vdd vdd sg13_lv_pmos w=4u l=4u
@@ -93,8 +103,109 @@ xcp vbp vdd cap_cmim w=104u l=104u
 * p-well of the replica, its copy and the limit junction, ring and buried layer at vdd
 xiso vbn vdd vss isolbox l=26u w=16u
 
-* interim shunt drive, a fixed divider until the g_m R loop is built
-xrt1 vdd vtune vss rhigh w=0.5u l=10u b=0
-xrt2 vtune vss vss rhigh w=0.5u l=40u b=0
-xct vtune vdd cap_cmim w=20u l=20u
+* replica of the tuned resistor
+* Twelve segments in series, each a TIA feedback resistor at half its width with one shunt
+* finger across the x end, so that R_eff follows vtune as the chain's does. One PMOS unit of
+* the replica current flows in it from ra to rb.
+xmtp ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xrt1 ra rf1 vss rsil w=0.5u l=22.2u b=0
+xrth1 rf1 r1 vss rhigh w=2.48u l=0.96u b=0
+xmts1 r1 vtune rf1 vss sg13_lv_nmos w=2u l=0.13u
+xrt2 r1 rf2 vss rsil w=0.5u l=22.2u b=0
+xrth2 rf2 r2 vss rhigh w=2.48u l=0.96u b=0
+xmts2 r2 vtune rf2 vss sg13_lv_nmos w=2u l=0.13u
+xrt3 r2 rf3 vss rsil w=0.5u l=22.2u b=0
+xrth3 rf3 r3 vss rhigh w=2.48u l=0.96u b=0
+xmts3 r3 vtune rf3 vss sg13_lv_nmos w=2u l=0.13u
+xrt4 r3 rf4 vss rsil w=0.5u l=22.2u b=0
+xrth4 rf4 r4 vss rhigh w=2.48u l=0.96u b=0
+xmts4 r4 vtune rf4 vss sg13_lv_nmos w=2u l=0.13u
+xrt5 r4 rf5 vss rsil w=0.5u l=22.2u b=0
+xrth5 rf5 r5 vss rhigh w=2.48u l=0.96u b=0
+xmts5 r5 vtune rf5 vss sg13_lv_nmos w=2u l=0.13u
+xrt6 r5 rf6 vss rsil w=0.5u l=22.2u b=0
+xrth6 rf6 r6 vss rhigh w=2.48u l=0.96u b=0
+xmts6 r6 vtune rf6 vss sg13_lv_nmos w=2u l=0.13u
+xrt7 r6 rf7 vss rsil w=0.5u l=22.2u b=0
+xrth7 rf7 r7 vss rhigh w=2.48u l=0.96u b=0
+xmts7 r7 vtune rf7 vss sg13_lv_nmos w=2u l=0.13u
+xrt8 r7 rf8 vss rsil w=0.5u l=22.2u b=0
+xrth8 rf8 r8 vss rhigh w=2.48u l=0.96u b=0
+xmts8 r8 vtune rf8 vss sg13_lv_nmos w=2u l=0.13u
+xrt9 r8 rf9 vss rsil w=0.5u l=22.2u b=0
+xrth9 rf9 r9 vss rhigh w=2.48u l=0.96u b=0
+xmts9 r9 vtune rf9 vss sg13_lv_nmos w=2u l=0.13u
+xrt10 r9 rf10 vss rsil w=0.5u l=22.2u b=0
+xrth10 rf10 r10 vss rhigh w=2.48u l=0.96u b=0
+xmts10 r10 vtune rf10 vss sg13_lv_nmos w=2u l=0.13u
+xrt11 r10 rf11 vss rsil w=0.5u l=22.2u b=0
+xrth11 rf11 r11 vss rhigh w=2.48u l=0.96u b=0
+xmts11 r11 vtune rf11 vss sg13_lv_nmos w=2u l=0.13u
+xrt12 r11 rf12 vss rsil w=0.5u l=22.2u b=0
+xrth12 rf12 rb vss rhigh w=2.48u l=0.96u b=0
+xmts12 rb vtune rf12 vss sg13_lv_nmos w=2u l=0.13u
+
+* hold rb at the inverter threshold
+* Two NMOS units carry the replica resistor's and the reference's current, about one unit's
+* current each, so that rb sits at the replica's own threshold as x does in the chain.
+xmtd1 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd2 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+
+* well loop's target current, the reference drop over rppd
+* A small OTA holds va at ref with a PMOS source, so the current is V_SG over rppd at every
+* corner, whether or not the wells are at a limit.
+xmvt vt nb vss vss sg13_lv_nmos w=0.5u l=1u
+xmvx vo va vt vss sg13_lv_nmos w=2u l=1u
+xmvy vg ref vt vss sg13_lv_nmos w=2u l=1u
+xmvxd vo vo vdd vdd sg13_lv_pmos w=2u l=2u
+xmvym vg vo vdd vdd sg13_lv_pmos w=2u l=2u
+xmvs va vg vdd vdd sg13_lv_pmos w=2u l=1u
+xrv va vss vss rppd w=0.5u l=300u b=0
+* compensation of the local loop at vg
+xcv vg vdd cap_cmim w=8u l=8u
+
+* shunt reference above rb
+* A unit copy of the replica current in five unshunted segments holds R_eff at a fixed ratio of
+* the resistors where the wells hold g_m. Half the target current in rhigh adds a part that
+* falls against the replica current where the inverters are strong and rises where the wells
+* stop at their limit.
+xmtc tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xrc1 tc cf1 vss rsil w=0.5u l=22.2u b=0
+xrch1 cf1 c1 vss rhigh w=2.48u l=0.96u b=0
+xrc2 c1 cf2 vss rsil w=0.5u l=22.2u b=0
+xrch2 cf2 c2 vss rhigh w=2.48u l=0.96u b=0
+xrc3 c2 cf3 vss rsil w=0.5u l=22.2u b=0
+xrch3 cf3 c3 vss rhigh w=2.48u l=0.96u b=0
+xrc4 c3 cf4 vss rsil w=0.5u l=22.2u b=0
+xrch4 cf4 c4 vss rhigh w=2.48u l=0.96u b=0
+xrc5 c4 cf5 vss rsil w=0.5u l=22.2u b=0
+xrch5 cf5 rb vss rhigh w=2.48u l=0.96u b=0
+xmtv tr vg vdd vdd sg13_lv_pmos w=1u l=1u
+xrtd tr tc vss rhigh w=0.5u l=5u b=0
+
+* shunt error amplifier, a symmetric OTA into vtune
+* ra above tr means too much resistance, so vtune rises and turns the shunts on. The output
+* copies swing to either rail, because a partly-on shunt needs vtune within about 0.1 V of vdd.
+* 8 um by 1 um inputs keep the offset near 2 mV against about 80 mV across the replica.
+xmt2 t2 nb vss vss sg13_lv_nmos w=2u l=1u
+xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
+xmeb e2 tr t2 vss sg13_lv_nmos w=8u l=1u
+xme1d e1 e1 vdd vdd sg13_lv_pmos w=16u l=2u
+xme2d e2 e2 vdd vdd sg13_lv_pmos w=16u l=2u
+xme1m vtune e1 vdd vdd sg13_lv_pmos w=16u l=2u
+xme2m f2 e2 vdd vdd sg13_lv_pmos w=16u l=2u
+xmefd f2 f2 vss vss sg13_lv_nmos w=1u l=2u
+xmef vtune f2 vss vss sg13_lv_nmos w=1u l=2u
+
+* vtune bypass to vdd, the shunt loop's dominant pole
+* Returned to vdd so that supply ripple moves the shunts' gate-source voltage with it.
+xct vtune vdd cap_cmim w=26u l=26u
+
+* power-up clamp
+* The bypass drags vtune up with the supply ramp, which would start every shunt fully on.
+* por follows the ramp through its MIM and is discharged by a small copy of the tail bias,
+* so the clamp holds vtune at vss for about 2 us after the ramp.
+xcpor por vdd cap_cmim w=20u l=20u
+xmporn por nb vss vss sg13_lv_nmos w=0.5u l=8u
+xmclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u
 .ends body_bias

@@ -1,29 +1,65 @@
 #!/usr/bin/env python3
-"""Phase margin of the body-bias loop"""
+"""Phase margins of the well and shunt loops of the bias block"""
 
 import argparse
 import os
 import re
 import sys
 import tempfile
+from dataclasses import dataclass
 
 import loop_gain
 from loop_gain import LoopError
 
-BREAK = "bias=xbias:sense:xma.1"
-TARGET_FORWARD = 0.25
-TOLERANCE = 0.02
-INJECT_RANGE = (-100e-6, 100e-6)
-STEPS = 16
 MIN_GAIN_DB = 6.0
 SIGN_FLOOR_DB = -150.0
+STEPS = 16
+
+
+@dataclass(frozen=True)
+class BiasLoop:
+    """One loop of the bias block, its break, the break that holds the other loop, and how to move it.
+
+    direction is the sign of the change of the figure named by state for a rising DC current into
+    the driving side of the break, and target is where a loop that sits at a limit is moved to.
+    """
+    name: str
+    net: str
+    terminal: str
+    state: str
+    direction: int
+    target: float
+    span: tuple
+    tolerance: float
+
+    def text(self, other=None):
+        form = f"{self.name}=xbias:{self.net}:{self.terminal}"
+        if other is not None:
+            form = f"{self.name}_alone=xbias:{self.net}:{self.terminal}@{other.net}:{other.terminal}"
+        return form
+
+
+# A sense node above the reference means too much replica current, so the wells fall as the
+# current into it rises. The shunt loop is broken at the replica shunts' gates, and current into
+# vtune there offsets its amplifier, so the replica's resistance falls against its shunt-off value.
+WELL = BiasLoop("well", "sense", "xmb.1", "forward_n", -1, 0.25, (-300e-6, 300e-6), 0.02)
+SHUNT = BiasLoop("shunt", "vtune", "sg13_lv_nmos.1~vss", "tuned", -1, 0.9, (-5e-6, 5e-6), 0.01)
+LOOPS = (WELL, SHUNT)
 
 OPERATING_POINT = """.control
 op
 let forward_n = v(xdut.vbn)
 let forward_p = v(vdd) - v(xdut.vbp)
+let vtune = v(xdut.vtune)
+let supply = v(vdd)
+let drop = v(xdut.xbias.ra) - v(xdut.xbias.rb)
+let replica = abs(@n.xdut.xbias.xmtp.nsg13_lv_pmos[ids])
 echo "forward_n = $&forward_n"
 echo "forward_p = $&forward_p"
+echo "vtune = $&vtune"
+echo "supply = $&supply"
+echo "drop = $&drop"
+echo "replica = $&replica"
 .endc
 .end
 """
@@ -61,29 +97,40 @@ def at_limit(entry, gain, minimum_db=MIN_GAIN_DB, floor_db=SIGN_FLOOR_DB):
     return bool(entry["gain_db"] < minimum_db)
 
 
-def find_injection(forward_of, target=TARGET_FORWARD, span=INJECT_RANGE, steps=STEPS, tolerance=TOLERANCE):
-    """Current into the sense node that settles the forward bias at target, by bisection.
+def find_injection(state_of, target, span, direction=1, steps=STEPS, tolerance=0.02):
+    """Current into the driving side of a break that settles the loop's state at target, by bisection.
 
-    forward_of must rise with the current, as it does for a loop of the right sign.
+    state_of must move with direction times the current, as it does for a loop of the right sign.
     """
+    if direction not in (1, -1):
+        raise ValueError(f"direction must be 1 or -1, not {direction}")
     low, high = span
-    forward_low, forward_high = forward_of(low), forward_of(high)
-    if forward_high < forward_low:
-        raise WrongSign(f"forward bias falls from {forward_low:.3f} to {forward_high:.3f} V as the current into "
-                        f"the sense node rises from {low * 1e6:g} to {high * 1e6:g} uA")
-    if not forward_low < target < forward_high:
-        raise LoopError(f"forward bias runs from {forward_low:.3f} to {forward_high:.3f} V over "
-                        f"{low * 1e6:g} to {high * 1e6:g} uA, which does not bracket {target:g} V")
+    state_low, state_high = state_of(low), state_of(high)
+    if direction * (state_high - state_low) < 0:
+        trend = "falls" if state_high < state_low else "rises"
+        raise WrongSign(f"the loop's state {trend} from {state_low:.3f} to {state_high:.3f} as the current into "
+                        f"the break rises from {low * 1e6:g} to {high * 1e6:g} uA")
+    if not min(state_low, state_high) < target < max(state_low, state_high):
+        raise LoopError(f"the loop's state runs from {state_low:.3f} to {state_high:.3f} over "
+                        f"{low * 1e6:g} to {high * 1e6:g} uA, which does not bracket {target:g}")
     for _ in range(steps):
         middle = (low + high) / 2
-        forward = forward_of(middle)
-        if abs(forward - target) <= tolerance:
-            return middle, forward
-        if forward < target:
+        state = state_of(middle)
+        if abs(state - target) <= tolerance:
+            return middle, state
+        if direction * (state - target) < 0:
             low = middle
         else:
             high = middle
-    raise LoopError(f"no current within {steps} steps gives {target:g} V")
+    raise LoopError(f"no current within {steps} steps gives {target:g}")
+
+
+def resistance(states):
+    """Replica resistance from its drop and its current."""
+    if states["replica"] <= 0:
+        raise LoopError(f"the replica resistor carries {states['replica'] * 1e6:.3f} uA, so its resistance "
+                        f"can't be read")
+    return states["drop"] / states["replica"]
 
 
 def read_figure(text, name):
@@ -94,6 +141,28 @@ def read_figure(text, name):
         return float(found[-1])
     except ValueError:
         raise LoopError(f"the run printed {name} = {found[-1]}, not a number") from None
+
+
+def worst(figures):
+    """Lowest margin of all the measured entries, with the entry that set it."""
+    if not figures:
+        raise LoopError("no loop was measured")
+    name = min(figures, key=lambda key: figures[key]["pm"])
+    return name, figures[name]["pm"]
+
+
+def report(key, entry):
+    if entry["fc"] is None:
+        sign = "wrong sign" if entry["pm"] < 0 else "right sign"
+        print(f"bias_loop: {key}: {sign}, {entry['gain_db']:.1f} dB at 1 Hz and below unity gain throughout, "
+              f"margin set to {entry['pm']:.0f} deg", file=sys.stderr)
+    else:
+        print(f"bias_loop: {key}: {entry['gain_db']:.1f} dB at 1 Hz, crossover {entry['fc']:.4g} Hz, "
+              f"margin {entry['pm']:.1f} deg", file=sys.stderr)
+        print(f"crossover_{key}_khz = {entry['fc'] / 1e3:.4g}")
+    print(f"moved_{key}_ua = {entry['moved'] * 1e6:.3f}")
+    print(f"gain_{key}_db = {entry['gain_db']:.2f}")
+    print(f"pm_{key} = {entry['pm']:.2f}", flush=True)
 
 
 def main(argv=None):
@@ -111,7 +180,6 @@ def main(argv=None):
         header = os.path.abspath(args.header)
         workdir = args.dir or tempfile.mkdtemp(prefix="bias_loop_")
         os.makedirs(workdir, exist_ok=True)
-        loop = loop_gain.parse_loop(BREAK)
         fixture = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
         sweep = (args.points, 1.0, 1e9)
 
@@ -120,58 +188,80 @@ def main(argv=None):
         text = loop_gain.run_deck(block, "block", workdir, header)
         print(f"bias_current_ua = {read_figure(text, 'bias_current_ua'):.2f}")
 
-        def forward_at(inject):
+        def states_at(spec, inject, off=None):
+            loop = loop_gain.parse_loop(spec.text())
             deck = loop_gain.build_deck(loop, netlist_text, fixture, header, sweep, inject)
             deck = deck[:deck.index(".control")] + OPERATING_POINT
-            text = loop_gain.run_deck(deck, "operating_point", workdir, header)
-            forward_n, forward_p = read_figure(text, "forward_n"), read_figure(text, "forward_p")
-            print(f"bias_loop: {inject * 1e6:+.3f} uA into the sense node gives forward biases of "
-                  f"{forward_n:.3f} V (p-well) and {forward_p:.3f} V (n-well)", file=sys.stderr)
-            return forward_n, forward_p
+            text = loop_gain.run_deck(deck, f"operating_point_{spec.name}", workdir, header)
+            states = {name: read_figure(text, name)
+                      for name in ("forward_n", "forward_p", "vtune", "supply", "drop", "replica")}
+            if off is not None:
+                states["tuned"] = resistance(states) / off
+            print(f"bias_loop: {spec.name}: {inject * 1e6:+.3f} uA into {spec.net} gives forward biases of "
+                  f"{states['forward_n']:.3f} V (p-well) and {states['forward_p']:.3f} V (n-well) and vtune "
+                  f"{states['vtune']:.3f} V" + (f", replica at {states['tuned']:.3f} of its shunt-off resistance"
+                                                if off is not None else ""), file=sys.stderr)
+            return states
 
-        def gain_at(inject):
+        def gain_at(text_form, inject):
+            loop = loop_gain.parse_loop(text_form)
             deck = loop_gain.build_deck(loop, netlist_text, fixture, header, sweep, inject)
-            return loop_gain.run_ngspice(deck, loop, workdir, header)
+            frequency, gain = loop_gain.run_ngspice(deck, loop, workdir, header)
+            return frequency, gain, loop_gain.margins(frequency, gain)
 
-        # loop as the corner leaves it
-        forward_n, forward_p = forward_at(0.0)
-        print(f"forward_n = {forward_n:.4f}")
-        print(f"forward_p = {forward_p:.4f}")
-        frequency, gain = gain_at(0.0)
-        entry = loop_gain.margins(frequency, gain)
+        # operating point as the corner leaves it
+        plain = states_at(WELL, 0.0)
+        for name in ("forward_n", "forward_p", "vtune"):
+            print(f"{name} = {plain[name]:.4f}")
 
-        # move the reference where the loop sits at a limit, since it has no loop gain there
-        moved = 0.0
-        if at_limit(entry, gain):
-            print(f"bias_loop: the loop sits at a limit at this corner ({entry['gain_db']:.1f} dB at "
-                  f"{frequency[0]:g} Hz, below {MIN_GAIN_DB:g} dB), so the bench moves its reference",
-                  file=sys.stderr)
-            try:
-                moved, forward = find_injection(lambda inject: forward_at(inject)[0])
-            except WrongSign as error:
-                print(f"bias_loop: {error}, so the loop has the wrong sign; margin set to -180 deg", file=sys.stderr)
-                print(f"gain_db = {entry['gain_db']:.2f}")
-                print("phase_margin = -180.00")
-                return 0
-            frequency, gain = gain_at(moved)
-            entry = loop_gain.margins(frequency, gain)
-            print(f"bias_loop: reference moved by {moved * 1e6:+.3f} uA into the sense node, where the loop "
-                  f"settles at {forward:.3f} V of forward bias; the margin below is measured there", file=sys.stderr)
-            if at_limit(entry, gain) or entry["fc"] is None:
-                raise LoopError(f"the moved loop has {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, so its "
-                                f"margin can't be shown")
+        figures = {}
+        for spec in LOOPS:
+            other = SHUNT if spec is WELL else WELL
 
-        # report
-        if entry["fc"] is None:
-            print(f"bias_loop: {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, wrong sign and below unity gain, "
-                  f"margin set to {entry['pm']:.0f} deg", file=sys.stderr)
-        else:
-            print(f"bias_loop: {entry['gain_db']:.1f} dB at {frequency[0]:g} Hz, crossover {entry['fc']:.4g} Hz, "
-                  f"margin {entry['pm']:.1f} deg", file=sys.stderr)
-            print(f"crossover_khz = {entry['fc'] / 1e3:.4g}")
-        print(f"moved_ua = {moved * 1e6:.3f}")
-        print(f"gain_db = {entry['gain_db']:.2f}")
-        print(f"phase_margin = {entry['pm']:.2f}")
+            # loop with the other one closed, as the corner leaves it
+            frequency, gain, entry = gain_at(spec.text(), 0.0)
+
+            # move the reference where the loop sits at a limit, since it has no loop gain there
+            moved = 0.0
+            if at_limit(entry, gain):
+                print(f"bias_loop: {spec.name}: the loop sits at a limit at this corner ({entry['gain_db']:.1f} dB "
+                      f"at {frequency[0]:g} Hz, below {MIN_GAIN_DB:g} dB), so the bench moves its reference "
+                      f"to bring {spec.state} to {spec.target:g}", file=sys.stderr)
+                off = None
+                if spec is SHUNT:
+                    # read the shunt-off resistance where the lowest current pulls vtune to vss
+                    off = resistance(states_at(spec, spec.span[0]))
+                    print(f"bias_loop: shunt: replica resistance {off:.1f} ohm with the shunts off", file=sys.stderr)
+                try:
+                    moved, state = find_injection(lambda inject: states_at(spec, inject, off)[spec.state],
+                                                  spec.target, spec.span, spec.direction, tolerance=spec.tolerance)
+                except WrongSign as error:
+                    print(f"bias_loop: {spec.name}: {error}, so the loop has the wrong sign; margins set to "
+                          f"-180 deg", file=sys.stderr)
+                    for key in (spec.name, f"{spec.name}_alone"):
+                        figures[key] = {"pm": -180.0, "fc": None, "gain_db": entry["gain_db"], "moved": 0.0}
+                        report(key, figures[key])
+                    continue
+                frequency, gain, entry = gain_at(spec.text(), moved)
+                print(f"bias_loop: {spec.name}: reference moved by {moved * 1e6:+.3f} uA into {spec.net}, where "
+                      f"{spec.state} settles at {state:.3f}; the margins below are measured there", file=sys.stderr)
+                if at_limit(entry, gain) or entry["fc"] is None:
+                    raise LoopError(f"{spec.name}: the moved loop has {entry['gain_db']:.1f} dB at {frequency[0]:g} "
+                                    f"Hz, so its margin can't be shown")
+            entry["moved"] = moved
+            figures[spec.name] = entry
+            report(spec.name, entry)
+
+            # loop alone, the other one held open at AC on the same operating point
+            frequency, gain, alone = gain_at(spec.text(other), moved)
+            alone["moved"] = moved
+            figures[f"{spec.name}_alone"] = alone
+            report(f"{spec.name}_alone", alone)
+
+        # report the worst
+        name, margin = worst(figures)
+        print(f"bias_loop: worst margin is {name}", file=sys.stderr)
+        print(f"phase_margin = {margin:.2f}")
     except LoopError as error:
         print(f"bias_loop: error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Body-bias loop bench"""
+"""Bias loop bench"""
 
 import math
 
@@ -10,12 +10,19 @@ import loop_gain
 from loop_gain import LoopError
 
 NETLIST = """\
-.subckt body_bias vbp vbn vdd vss
-xrs vdd sense vss rppd w=0.5u l=10u b=0
-xma d1 sense tail vss sg13_lv_nmos w=4u l=0.5u
+.subckt body_bias vtune vbp vbn vdd vss
+xrs sense vss vss rppd w=1.5u l=104u b=0
+xma d1 ref tail vss sg13_lv_nmos w=4u l=0.5u
+xmb d2 sense tail vss sg13_lv_nmos w=4u l=0.5u
+xrt1 ra rf1 vss rsil w=0.5u l=22.2u b=0
+xmts1 r1 vtune rf1 vss sg13_lv_nmos w=2u l=0.13u
+xmts2 rb vtune rf2 vss sg13_lv_nmos w=2u l=0.13u
+xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
+xmef vtune f2 vss vss sg13_lv_nmos w=1u l=2u
+xclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u
 .ends body_bias
 .subckt rx_afe pd outp outn vdd vss
-xbias vbp vbn vdd vss body_bias
+xbias vtune vbp vbn vdd vss body_bias
 .ends rx_afe
 """
 
@@ -52,21 +59,64 @@ def test_gain_below_the_sign_floor_is_moved(real):
 
 
 @pytest.mark.parametrize("target", [0.1, 0.25, 0.6])
-def test_injection_reaches_the_target(target):
-    current, forward = bias_loop.find_injection(sigmoid, target=target, tolerance=0.005)
-    assert forward == pytest.approx(target, abs=0.005)
-    assert sigmoid(current) == pytest.approx(forward)
+def test_injection_reaches_a_rising_target(target):
+    current, state = bias_loop.find_injection(sigmoid, target, (-100e-6, 100e-6), tolerance=0.005)
+    assert state == pytest.approx(target, abs=0.005)
+    assert sigmoid(current) == pytest.approx(state)
     assert (current > 0) == (target > 0.35)
+
+
+@pytest.mark.parametrize("target", [0.1, 0.25, 0.6])
+def test_injection_reaches_a_falling_target(target):
+    # a well loop whose forward bias falls as current flows into its sense node
+    falling = lambda current: sigmoid(-current)
+    current, state = bias_loop.find_injection(falling, target, (-100e-6, 100e-6), direction=-1, tolerance=0.005)
+    assert state == pytest.approx(target, abs=0.005)
+    assert (current < 0) == (target > 0.35)
 
 
 def test_target_outside_the_range_fails():
     with pytest.raises(LoopError, match="bracket"):
-        bias_loop.find_injection(sigmoid, target=0.8)
+        bias_loop.find_injection(sigmoid, 0.8, (-100e-6, 100e-6))
 
 
-def test_falling_bias_is_a_wrong_sign():
-    with pytest.raises(bias_loop.WrongSign, match="falls"):
-        bias_loop.find_injection(lambda current: sigmoid(-current))
+@pytest.mark.parametrize("direction", [1, -1])
+def test_state_against_its_direction_is_a_wrong_sign(direction):
+    state = lambda current: sigmoid(-direction * current)
+    with pytest.raises(bias_loop.WrongSign, match="as the current into the break rises"):
+        bias_loop.find_injection(state, 0.35, (-100e-6, 100e-6), direction=direction)
+
+
+def test_direction_must_be_a_sign():
+    with pytest.raises(ValueError):
+        bias_loop.find_injection(sigmoid, 0.35, (-100e-6, 100e-6), direction=2)
+
+
+def test_loops_move_their_own_sides():
+    assert bias_loop.WELL.direction == -1
+    assert bias_loop.SHUNT.direction == -1
+    assert bias_loop.WELL.target == pytest.approx(0.25)
+    assert 0.5 < bias_loop.SHUNT.target < 1.0
+
+
+def test_replica_resistance_is_drop_over_current():
+    assert bias_loop.resistance({"drop": 0.081, "replica": 12.5e-6}) == pytest.approx(6480.0)
+    with pytest.raises(LoopError, match="carries"):
+        bias_loop.resistance({"drop": 0.081, "replica": 0.0})
+    with pytest.raises(LoopError, match="carries"):
+        bias_loop.resistance({"drop": -0.081, "replica": -12.5e-6})
+
+
+@pytest.mark.parametrize("order", [("well", "shunt_alone"), ("shunt_alone", "well")])
+def test_worst_margin_is_the_lowest_in_either_order(order):
+    values = {"well": 94.6, "shunt_alone": 71.2}
+    figures = {name: {"pm": values[name]} for name in order}
+    assert bias_loop.worst(figures) == ("shunt_alone", 71.2)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(LoopError, match="no loop"):
+        bias_loop.worst({})
 
 
 def test_figures_are_read_and_a_missing_or_garbled_one_fails():
@@ -77,11 +127,32 @@ def test_figures_are_read_and_a_missing_or_garbled_one_fails():
         bias_loop.read_figure("forward_n = 0.2V5\n", "forward_n")
 
 
-def test_deck_carries_the_injection_on_the_driving_side():
-    loop = loop_gain.parse_loop(bias_loop.BREAK)
+def test_well_deck_carries_the_injection_on_the_driving_side():
+    loop = loop_gain.parse_loop(bias_loop.WELL.text())
     top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
     deck = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9), -8.125e-6)
     assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc -8.125000e-06 ac 0" in deck
-    assert "xma d1 brk_load tail vss" in deck
-    plain = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9))
-    assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc 0.000000e+00 ac 0" in plain
+    assert "xmb d2 brk_load tail vss" in deck
+    assert "xma d1 ref tail vss" in deck
+
+
+def test_shunt_break_moves_only_the_replica_gates():
+    loop = loop_gain.parse_loop(bias_loop.SHUNT.text())
+    top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
+    deck = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9))
+    assert "xmts1 r1 brk_load rf1 vss" in deck
+    assert "xmts2 rb brk_load rf2 vss" in deck
+    assert "xmef vtune f2 vss vss" in deck
+    assert "xclamp vtune por vss vss" in deck
+
+
+def test_loop_alone_holds_the_other_one_open():
+    well = loop_gain.parse_loop(bias_loop.WELL.text(bias_loop.SHUNT))
+    shunt = loop_gain.parse_loop(bias_loop.SHUNT.text(bias_loop.WELL))
+    assert (well.name, well.net, well.hold_net) == ("well_alone", "sense", "vtune")
+    assert (shunt.name, shunt.net, shunt.hold_net) == ("shunt_alone", "vtune", "sense")
+    top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
+    deck = loop_gain.build_deck(well, NETLIST, top, None, (10, 1, 1e9))
+    assert "xmb d2 brk_load tail vss" in deck
+    assert "xmts1 r1 brk_hold rf1 vss" in deck
+    assert "lbrk_hold vtune brk_hold 1" in deck
