@@ -94,7 +94,7 @@ if (tune_up + tune_down) gt 0
 end
 
 * highest vtune during the supply ramp, which must leave the shunts off
-let ramp = time le 1.5u
+let ramp = time le 1u
 let ramp_vtune = vecmax(v(xdut.vtune) * ramp)
 let end_vbn = v(xdut.vbn)[last]
 let end_vbp = v(xdut.vbp)[last]

@@ -183,28 +183,38 @@ xrch5 cf5 rb vss rhigh w=2.48u l=0.96u b=0
 xmtv tr vg vdd vdd sg13_lv_pmos w=1u l=1u
 xrtd tr tc vss rhigh w=0.5u l=5u b=0
 
-* shunt error amplifier, a symmetric OTA into vtune
-* ra above tr means too much resistance, so vtune rises and turns the shunts on. The output
-* copies swing to either rail, because a partly-on shunt needs vtune within about 0.1 V of vdd.
-* 8 um by 1 um inputs keep the offset near 2 mV against about 80 mV across the replica.
-xmt2 t2 nb vss vss sg13_lv_nmos w=2u l=1u
+* shunt error amplifier, a symmetric OTA into u
+* ra above tr means too much resistance, so u falls, the level stage pulls less current from
+* vtune, and the shunts turn on. The mirrored output swings u to either rail, so that the level
+* stage can be cut off. 8 um by 1 um inputs keep the offset near 2 mV against about 80 mV across
+* the replica.
+xmt2 t2 nb vss vss sg13_lv_nmos w=1u l=8u
 xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
 xmeb e2 tr t2 vss sg13_lv_nmos w=8u l=1u
-xme1d e1 e1 vdd vdd sg13_lv_pmos w=16u l=2u
-xme2d e2 e2 vdd vdd sg13_lv_pmos w=16u l=2u
-xme1m vtune e1 vdd vdd sg13_lv_pmos w=16u l=2u
-xme2m f2 e2 vdd vdd sg13_lv_pmos w=16u l=2u
-xmefd f2 f2 vss vss sg13_lv_nmos w=1u l=2u
-xmef vtune f2 vss vss sg13_lv_nmos w=1u l=2u
+xme1d e1 e1 vdd vdd sg13_lv_pmos w=4u l=2u
+xme2d e2 e2 vdd vdd sg13_lv_pmos w=4u l=2u
+xme2m u e2 vdd vdd sg13_lv_pmos w=4u l=2u
+xme1m f1 e1 vdd vdd sg13_lv_pmos w=4u l=2u
+xmefd f1 f1 vss vss sg13_lv_nmos w=2u l=2u
+xmef u f1 vss vss sg13_lv_nmos w=2u l=2u
+* dominant pole of the shunt loop, returned to vss so that u holds the level stage's current
+* against supply ripple
+xcu u vss cap_cmim w=73u l=73u
 
-* vtune bypass to vdd, the shunt loop's dominant pole
-* Returned to vdd so that supply ripple moves the shunts' gate-source voltage with it.
+* level stage from u to vtune
+* A partly-on shunt needs vtune within about 0.1 V of vdd, where a transistor load has no
+* gain left. vtune therefore hangs from vdd on 240 kohm, and an NMOS sink sets how far below
+* vdd it sits. With u and the sink current steady, vtune follows vdd above the loop's bandwidth.
+xmlev vtune u vss vss sg13_lv_nmos w=1u l=1u
+xrlev vdd vtune vss rhigh w=0.5u l=37u b=0
+
+* vtune bypass to vdd, the level stage's pole near 0.7 MHz
 xct vtune vdd cap_cmim w=26u l=26u
 
 * power-up clamp
-* The bypass drags vtune up with the supply ramp, which would start every shunt fully on.
-* por follows the ramp through its MIM and is discharged by a small copy of the tail bias,
-* so the clamp holds vtune at vss for about 2 us after the ramp.
+* The bypass and the level stage's resistor pull vtune up with the supply ramp, which would
+* start every shunt fully on. por follows the ramp through its MIM and is discharged by a small
+* copy of the tail bias, so the clamp holds vtune at vss until about 1 us after the ramp.
 xcpor por vdd cap_cmim w=20u l=20u
 xmporn por nb vss vss sg13_lv_nmos w=0.5u l=8u
 xmclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u

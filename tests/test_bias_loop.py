@@ -156,3 +156,26 @@ def test_loop_alone_holds_the_other_one_open():
     assert "xmb d2 brk_load tail vss" in deck
     assert "xmts1 r1 brk_hold rf1 vss" in deck
     assert "lbrk_hold vtune brk_hold 1" in deck
+
+
+def test_an_off_shunt_is_moved_whatever_its_sign():
+    entry = {"pm": -180.0, "fc": None, "gain_db": -144.9}
+    gain = np.array([-5.7e-8 + 0j, -1e-8 + 0j])
+    assert not bias_loop.at_limit(entry, gain, floor_db=bias_loop.WELL.sign_floor_db)
+    assert bias_loop.at_limit(entry, gain, floor_db=bias_loop.SHUNT.sign_floor_db)
+
+
+@pytest.mark.parametrize("top, target", [(0.5, 0.9), (0.88, 0.94), (0.97, 0.985)])
+def test_shunt_target_is_half_way_to_the_top_and_never_deeper_than_the_floor(top, target):
+    assert bias_loop.shunt_target(top, 0.9) == pytest.approx(target)
+
+
+def test_shunts_that_cannot_move_the_replica_give_no_target():
+    assert bias_loop.shunt_target(0.995, 0.9) is None
+    assert bias_loop.shunt_target(1.01, 0.9) is None
+
+
+@pytest.mark.parametrize("top", [0.0, -0.5, 1.3, float("nan")])
+def test_impossible_replica_ratio_fails(top):
+    with pytest.raises(LoopError, match="shunt-off resistance"):
+        bias_loop.shunt_target(top, 0.9)
