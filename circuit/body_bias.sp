@@ -104,46 +104,19 @@ xcp vbp vdd cap_cmim w=104u l=104u
 xiso vbn vdd vss isolbox l=26u w=16u
 
 * replica of the tuned resistor
-* Twelve segments in series, each a TIA feedback resistor at half its width with one shunt
-* finger across the x end, so that R_eff follows vtune as the chain's does. One PMOS unit of
-* the replica current flows in it from ra to rb.
+* Three segments in series, each a first-stage feedback resistor at four times its length with a
+* quarter of its shunt across the x end, body on vbn as in the chain, so that R_eff follows vtune
+* as the chain's does. One PMOS unit of the replica current flows in it from ra to rb.
 xmtp ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
-xrt1 ra rf1 vss rsil w=0.5u l=22.2u b=0
-xrth1 rf1 r1 vss rhigh w=2.48u l=0.96u b=0
-xmts1 r1 vtune rf1 vss sg13_lv_nmos w=2u l=0.13u
-xrt2 r1 rf2 vss rsil w=0.5u l=22.2u b=0
-xrth2 rf2 r2 vss rhigh w=2.48u l=0.96u b=0
-xmts2 r2 vtune rf2 vss sg13_lv_nmos w=2u l=0.13u
-xrt3 r2 rf3 vss rsil w=0.5u l=22.2u b=0
-xrth3 rf3 r3 vss rhigh w=2.48u l=0.96u b=0
-xmts3 r3 vtune rf3 vss sg13_lv_nmos w=2u l=0.13u
-xrt4 r3 rf4 vss rsil w=0.5u l=22.2u b=0
-xrth4 rf4 r4 vss rhigh w=2.48u l=0.96u b=0
-xmts4 r4 vtune rf4 vss sg13_lv_nmos w=2u l=0.13u
-xrt5 r4 rf5 vss rsil w=0.5u l=22.2u b=0
-xrth5 rf5 r5 vss rhigh w=2.48u l=0.96u b=0
-xmts5 r5 vtune rf5 vss sg13_lv_nmos w=2u l=0.13u
-xrt6 r5 rf6 vss rsil w=0.5u l=22.2u b=0
-xrth6 rf6 r6 vss rhigh w=2.48u l=0.96u b=0
-xmts6 r6 vtune rf6 vss sg13_lv_nmos w=2u l=0.13u
-xrt7 r6 rf7 vss rsil w=0.5u l=22.2u b=0
-xrth7 rf7 r7 vss rhigh w=2.48u l=0.96u b=0
-xmts7 r7 vtune rf7 vss sg13_lv_nmos w=2u l=0.13u
-xrt8 r7 rf8 vss rsil w=0.5u l=22.2u b=0
-xrth8 rf8 r8 vss rhigh w=2.48u l=0.96u b=0
-xmts8 r8 vtune rf8 vss sg13_lv_nmos w=2u l=0.13u
-xrt9 r8 rf9 vss rsil w=0.5u l=22.2u b=0
-xrth9 rf9 r9 vss rhigh w=2.48u l=0.96u b=0
-xmts9 r9 vtune rf9 vss sg13_lv_nmos w=2u l=0.13u
-xrt10 r9 rf10 vss rsil w=0.5u l=22.2u b=0
-xrth10 rf10 r10 vss rhigh w=2.48u l=0.96u b=0
-xmts10 r10 vtune rf10 vss sg13_lv_nmos w=2u l=0.13u
-xrt11 r10 rf11 vss rsil w=0.5u l=22.2u b=0
-xrth11 rf11 r11 vss rhigh w=2.48u l=0.96u b=0
-xmts11 r11 vtune rf11 vss sg13_lv_nmos w=2u l=0.13u
-xrt12 r11 rf12 vss rsil w=0.5u l=22.2u b=0
-xrth12 rf12 rb vss rhigh w=2.48u l=0.96u b=0
-xmts12 rb vtune rf12 vss sg13_lv_nmos w=2u l=0.13u
+xrt1 ra rf1 vss rsil w=0.5u l=44u b=0
+xrth1 rf1 r1 vss rppd w=0.5u l=5.28u b=0
+xmts1 r1 vtune rf1 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
+xrt2 r1 rf2 vss rsil w=0.5u l=44u b=0
+xrth2 rf2 r2 vss rppd w=0.5u l=5.28u b=0
+xmts2 r2 vtune rf2 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
+xrt3 r2 rf3 vss rsil w=0.5u l=44u b=0
+xrth3 rf3 rb vss rppd w=0.5u l=5.28u b=0
+xmts3 rb vtune rf3 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
 
 * hold rb at the inverter threshold
 * Two NMOS units carry the replica resistor's and the reference's current, about one unit's
@@ -165,23 +138,15 @@ xrv va vss vss rppd w=0.5u l=300u b=0
 xcv vg vdd cap_cmim w=8u l=8u
 
 * shunt reference above rb
-* A unit copy of the replica current in five unshunted segments holds R_eff at a fixed ratio of
-* the resistors where the wells hold g_m. Half the target current in rhigh adds a part that
+* A unit copy of the replica current in one unshunted segment holds R_eff at a fixed ratio of
+* the resistors where the wells hold g_m. Half the target current in rppd adds a part that
 * falls against the replica current where the inverters are strong and rises where the wells
 * stop at their limit.
 xmtc tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
-xrc1 tc cf1 vss rsil w=0.5u l=22.2u b=0
-xrch1 cf1 c1 vss rhigh w=2.48u l=0.96u b=0
-xrc2 c1 cf2 vss rsil w=0.5u l=22.2u b=0
-xrch2 cf2 c2 vss rhigh w=2.48u l=0.96u b=0
-xrc3 c2 cf3 vss rsil w=0.5u l=22.2u b=0
-xrch3 cf3 c3 vss rhigh w=2.48u l=0.96u b=0
-xrc4 c3 cf4 vss rsil w=0.5u l=22.2u b=0
-xrch4 cf4 c4 vss rhigh w=2.48u l=0.96u b=0
-xrc5 c4 cf5 vss rsil w=0.5u l=22.2u b=0
-xrch5 cf5 rb vss rhigh w=2.48u l=0.96u b=0
+xrc1 tc cf1 vss rsil w=0.5u l=44u b=0
+xrch1 cf1 rb vss rppd w=0.5u l=5.28u b=0
 xmtv tr vg vdd vdd sg13_lv_pmos w=1u l=1u
-xrtd tr tc vss rhigh w=0.5u l=5u b=0
+xrtd tr tc vss rppd w=0.5u l=55u b=0
 
 * shunt error amplifier, a symmetric OTA into u
 * ra above tr means too much resistance, so u falls, the level stage pulls less current from

@@ -14,7 +14,6 @@ from loop_gain import LoopError
 MIN_GAIN_DB = 6.0
 SIGN_FLOOR_DB = -150.0
 STEPS = 16
-TOP_MARGIN = 0.02
 MIN_RANGE = 0.02
 
 
@@ -43,12 +42,12 @@ class BiasLoop:
 
 
 # A sense node above the reference means too much replica current, so the wells fall as the
-# current into it rises. The shunt loop is broken at the replica shunts' gates, and current into
-# vtune there offsets its amplifier, so the replica's resistance falls against its shunt-off value.
-# A shunt held off leaves its loop only the leakage of the shunts, far below unity, whose sign
-# tells nothing, so that loop is always moved there and the sweep judges its sign.
+# current into it rises. The shunt loop is broken at the level stage's gate, where current into u
+# offsets the shunt amplifier and pulls vtune down, so the replica's resistance rises against its
+# shunt-off value. A shunt held off leaves its loop only the leakage of the shunts, far below
+# unity, whose sign tells nothing, so that loop is always moved there and the sweep judges its sign.
 WELL = BiasLoop("well", "sense", "xmb.1", "forward_n", -1, 0.25, (-300e-6, 300e-6), 0.02)
-SHUNT = BiasLoop("shunt", "vtune", "sg13_lv_nmos.1~vss", "tuned", -1, 0.9, (-5e-6, 5e-6), 0.01, sign_floor_db=-40.0)
+SHUNT = BiasLoop("shunt", "u", "xmlev.1", "tuned", 1, 0.9, (-0.5e-6, 0.5e-6), 0.01, sign_floor_db=-40.0)
 LOOPS = (WELL, SHUNT)
 
 OPERATING_POINT = """.control
@@ -133,7 +132,7 @@ def find_injection(state_of, target, span, direction=1, steps=STEPS, tolerance=0
 def shunt_target(top, floor):
     """Replica ratio to move the shunt loop to, or None where the shunts can't move the replica.
 
-    top is the replica's resistance against its shunt-off value with vtune at the top of its range.
+    top is the replica's resistance against its shunt-off value with vtune at vdd.
     The loop is moved half way to it, and never deeper than floor.
     """
     if not 0 < top <= 1 + MIN_RANGE:
@@ -245,29 +244,23 @@ def main(argv=None):
                 print(f"bias_loop: {spec.name}: the loop sits at a limit at this corner ({entry['gain_db']:.1f} dB "
                       f"at {frequency[0]:g} Hz, below {MIN_GAIN_DB:g} dB), so the bench moves its reference "
                       f"to bring {spec.state} into its range", file=sys.stderr)
-                off, span, target = None, spec.span, spec.target
+                off, target = None, spec.target
                 if spec is SHUNT:
-                    # read the shunt-off resistance where the lowest current pulls vtune to vss
-                    off = resistance(states_at(spec, spec.span[0]))
+                    # read the shunt-off resistance at the highest current into u, which pulls vtune to vss
+                    off = resistance(states_at(spec, spec.span[1]))
                     print(f"bias_loop: shunt: replica resistance {off:.1f} ohm with the shunts off", file=sys.stderr)
 
-                    # find the top of vtune's range, which current into vtune must not push past the supply
-                    top = plain["supply"] - TOP_MARGIN
-                    top_inject = 0.0
-                    if states_at(spec, 0.0, off)["vtune"] < top:
-                        top_inject, _ = find_injection(lambda inject: states_at(spec, inject, off)["vtune"], top,
-                                                       (0.0, spec.span[1]), tolerance=0.01)
-                    target = shunt_target(states_at(spec, top_inject, off)["tuned"], spec.target)
+                    # read the replica at the lowest current, which cuts the level stage off and leaves vtune at vdd
+                    target = shunt_target(states_at(spec, spec.span[0], off)["tuned"], spec.target)
                     if target is None:
                         print(f"bias_loop: shunt: the shunts move the replica by less than {MIN_RANGE:.0%} with vtune "
-                              f"up to {top:.3f} V, so only the well loop acts at this corner and the shunt loop "
-                              f"has no margin to measure", file=sys.stderr)
+                              f"at vdd, so only the well loop acts at this corner and the shunt loop has no margin "
+                              f"to measure", file=sys.stderr)
                         print("shunt_range = 0")
                         continue
-                    span = (spec.span[0], top_inject)
                 try:
                     moved, state = find_injection(lambda inject: states_at(spec, inject, off)[spec.state],
-                                                  target, span, spec.direction, tolerance=spec.tolerance)
+                                                  target, spec.span, spec.direction, tolerance=spec.tolerance)
                 except WrongSign as error:
                     print(f"bias_loop: {spec.name}: {error}, so the loop has the wrong sign; margins set to "
                           f"-180 deg", file=sys.stderr)

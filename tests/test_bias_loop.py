@@ -18,7 +18,8 @@ xrt1 ra rf1 vss rsil w=0.5u l=22.2u b=0
 xmts1 r1 vtune rf1 vss sg13_lv_nmos w=2u l=0.13u
 xmts2 rb vtune rf2 vss sg13_lv_nmos w=2u l=0.13u
 xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
-xmef vtune f2 vss vss sg13_lv_nmos w=1u l=2u
+xmef u f1 vss vss sg13_lv_nmos w=2u l=2u
+xmlev vtune u vss vss sg13_lv_nmos w=1u l=1u
 xclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u
 .ends body_bias
 .subckt rx_afe pd outp outn vdd vss
@@ -94,7 +95,7 @@ def test_direction_must_be_a_sign():
 
 def test_loops_move_their_own_sides():
     assert bias_loop.WELL.direction == -1
-    assert bias_loop.SHUNT.direction == -1
+    assert bias_loop.SHUNT.direction == 1
     assert bias_loop.WELL.target == pytest.approx(0.25)
     assert 0.5 < bias_loop.SHUNT.target < 1.0
 
@@ -136,26 +137,26 @@ def test_well_deck_carries_the_injection_on_the_driving_side():
     assert "xma d1 ref tail vss" in deck
 
 
-def test_shunt_break_moves_only_the_replica_gates():
+def test_shunt_break_moves_only_the_level_stage_gate():
     loop = loop_gain.parse_loop(bias_loop.SHUNT.text())
     top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
-    deck = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9))
-    assert "xmts1 r1 brk_load rf1 vss" in deck
-    assert "xmts2 rb brk_load rf2 vss" in deck
-    assert "xmef vtune f2 vss vss" in deck
-    assert "xclamp vtune por vss vss" in deck
+    deck = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9), 2.5e-7)
+    assert "xmlev vtune brk_load vss vss" in deck
+    assert "xmef u f1 vss vss" in deck
+    assert "xmts1 r1 vtune rf1 vss" in deck
+    assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc 2.500000e-07 ac 0" in deck
 
 
 def test_loop_alone_holds_the_other_one_open():
     well = loop_gain.parse_loop(bias_loop.WELL.text(bias_loop.SHUNT))
     shunt = loop_gain.parse_loop(bias_loop.SHUNT.text(bias_loop.WELL))
-    assert (well.name, well.net, well.hold_net) == ("well_alone", "sense", "vtune")
-    assert (shunt.name, shunt.net, shunt.hold_net) == ("shunt_alone", "vtune", "sense")
+    assert (well.name, well.net, well.hold_net) == ("well_alone", "sense", "u")
+    assert (shunt.name, shunt.net, shunt.hold_net) == ("shunt_alone", "u", "sense")
     top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
     deck = loop_gain.build_deck(well, NETLIST, top, None, (10, 1, 1e9))
     assert "xmb d2 brk_load tail vss" in deck
-    assert "xmts1 r1 brk_hold rf1 vss" in deck
-    assert "lbrk_hold vtune brk_hold 1" in deck
+    assert "xmlev vtune brk_hold vss vss" in deck
+    assert "lbrk_hold u brk_hold 1" in deck
 
 
 def test_an_off_shunt_is_moved_whatever_its_sign():
