@@ -81,12 +81,13 @@ if wrong_limit
 end
 
 * check that vtune ends where the shunt amplifier drives it
-* Off balance by more than 30 mV, the amplifier pushes vtune to within 0.2 V of vdd for too
-* much replica resistance and below 0.5 V for too little.
+* Off balance by more than 30 mV, the amplifier cuts the level stage off for too much replica
+* resistance, which leaves vtune within 50 mV of vdd, or opens it to its limit for too little,
+* which leaves vtune 0.3 V or more below vdd.
 let tune_demand = v(xdut.xbias.ra)[last] - v(xdut.xbias.tr)[last]
 let end_vtune = v(xdut.vtune)[last]
-let tune_up = (tune_demand gt 0.03) * (end_vtune lt (v(vdd)[last] - 0.2))
-let tune_down = (tune_demand lt -0.03) * (end_vtune gt 0.5)
+let tune_up = (tune_demand gt 0.03) * (end_vtune lt (v(vdd)[last] - 0.05))
+let tune_down = (tune_demand lt -0.03) * (end_vtune gt (v(vdd)[last] - 0.3))
 echo "tune_demand = $&tune_demand"
 if (tune_up + tune_down) gt 0
   let bias_settle = time[last] * 1e6

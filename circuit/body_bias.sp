@@ -153,7 +153,7 @@ xrtd tr tc vss rppd w=0.5u l=55u b=0
 * vtune, and the shunts turn on. The mirrored output swings u to either rail, so that the level
 * stage can be cut off. 8 um by 1 um inputs keep the offset near 2 mV against about 80 mV across
 * the replica.
-xmt2 t2 nb vss vss sg13_lv_nmos w=1u l=8u
+xmt2 t2 nb vss vss sg13_lv_nmos w=1u l=3u
 xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
 xmeb e2 tr t2 vss sg13_lv_nmos w=8u l=1u
 xme1d e1 e1 vdd vdd sg13_lv_pmos w=4u l=2u
@@ -168,12 +168,18 @@ xcu u vss cap_cmim w=73u l=73u
 
 * level stage from u to vtune
 * A partly-on shunt needs vtune within about 0.1 V of vdd, where a transistor load has no
-* gain left. vtune therefore hangs from vdd on 240 kohm, and an NMOS sink sets how far below
-* vdd it sits. With u and the sink current steady, vtune follows vdd above the loop's bandwidth.
-xmlev vtune u vss vss sg13_lv_nmos w=1u l=1u
+* gain left. vtune therefore hangs from vdd on 120 kohm, and a degenerated NMOS sink sets how far
+* below vdd it sits. With u and the sink current steady, vtune follows vdd above the loop's
+* bandwidth. 120 kohm of degeneration holds the stage's gain near 1, which lets the amplifier
+* run 3 uA and still put the dominant pole at u.
+xmlev vtune u sd vss sg13_lv_nmos w=2u l=1u
 xrlev vdd vtune vss rhigh w=0.5u l=37u b=0
+xrsd sd sl vss rhigh w=0.5u l=37u b=0
+* sink limit, about 4 uA at typical, so that with the shunts off vtune rests about 0.5 V below
+* vdd, where no shunt conducts, instead of creeping towards vss on the loop's small error
+xmlim sl nb vss vss sg13_lv_nmos w=0.85u l=1u
 
-* vtune bypass to vdd, the level stage's pole near 0.7 MHz
+* vtune bypass to vdd, the level stage's pole near 1.2 MHz
 xct vtune vdd cap_cmim w=26u l=26u
 
 * power-up clamp
@@ -183,4 +189,8 @@ xct vtune vdd cap_cmim w=26u l=26u
 xcpor por vdd cap_cmim w=20u l=20u
 xmporn por nb vss vss sg13_lv_nmos w=0.5u l=8u
 xmclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u
+* tie u to the tail bias while por is high
+* nb lets the level stage pass its full limit, so vtune leaves the clamp at its off level and
+* the shunts come on from the off side. A precharge to vdd left u slewing for over 20 us.
+xmpre u por nb vss sg13_lv_nmos w=1u l=0.13u
 .ends body_bias
