@@ -20,4 +20,4 @@ The replica is now four unit inverters and the copy three PMOS units, each in it
 
 The last row sets the `mm_ok` parameter of the kit's devices to 0 in a scratch copy of `body_bias`. It shows that the chain's own mismatch spreads the static power by 0.34 mW, whatever the replica does. The replica's share fell from about 1.25 to about 0.44 mW. The `.op` power leaves out the switching share of the PRBS7 transient, which adds about 1.8 mW at typical (11.86 mW in the `eye` bench against 10.07 mW in the `.op` of the chain as it stood). Mean plus 3 sigma is therefore about 13.3 mW in the eye's terms, so 12 mW at 3 sigma is not met. A further halving of the replica's share costs about 90 µA of block current and still leaves the chain's own 1 mW at 3 sigma, so the remaining margin has to come from the chain's mean power.
 
-The samples were run by a scratch script that runs the receiver's `.op` with the kit's mismatch libraries and seeds 1 to 30. The `eye` bench was not run over mismatch.
+The samples were run by a scratch script that runs the receiver's `.op` with the kit's mismatch libraries and seeds 1 to 30. The `eye` bench was not run over mismatch. Without mismatch, `signoff sim signoff/receiver.toml eye --corner typical --schematic --samples 0` gave 12.37 mW with this block and 12.70 mW with the landed block on the same chain (the chain with the first shunts, schematic), so the chain itself now sits above 12 mW at typical.
