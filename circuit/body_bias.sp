@@ -1,22 +1,32 @@
-Well bias
+Well and shunt bias
 .subckt body_bias vtune vbp vbn vdd vss
 
 * replica inverter in the chain's wells
-* Half the device-study inverter, at the chain's length and P/N ratio.
-xmrn vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
-xmrp vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+* Four units of half the device-study inverter, each its own instance so that their threshold
+* errors average. A single unit is off by about 15 mV at 1 sigma.
+xmrn1 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp1 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmrn2 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp2 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmrn3 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp3 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmrn4 vm vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmrp4 vm vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
 
 * copy of the replica current into the sense resistor
-* rppd, the post-amplifier's feedback type, so that a high-R corner asks for less current.
-xmcn sense vm vss vbn sg13_lv_nmos w=0.5u l=0.13u
-* 54 kohm puts typical at about 0.05 V of forward bias
-xrs vdd sense vss rppd w=0.5u l=104u b=0
+* Three PMOS units, since a PMOS unit of this size matches about three times better than the
+* NMOS unit. rppd, the post-amplifier's feedback type, so that a high-R corner asks for less current.
+xmcp1 sense vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmcp2 sense vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmcp3 sense vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+* 18 kohm puts typical at about 0.02 V of forward bias, which keeps typical power low over mismatch
+xrs sense vss vss rppd w=1.5u l=104u b=0
 
-* reference one PMOS source-gate drop below the supply
+* reference one PMOS source-gate drop above vss
 * The drop rises with the threshold, so the slow and cold corners ask for more current.
 * 150 kohm, about 4 uA in a long device so that the drop follows the threshold, not the length
-xmref ref ref vdd vdd sg13_lv_pmos w=1u l=1u
-xrref ref vss vss rhigh w=0.5u l=46u b=0
+xmref vss vss ref ref sg13_lv_pmos w=1u l=1u
+xrref vdd ref vss rhigh w=0.5u l=46u b=0
 
 * tail bias, about 10 uA at typical for loop gain at the slow, hot crossings, long devices for the mirror ratio
 xrb vdd nb vss rhigh w=0.5u l=22u b=0
@@ -24,11 +34,11 @@ xmbd nb nb vss vss sg13_lv_nmos w=2u l=1u
 xmtail tail nb vss vss sg13_lv_nmos w=2u l=1u
 
 * error amplifier, a symmetric OTA
-* A sense node above the reference means too little replica current, so d1 takes more of
+* A sense node below the reference means too little replica current, so d1 takes more of
 * the tail current.
 * weak-inversion pair, for the most transconductance from the tail current
-xma d1 sense tail vss sg13_lv_nmos w=4u l=0.5u
-xmb d2 ref tail vss sg13_lv_nmos w=4u l=0.5u
+xma d1 ref tail vss sg13_lv_nmos w=4u l=0.5u
+xmb d2 sense tail vss sg13_lv_nmos w=4u l=0.5u
 * mirrors at L = 4 um, because their copies sit at other drain voltages than their inputs
 * and a shorter length splits the two wells' bias by channel-length modulation
 xmpa d1 d1 vdd vdd sg13_lv_pmos w=4u l=4u
@@ -93,8 +103,94 @@ xcp vbp vdd cap_cmim w=104u l=104u
 * p-well of the replica, its copy and the limit junction, ring and buried layer at vdd
 xiso vbn vdd vss isolbox l=26u w=16u
 
-* interim shunt drive, a fixed divider until the g_m R loop is built
-xrt1 vdd vtune vss rhigh w=0.5u l=10u b=0
-xrt2 vtune vss vss rhigh w=0.5u l=40u b=0
-xct vtune vdd cap_cmim w=20u l=20u
+* replica of the tuned resistor
+* Three segments in series, each a first-stage feedback resistor at four times its length with a
+* quarter of its shunt across the x end, body on vbn as in the chain, so that R_eff follows vtune
+* as the chain's does. One PMOS unit of the replica current flows in it from ra to rb.
+xmtp ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xrt1 ra rf1 vss rsil w=0.5u l=44u b=0
+xrth1 rf1 r1 vss rppd w=0.5u l=5.28u b=0
+xmts1 r1 vtune rf1 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
+xrt2 r1 rf2 vss rsil w=0.5u l=44u b=0
+xrth2 rf2 r2 vss rppd w=0.5u l=5.28u b=0
+xmts2 r2 vtune rf2 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
+xrt3 r2 rf3 vss rsil w=0.5u l=44u b=0
+xrth3 rf3 rb vss rppd w=0.5u l=5.28u b=0
+xmts3 rb vtune rf3 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
+
+* hold rb at the inverter threshold
+* Two NMOS units carry the replica resistor's and the reference's current, about one unit's
+* current each, so that rb sits at the replica's own threshold as x does in the chain.
+xmtd1 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd2 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+
+* well loop's target current, the reference drop over rppd
+* A small OTA holds va at ref with a PMOS source, so the current is V_SG over rppd at every
+* corner, whether or not the wells are at a limit.
+xmvt vt nb vss vss sg13_lv_nmos w=0.5u l=1u
+xmvx vo va vt vss sg13_lv_nmos w=2u l=1u
+xmvy vg ref vt vss sg13_lv_nmos w=2u l=1u
+xmvxd vo vo vdd vdd sg13_lv_pmos w=2u l=2u
+xmvym vg vo vdd vdd sg13_lv_pmos w=2u l=2u
+xmvs va vg vdd vdd sg13_lv_pmos w=2u l=1u
+xrv va vss vss rppd w=0.5u l=300u b=0
+* compensation of the local loop at vg
+xcv vg vdd cap_cmim w=8u l=8u
+
+* shunt reference above rb
+* A unit copy of the replica current in one unshunted segment holds R_eff at a fixed ratio of
+* the resistors where the wells hold g_m. Half the target current in rppd adds a part that
+* falls against the replica current where the inverters are strong and rises where the wells
+* stop at their limit.
+xmtc tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xrc1 tc cf1 vss rsil w=0.5u l=44u b=0
+xrch1 cf1 rb vss rppd w=0.5u l=5.28u b=0
+xmtv tr vg vdd vdd sg13_lv_pmos w=1u l=1u
+xrtd tr tc vss rppd w=0.5u l=55u b=0
+
+* shunt error amplifier, a symmetric OTA into u
+* ra above tr means too much resistance, so u falls, the level stage pulls less current from
+* vtune, and the shunts turn on. The mirrored output swings u to either rail, so that the level
+* stage can be cut off. 8 um by 1 um inputs keep the offset near 2 mV against about 80 mV across
+* the replica.
+xmt2 t2 nb vss vss sg13_lv_nmos w=1u l=3u
+xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
+xmeb e2 tr t2 vss sg13_lv_nmos w=8u l=1u
+xme1d e1 e1 vdd vdd sg13_lv_pmos w=4u l=2u
+xme2d e2 e2 vdd vdd sg13_lv_pmos w=4u l=2u
+xme2m u e2 vdd vdd sg13_lv_pmos w=4u l=2u
+xme1m f1 e1 vdd vdd sg13_lv_pmos w=4u l=2u
+xmefd f1 f1 vss vss sg13_lv_nmos w=2u l=2u
+xmef u f1 vss vss sg13_lv_nmos w=2u l=2u
+* dominant pole of the shunt loop, returned to vss so that u holds the level stage's current
+* against supply ripple
+xcu u vss cap_cmim w=73u l=73u
+
+* level stage from u to vtune
+* A partly-on shunt needs vtune within about 0.1 V of vdd, where a transistor load has no
+* gain left. vtune therefore hangs from vdd on 120 kohm, and a degenerated NMOS sink sets how far
+* below vdd it sits. With u and the sink current steady, vtune follows vdd above the loop's
+* bandwidth. 120 kohm of degeneration holds the stage's gain near 1, which lets the amplifier
+* run 3 uA and still put the dominant pole at u.
+xmlev vtune u sd vss sg13_lv_nmos w=2u l=1u
+xrlev vdd vtune vss rhigh w=0.5u l=37u b=0
+xrsd sd sl vss rhigh w=0.5u l=37u b=0
+* sink limit, about 4 uA at typical, so that with the shunts off vtune rests about 0.5 V below
+* vdd, where no shunt conducts, instead of creeping towards vss on the loop's small error
+xmlim sl nb vss vss sg13_lv_nmos w=0.85u l=1u
+
+* vtune bypass to vdd, the level stage's pole near 1.2 MHz
+xct vtune vdd cap_cmim w=26u l=26u
+
+* power-up clamp
+* The bypass and the level stage's resistor pull vtune up with the supply ramp, which would
+* start every shunt fully on. por follows the ramp through its MIM and is discharged by a small
+* copy of the tail bias, so the clamp holds vtune at vss until about 1 us after the ramp.
+xcpor por vdd cap_cmim w=20u l=20u
+xmporn por nb vss vss sg13_lv_nmos w=0.5u l=8u
+xmclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u
+* tie u to the tail bias while por is high
+* nb lets the level stage pass its full limit, so vtune leaves the clamp at its off level and
+* the shunts come on from the off side. A precharge to vdd left u slewing for over 20 us.
+xmpre u por nb vss sg13_lv_nmos w=1u l=0.13u
 .ends body_bias

@@ -1,4 +1,4 @@
-"""Body-bias loop bench"""
+"""Bias loop bench"""
 
 import math
 
@@ -10,12 +10,20 @@ import loop_gain
 from loop_gain import LoopError
 
 NETLIST = """\
-.subckt body_bias vbp vbn vdd vss
-xrs vdd sense vss rppd w=0.5u l=10u b=0
-xma d1 sense tail vss sg13_lv_nmos w=4u l=0.5u
+.subckt body_bias vtune vbp vbn vdd vss
+xrs sense vss vss rppd w=1.5u l=104u b=0
+xma d1 ref tail vss sg13_lv_nmos w=4u l=0.5u
+xmb d2 sense tail vss sg13_lv_nmos w=4u l=0.5u
+xrt1 ra rf1 vss rsil w=0.5u l=22.2u b=0
+xmts1 r1 vtune rf1 vss sg13_lv_nmos w=2u l=0.13u
+xmts2 rb vtune rf2 vss sg13_lv_nmos w=2u l=0.13u
+xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
+xmef u f1 vss vss sg13_lv_nmos w=2u l=2u
+xmlev vtune u vss vss sg13_lv_nmos w=1u l=1u
+xclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u
 .ends body_bias
 .subckt rx_afe pd outp outn vdd vss
-xbias vbp vbn vdd vss body_bias
+xbias vtune vbp vbn vdd vss body_bias
 .ends rx_afe
 """
 
@@ -52,21 +60,64 @@ def test_gain_below_the_sign_floor_is_moved(real):
 
 
 @pytest.mark.parametrize("target", [0.1, 0.25, 0.6])
-def test_injection_reaches_the_target(target):
-    current, forward = bias_loop.find_injection(sigmoid, target=target, tolerance=0.005)
-    assert forward == pytest.approx(target, abs=0.005)
-    assert sigmoid(current) == pytest.approx(forward)
+def test_injection_reaches_a_rising_target(target):
+    current, state = bias_loop.find_injection(sigmoid, target, (-100e-6, 100e-6), tolerance=0.005)
+    assert state == pytest.approx(target, abs=0.005)
+    assert sigmoid(current) == pytest.approx(state)
     assert (current > 0) == (target > 0.35)
+
+
+@pytest.mark.parametrize("target", [0.1, 0.25, 0.6])
+def test_injection_reaches_a_falling_target(target):
+    # a well loop whose forward bias falls as current flows into its sense node
+    falling = lambda current: sigmoid(-current)
+    current, state = bias_loop.find_injection(falling, target, (-100e-6, 100e-6), direction=-1, tolerance=0.005)
+    assert state == pytest.approx(target, abs=0.005)
+    assert (current < 0) == (target > 0.35)
 
 
 def test_target_outside_the_range_fails():
     with pytest.raises(LoopError, match="bracket"):
-        bias_loop.find_injection(sigmoid, target=0.8)
+        bias_loop.find_injection(sigmoid, 0.8, (-100e-6, 100e-6))
 
 
-def test_falling_bias_is_a_wrong_sign():
-    with pytest.raises(bias_loop.WrongSign, match="falls"):
-        bias_loop.find_injection(lambda current: sigmoid(-current))
+@pytest.mark.parametrize("direction", [1, -1])
+def test_state_against_its_direction_is_a_wrong_sign(direction):
+    state = lambda current: sigmoid(-direction * current)
+    with pytest.raises(bias_loop.WrongSign, match="as the current into the break rises"):
+        bias_loop.find_injection(state, 0.35, (-100e-6, 100e-6), direction=direction)
+
+
+def test_direction_must_be_a_sign():
+    with pytest.raises(ValueError):
+        bias_loop.find_injection(sigmoid, 0.35, (-100e-6, 100e-6), direction=2)
+
+
+def test_loops_move_their_own_sides():
+    assert bias_loop.WELL.direction == -1
+    assert bias_loop.SHUNT.direction == 1
+    assert bias_loop.WELL.target == pytest.approx(0.25)
+    assert 0.5 < bias_loop.SHUNT.target < 1.0
+
+
+def test_replica_resistance_is_drop_over_current():
+    assert bias_loop.resistance({"drop": 0.081, "replica": 12.5e-6}) == pytest.approx(6480.0)
+    with pytest.raises(LoopError, match="carries"):
+        bias_loop.resistance({"drop": 0.081, "replica": 0.0})
+    with pytest.raises(LoopError, match="carries"):
+        bias_loop.resistance({"drop": -0.081, "replica": -12.5e-6})
+
+
+@pytest.mark.parametrize("order", [("well", "shunt_alone"), ("shunt_alone", "well")])
+def test_worst_margin_is_the_lowest_in_either_order(order):
+    values = {"well": 94.6, "shunt_alone": 71.2}
+    figures = {name: {"pm": values[name]} for name in order}
+    assert bias_loop.worst(figures) == ("shunt_alone", 71.2)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(LoopError, match="no loop"):
+        bias_loop.worst({})
 
 
 def test_figures_are_read_and_a_missing_or_garbled_one_fails():
@@ -77,11 +128,55 @@ def test_figures_are_read_and_a_missing_or_garbled_one_fails():
         bias_loop.read_figure("forward_n = 0.2V5\n", "forward_n")
 
 
-def test_deck_carries_the_injection_on_the_driving_side():
-    loop = loop_gain.parse_loop(bias_loop.BREAK)
+def test_well_deck_carries_the_injection_on_the_driving_side():
+    loop = loop_gain.parse_loop(bias_loop.WELL.text())
     top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
     deck = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9), -8.125e-6)
     assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc -8.125000e-06 ac 0" in deck
-    assert "xma d1 brk_load tail vss" in deck
-    plain = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9))
-    assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc 0.000000e+00 ac 0" in plain
+    assert "xmb d2 brk_load tail vss" in deck
+    assert "xma d1 ref tail vss" in deck
+
+
+def test_shunt_break_moves_only_the_level_stage_gate():
+    loop = loop_gain.parse_loop(bias_loop.SHUNT.text())
+    top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
+    deck = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9), 2.5e-7)
+    assert "xmlev vtune brk_load vss vss" in deck
+    assert "xmef u f1 vss vss" in deck
+    assert "xmts1 r1 vtune rf1 vss" in deck
+    assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc 2.500000e-07 ac 0" in deck
+
+
+def test_loop_alone_holds_the_other_one_open():
+    well = loop_gain.parse_loop(bias_loop.WELL.text(bias_loop.SHUNT))
+    shunt = loop_gain.parse_loop(bias_loop.SHUNT.text(bias_loop.WELL))
+    assert (well.name, well.net, well.hold_net) == ("well_alone", "sense", "u")
+    assert (shunt.name, shunt.net, shunt.hold_net) == ("shunt_alone", "u", "sense")
+    top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
+    deck = loop_gain.build_deck(well, NETLIST, top, None, (10, 1, 1e9))
+    assert "xmb d2 brk_load tail vss" in deck
+    assert "xmlev vtune brk_hold vss vss" in deck
+    assert "lbrk_hold u brk_hold 1" in deck
+
+
+def test_an_off_shunt_is_moved_whatever_its_sign():
+    entry = {"pm": -180.0, "fc": None, "gain_db": -144.9}
+    gain = np.array([-5.7e-8 + 0j, -1e-8 + 0j])
+    assert not bias_loop.at_limit(entry, gain, floor_db=bias_loop.WELL.sign_floor_db)
+    assert bias_loop.at_limit(entry, gain, floor_db=bias_loop.SHUNT.sign_floor_db)
+
+
+@pytest.mark.parametrize("top, target", [(0.5, 0.9), (0.88, 0.94), (0.97, 0.985)])
+def test_shunt_target_is_half_way_to_the_top_and_never_deeper_than_the_floor(top, target):
+    assert bias_loop.shunt_target(top, 0.9) == pytest.approx(target)
+
+
+def test_shunts_that_cannot_move_the_replica_give_no_target():
+    assert bias_loop.shunt_target(0.995, 0.9) is None
+    assert bias_loop.shunt_target(1.01, 0.9) is None
+
+
+@pytest.mark.parametrize("top", [0.0, -0.5, 1.3, float("nan")])
+def test_impossible_replica_ratio_fails(top):
+    with pytest.raises(LoopError, match="shunt-off resistance"):
+        bias_loop.shunt_target(top, 0.9)
