@@ -12,6 +12,16 @@ xisotia vbn vdd vss isolbox l=97.88u w=9.99u
 xisopost vbn vdd vss isolbox l=103.2u w=8.49u
 xisobuf vbn vdd vss isolbox l=20u w=12u
 
+* isolated p-well of each feedback shunt, sizes as drawn, one in each half
+xisoshtp vbn vdd vss isolbox l=10.87u w=5.4u
+xisoshtn vbn vdd vss isolbox l=10.87u w=5.4u
+xisosh1p vbn vdd vss isolbox l=12.4u w=5.4u
+xisosh1n vbn vdd vss isolbox l=12.4u w=5.4u
+xisosh2p vbn vdd vss isolbox l=12.4u w=5.4u
+xisosh2n vbn vdd vss isolbox l=12.4u w=5.4u
+xisosh3p vbn vdd vss isolbox l=12.4u w=5.4u
+xisosh3n vbn vdd vss isolbox l=12.4u w=5.4u
+
 * vertical PNP of the chain's PMOS sources, n-well base, substrate collector
 * The MOS models leave it out. 738 um of PMOS source width on vbp with about 0.3 um of
 * diffusion each gives the emitter area. Its collector junction is the n-well's junction to

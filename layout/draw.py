@@ -170,6 +170,9 @@ class Transistor:
             raise RuntimeError(f"{name}: PCell gave {len(strips)} strips and {len(fingers_drawn)} fingers")
         top = strips[0].top
         self.right = max(box.right for box in strips)
+        active = canvas.shapes_of(device, "activ", pya.DTrans())
+        self.active = Box(min(box.left for box in active), min(box.bottom for box in active),
+                          max(box.right for box in active), max(box.top for box in active))
 
         # source bus below the active area
         sources = strips[0::2] if not dummy else strips
@@ -228,6 +231,7 @@ class Placed:
         self.source_strips = [strip.moved(trans) for strip in transistor.source_strips]
         span = Box(0, 0, transistor.right, 0).moved(trans)
         self.x1, self.x2 = span.x1, span.x2
+        self.active = transistor.active.moved(trans)
 
 
 def mos_params(device):
@@ -351,7 +355,7 @@ def feedback_string(canvas, series, wide, x_line, out_line, y, low, high):
     The high-resistance part stands upright at the x end of the row and the silicided part
     lies along x after it. Both ends reach their Metal3 lines through Metal2 jogs, so the
     rows can cross other lines. Returns the heights at which the x and out lines end, and
-    the high-resistance part.
+    both parts.
     """
     wide_span = wide.size("w") + 0.4
     series_span = series.size("l") + 1.06
@@ -371,16 +375,28 @@ def feedback_string(canvas, series, wide, x_line, out_line, y, low, high):
         canvas.via(pad.cx, pad.cy, "metal1", "metal2", bottom_pad=False)
         canvas.hwire("metal2", pad.cx, line_x, pad.cy)
         canvas.via(line_x, pad.cy, "metal2", "metal3")
+        # Fill a short jog to the pads' height, because the shunt's riser leaves a notch beside it.
+        if abs(line_x - pad.cx) < 1.0:
+            canvas.hwire("metal2", pad.cx, line_x, pad.cy, width=PAD)
         ends.append(pad.cy)
-    return ends, high_part
+    return ends, high_part, silicided
+
+
+# clearances of a shunt's own isolated p-well
+RING = 1.05
+WELL_MARGIN = 0.6
+SOURCE_MARGIN = 0.7
+RESISTOR_GAP = 0.3
+TAP_GAP = 0.9
 
 
 class Shunt:
-    """Triode shunt of a feedback resistor's x segment, beside its high-resistance part.
+    """Triode shunt of a feedback resistor's x segment, in an isolated p-well of its own.
 
-    The NMOS sits in the substrate on the outer side of the resistor, with a p+ tap to vss
-    beyond it. The strip next to the resistor is a source and takes xf from the upper pad on
-    Metal1, and the drain bus takes x to the lower pad on Metal2. The gate bar is on top.
+    The box sits on the outer side of the resistor's high-resistance part, with its ring on
+    vdd and a p+ strip tapping the p-well to vbn beyond the NMOS. The strip next to the
+    resistor is a source and takes xf from the upper pad, and the drain bus takes x to the
+    lower pad, both on Metal2 over the ring. The gate bar is on top.
     """
 
     def __init__(self, layout, canvas, device, high_part, name):
@@ -388,20 +404,43 @@ class Shunt:
         finger = width / fingers
         lower, upper = high_part.pads
         transistor = Transistor(layout, "nmos", width, length, fingers, name)
-        right = high_part.outline.x1 - 0.8
-        # A finger longer than about 2.5 um grows upward, to keep the active clear of the n-well below.
-        bottom = snap(max(upper.y2 + 0.05 - finger, high_part.outline.cy - 1.5))
+        active = transistor.active
+
+        # Put the drain bus as low as xf on Metal2 at the upper pad allows, so x stays short.
+        active_bottom = snap(max(upper.cy + 0.2 - finger, lower.cy - finger / 2))
+        right = high_part.outline.x1 - RESISTOR_GAP
+        active_right = right - RING - WELL_MARGIN
 
         # odd finger counts are mirrored, so that a source strip faces the resistor
         if fingers % 2:
-            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(right), bottom))
+            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(active_right + active.x1),
+                                                           snap(active_bottom - active.y1)))
         else:
-            trans = pya.DTrans(pya.DVector(snap(right - transistor.right), bottom))
+            trans = pya.DTrans(pya.DVector(snap(active_right - active.x2), snap(active_bottom - active.y1)))
         self.device = Placed(canvas, transistor, trans)
+        placed = self.device.active
+        if upper.cy - self.device.drain.cy < 0.56 - 1e-6 or upper.cy > placed.y2 - 0.2 + 1e-6:
+            raise RuntimeError(f"{name}: {finger:.3g} um fingers leave no room for x and xf on Metal2")
 
-        # xf on Metal1 from the upper pad to the nearest source strip
+        # isolated p-well around the NMOS and its tap
+        self.tap_x = snap(placed.x1 - TAP_GAP)
+        left = self.tap_x - 0.25 - WELL_MARGIN - RING
+        bottom = placed.y1 - SOURCE_MARGIN - RING
+        top = placed.y2 + WELL_MARGIN + RING
+        self.length, self.width, ring = isolbox(canvas, left, bottom, right, top)
+        self.left, self.right, self.bottom, self.top = snap(left), snap(right), snap(bottom), snap(top)
+        self.ring_x = ring[0]
+        self.ring_y = snap(bottom + RING)
+
+        # p+ tap to the p-well on the outer side
+        self.tap_y = snap(self.device.drain.cy)
+        pwell_strip(canvas, self.tap_x, placed.y1, placed.y2)
+
+        # xf on Metal2 from the nearest source strip over the ring to the upper pad
         strip = max(self.device.source_strips, key=lambda box: box.x2)
-        canvas.box("metal1", strip.x1, upper.y1, upper.x1 + 0.3, upper.y2)
+        canvas.via(strip.cx, upper.cy, "metal1", "metal2")
+        canvas.via(upper.cx, upper.cy, "metal1", "metal2", bottom_pad=False)
+        canvas.hwire("metal2", strip.cx, upper.cx, upper.cy)
 
         # x on Metal2 from the drain bus down to the lower pad
         drain = self.device.drain
@@ -409,19 +448,28 @@ class Shunt:
         canvas.vwire("metal2", lower.cx, lower.cy, drain.cy)
         canvas.hwire("metal2", drain.cx, lower.cx, drain.cy)
 
-        # p+ tap to the substrate on the outer side
-        self.tap_x = snap(self.device.x1 - 0.9)
-        self.tap_y = bottom + finger / 2
-        substrate_tap(canvas, self.tap_x, bottom, bottom + finger)
-
         # gate contact for the vtune branch
         gate = self.device.gate
         self.gate_x, self.gate_y = gate.x1 + 0.2, gate.cy
         canvas.via(self.gate_x, self.gate_y, "metal1", "metal3", bottom_pad=False)
 
 
-def substrate_tap(canvas, x, y1, y2):
-    """Upright p+ tap strip of raw Activ, pSD, Cont and Metal1 in the substrate."""
+def shunt_extent(device, high_device):
+    """Height from a feedback row's centre line down to the bottom of its shunt's box, and the box's length.
+
+    Drawn once in a scratch layout, so that rows can be spaced before the real shunt exists.
+    """
+    layout = pya.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    canvas = Canvas(layout, layout.create_cell("scratch"))
+    high_part = Resistor(canvas, high_device, 0.0, 0.0, upright=True)
+    shunt = Shunt(layout, canvas, device, high_part, "scratch_shunt")
+    return -shunt.bottom, shunt.right - shunt.left
+
+
+def pwell_strip(canvas, x, y1, y2):
+    """Upright p+ tap strip of raw Activ, pSD, Cont and Metal1 in an isolated p-well."""
     canvas.box("activ", x - 0.25, y1, x + 0.25, y2)
     canvas.box("psd", x - 0.45, y1 - 0.2, x + 0.45, y2 + 0.2)
     position = y1 + 0.17
@@ -432,14 +480,16 @@ def substrate_tap(canvas, x, y1, y2):
 
 
 def tune_lines(canvas, frame, shunts, top):
-    """vtune and vss spines on the outer side of a half, with a branch to each shunt.
+    """vtune, vbn and vdd spines on the outer side of a half, with branches to each shunt.
 
     The vtune spine is Metal3 and runs from the top line down to the lowest gate, so no
-    branch crosses a signal line. The vss spine is Metal2 and comes up from the vss rail.
-    Returns the x of the vtune spine.
+    branch crosses a signal line. The vbn spine is Metal2 and comes up from the block's
+    p-well tap, and the vdd spine is Metal4 and comes up from the block's ring. Returns the
+    x of the vtune spine and of the vdd spine.
     """
-    tune_x = snap(min(min(shunt.tap_x for shunt in shunts) - 0.9, -1.5))
-    ground_x = tune_x - 0.8
+    tune_x = snap(min(min(shunt.left for shunt in shunts) - 0.9, -1.5))
+    well_x = tune_x - 0.8
+    supply_x = tune_x - 1.6
 
     # vtune spine and branches on Metal3
     lowest = min(shunt.gate_y for shunt in shunts)
@@ -447,14 +497,37 @@ def tune_lines(canvas, frame, shunts, top):
     for shunt in shunts:
         canvas.hwire("metal3", tune_x, shunt.gate_x, shunt.gate_y)
 
-    # vss spine up from the rail, branches on Metal1
+    # vbn spine up from the outer end of the block's p-well tap, over the ring on Metal2
     highest = max(shunt.tap_y for shunt in shunts)
-    canvas.vwire("metal2", ground_x, frame.vss_rail, highest)
-    canvas.hwire("metal2", ground_x, 1.5, frame.vss_rail, width=0.4)
+    canvas.vwire("metal2", well_x, frame.vbn_tap, highest)
+    canvas.hwire("metal2", well_x, 0.9, frame.vbn_tap)
+    canvas.via(0.9, frame.vbn_tap, "metal1", "metal2", top_pad=False)
+    canvas.hwire("metal1", 0.9, 1.8, frame.vbn_tap)
+
+    # vbn branches on Metal1, over the ring on Metal2
     for shunt in shunts:
-        canvas.hwire("metal1", ground_x, shunt.tap_x, shunt.tap_y)
-        canvas.via(ground_x, shunt.tap_y, "metal1", "metal2", top_pad=False)
-    return tune_x
+        edge = shunt.left - 0.3
+        canvas.hwire("metal1", well_x, edge, shunt.tap_y)
+        canvas.via(well_x, shunt.tap_y, "metal1", "metal2", top_pad=False)
+        canvas.via(edge, shunt.tap_y, "metal1", "metal2")
+        canvas.hwire("metal2", edge, shunt.tap_x, shunt.tap_y)
+        canvas.via(shunt.tap_x, shunt.tap_y, "metal1", "metal2", bottom_pad=False)
+
+    # vdd spine and branches to the rings on Metal4
+    highest = max(shunt.ring_y for shunt in shunts)
+    canvas.vwire("metal4", supply_x, frame.box_top - 1.0, highest)
+    for shunt in shunts:
+        canvas.hwire("metal4", supply_x, shunt.ring_x, shunt.ring_y)
+        canvas.via(shunt.ring_x, shunt.ring_y, "metal1", "metal4")
+    return tune_x, supply_x
+
+
+def ring_supply(canvas, frame, half_width, supply_x):
+    """Join both vdd spines to the block's ring on Metal4."""
+    y = frame.box_top - 1.0
+    for spine, ring in ((supply_x - half_width, frame.ring[0]), (half_width - supply_x, frame.ring[1])):
+        canvas.hwire("metal4", spine, ring, y)
+        canvas.via(ring, y, "metal2", "metal4", bottom_pad=False)
 
 
 def plain_nwell_tap(canvas, x1, x2, y):
@@ -599,21 +672,35 @@ def draw_postamp(layout, circuits):
             x = max(nmos.x2, pmos.x2) + 1.6
     half_width = snap(x + 1.0)
 
+    # Space the feedback rows so that each shunt's box clears the n-well and the row below.
+    extents = [shunt_extent(stage["xmsh"], stage["xrfh"]) for stage in stages]
+    row = snap(max(frame.resistor_row, frame.nwell_top + 1.9 + extents[0][0]))
+
     # gate and drain lines, stage wiring and feedback resistors with their shunts, one row for each stage
-    shunts = []
+    shunts, strings = [], []
     for index, stage in enumerate(stages):
         first, second = columns[2 * index], columns[2 * index + 1]
-        row = frame.resistor_row + ROW_PITCH * index
-        (x_end, out_end), high_part = feedback_string(half, stage["xrf"], stage["xrfh"], first.drain_x,
-                                                      second.drain_x, row, 1.0, half_width - 1.0)
-        shunts.append(Shunt(layout, half, stage["xmsh"], high_part, f"postamp_ch{index + 1}_shunt"))
+        if strings:
+            row = snap(max(row + ROW_PITCH, strings[-1][1].outline.y2 + 0.5 + extents[index][0]))
+        (x_end, out_end), high_part, silicided = feedback_string(half, stage["xrf"], stage["xrfh"], first.drain_x,
+                                                                 second.drain_x, row, 1.0, half_width - 1.0)
+        shunt = Shunt(layout, half, stage["xmsh"], high_part, f"postamp_ch{index + 1}_shunt")
+        for part in (part for string in strings for part in string):
+            if (shunt.left < part.outline.x2 + 0.4 and shunt.right > part.outline.x1 - 0.4
+                    and shunt.bottom < part.outline.y2 + 0.4):
+                raise RuntimeError(f"postamp_ch{index + 1}: the shunt's box runs into a lower feedback row")
+        shunts.append(shunt)
+        strings.append((high_part, silicided))
         column_lines(half, first, top_extra=x_end)
         column_lines(half, second, top_extra=out_end)
         track(half, first.drain_x, second.gate_x, frame.tracks[0])
         if index + 1 < len(stages):
             track(half, second.drain_x, columns[2 * index + 2].gate_x, frame.tracks[0])
-    top_y = frame.resistor_row + ROW_PITCH * (len(stages) - 1) + 2.6
-    tune_x = tune_lines(half, frame, shunts, top_y)
+    # top line above the last row and high enough for the vtune MIM over the first shunt
+    capacitor = subcircuits["postamp"]["devices"]["xcvt"]
+    width, length = capacitor.size("w"), capacitor.size("l")
+    top_y = snap(max(row + 2.6, max(shunt.gate_y for shunt in shunts) + 1.0, shunts[0].top + length + 1.35))
+    tune_x, supply_x = tune_lines(half, frame, shunts, top_y)
 
     # both halves, the signal side on the left
     canvas = Canvas(layout, top)
@@ -627,23 +714,18 @@ def draw_postamp(layout, circuits):
 
     # vtune across the top, bypassed in the corner above the first stage's shunt on the signal side
     tune_top(canvas, half_width, tune_x, top_y)
-    capacitor = subcircuits["postamp"]["devices"]["xcvt"]
-    width, length = capacitor.size("w"), capacitor.size("l")
+    ring_supply(canvas, frame, half_width, supply_x)
     spine_x = tune_x - half_width
-    floor, ceiling = shunts[0].gate_y + 0.75, top_y + 0.15
+    floor, ceiling = shunts[0].top + 0.3, top_y + 0.15
     middle = snap((floor + ceiling) / 2)
     via_x = spine_x + 2.4 + width
-    if length + 1.2 > ceiling - floor or via_x + 0.84 > shunts[1].tap_x - half_width - 0.45:
+    if length + 1.2 > ceiling - floor or via_x + 0.84 > shunts[1].left - half_width - 0.45:
         raise RuntimeError(f"xcvt: {width:.4g} x {length:.4g} um does not fit above the first stage's shunt")
     bottom_x = mim(canvas, capacitor, via_x, middle, -1)
     canvas.vwire("metal3", via_x, shunts[1].gate_y, middle)
 
-    # Take the bottom plate to the ring's vdd on Metal4 outside the spines, because every
-    # vdd line of the block lies below the resistor rows.
-    supply_y = frame.box_top - 1.0
-    canvas.vwire("metal4", bottom_x, middle, supply_y)
-    canvas.hwire("metal4", bottom_x, frame.ring[0], supply_y)
-    canvas.via(frame.ring[0], supply_y, "metal2", "metal4", bottom_pad=False)
+    # The bottom plate lands on the vdd spine, which comes up on Metal4 from the ring.
+    canvas.vwire("metal4", bottom_x, middle, shunts[0].ring_y)
 
     # port labels on Metal1
     entry, exit_ = columns[0], columns[-1]
@@ -656,7 +738,7 @@ def draw_postamp(layout, circuits):
     canvas.label("vdd", dummy_p.source.moved(left).cx, dummy_p.source.moved(left).cy)
     canvas.label("vbn", 0, frame.vbn_tap)
     canvas.label("vbp", 0, frame.vbp_tap)
-    return top, box
+    return top, box, [(f"ch{index + 1} shunt", shunt.length, shunt.width) for index, shunt in enumerate(shunts)]
 
 
 # TIA pair
@@ -758,7 +840,10 @@ def draw_tia_pair(layout, circuits):
     # Keep the feedback pair's gate line (out) 1.6 um from its drain line (in), because the
     # coupling between them feeds out forward to in against the pair and costs AVCF margin.
     feedback.spread = 1.6
-    second_row = frame.resistor_row + 3.0
+
+    # R_FB's row, high enough for the shunt's box to clear R_SP
+    depth, box_length = shunt_extent(half_devices["xmsh"], half_devices["xrfbh"])
+    second_row = snap(frame.resistor_row + max(3.0, half_devices["xrsp"].size("w") / 2 + 0.8 + depth))
 
     # MCAN on the signal side, its dummy with the replica MIM on the other
     left = pya.DTrans(pya.DVector(-half_width, 0))
@@ -806,14 +891,15 @@ def draw_tia_pair(layout, circuits):
     half.box("metal2", min(bypass_x, rc_supply_x) - 0.2, middle - 0.2, max(bypass_x, rc_supply_x) + 0.2,
              middle + 0.2)
 
-    # R_FB in the second resistor row, clear of the C_SP drop to vdd
-    (x_end, out_end), high_part = feedback_string(half, half_devices["xrfb"], half_devices["xrfbh"],
-                                                  input_stage.drain_x, output_stage.drain_x, second_row,
-                                                  max(bypass_x, rc_supply_x) + 1.5, half_width - 1.5)
+    # R_FB in the second resistor row, with the shunt's box clear of the C_SP drop to vdd
+    (x_end, out_end), high_part, _ = feedback_string(half, half_devices["xrfb"], half_devices["xrfbh"],
+                                                     input_stage.drain_x, output_stage.drain_x, second_row,
+                                                     max(bypass_x, rc_supply_x) + 1.4 + box_length,
+                                                     half_width - 1.5)
 
     # R_FB's shunt on the outer side of the high-resistance part, and vtune to it
     shunt = Shunt(layout, half, half_devices["xmsh"], high_part, "tia_pair_shunt")
-    tune_x = tune_lines(half, frame, [shunt], top_y)
+    tune_x, supply_x = tune_lines(half, frame, [shunt], top_y)
 
     # column lines, input track (in) and x track, then the out track
     column_lines(half, feedback)
@@ -846,6 +932,7 @@ def draw_tia_pair(layout, circuits):
 
     # vtune across the top, bypassed above R_C on the signal side
     tune_top(canvas, half_width, tune_x, top_y)
+    ring_supply(canvas, frame, half_width, supply_x)
     capacitor = pair["xcvt"]
     spine_x = tune_x - half_width
     middle = snap(top_y - 0.4 - capacitor.size("l") / 2)
@@ -861,7 +948,7 @@ def draw_tia_pair(layout, circuits):
     canvas.label("vdd", *centre_of(dummy_p.source.moved(left)))
     canvas.label("vbn", 0, frame.vbn_tap)
     canvas.label("vbp", 0, frame.vbp_tap)
-    return top, box
+    return top, box, [("shunt", shunt.length, shunt.width)]
 
 
 def centre_of(box):
@@ -884,7 +971,7 @@ def main(argv=None):
         layout.technology_name = TECHNOLOGY
         layout.dbu = 0.001
         print(f"draw: {name}")
-        top, (isolation, well) = DRAWERS[name](layout, args.circuits)
+        top, (isolation, well), shunt_boxes = DRAWERS[name](layout, args.circuits)
         for cell in list(layout.each_cell()):
             if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:
                 cell.delete()
@@ -894,6 +981,8 @@ def main(argv=None):
         print(f"draw: {os.path.relpath(path)}, {bounds.width():.2f} x {bounds.height():.2f} um")
         print(f"draw: {name} isolbox l={isolation[0]:.4g}u w={isolation[1]:.4g}u, "
               f"vbp n-well l={well[0]:.4g}u w={well[1]:.4g}u")
+        for label, length, width in shunt_boxes:
+            print(f"draw: {name} {label} isolbox l={length:.4g}u w={width:.4g}u, one in each half")
     return 0
 
 
