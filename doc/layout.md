@@ -10,21 +10,25 @@
 
 Both blocks share one floorplan. The signal half is on the left and the replica half is its mirror image about the centre line. Each inverter is a column, with its PMOS above its NMOS, the two gates joined by a Metal3 line and the two drains by another. Metal4 tracks between the rows join the columns, and the poly resistors lie in the substrate above the PMOS row. A dummy with its gate, source and drain on the rail closes the outer end of each device row.
 
-Every NMOS of a block sits in one isolated p-well, drawn by the `isolbox` PCell with its contact ring. The ring is tied to `vdd` at both ends of the block. The p-well is tapped to `vbn` by a strip of raw Activ, pSD, Cont and Metal1 under the NMOS row, and the PMOS row sits in one n-well tapped to `vbp` by an n+ strip above it. A `ptap1` outside the box ties the substrate to `vss`. The rails are Metal2, `vss` inside the box and `vdd` over the PMOS sources.
+Every NMOS of a block's inverters sits in one isolated p-well, drawn by the `isolbox` PCell with its contact ring. The ring is tied to `vdd` at both ends of the block. The p-well is tapped to `vbn` by a strip of raw Activ, pSD, Cont and Metal1 under the NMOS row, and the PMOS row sits in one n-well tapped to `vbp` by an n+ strip above it. The feedback shunts sit in small isolated p-wells of their own beside their resistors (see below). A `ptap1` outside the box ties the substrate to `vss`. The rails are Metal2, `vss` inside the box and `vdd` over the PMOS sources.
 
-In `tia_pair` each half holds the feedback pair (MN1, MP1) at the outer end, then G_m2 and G_m3 towards the centre. R_SN lies below the box with its bypass MIM (C_SN) under it, and R_SP lies above the n-well. R_FB is drawn as its two parts in a second row above that. The high-resistance part (`xrfbh`) stands upright near the x line, and the silicided part (`xrfb`) lies along the row towards the centre, joined to it by Metal1 at `xf`. The two ends reach the x and out lines through Metal2 jogs. C_SP lies above R_FB, on the outer side of the R_SP line, and its bottom plate drops to the vdd rail on Metal2 clear of the R_FB row. The feedback pair's gate line (out) is kept 1.6 µm from its drain line (in), and the out track runs two tracks above the in track, because any coupling from out to in works against the pair and costs AVCF margin.
+In `tia_pair` each half holds the feedback pair (MN1, MP1) at the outer end, then G_m2 and G_m3 towards the centre. R_SN lies below the box with its bypass MIM (C_SN) under it, and R_SP lies above the n-well. R_FB is drawn as its two parts in a second row above that, raised as far as its shunt's box needs to clear R_SP. The p+ poly part at x (`xrfbh`) stands upright near the x line, and the silicided part (`xrfb`) lies along the row towards the centre, joined to it by Metal1 at `xf`. The two ends reach the x and out lines through Metal2 jogs. C_SP lies above R_FB, on the outer side of the R_SP line, and its bottom plate drops to the vdd rail on Metal2 clear of the R_FB row. The feedback pair's gate line (out) is kept 1.6 µm from its drain line (in), and the out track runs two tracks above the in track, because any coupling from out to in works against the pair and costs AVCF margin.
 
 MCAN sits at the outer end of the signal half in an n-well of its own, tapped to its source `cs`, with R_C above it. The dummy MCAN sits at the mirrored place of the replica half, in its own n-well tapped to `cd`, with its gate on `vdd`. The 40 fF replica MIM lies below the replica end of the box, with its top plate on `ref` and its bottom plate on `vss`. `pd` runs on one Metal4 track from the MCAN drain to the feedback pair and the G_m2 gates.
 
-In `postamp` each half holds the three Cherry-Hooper stages from the input at the outer end to the output near the centre. Each stage's R_F has a row of its own above the n-well, the first stage lowest, drawn as the same two-part string as R_FB. The silicided part is longer than its stage, so the string is centred between the stage's x and out lines as far as the half allows, and its Metal2 jogs pass under the Metal3 lines of the other stages.
+In `postamp` each half holds the three Cherry-Hooper stages from the input at the outer end to the output near the centre. Each stage's R_F has a row of its own above the n-well, the first stage lowest, drawn as the same two-part string as R_FB and centred between the stage's x and out lines, which keeps the two Metal2 jogs short. The first row sits high enough for its shunt's box to clear the n-well, and each later row high enough for its box to clear the string below, because every box overlaps the previous stage's string along x. The jogs pass under the Metal3 lines of the other stages.
 
 ### Feedback shunts and vtune
 
-The triode shunt of each feedback resistor (`xmsh`, from x to xf) is placed on the outer side of the resistor's high-resistance part, in the substrate above the n-well, so its body is the substrate at `vss`. An upright p+ strip of raw Activ, pSD, Cont and Metal1 beyond it taps the substrate. The source strip next to the resistor takes xf from the upper pad on Metal1, and the drain bus takes x on Metal2 to the lower pad, where the x jog to the x line already starts. A shunt with an odd finger count is mirrored, so a source strip always faces the resistor. The gate bar is on top. The replica half holds the mirror image of every shunt.
+The triode shunt of each feedback resistor (`xmsh`, from x to xf) has its body on `vbn`, so it sits in an isolated p-well of its own, drawn by the `isolbox` PCell with its contact ring. The box stands on the outer side of the resistor's x part in the same row, 0.3 µm from it. Inside the ring the NMOS active keeps 0.6 µm from the ring's inner edge, which meets the kit's 1.24 µm enclosure of active by the buried layer, and 0.7 µm at the bottom, where its source bus runs. An upright p+ strip on the outer side taps the p-well. The source strip next to the resistor takes xf from the upper pad, and the drain bus takes x to the lower pad, both on Metal2 over the ring. The drain bus is placed as low as the xf wire above it allows, so the x wire is one short jog. A shunt with an odd finger count is mirrored, so a source strip always faces the resistor. The gate bar is on top. The replica half holds the mirror image of every box.
 
-`vtune` is a Metal3 line along the top edge of the block. At each outer end it turns down as a spine on the outer side of the shunts and ends at the lowest shunt gate, and a Metal3 branch runs in from the spine to each gate. The spines and branches cross no signal line, because the string of each later stage starts further in than the one below it and every x and out line ends at its own row. A Metal2 spine just outside the vtune spine comes up from the `vss` rail and takes each tap on a Metal1 branch. The port is a Metal1 pad at the middle of the top line.
+The shunts could have joined the block's own p-well instead. That well lies below the PMOS row, 10 to 15 µm from the resistor rows, so either x or xf would have run that far beside the column lines, and six shunts of 8 µm would have widened the NMOS row of `postamp` by about 50 µm. The small boxes lengthen the x and xf wires by only the ring and its clearances (about 1.7 µm), add at most 0.65 fF to x, 1.2 fF to xf and 0.2 fF to out, and put the rest of their capacitance on `vbn` and `vdd`. Each box adds about 30 µm² of p-well to `vbn` (see Results).
 
-Each block bypasses `vtune` to `vdd` with a MIM of its own (`xcvt`, top plate on `vtune`) on the signal side, sized to the free corner that holds it: 4 × 10 µm (about 60 fF) in `tia_pair` and 5 × 5.8 µm (about 44 fF) in `postamp`. In `tia_pair` it stands above R_C, and its bottom plate joins the Metal2 drop that takes C_SP to `vdd`. In `postamp` it stands in the corner above the first stage's shunt, and its top plate comes down to the second stage's branch. No `vdd` line of `postamp` lies above the PMOS row, so its bottom plate goes on Metal4 down the outer edge to the `isolbox` ring's `vdd` line. `layout/draw.py` stops with an error when the MIM of `postamp` no longer fits its corner, for example after its shunts grow.
+The boxes need their own `vbn` and `vdd`. At each outer end a Metal2 spine comes up from the outer end of the block's p-well tap and takes each box's tap on a Metal1 branch, which crosses the ring on Metal2. A Metal4 spine outside it comes up from the block's ring and takes each box's ring at its lower outer corner.
+
+`vtune` is a Metal3 line along the top edge of the block. At each outer end it turns down as a spine just outside the boxes and ends at the lowest shunt gate, and a Metal3 branch runs in from the spine to each gate. The spines and branches cross no signal line, because the string of each later stage starts further in than the one below it and every x and out line ends at its own row. The port is a Metal1 pad at the middle of the top line.
+
+Each block bypasses `vtune` to `vdd` with a MIM of its own (`xcvt`, top plate on `vtune`) on the signal side, sized to the free corner that holds it: 4 × 10 µm (about 60 fF) in `tia_pair` and 5 × 5.8 µm (about 44 fF) in `postamp`. In `tia_pair` it stands above R_C, and its bottom plate joins the Metal2 drop that takes C_SP to `vdd`. In `postamp` it stands in the corner above the first stage's box, its top plate comes down to the second stage's branch, and its bottom plate lands on the Metal4 `vdd` spine. The top line of `postamp` is raised where needed to fit the MIM, and `layout/draw.py` stops with an error when the MIM no longer fits its corner.
 
 ## Ports
 
@@ -37,22 +41,37 @@ Every port is a text label on Metal1 (8/25) in the top cell.
 
 ## Building and checking
 
-You draw both cells into `build/layout/` with `make layout`, which `make build` also runs. `make layout-pictures` redraws them and writes the two pictures above. The draw step prints the outer size of each block's `isolbox` and the size of the rectangle that has the area and perimeter of the block's vbp n-well. The `isolbox` devices `xisotia` and `xisopost` in `circuit/rx_afe.sp` must carry those sizes (`l` is the width along x, `w` the height), and the collector area and perimeter of `xpnp` there must carry the n-well sizes, because that junction is the n-well's junction to the substrate.
+You draw both cells into `build/layout/` with `make layout`, which `make build` also runs. `make layout-pictures` redraws them and writes the two pictures above. The draw step prints the outer size of each block's `isolbox`, the size of each shunt's `isolbox` (one in each half) and the size of the rectangle that has the area and perimeter of the block's vbp n-well. The `isolbox` devices in `circuit/rx_afe.sp` must carry those sizes (`l` is the width along x, `w` the height): `xisotia` and `xisopost` for the blocks, and `xisoshtp`, `xisoshtn` and `xisosh1p` to `xisosh3n` for the shunts of the TIA and of the three stages. The collector area and perimeter of `xpnp` there must carry the n-well sizes, because that junction is the n-well's junction to the substrate.
 
 `signoff extract signoff/tia_pair.toml tia_pair` runs the extraction and the LVS match in a few seconds. `signoff run signoff/tia_pair.toml` adds DRC, the loop bench at every corner and the planted fault (`tests/faults/mcan_well_on_vdd.patch`, which straps the n-wells of MCAN and its dummy to `vdd` and must fail LVS). The same holds for `postamp`, which has no fault of its own.
 
 ## Results
 
-The shunts and `vtune` were drawn into the cells that had already signed off. Size, area and DRC come from `signoff run signoff/tia_pair.toml --only lock,drc,lvs,pex` and the same run of `signoff/postamp.toml`, in which lock, DRC and extraction passed and LVS failed. LVS fails because every shunt line of `circuit/tia_pair.sp` and `circuit/postamp.sp` puts the gate on `xf` and the source on `vtune` (see the note on the shunt gate on xf). The LVS match and the wiring figure come from the same checks on a copy of both netlists with those lines in the kit's node order (drain, gate, source, body), and on that copy `signoff run signoff/tia_pair.toml --only faults` showed the planted fault applied and failing LVS. With the netlists as committed, the fault check fails too, because LVS fails without the patch as well.
+The shunts were moved into their own isolated p-wells for the revised netlists of both cells, in which every shunt's body is on `vbn`, R_F's x part is p+ poly (`rppd`) and the shunts are 24 µm (TIA) and 30 µm (each stage) wide. Those netlists were not committed with this drawing. Every figure below comes from copies of them in the working tree, with the `xcvt` lines of this branch. Against the netlists committed in this branch (shunt bodies on `vss`, the earlier sizes) LVS fails.
 
-| Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) | vbp n-well l, w (µm) |
-|---|---|---|---|---|---|---|---|
-| `tia_pair` | 101.88 × 44.89 | 4573 | 191.2 | no violation | 32 devices and 9 ports match, with the shunt gate on `vtune` | 97.88, 9.99 | 72.7, 8.9 |
-| `postamp` | 109.88 × 30.82 | 3387 | 243.9 | no violation | 43 devices and 9 ports match, with the shunt gate on `vtune` | 103.2, 8.49 | 99.2, 6.4 |
+Size, area, wiring and the DRC and LVS results come from `signoff run signoff/tia_pair.toml --only lock,drc,lvs,pex` and the same run of `signoff/postamp.toml`, in which every check passed. `signoff run signoff/tia_pair.toml --only faults` showed the planted fault applied and failing LVS.
 
-The shunts and `vtune` left the `isolbox` and n-well sizes unchanged, so `xisotia`, `xisopost` and `xpnp` in `circuit/rx_afe.sp` keep their values. The cells grew by 4.0 µm (`tia_pair`) and 6.7 µm (`postamp`) in width for the spines and the outer shunts, and `tia_pair` by 1.6 µm and `postamp` by 1.7 µm in height for the top line. Against the cells without shunts (the previous drawing and netlists, extracted with `signoff extract`), each x node carries 0.26 to 0.56 fF more wiring and each xf node 0.35 to 0.48 fF more, from the shunt's drain bus and its jog, and the out, in and `pd` nodes are unchanged within 0.12 fF. No signal node couples more than 0.13 fF to `vtune` (x of the third stage, beside its shunt's gate).
+| Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) | Shunt `isolbox` l, w (µm) | vbp n-well l, w (µm) |
+|---|---|---|---|---|---|---|---|---|
+| `tia_pair` | 103.38 × 45.98 | 4753 | 207.3 | no violation | 32 devices and 9 ports match | 97.88, 9.99 | 10.87, 5.4 | 72.7, 8.9 |
+| `postamp` | 122.33 × 34.27 | 4192 | 298.8 | no violation | 43 devices and 9 ports match | 103.2, 8.49 | 12.4, 5.4 in each stage | 99.2, 6.4 |
 
-The phase margins below were measured before the shunts were drawn, with `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells of that time. They were not rerun, because the shunts in the netlists are not the drawn ones until their node order is fixed.
+The block boxes and the n-well keep their sizes, so `xisotia`, `xisopost` and `xpnp` in `circuit/rx_afe.sp` keep their values, and the eight shunt boxes were added there. Their p-wells hold 262 µm² (2 × 28.9 and 6 × 34.0), about 17 % more than the 1579 µm² of the three block boxes, and the well bypass of `vbn` must cover that junction as well. `postamp` grew by 6.2 µm in width per side for the first stage's box and its spines and by 3.5 µm in height for the row spacing, and `tia_pair` by 0.75 µm per side and 1.1 µm in height.
+
+The table below compares the extracted wiring capacitance of each feedback node with the substrate drawing of the same netlists (the previous script, with the shunt bodies set to `vss`, extracted with `signoff extract`). The vtune MIM of `postamp` did not fit that drawing and was left out of it, which touches none of these nodes. The replica half matches the signal half within 0.03 fF.
+
+| Node (signal half) | Substrate (fF) | Own p-well (fF) | Added (fF) |
+|---|---|---|---|
+| TIA x | 22.34 | 22.81 | 0.47 |
+| TIA xf | 4.68 | 5.75 | 1.07 |
+| TIA out (`tiap`) | 21.98 | 22.06 | 0.08 |
+| CH1 x, xf, out | 14.94, 5.30, 12.03 | 15.57, 6.47, 12.19 | 0.63, 1.17, 0.16 |
+| CH2 x, xf, out | 16.98, 5.29, 10.96 | 17.63, 6.47, 11.14 | 0.65, 1.18, 0.18 |
+| CH3 x, xf, out | 17.39, 5.44, 12.39 | 18.01, 6.59, 12.59 | 0.62, 1.15, 0.20 |
+
+In the TIA half, xf now couples 1.05 fF to the ring (`vdd`) and 0.42 fF to the p-well (`vbn`), and 0.55 fF less to the substrate. Because xf lies between the two resistor parts, 1 fF there has its pole far above the band. x gains 0.28 fF to xf, where the two Metal2 wires run side by side over the ring, and 0.3 fF to the ring and the p-well. The out nodes gain only from the x and out lines, which reach up to the raised rows. `pd`, `ref` and the stage inputs are unchanged. `vtune` couples to the shunt's own x and xf by 0.47 to 0.66 fF, as in the substrate drawing, and to no other signal node by more than 0.17 fF (`sp` of the feedback pair, 0.18 fF before).
+
+The phase margins below were measured before the shunts were drawn, with `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells of that time. They were not rerun for this drawing, and neither were the receiver's benches, the datasheet plots or any other figure than the two layout pictures, which `make layout-pictures` remade.
 
 | Row | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|
@@ -65,7 +84,7 @@ The receiver's own benches simulate both drawn cells as extracted and the other 
 
 ## Caveats
 
-- Magic gives all of a rail's diffusion that it can't assign to a transistor to one device on that rail. In the extracted `postamp` a `vdd` dummy carries 137 µm² and 1.18 mm of source junction to `vbp`, and a `vss` dummy 80 µm² and 0.66 mm to `vbn`. In `tia_pair` a `vdd` dummy carries 111 µm² and 0.92 mm to `vbp`, and a `vss` dummy 36 µm² and 0.32 mm to `vbn`. Both `vss` figures rose with the substrate taps of the shunts (from 57 µm² and 26 µm²). All land between a supply and a bypassed well node.
-- Magic extracts only about 1 % of the p-well's junction capacitance to its ring, which is why the `isolbox` devices stay in `rx_afe`.
+- Magic gives all of a rail's diffusion that it can't assign to a transistor to one device on that rail. In the extracted `postamp` a `vdd` dummy carries 190 µm² and 1.56 mm of source junction to `vbp`, and a `vss` dummy 57 µm² and 0.50 mm to `vbn`. In `tia_pair` a `vdd` dummy carries 127 µm² and 1.04 mm to `vbp`, and a `vss` dummy 26 µm² and 0.25 mm to `vbn`. The `vdd` figures rose with the rings of the shunt boxes and the `vss` figures fell with the substrate taps that the boxes replaced. All land between a supply and a bypassed well node.
+- Magic extracts only about 1 % of a p-well's junction capacitance to its ring, which is why the `isolbox` devices of the blocks and of the shunts stay in `rx_afe`.
 - Only capacitance is extracted, so the resistance of the `vtune` line between `body_bias` and the local bypass MIMs is not simulated.
 - The 4 fF that stood in for the `pd` wire on the replica input went with the other estimated wire loads, because LVS can't match it. The extracted `ref` wire and the MIM now carry that side's load.
