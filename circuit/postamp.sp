@@ -10,6 +10,7 @@ xp3 p2 outp vtune vbp vbn vdd vss postamp_ch3
 xn1 inn n1 vtune vbp vbn vdd vss postamp_ch1
 xn2 n1 n2 vtune vbp vbn vdd vss postamp_ch2
 xn3 n2 outn vtune vbp vbn vdd vss postamp_ch3
+* vtune bypass, as large as the corner above the first stage's shunt holds
 xcvt vtune vdd cap_cmim w=5u l=5.8u
 .ends postamp
 

@@ -18,6 +18,7 @@ xrcd vdd cd vss rppd w=1u l=4.59u b=0
 
 * stand-in for the photodiode and bump (40 fF)
 xcref ref vss cap_cmim w=5.1u l=5.1u
+* vtune bypass, as large as the free corner above R_C holds
 xcvt vtune vdd cap_cmim w=4u l=10u
 .ends tia_pair
 
