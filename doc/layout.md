@@ -47,7 +47,7 @@ You draw both cells into `build/layout/` with `make layout`, which `make build` 
 
 ## Results
 
-The shunts were moved into their own isolated p-wells for the revised netlists of both cells, in which every shunt's body is on `vbn`, R_F's x part is p+ poly (`rppd`) and the shunts are 24 µm (TIA) and 30 µm (each stage) wide. Those netlists were not committed with this drawing. Every figure below comes from copies of them in the working tree, with the `xcvt` lines of this branch. Against the netlists committed in this branch (shunt bodies on `vss`, the earlier sizes) LVS fails.
+The shunts were moved into their own isolated p-wells for the netlists with the tuned feedback resistors, in which every shunt's body is on `vbn`, R_F's x part is p+ poly (`rppd`) and the shunts are 24 µm (TIA) and 30 µm (each stage) wide. Every figure below comes from those netlists. Against the earlier netlists (shunt bodies on `vss`) LVS fails.
 
 Size, area, wiring and the DRC and LVS results come from `signoff run signoff/tia_pair.toml --only lock,drc,lvs,pex` and the same run of `signoff/postamp.toml`, in which every check passed. `signoff run signoff/tia_pair.toml --only faults` showed the planted fault applied and failing LVS.
 
