@@ -77,6 +77,7 @@ datasheet-runs: setup build
 	$(call datasheet-group,eye,eye --corner $(EYE_CORNERS)) || status=1; \
 	$(call datasheet-group,ripple,ripple ripple_tones --corner typical) || status=1; \
 	$(call datasheet-group,body_bias,offset --corner $(CORNERS) --at temp=$(TEMPERATURES)) || status=1; \
+	$(call datasheet-group,supply_split,supply_split --corner $(CORNERS)) || status=1; \
 	$(call datasheet-group,model,model --corner $(CORNERS)) || status=1; \
 	if [ $$status -ne 0 ]; then echo "datasheet-runs: a group failed, see its log in $(DATASHEET)"; fi; \
 	exit $$status
