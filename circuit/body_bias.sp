@@ -146,7 +146,9 @@ xmtc tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
 xrc1 tc cf1 vss rsil w=0.5u l=44u b=0
 xrch1 cf1 rb vss rppd w=0.5u l=5.28u b=0
 xmtv tr vg vdd vdd sg13_lv_pmos w=1u l=1u
-xrtd tr tc vss rppd w=0.5u l=55u b=0
+* 58 um leaves every slow corner at least 10 mV on the shunts' off side, so that vtune rests
+* at the sink limit there instead of at a point set by the amplifier's own gain
+xrtd tr tc vss rppd w=0.5u l=58u b=0
 
 * shunt error amplifier, a symmetric OTA into u
 * ra above tr means too much resistance, so u falls, the level stage pulls less current from
