@@ -93,9 +93,9 @@ xmlp vdd vdd vdd vbp sg13_lv_pmos w=400u l=0.13u ng=40
 xpnp vss vbp vdd pnpMPA a=240p p=1.6m ac=400p pc=100u
 
 * well bypasses, at least 20 times each well's junction to the other rail
-* p-well to its buried layer and ring: 1.95 pF at slow_cold and 1.61 pF at fast_cold for the four
-* isolbox devices at the loop's bias, against 42 to 51 pF here over the MIM corners.
-xcn vbn vss cap_cmim w=175u l=175u
+* p-well to its buried layer and ring: 2.05 pF at slow_bcs_cold and 1.68 pF at fast_cold for the
+* twelve isolbox devices at the loop's bias, against 43.8 to 53.5 pF here over the MIM corners.
+xcn vbn vss cap_cmim w=180u l=180u
 * n-well to substrate: 0.62 pF at slow_cold for an estimated 5600 um2 of chain n-well and this
 * block's own, against 15 to 18 pF. No simulated netlist carries this junction.
 xcp vbp vdd cap_cmim w=104u l=104u
