@@ -104,25 +104,35 @@ xcp vbp vdd cap_cmim w=104u l=104u
 xiso vbn vdd vss isolbox l=26u w=16u
 
 * replica of the tuned resistor
-* Three segments in series, each a first-stage feedback resistor at four times its length with a
-* quarter of its shunt across the x end, body on vbn as in the chain, so that R_eff follows vtune
-* as the chain's does. One PMOS unit of the replica current flows in it from ra to rb.
-xmtp ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
-xrt1 ra rf1 vss rsil w=0.5u l=44u b=0
-xrth1 rf1 r1 vss rppd w=0.5u l=5.28u b=0
-xmts1 r1 vtune rf1 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
-xrt2 r1 rf2 vss rsil w=0.5u l=44u b=0
-xrth2 rf2 r2 vss rppd w=0.5u l=5.28u b=0
-xmts2 r2 vtune rf2 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
-xrt3 r2 rf3 vss rsil w=0.5u l=44u b=0
-xrth3 rf3 rb vss rppd w=0.5u l=5.28u b=0
-xmts3 rb vtune rf3 vbn sg13_lv_nmos w=7.5u l=0.13u ng=4
+* Three segments in series, each a first-stage feedback resistor with its full shunt across the
+* x end, body on vbn as in the chain, so that R_eff follows vtune as the chain's does. Four PMOS
+* units of the replica current flow in it from ra to rb, each its own instance, because a single
+* copy unit spread vtune by about 80 mV at 1 sigma at typical.
+xmtp1 ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmtp2 ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmtp3 ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmtp4 ra vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xrt1 ra rf1 vss rsil w=0.5u l=11u b=0
+xrth1 rf1 r1 vss rppd w=0.5u l=1.32u b=0
+xmts1 r1 vtune rf1 vbn sg13_lv_nmos w=30u l=0.13u ng=15
+xrt2 r1 rf2 vss rsil w=0.5u l=11u b=0
+xrth2 rf2 r2 vss rppd w=0.5u l=1.32u b=0
+xmts2 r2 vtune rf2 vbn sg13_lv_nmos w=30u l=0.13u ng=15
+xrt3 r2 rf3 vss rsil w=0.5u l=11u b=0
+xrth3 rf3 rb vss rppd w=0.5u l=1.32u b=0
+xmts3 rb vtune rf3 vbn sg13_lv_nmos w=30u l=0.13u ng=15
 
 * hold rb at the inverter threshold
-* Two NMOS units carry the replica resistor's and the reference's current, about one unit's
+* Eight NMOS units carry the replica resistor's and the reference's current, about one unit's
 * current each, so that rb sits at the replica's own threshold as x does in the chain.
 xmtd1 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
 xmtd2 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd3 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd4 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd5 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd6 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd7 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
+xmtd8 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
 
 * well loop's target current, the reference drop over rppd
 * A small OTA holds va at ref with a PMOS source, so the current is V_SG over rppd at every
@@ -138,17 +148,24 @@ xrv va vss vss rppd w=0.5u l=300u b=0
 xcv vg vdd cap_cmim w=8u l=8u
 
 * shunt reference above rb
-* A unit copy of the replica current in one unshunted segment holds R_eff at a fixed ratio of
-* the resistors where the wells hold g_m. Half the target current in rppd adds a part that
+* Four unit copies of the replica current in one unshunted segment hold R_eff at a fixed ratio
+* of the resistors where the wells hold g_m. Twice the target current in rppd adds a part that
 * falls against the replica current where the inverters are strong and rises where the wells
 * stop at their limit.
-xmtc tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
-xrc1 tc cf1 vss rsil w=0.5u l=44u b=0
-xrch1 cf1 rb vss rppd w=0.5u l=5.28u b=0
-xmtv tr vg vdd vdd sg13_lv_pmos w=1u l=1u
-* 58 um leaves every slow corner at least 10 mV on the shunts' off side, so that vtune rests
-* at the sink limit there instead of at a point set by the amplifier's own gain
-xrtd tr tc vss rppd w=0.5u l=58u b=0
+xmtc1 tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmtc2 tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmtc3 tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xmtc4 tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
+xrc1 tc cf1 vss rsil w=0.5u l=11u b=0
+xrch1 cf1 rb vss rppd w=0.5u l=1.32u b=0
+xmtv tr vg vdd vdd sg13_lv_pmos w=4u l=1u
+* push towards the shunts' off side while the wells are driven forward
+* A quarter copy of the n-well's forward drive raises tr by about 20 mV where the wells sit at
+* their limit, so that the slow corners rest at the sink limit instead of at a point set by the
+* amplifier's own gain, which took over 20 us to reach. Near balance it carries only the well's
+* leakage.
+xmpush tr down vdd vdd sg13_lv_pmos w=1u l=4u
+xrtd tr tc vss rppd w=0.5u l=16.5u b=0
 
 * shunt error amplifier, a symmetric OTA into u
 * ra above tr means too much resistance, so u falls, the level stage pulls less current from

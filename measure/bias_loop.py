@@ -47,7 +47,7 @@ class BiasLoop:
 # shunt-off value. A shunt held off leaves its loop only the leakage of the shunts, far below
 # unity, whose sign tells nothing, so that loop is always moved there and the sweep judges its sign.
 WELL = BiasLoop("well", "sense", "xmb.1", "forward_n", -1, 0.25, (-300e-6, 300e-6), 0.02)
-SHUNT = BiasLoop("shunt", "u", "xmlev.1", "tuned", 1, 0.9, (-0.5e-6, 0.5e-6), 0.01, sign_floor_db=-40.0)
+SHUNT = BiasLoop("shunt", "u", "xmlev.1", "tuned", 1, 0.9, (-2e-6, 2e-6), 0.01, sign_floor_db=-40.0)
 LOOPS = (WELL, SHUNT)
 
 OPERATING_POINT = """.control
@@ -57,7 +57,8 @@ let forward_p = v(vdd) - v(xdut.vbp)
 let vtune = v(xdut.vtune)
 let supply = v(vdd)
 let drop = v(xdut.xbias.ra) - v(xdut.xbias.rb)
-let replica = abs(@n.xdut.xbias.xmtp.nsg13_lv_pmos[ids])
+let replica = abs(@n.xdut.xbias.xmtp1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmtp2.nsg13_lv_pmos[ids])
+let replica = replica + abs(@n.xdut.xbias.xmtp3.nsg13_lv_pmos[ids]) + abs(@n.xdut.xbias.xmtp4.nsg13_lv_pmos[ids])
 echo "forward_n = $&forward_n"
 echo "forward_p = $&forward_p"
 echo "vtune = $&vtune"

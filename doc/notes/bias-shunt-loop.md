@@ -45,6 +45,6 @@ The two loops share no actuator and the shunt loop does not feed the wells, so e
 
 ## Open
 
-- At `slow_cold` the loop regulates at the edge of the shunts' conduction, where the replica barely moves with `vtune`. There the loop has no gain and `vtune` settles with the amplifier's own time constant at `u`, about 40 µs, so `bias_settle` reads the whole 30 µs window although the wells and the chain have settled. `slow_bcs_hot` reads 21.2 µs for the same reason.
-- `fast_cold` sits 25 mV above its window. A reference with a larger share that follows the replica current lowers `fast_cold` but raises `slow_hot` out of its window (scratch `.op` runs with the unshunted reference segment at 1.5 and 2 times its length gave 1.256 and 1.239 V at `fast_cold` against 1.009 and 1.030 V at `slow_hot`).
-- Over 30 mismatch samples at typical (scratch `.op`), `vtune` is 1.094 V mean with a sigma of 58 mV, which at 3 sigma leaves its 0.15 V window.
+- At `slow_cold` the loop regulated at the edge of the shunts' conduction, where the replica barely moves with `vtune`, so `bias_settle` read the whole 30 µs window. The note on slow settling of `vtune` gives the cause and the fix (12.0 µs there now).
+- `fast_cold` sits about 24 mV above its window (1.272 V against 1.22 to 1.248 V). A reference with a larger share that follows the replica current lowers `fast_cold` but raises `slow_hot` out of its window (scratch `.op` runs with the unshunted reference segment at 1.5 and 2 times its length gave 1.256 and 1.239 V at `fast_cold` against 1.009 and 1.030 V at `slow_hot`). A longer target-current resistor lowers it by only 4 mV for each 10 mV at typical.
+- The spread of `vtune` over mismatch (58 mV at 1 sigma in a scratch `.op`) is covered in the note on `vtune` spread (17.5 mV now).

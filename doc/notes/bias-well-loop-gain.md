@@ -15,9 +15,10 @@ Not found. The replica and its PMOS copy carry the same current as the replica a
 | As above, well loads raised from 150 to 200 kΩ | 4.9 |
 | Tail raised, PMOS cascode (gate at `vss`) between the copies and the sense node | 4.4 |
 | Three NMOS copy units into 18 kΩ from `vdd`, the landed reference and amplifier inputs | 6.9 |
+| As committed with the shunt wells merged, well loads raised from 150 to 300 kΩ | 5.4 |
 
-The last row is run with the landed bench on the landed block with only the replica and copy changed, so the NMOS copy restores the gain. The cascode did not, so the copies' output resistance is not the cause.
+The 300 kΩ loads also raised the forward limit at `slow_bcs_hot` from 0.44 to 0.48 V and `bias_settle` there from 15.1 to 21.3 µs, so they were not kept. Doubling the load gave only 2 dB, which suggests that at 100 C the wells' own junctions and the limit devices carry most of the well's conductance at 0.25 V. The second-last row is run with the landed bench on the landed block with only the replica and copy changed, so the NMOS copy restores the gain. The cascode did not, so the copies' output resistance is not the cause.
 
 ## Status
 
-Open. The PMOS copy was kept because it cuts the typical power's spread over mismatch by about 0.5 mW against three NMOS units. The row `bias_stability` therefore fails at `slow_bcs_hot` until the cause is found or the copy goes back to NMOS units. Moving to NMOS units needs about seven units for the same matching, about 50 µA more in the block.
+Open. The block with the four-unit shunt replica (note on `vtune` spread) still gives 3.4 dB there (`signoff sim signoff/crossed.toml bias_loop --corner slow_bcs_hot --schematic --samples 0`). The PMOS copy was kept because it cuts the typical power's spread over mismatch by about 0.5 mW against three NMOS units. The row `bias_stability` therefore fails at `slow_bcs_hot` until the cause is found or the copy goes back to NMOS units. Moving to NMOS units needs about seven units for the same matching, about 50 µA more in the block.
