@@ -37,9 +37,22 @@ The push moves the shunt loop's operating point at the slow corners by more than
 | `slow_hot` | 0.857 | 0 to 0.98 | 11.4 | 11.5 | 103.5, moved | 120.3, moved |
 | `slow_cold` | 0.728 | 0 to 1.04 | 12.0 | 9.6 | 100.2, moved | 104.2, moved |
 | `fast_cold` | 1.272 | 1.22 to 1.248 | 2.7 | 3.9 | 65.3 | 85.0, moved |
-| `slow_bcs_cold` | 0.739 | 0 to 0.97 | 7.3 | 8.4 | shunts can't act | 117.3, moved |
+| `slow_bcs_cold` | 0.739 | 0 to 0.97 | 7.3 | 8.4 | 103.8, moved | 117.3, moved |
 | `slow_bcs_hot` | 0.734 | 0 to 0.87 | 8.9 | 11.5 | not reached | no margin (3.4 dB) |
 | `fast_wcs_cold` | 1.285 | 1.24 to 1.32 | 4.6 | 5.2 | 62.1 | 84.3, moved |
 | `fast_wcs_hot` | 1.284 | 1.245 to 1.32 | 4.0 | 5.0 | 87.3 | 89.3, moved |
 
 The shunt margins at `fast_cold` and `fast_wcs_cold` fell from 69.9 and 66.1 deg, because the rebuilt replica raised the shunt loop's gain there by about 1.3 dB. `fast_wcs_hot` rests 1 mV below 1.285 V, where that crossing's transimpedance reaches the 74.2 dBΩ that holds the spread, against 1.287 V before. `fast_cold` is still 24 mV above its window.
+
+At typical, `signoff sim signoff/receiver.toml ac ripple offset eye startup tia_loop stage_loop cancel_loop bias_loop --corner typical --schematic --samples 0 -j 2` gave the same rows as the merged block except for these:
+
+| Row at typical | Merged block | This block |
+|---|---|---|
+| Transimpedance (dBΩ) | 65.63 | 65.01 |
+| Bandwidth (GHz) | 4.22 | 4.20 |
+| Eye (mV) | 207.7 | 197.9 |
+| Eye power (mW) | 10.46 | 10.48 |
+| Supply ripple (µA) | 5.68 | 5.92 |
+| Bias loop margin (deg) | 100.5 | 96.6 |
+
+The higher ripple follows the higher `vtune` (1.121 against 1.115 V), because the ripple rises steeply towards the top of the typical window. The ripple row was already missed.

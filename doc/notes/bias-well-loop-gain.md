@@ -16,8 +16,9 @@ Not found. The replica and its PMOS copy carry the same current as the replica a
 | Tail raised, PMOS cascode (gate at `vss`) between the copies and the sense node | 4.4 |
 | Three NMOS copy units into 18 kΩ from `vdd`, the landed reference and amplifier inputs | 6.9 |
 | As committed with the shunt wells merged, well loads raised from 150 to 300 kΩ | 5.4 |
+| Four-unit shunt replica, both well drivers (`xmnp`, `xmpn`) twice as wide | 6.1 |
 
-The 300 kΩ loads also raised the forward limit at `slow_bcs_hot` from 0.44 to 0.48 V and `bias_settle` there from 15.1 to 21.3 µs, so they were not kept. Doubling the load gave only 2 dB, which suggests that at 100 C the wells' own junctions and the limit devices carry most of the well's conductance at 0.25 V. The second-last row is run with the landed bench on the landed block with only the replica and copy changed, so the NMOS copy restores the gain. The cascode did not, so the copies' output resistance is not the cause.
+The 300 kΩ loads also raised the forward limit at `slow_bcs_hot` from 0.44 to 0.48 V and `bias_settle` there from 15.1 to 21.3 µs, so they were not kept. Twice the driver width showed a margin (105.5 deg) but only 0.1 dB above the bench's floor, raised the forward limit at `slow_bcs_hot` from 0.44 to 0.49 V, above the 0.45 V that holds the chain's body current at 100 C, and `bias_settle` there from 8.9 to 16.3 µs, so it was not kept either. Doubling the load gave only 2 dB, which suggests that at 100 C the wells' own junctions and the limit devices carry most of the well's conductance at 0.25 V. The second-last row is run with the landed bench on the landed block with only the replica and copy changed, so the NMOS copy restores the gain. The cascode did not, so the copies' output resistance is not the cause.
 
 ## Status
 
