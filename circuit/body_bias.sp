@@ -160,11 +160,12 @@ xrc1 tc cf1 vss rsil w=0.5u l=11u b=0
 xrch1 cf1 rb vss rppd w=0.5u l=1.32u b=0
 xmtv tr vg vdd vdd sg13_lv_pmos w=4u l=1u
 * push towards the shunts' off side while the wells are driven forward
-* A quarter copy of the n-well's forward drive raises tr by about 20 mV where the wells sit at
+* A quarter copy of the p-well's forward drive raises tr by about 20 mV where the wells sit at
 * their limit, so that the slow corners rest at the sink limit instead of at a point set by the
 * amplifier's own gain, which took over 20 us to reach. Near balance it carries only the well's
 * leakage.
 xmpush tr down vdd vdd sg13_lv_pmos w=1u l=4u
+* 16.5 um puts typical near 1.12 V, where the spread over mismatch stays inside its window
 xrtd tr tc vss rppd w=0.5u l=16.5u b=0
 
 * shunt error amplifier, a symmetric OTA into u

@@ -10,7 +10,7 @@ At the slow corners the shunt reference asked for a resistance only a few milliv
 
 ## Fix
 
-- A quarter copy of the n-well's forward drive (`xmpush`, gate on `down`) sources current into `tr`. Where the wells sit at their forward limit, which is every slow corner, this raises `tr` by about 20 mV, so the amplifier drives `u` to its top and `vtune` rests at the sink limit. Near balance the copy carries only the well's leakage, so typical and the fast corners keep their set point. The well loop feeds the shunt loop this way, but the shunt loop does not feed the wells, so no new loop is formed.
+- A quarter copy of the p-well's forward drive (`xmpush`, gate on `down`) sources current into `tr`. Where the wells sit at their forward limit, which is every slow corner, this raises `tr` by about 20 mV, so the amplifier drives `u` to its top and `vtune` rests at the sink limit. Near balance the copy carries only the well's leakage, so typical and the fast corners keep their set point. The well loop feeds the shunt loop this way, but the shunt loop does not feed the wells, so no new loop is formed.
 - The target-current resistor `xrtd` was set for a typical `vtune` near 1.12 V with the push in place (16.5 µm in the rebuilt replica of the note on `vtune` spread).
 - Lengthening `xrtd` alone was tried first. It trades the slow corners against typical, because typical also sits near the shunts' turn-on. Scratch runs of the old replica gave the following (`bias_settle` in µs, `vtune` in V):
 
