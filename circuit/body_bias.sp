@@ -195,9 +195,11 @@ xcu u vss cap_cmim w=73u l=73u
 xmlev vtune u sd vss sg13_lv_nmos w=2u l=1u
 xrlev vdd vtune vss rhigh w=0.5u l=37u b=0
 xrsd sd sl vss rhigh w=0.5u l=37u b=0
-* sink limit, about 4 uA at typical, so that with the shunts off vtune rests about 0.5 V below
-* vdd, where no shunt conducts, instead of creeping towards vss on the loop's small error
-xmlim sl nb vss vss sg13_lv_nmos w=0.85u l=1u
+* sink limit, about 1.6 uA at typical, so that with the error amplifier at its top vtune rests
+* about 0.12 V below vdd at the slow corners, with each shunt just on, instead of creeping on the
+* loop's small error. 0.85 um rested the shunts off and left slow_hot at 2.97 GHz extracted,
+* and 0.27 um or less cost the slow, low-R, hot crossing its transimpedance.
+xmlim sl nb vss vss sg13_lv_nmos w=0.35u l=1u
 
 * vtune bypass to vdd, the level stage's pole near 1.2 MHz
 xct vtune vdd cap_cmim w=26u l=26u
