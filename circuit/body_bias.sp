@@ -196,7 +196,7 @@ xmlev vtune u sd vss sg13_lv_nmos w=2u l=1u
 xrlev vdd vtune vss rhigh w=0.5u l=37u b=0
 xrsd sd sl vss rhigh w=0.5u l=37u b=0
 * sink limit, about 1.6 uA at typical, so that with the error amplifier at its top vtune rests
-* about 0.12 V below vdd at the slow corners, with each shunt just on, instead of creeping on the
+* about 0.15 V below vdd at the slow corners, with each shunt just on, instead of creeping on the
 * loop's small error. 0.85 um rested the shunts off and left slow_hot at 2.97 GHz extracted,
 * and 0.27 um or less cost the slow, low-R, hot crossing its transimpedance.
 xmlim sl nb vss vss sg13_lv_nmos w=0.35u l=1u
