@@ -71,14 +71,14 @@ The table below compares the extracted wiring capacitance of each feedback node 
 
 In the TIA half, xf now couples 1.05 fF to the ring (`vdd`) and 0.42 fF to the p-well (`vbn`), and 0.55 fF less to the substrate. Because xf lies between the two resistor parts, 1 fF there has its pole far above the band. x gains 0.28 fF to xf, where the two Metal2 wires run side by side over the ring, and 0.3 fF to the ring and the p-well. The out nodes gain only from the x and out lines, which reach up to the raised rows. `pd`, `ref` and the stage inputs are unchanged. `vtune` couples to the shunt's own x and xf by 0.47 to 0.66 fF, as in the substrate drawing, and to no other signal node by more than 0.17 fF (`sp` of the feedback pair, 0.18 fF before).
 
-The phase margins below were measured before the shunts were drawn, with `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` on the extracted cells of that time. They were not rerun for this drawing, and neither were the receiver's benches, the datasheet plots or any other figure than the two layout pictures, which `make layout-pictures` remade.
+The phase margins below come from `signoff run signoff/tia_pair.toml --release` and `signoff run signoff/postamp.toml --release` on the extracted cells of this drawing, with the other cells as schematics, as CI runs them. Both runs signed off (SIGNOFF PASS), the TIA pair's with its planted fault caught.
 
 | Row | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|
-| `tia_pair_loop.phase_margin` (deg) | 59.11 | 61.99 | 57.70 | 46.39 |
-| `postamp_loop.phase_margin` (deg) | 68.59 | 67.94 | 65.91 | 69.09 |
+| `tia_pair_loop.phase_margin` (deg) | 56.9 | 56.3 | 53.2 | 62.0 |
+| `postamp_loop.phase_margin` (deg) | 65.0 | 65.3 | 63.9 | 65.3 |
 
-In those runs the AVCF loop set the TIA pair's margin at every corner (the G_m3 loop stayed above 70 degrees). The third post-amplifier stage's loop gain stayed below unity (-4.5 dB at typical), so its bench printed 180 degrees and the first stage set that row.
+The tuned resistors moved the TIA pair's worst corner from `fast_cold` (46.4° before) to `slow_cold`, where the shunts are nearly off and R_FB is at its largest.
 
 The receiver's own benches simulate both drawn cells as extracted and the other cells as schematics. The bandwidth at `slow_hot` and the TIA margin at `fast_cold` and at the fast, hot crossing were close to their limits, and the schematic no longer carries estimated wire loads inside the cells, so all of the drawn wiring shows in them. Keep the wires on `pd`, `x`, `tiap`, `tian` and the stage nodes as short and narrow as they are now, and keep out and in apart on the feedback pair.
 
