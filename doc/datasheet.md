@@ -1,6 +1,8 @@
 # Receiver front end datasheet
 
-The receiver converts the current of a photodiode into a differential voltage for a slicer, for one 6 Gb/s NRZ lane on IHP SG13G2. It is built from self-biased inverters on a 1.2 V rail that it shares with core logic. The signal half is a modified AVCF TIA, and a dark replica of it, loaded with 40 fF, makes the reference half, so supply ripple reaches both halves alike. Three Cherry-Hooper stages and a shunt-feedback buffer follow on each side. An integrator senses the averaged outputs and drives MCAN, a degenerated PMOS that supplies the mean photocurrent at the TIA input, which also nulls the offset of the whole chain. A body-bias loop compares a replica inverter's current with a resistor-set reference and forward-biases the NMOS p-wells and PMOS n-wells of the gain chain, up to a junction limit of about 0.68 V at 0 °C and 0.45 V at 100 °C, so that the inverters keep their g_m at the slow corners.
+The receiver converts the current of a photodiode into a differential voltage for a slicer, for one 6 Gb/s NRZ lane on IHP SG13G2. It is built from self-biased inverters on a 1.2 V rail that it shares with core logic. The signal half is a modified AVCF TIA, and a dark replica of it, loaded with 40 fF, makes the reference half, so supply ripple reaches both halves alike. Three Cherry-Hooper stages and a shunt-feedback buffer follow on each side. An integrator senses the averaged outputs and drives MCAN, a degenerated PMOS that supplies the mean photocurrent at the TIA input, which also nulls the offset of the whole chain.
+
+The gain of every stage is a g_m·R product, and a bias block holds it over process, supply, temperature and the resistor corner with two loops that share no actuator. The well loop compares a replica inverter's current with a reference and forward-biases the NMOS p-wells and PMOS n-wells of the gain chain, up to a junction limit of about 0.68 V at 0 °C and 0.45 V at 100 °C, so that the inverters keep their g_m at the slow corners. The shunt loop passes a copy of the replica's current through a replica of the tuned feedback resistor and drives `vtune`, the gate of an NMOS triode shunt across the segment at `x` of each feedback resistor of the TIA and of the three Cherry-Hooper stages. Where the inverters are strong the shunts turn on and lower the resistors, and where they are weak the shunts rest just on.
 
 ```
               bump 30 fF
@@ -12,8 +14,9 @@ The receiver converts the current of a photodiode into a differential voltage fo
   40 fF MIM ─┴─ replica TIA half ─ tian ─► CH1 ─► CH2 ─► CH3 ─ pan ─► INV ─ outn ─► 60 fF slicer
                  (dummy MCAN, off)
 
-  body_bias: replica inverter, reference and well drivers ─► vbp (PMOS n-wells), vbn (NMOS p-wells)
-             of tia_pair, postamp and outbuf
+  body_bias: replica inverter, replica of the tuned resistor, references
+             ─► vbp (PMOS n-wells), vbn (NMOS p-wells) of tia_pair, postamp and outbuf
+             ─► vtune (triode shunts of R_FB and of each R_F) in tia_pair and postamp
 ```
 
 ## Pins
