@@ -84,11 +84,11 @@ The input-referred noise density is 8.9 pA/√Hz at its lowest, near 420 MHz at 
 
 | Supply | Bandwidth at 0 / 27 / 100 °C (GHz) | Z_T at 100 MHz at 0 / 27 / 100 °C (dBΩ) |
 |---|---|---|
-| 1.08 V | 3.76 / 3.62 / 3.30 | 68.5 / 67.3 / 65.0 |
-| 1.20 V | 4.05 / 3.92 / 4.13 | 70.2 / 69.3 / 72.6 |
-| 1.32 V | 5.19 / 5.26 / 5.31 | 79.6 / 80.5 / 82.0 |
+| 1.08 V | 3.74 / 3.69 / 3.41 | 69.9 / 67.6 / 61.6 |
+| 1.20 V | 4.12 / 4.00 / 4.11 | 66.5 / 64.7 / 62.2 |
+| 1.32 V | 4.91 / 4.91 / 4.88 | 65.6 / 65.5 / 65.9 |
 
-These are typical transistors and passives. The transimpedance rises by 11 dB from 1.2 to 1.32 V. The fitted model shows where: the TIA's gain falls from 910 to 822 Ω, while the gains of the three Cherry-Hooper stages and the buffer rise by 36 to 50 % each (`signoff sim signoff/receiver.toml model --corner typical --at vdd=1.32`). A self-biased inverter's g_m grows with its overdrive. The bias loop holds only about 0.05 V of forward bias at typical, and it cannot reverse-bias the wells, so it has little to take away at 1.32 V. The slicer sees a larger but limited swing, and the supply current rises with the supply.
+These are typical transistors and passives, from `signoff sim signoff/receiver.toml ac --corner typical --at vdd=1.08,1.2,1.32 --at temp=0,27,100 --samples 0` (`make datasheet-runs`), with the drawn cells extracted. Before the shunt loop, the transimpedance rose by 11 dB from 1.2 to 1.32 V, because a self-biased inverter's g_m grows with its overdrive and the well loop can't reverse-bias the wells. The shunt loop now turns the shunts further on as the replica's current rises, so the transimpedance moves by less than 1 dB from 1.2 to 1.32 V, and the spread over this grid is 8.3 dB. The lowest transimpedance is at 1.08 V and 100 °C, where the wells sit at their junction limit and the shunts rest just on.
 
 ### Body bias
 
