@@ -74,7 +74,7 @@ Every curve below is made by `make datasheet-plots` (`measure/datasheet_plots.py
 
 ![Input-referred noise density](noise_density.png)
 
-The input-referred noise density is 8.9 pA/√Hz at its lowest, near 420 MHz at typical, and rises to 14.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 12.7 pA/√Hz at 10 MHz.
+The input-referred noise density at typical is 9.4 pA/√Hz at its lowest, near 460 MHz, and rises to 15.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 13.3 pA/√Hz at 10 MHz. The specification's figure, which integrates the output noise to 4.5 GHz, is 12.5 pA/√Hz at typical and 11.4 pA/√Hz at `slow_hot` (`signoff sim signoff/receiver.toml noise --corner typical,slow_hot --samples 0`, `make datasheet-runs`).
 
 ![PRBS7 eye at typical and slow_hot](eye.png)
 
