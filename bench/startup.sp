@@ -83,11 +83,11 @@ end
 * check that vtune ends where the shunt amplifier drives it
 * Off balance by more than 30 mV, the amplifier cuts the level stage off for too much replica
 * resistance, which leaves vtune within 50 mV of vdd, or opens it to its limit for too little,
-* which leaves vtune 0.3 V or more below vdd.
+* which leaves vtune 0.1 V or more below vdd (about 0.15 V at the slow corners' sink limit).
 let tune_demand = v(xdut.xbias.ra)[last] - v(xdut.xbias.tr)[last]
 let end_vtune = v(xdut.vtune)[last]
 let tune_up = (tune_demand gt 0.03) * (end_vtune lt (v(vdd)[last] - 0.05))
-let tune_down = (tune_demand lt -0.03) * (end_vtune gt (v(vdd)[last] - 0.3))
+let tune_down = (tune_demand lt -0.03) * (end_vtune gt (v(vdd)[last] - 0.1))
 echo "tune_demand = $&tune_demand"
 if (tune_up + tune_down) gt 0
   let bias_settle = time[last] * 1e6
