@@ -80,3 +80,17 @@ Attempts 2 and 3 show that less gain ahead of CH3 and the buffer raises their re
 To reach 3 µA every main share must fall to about 1 µA and the TIA pair's by about five times. The pair's share scales with the difference of 1/(R_S + 1/g_m) between its two branches at the bit levels. By the same hand estimate, a fifth of it needs g_m R_S of about 4 in the branch that carries 40 µA, which means an R_S of about 2.5 kΩ and about 0.2 V across each degeneration resistor at the balance current. At 1.08 V that leaves no headroom for the pair and G_m2, and Z_T1 near 1.3 kΩ would need an AVCF loop whose margin at `fast_cold` is already at 45° for 3 GHz at `slow_hot` (attempt 5 loses that bandwidth already). The four post-amplifier stages each add 1.3 to 4.2 µA by the same mechanism. Their s'_k is roughly the relative change of an inverter's g_m with its input level, which the sizes hardly move at a fixed supply, and attempts 2 and 3 show that lowering their gain only raises their referred shares. A post-amplifier supply filtered for both halves would lower their shares, but a first-order RC with a useful corner below 100 MHz needs hundreds of picofarads of MIM at the post-amplifier's 4 mA, with the drop it causes taken from a 1.08 V supply.
 
 The row therefore stays printed as unmet, with 8.71 µA at typical, the committed design's figure, as its best figure.
+
+## Revision 2
+
+The tuned feedback resistors bypass `vtune` to `vdd`, so each shunt's gate-source voltage rises with the supply and supply ripple on the shunt lowers a stage's gain when the supply's own effect on g_m raises it. `signoff run signoff/receiver.toml --release` on the extracted cells gives 6.34 µA at typical, 5.52 µA at `slow_hot`, 5.14 µA at `slow_cold` and 5.94 µA at `fast_cold`, and 4.29 to 8.67 µA over the 20 mismatch samples at typical. That is below the untuned chain's figures at three corners and above its 2.81 µA at `fast_cold`, where the shunts carry most of the feedback and their own drive sets the ripple. The row stays out of reach: every stage still turns ripple into signal in proportion to its excursion.
+
+With `vtune` forced by an ideal source from `vdd` in a scratch copy of the chain (the shunt loop not yet built, schematic), the stage shares of `make ripple-nodes` at typical were, in mV of the difference between the halves (TIA, CH1, CH2, CH3, buffer):
+
+| Step from the mean | Before (untuned chain, table above) | `vtune` at 1.08 V |
+|---|---|---|
+| -15 µA | 0.3, 5.0, 31.6, 10.6, 29.8 | 0.1, 2.7, 15.6, 7.7, 23.4 |
+| -100 µA | 5.4, 26.2, 70.5, 29.4, 98.3 | 5.1, 15.4, 32.1, 11.9, 48.2 |
+| +100 µA | 6.4, 24.2, 18.4, 10.2, 41.7 | 6.1, 3.4, 8.0, 10.0, 38.5 |
+
+Each post-amplifier stage's share roughly halves, and the TIA pair's is unchanged, because R_FB sets only a small part of it. The same scratch copy with `vtune` held to `vss` instead of following `vdd` gave 8.25 µA at typical and 16.4 µA at `fast_cold`, against 4.47 and 4.93 µA, which is why `vtune` is bypassed to `vdd`. `make ripple-nodes` was not run again on the final design with the shunt loop closed.
