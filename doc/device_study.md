@@ -105,7 +105,7 @@ The last table scales the study inverter to the whole chain at the forward bias 
 
 Note that this table was made before the body-bias block gained its rest drive and before the chain's n-well junction entered the simulated netlist. The offset bench of the receiver as it stands gives 0.045 and 0.063 V at typical, 0.444 and 0.421 V at `slow_hot` and 0.679 and 0.663 V at `slow_cold` (p-well, n-well), within 18 mV of the biases above, and `make device-study` has not been rerun with them. The n-well junction to the substrate is now carried in `rx_afe` as the collector junction of the PNP estimate, at the drawn n-well sizes and the buffer's estimate (1580 µm² in all) rather than the 6000 µm² assumed here, so the vbp bypass has more margin than the table shows.
 
-Revision 2 added eight isolated p-wells for the shunts of the feedback resistors (262 µm² on `vbn`) and the shunts themselves (228 µm of NMOS on `vbn`). `make device-study` was not rerun for it, so the table above leaves them out. The `offset` bench bounds the chain's p-well body current with all of them included (note on the design review's repairs, and the datasheet's bias table).
+Revision 2 added eight isolated p-wells for the shunts of the feedback resistors (262 µm² on `vbn`) and the shunts themselves (228 µm of NMOS on `vbn`). `make device-study` was not rerun for it, so the table above leaves them out. The `offset` bench bounds the chain's p-well body current with all of them included (its `npn_base_ua` figure).
 
 The chain's body current stays below 1.5 µA at every corner, under the 5 µA that the architecture plan allows. The parasitic vertical PNP of the PMOS sources adds its collector current to the supply. The offset bench prints it from the `pnpMPA` devices in `rx_afe` and `body_bias` (`pnp_ua` and `pnp_limit_ua`).
 
