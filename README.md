@@ -19,7 +19,33 @@ A pseudo-differential, inverter-based optical receiver front end on IHP SG13G2. 
 
 More light draws more current out of `pd`, so `outp - outn` rises with light.
 
-RESULTS_PLACEHOLDER
+## Results
+
+The figures below come from `bash .ci/run` on a fresh clone of this revision: `signoff run signoff/receiver.toml --release` and `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives the same tables with the curves, the bias, the model and its records.
+
+@@SIGNED@@
+
+@@SIGNED_TEXT@@
+
+### Crossings of the ranges
+
+`signoff/crossed.toml` holds every row that the receiver holds at every corner (transimpedance, bandwidth, peaking, loop corner, eye, the four stability rows, start-up and bias start-up) at the four crossings of the ranges where the landed design once failed: slow transistors with low R and C at 1.08 V, and fast transistors with high R and C at 1.32 V, each at 0 °C and 100 °C. Each of those benches ran there, with the drawn cells extracted, and the limits are the specification's.
+
+@@CROSSED@@
+
+@@CROSSED_TEXT@@
+
+`make crossed-corners`, which runs `ac`, `noise`, `eye`, the four loop benches and `startup` at every process with both supply ends and both temperature ends, was stopped for this revision after 54 of its 160 runs, so its record (Crossed corners) is still that of the landed design. The note on the crossed corners gives the 54 runs.
+
+### Design targets of revision 2
+
+The tuned resistors were sized for targets tighter than the specification's limits. They gate nothing, and the figures come from the same runs.
+
+@@TARGETS@@
+
+### Release
+
+@@RELEASE@@
 
 ## Getting started
 

@@ -41,34 +41,34 @@ The gain of every stage is a g_m·R product, and a bias block holds it over proc
 
 ## Performance
 
-The table comes from `signoff sim signoff/receiver.toml` over every bench at the four corners with `--samples 0`, and at typical with its mismatch samples for the mismatch rows, which is what `signoff run signoff/receiver.toml` judges in CI. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. You can repeat the typical column with `make typical`. The last two rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner.
+The tables come from `signoff run signoff/receiver.toml --release` and `signoff run signoff/crossed.toml` as CI runs them, over every bench at each corner and, at typical, over the mismatch samples of the mismatch rows. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. The model rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner. You can repeat the typical column with `make typical`.
 
-| Row | Limit | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Transimpedance at 100 MHz | ≥ 58 dBΩ | 69.3 | 66.1 | 69.8 | 83.2 |
-| -3 dB bandwidth | ≥ 3 GHz | 3.92 | 3.08 | 3.50 | 6.39 |
-| Peaking | ≤ 1.5 dB | 0.00 | 0.00 | 0.00 | 0.00 |
-| Low corner of the cancellation loop | ≤ 2 MHz | 0.25 | 0.10 | 0.20 | 1.58 |
-| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 11.4 | 11.6 | 10.2 | 11.1 |
-| Supply ripple referred to the input | ≤ 3 µA | 8.71 | 8.32 | 8.33 | 2.81 |
-| Vertical eye | ≥ 110 mV | 451 | 263 | 421 | 933 |
-| Power (typical only) | ≤ 12 mW | 11.86 | 8.02 | 8.21 | 28.50 |
-| TIA phase margin | ≥ 45° | 59.3 | 62.3 | 58.1 | 46.8 |
-| Stage phase margin | ≥ 45° | 68.7 | 68.0 | 65.9 | 69.1 |
-| Cancellation loop phase margin | ≥ 60° | 87.0 | 90.0 | 88.1 | 71.2 |
-| Start-up settling | ≤ 20 µs | 5.0 | 11.1 | 9.5 | 2.9 |
-| Body-bias loop phase margin | ≥ 60° | 94.7 | 115.5 | 106.5 | 85.5 |
-| Body-bias start-up | ≤ 20 µs | 3.1 | 7.6 | 10.3 | 1.4 |
-| Model bandwidth against the transistors (model) | ≤ 10 % | 2.40 | 2.59 | 1.86 | 3.32 |
-| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.25 | 0.10 | 0.20 | 1.58 |
+@@SIGNED@@
 
-Supply ripple misses its limit at every corner but `fast_cold`, and analysis with six recorded attempts shows 3 µA out of reach for this architecture (see Supply ripple below). Every other row is met. The bandwidth at `slow_hot` (3.08 GHz), the TIA margin at `fast_cold` (46.8°) and power at typical (11.86 mW) are met with little margin. The stretch rows, 4 GHz of bandwidth and 1.5 µA of ripple, are missed.
+@@SIGNED_TEXT@@
 
-Over 30 mismatch samples at typical the output offset spans -4.8 to 2.9 mV, and its mean plus or minus 3σ lies within -6.7 and 5.4 mV (limit ±30 mV). Over 20 samples the supply ripple referred to the input spans 5.4 to 11.3 µA. Mismatch in the bias block moves the typical forward bias from 0 to about 0.2 V over the same samples, which the rows above tolerate.
+### Crossings of the ranges
+
+`signoff/crossed.toml` holds the same rows at four crossings of the ranges: slow transistors with low R and C at 1.08 V, and fast transistors with high R and C at 1.32 V, each at 0 °C and 100 °C.
+
+@@CROSSED@@
+
+@@CROSSED_TEXT@@
+
+### Power of each block
+
+| Corner | `tia_pair` | `postamp` | `outbuf` | `avg_loop` | `body_bias` | Whole |
+|---|---|---|---|---|---|---|
+| `typical` | 3.12 mW (2.60 mA) | 4.64 mW (3.86 mA) | 2.70 mW (2.25 mA) | 34 µW (28 µA) | 0.29 mW (0.24 mA) | 10.78 mW (8.98 mA) |
+| `slow_hot` | 2.22 mW (2.06 mA) | 3.44 mW (3.19 mA) | 1.97 mW (1.82 mA) | 23 µW (21 µA) | 0.22 mW (0.20 mA) | 7.87 mW (7.29 mA) |
+| `slow_cold` | 2.11 mW (1.95 mA) | 3.58 mW (3.31 mA) | 2.11 mW (1.96 mA) | 22 µW (20 µA) | 0.20 mW (0.18 mA) | 8.02 mW (7.42 mA) |
+| `fast_cold` | 8.08 mW (6.12 mA) | 11.58 mW (8.77 mA) | 6.80 mW (5.15 mA) | 49 µW (37 µA) | 0.69 mW (0.52 mA) | 27.20 mW (20.60 mA) |
+
+Each block is fed from a supply of its own in the `supply_split` bench (`signoff sim signoff/receiver.toml supply_split --corner typical,slow_hot,slow_cold,fast_cold --samples 0`), over a 4 ns transient of 1010 at 6 Gb/s around the mean light, with the drawn cells extracted. This restates the plan's current budget from the blocks themselves. At typical the whole draws 10.78 mW, against 10.78 mW from the `offset` bench's single supply, and the well junctions and the bipolar estimates on the top level's own `vdd` add less than 1 µW. The bias block draws 0.245 mA at typical, above the plan's 0.2 mA, because its replica, its copies and the replica of the tuned resistor are built from unit fingers in separate instances for matching. The PRBS7 figure of the `eye` bench is the power row's.
 
 ## Curves
 
-Every curve below is made by `make datasheet-plots` (`measure/datasheet_plots.py`) from the runs of `make datasheet-runs`, which simulates the transistors with `tia_pair` and `postamp` extracted and the other cells as schematics. The foot of each picture gives the `signoff sim` command of its run.
+Every curve below is made by `make datasheet-plots` (`measure/datasheet_plots.py`) from the runs of `make datasheet-runs`, which simulates the transistors with `tia_pair` and `postamp` extracted and the other cells as schematics. The foot of each picture gives the `signoff sim` command of its run. For revision 2, `make datasheet-runs` was stopped after its transimpedance, supply-and-temperature and noise groups, because its eye and ripple runs could not finish beside CI in the time that was left, so the transimpedance, noise-density and supply-and-temperature pictures are of revision 2, and the eye, ripple, body-bias and model pictures are still those of the chain before the tuned resistors. Each of the older pictures says so below it.
 
 ![Transimpedance at each corner](zt_corners.png)
 
@@ -77,6 +77,8 @@ Every curve below is made by `make datasheet-plots` (`measure/datasheet_plots.py
 The input-referred noise density at typical is 9.4 pA/√Hz at its lowest, near 460 MHz, and rises to 15.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 13.3 pA/√Hz at 10 MHz. The specification's figure, which integrates the output noise to 4.5 GHz, is 12.5 pA/√Hz at typical and 11.4 pA/√Hz at `slow_hot` (`signoff sim signoff/receiver.toml noise --corner typical,slow_hot --samples 0`, `make datasheet-runs`).
 
 ![PRBS7 eye at typical and slow_hot](eye.png)
+
+This picture is of the chain before the tuned resistors (revision 1). The eyes of revision 2 are in the tables above.
 
 ### Supply and temperature
 
@@ -90,32 +92,27 @@ The input-referred noise density at typical is 9.4 pA/√Hz at its lowest, near 
 
 These are typical transistors and passives, from `signoff sim signoff/receiver.toml ac --corner typical --at vdd=1.08,1.2,1.32 --at temp=0,27,100 --samples 0` (`make datasheet-runs`), with the drawn cells extracted. Before the shunt loop, the transimpedance rose by 11 dB from 1.2 to 1.32 V, because a self-biased inverter's g_m grows with its overdrive and the well loop can't reverse-bias the wells. The shunt loop now turns the shunts further on as the replica's current rises, so the transimpedance moves by less than 1 dB from 1.2 to 1.32 V, and the spread over this grid is 8.3 dB. The lowest transimpedance is at 1.08 V and 100 °C, where the wells sit at their junction limit and the shunts rest just on.
 
-### Body bias
+### Body bias and shunt drive
+
+@@BIAS@@
+
+Each row comes from the `offset` bench of the same CI run, at the corner's own temperature. At ss the wells sit at the replica junction's limit and `vtune` rests about 0.15 V below `vdd`, with each shunt just on. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (522 µm, 360 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
 
 ![Forward body bias over corner and temperature](body_bias.png)
 
-| Process and supply | 0 °C | 27 °C | 100 °C |
-|---|---|---|---|
-| typical, 1.2 V | 0.123 / 0.135 V | 0.045 / 0.063 V | 0.000 / 0.011 V |
-| ss, 1.08 V (`slow_hot`, `slow_cold`) | 0.679 / 0.663 V | 0.623 / 0.607 V | 0.444 / 0.421 V |
-| ff, 1.32 V (`fast_cold`) | 0 / 0 V | 0 / 0 V | 0.000 / 0.009 V |
-
-Each cell gives the p-well and then the n-well forward bias, from the `offset` bench. At ss the bias sits at the replica junction's limit. The parasitic vertical PNP of the PMOS sources, estimated with the kit's `pnpMPA` in `rx_afe`, carries 0.49 µA at `slow_hot`, 0.32 µA at `slow_cold` and under 0.1 nA at typical, and its current is part of the power figures.
+This picture is of the chain before the tuned resistors (revision 1), from `make datasheet-runs` of that revision, and has no `vtune` panel. `make datasheet-plots` now draws `vtune` beside the wells.
 
 ### Supply ripple
 
+A 10 mV supply tone gives about 0.2 µA referred to the input on the mean photocurrent, from 10 MHz to 1 GHz, because the replica half sees it alike. Right after a step to a bit level, the TIA's feedback pair and every post-amplifier stage sit away from their operating point, and the halves no longer cancel. The `ripple` bench, the worst of both levels and both tones, gives:
+
+@@RIPPLE@@
+
+The specification's 3 µA is missed, and the lock marks the row out of reach. The design notes (Supply ripple at the bit levels) give the analysis, the six attempts of the untuned chain and each stage's share before and after the shunts. The shunts' drive follows `vdd` above the loop's bandwidth, which lowers every post-amplifier stage's share.
+
 ![Supply ripple referred to the input](ripple.png)
 
-A 10 mV supply tone gives only 0.20 µA referred to the input on the mean photocurrent, from 10 MHz to 1 GHz, because the replica half sees it alike. Right after a step to a bit level, the TIA's feedback pair and every post-amplifier stage sit away from their operating point, and the halves no longer cancel:
-
-| Tone | 100 MHz | 200 MHz | 300 MHz | 500 MHz | 700 MHz | 1 GHz |
-|---|---|---|---|---|---|---|
-| after a step to 20 µA | 7.95 µA | 7.99 µA | 8.03 µA | 8.17 µA | 8.36 µA | 8.70 µA |
-| after a step to 220 µA | 3.81 µA | 3.77 µA | 3.73 µA | 3.59 µA | 3.40 µA | 3.02 µA |
-
-These are typical, from the `ripple_tones` bench, one tone a transient. The specification's 3 µA is missed at both levels. The design notes (Supply ripple at the bit levels) give the analysis and the six attempts.
-
-With 10 mV tones at 100 MHz and at 1 GHz on the supply together, the PRBS7 eye at typical falls from 451 mV to 379 mV, and power stays at 11.9 mW (`make ripple-prbs`, that is `signoff sim signoff/receiver.toml eye ripple_prbs --corner typical`).
+This picture and the tone-by-tone figures of `ripple_tones` are of the chain before the tuned resistors (revision 1, 8.70 µA at 1 GHz after a step to 20 µA). `make ripple-prbs` was not rerun for revision 2.
 
 ## Verilog-A model
 
@@ -161,26 +158,19 @@ or with `pre_osdi /path/to/build/rx_afe.osdi` in a `.control` section. The model
 
 ### Agreement with the transistors
 
-From `signoff sim signoff/receiver.toml model --corner typical,slow_hot,slow_cold,fast_cold --samples 0`:
+From the `model` bench of `signoff run signoff/receiver.toml --release` at each corner, with the drawn cells extracted:
 
-| Figure | typical | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|
-| Bandwidth, model / transistors (GHz) | 3.82 / 3.92 | 3.00 / 3.08 | 3.43 / 3.50 | 6.18 / 6.39 |
-| Error of Z_T at 100 MHz | 0.03 % | 0.01 % | 0.03 % | 0.13 % |
-| Error of the input-referred noise | 0.01 % | 0.03 % | 0.01 % | 0.05 % |
-| Supply ripple, model / transistors with the loop held (µA) | 8.62 / 8.68 | 8.26 / 8.30 | 8.16 / 8.31 | 2.59 / 2.82 |
-| PRBS7 eye, model / `eye` bench (mV) | 430 / 451 | 250 / 263 | 405 / 421 | 957 / 933 |
-| Power during PRBS7, model / `eye` bench (mW) | 12.2 / 11.9 | 8.20 / 8.02 | 8.65 / 8.21 | 29.3 / 28.5 |
+@@MODEL@@
 
-The transistors' ripple in that table comes from the held-loop supply gains at the points that the `ripple` bench reads, and lies within 0.3 % of that bench's figure at typical. The model's PRBS7 eye is 4 to 5 % smaller than the transistors' at typical and the slow corners, and 3 % larger at `fast_cold`.
+The transistors' ripple in that table comes from the held-loop supply gains at the points that the `ripple` bench reads. The model leaves out the loop's large-signal limits: MCAN can only sink, and the integrator can rail. Its noise sources are silent in a transient, so the long records below take the noise from `.noise` on the model.
 
 ![Transimpedance of the model and the transistors](model_zt.png)
 
-The model does not carry the 2 dB rise of the transistors' transimpedance near 5 MHz at `fast_cold`, where the cancellation loop has its least margin (71°). It also leaves out the loop's large-signal limits: MCAN can only sink, and the integrator can rail. Its noise sources are silent in a transient, so the long records below take the noise from `.noise` on the model.
+This picture is of the model fitted to the chain before the tuned resistors (revision 1).
 
 ## Long records on the model
 
-`make model-eye` and `make model-runs` (`measure/model_records.py`) run the fitted model at typical and at `slow_hot`, the corner with the smallest eye on the transistors, with stimuli from `bench/long_patterns.py`. The figures below are from the model alone.
+The records in this section were made on the model fitted to the chain before the tuned resistors (revision 1), and `make model-eye` and `make model-runs` were not rerun for revision 2. They describe what the records measure and how the model behaves in them, and their figures are not those of this revision. `make model-eye` and `make model-runs` (`measure/model_records.py`) run the fitted model at typical and at `slow_hot`, the corner with the smallest eye on the transistors, with stimuli from `bench/long_patterns.py`. The figures below are from the model alone.
 
 | Figure | typical | slow_hot |
 |---|---|---|
@@ -222,4 +212,4 @@ For loss of light, the input is held at the photodiode's 40 nA dark current for 
 
 ## Open items
 
-Supply ripple is the one row of the specification that the receiver misses, at 8.71 µA against 3 µA at typical. At the crossings of slow transistors with low R and C at 1.08 V, and of fast transistors with high R and C at 1.32 V, the transimpedance, bandwidth, TIA margin and start-up rows fail (Crossed corners). `signoff/pending` lists each open row with its best figure, and the design notes describe each failure with its cause.
+@@OPEN@@
