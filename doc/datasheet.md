@@ -51,9 +51,21 @@ The tables come from `signoff run signoff/receiver.toml --release` and `signoff 
 
 `signoff/crossed.toml` holds the same rows at four crossings of the ranges: slow transistors with low R and C at 1.08 V, and fast transistors with high R and C at 1.32 V, each at 0 °C and 100 °C.
 
-@@CROSSED@@
+| Row | Limit | `slow_bcs_cold` | `slow_bcs_hot` | `fast_wcs_cold` | `fast_wcs_hot` |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 63.5 | 58.6 | 72.1 | 74.5 |
+| -3 dB bandwidth | ≥ 3 GHz | 3.31 | 2.99 | 5.00 | 4.98 |
+| Peaking over the whole sweep | ≤ 1.5 dB | 0.28 | 0.18 | 0.51 | 0.69 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.16 | 0.07 | 0.34 | 0.33 |
+| Vertical eye | ≥ 110 mV | 174 | 97 | 598 | 654 |
+| TIA phase margin | ≥ 45° | 58.8 | 62.1 | 63.6 | 62.1 |
+| Stage phase margin | ≥ 45° | 64.8 | 66.5 | 64.6 | 65.9 |
+| Cancellation loop phase margin | ≥ 60° | 89.0 | 91.4 | 86.3 | 84.2 |
+| Start-up settling | ≤ 20 µs | 10.0 | 14.1 | 5.3 | 5.1 |
+| Bias loops' phase margin, the worse of both | ≥ 60° | 108.3 | no figure | 63.6 | 87.2 |
+| Bias start-up, both wells and `vtune` | ≤ 20 µs | 7.2 | 6.9 | 4.7 | 4.1 |
 
-@@CROSSED_TEXT@@
+Three rows are open at ss with low R and C, 1.08 V and 100 °C, and stand in `signoff/pending` with their figures. There the wells sit at their junction limit and the shunts rest just on, and the chain has the least g_m·R of any corner. The bandwidth is 2.99 GHz against 3 GHz, with three recorded attempts. The eye is 97 mV against 110 mV: it was 146 mV while the shunts rested fully off at the slow corners, but `slow_hot` then gave 2.97 GHz, below the locked 3 GHz, so the shunts now rest just on (note on the bandwidth at `slow_hot`), with two recorded attempts. The bias loops' margin can't be shown there, because the well loop has only 3.2 dB of gain once its reference is moved into range (note on the well loop's gain, five attempts). Every other row holds at every crossing, among them the TIA margin (58.8° or more) and start-up, which failed at the fast crossings before the tuned resistors.
 
 ### Power of each block
 
