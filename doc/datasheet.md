@@ -224,4 +224,6 @@ For loss of light, the input is held at the photodiode's 40 nA dark current for 
 
 ## Open items
 
-@@OPEN@@
+Supply ripple is the one row of the specification that the receiver misses, at 6.34 µA against 3 µA at typical, and the lock marks it and its mismatch row out of reach. At the crossing of slow transistors with low R and C at 1.08 V and 100 °C the bandwidth (2.99 GHz), the eye (97 mV) and the bias loops' margin (no figure) are open (Crossings of the ranges, above). Against the design targets of revision 2, the README gives each missed target with its figure. `signoff/pending` lists each open row with its best figure, and the design notes describe each failure with its cause.
+
+Not run for revision 2: `make crossed-corners` (stopped after 54 of 160 runs, note on the crossed corners), the eye, ripple, body-bias and model groups of `make datasheet-runs`, `make ripple-prbs`, `make ripple-nodes` with the shunt loop closed, `make model-eye` and `make model-runs`, and `make device-study`. The pictures and tables that come from them are marked where they appear.
