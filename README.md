@@ -57,7 +57,16 @@ The tuned resistors were sized for targets tighter than the specification's limi
 
 ### Release
 
-@@RELEASE@@
+CI runs `signoff run CONFIG --release` on `receiver`, `tia_pair` and `postamp`, and plain `signoff run` on `crossed`, on a fresh clone with an empty HOME (`bash .ci/run`):
+
+| Configuration | Verdict | What keeps it from a release |
+|---|---|---|
+| `signoff/tia_pair.toml --release` | SIGNOFF PASS | nothing |
+| `signoff/postamp.toml --release` | SIGNOFF PASS | nothing |
+| `signoff/receiver.toml --release` | @@RECEIVER_VERDICT@@ | only `supply_ripple` and `supply_ripple_mismatch` are open, and the lock marks both out of reach with their attempts |
+| `signoff/crossed.toml` | SIGNOFF OPEN | three items at ss with low R and C, 1.08 V, 100 °C: `bandwidth` (2.99 GHz, three recorded attempts), `eye` (97 mV, two recorded attempts and a third stopped unfinished) and `bias_stability` (no figure, five recorded attempts) |
+
+`signoff run signoff/crossed.toml --release` was not run. It fails by construction while those three items are open, because the project's own configurations take no `out_of_reach`, and its rows were already judged by the plain run above.
 
 ## Getting started
 
