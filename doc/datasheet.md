@@ -76,7 +76,7 @@ Three rows are open at ss with low R and C, 1.08 V and 100 °C, and stand in `si
 | `slow_cold` | 2.11 mW (1.95 mA) | 3.58 mW (3.31 mA) | 2.11 mW (1.96 mA) | 22 µW (20 µA) | 0.20 mW (0.18 mA) | 8.02 mW (7.42 mA) |
 | `fast_cold` | 8.08 mW (6.12 mA) | 11.58 mW (8.77 mA) | 6.80 mW (5.15 mA) | 49 µW (37 µA) | 0.69 mW (0.52 mA) | 27.20 mW (20.60 mA) |
 
-Each block is fed from a supply of its own in the `supply_split` bench (`signoff sim signoff/receiver.toml supply_split --corner typical,slow_hot,slow_cold,fast_cold --samples 0`), over a 4 ns transient of 1010 at 6 Gb/s around the mean light, with the drawn cells extracted. This restates the plan's current budget from the blocks themselves. At typical the whole draws 10.78 mW, against 10.78 mW from the `offset` bench's single supply, and the well junctions and the bipolar estimates on the top level's own `vdd` add less than 1 µW. The bias block draws 0.245 mA at typical, above the plan's 0.2 mA, because its replica, its copies and the replica of the tuned resistor are built from unit fingers in separate instances for matching. The PRBS7 figure of the `eye` bench is the power row's.
+Each block is fed from a supply of its own in the `supply_split` bench (`signoff sim signoff/receiver.toml supply_split --corner typical,slow_hot,slow_cold,fast_cold --samples 0`), over a 4 ns transient of 1010 at 6 Gb/s around the mean light, with the drawn cells extracted. This restates the plan's current budget from the blocks themselves. At typical the whole draws 10.78 mW, the same as the `offset` bench's single supply gives, and the well junctions and the bipolar estimates on the top level's own `vdd` add less than 1 µW. The bias block draws 0.245 mA at typical, above the plan's 0.2 mA, because its replica, its copies and the replica of the tuned resistor are built from unit fingers in separate instances for matching. The PRBS7 figure of the `eye` bench is the power row's.
 
 ## Curves
 
@@ -106,9 +106,14 @@ These are typical transistors and passives, from `signoff sim signoff/receiver.t
 
 ### Body bias and shunt drive
 
-@@BIAS@@
+| Corner | p-well forward bias `vbn` (V) | n-well forward bias `vdd - vbp` (V) | `vtune` (V) | PNP collector, chain and limit junction (µA) | p-well body current, bound (µA) | NPN collector, bound (µA) | Power at the mean light (mW) |
+|---|---|---|---|---|---|---|---|
+| `typical` | 0.012 | 0.032 | 1.123 | < 0.001 | < 0.001 | < 0.001 | 10.78 |
+| `slow_hot` | 0.420 | 0.403 | 0.925 | 0.42 and 0.49 | 0.27 | 5.4 | 7.88 |
+| `slow_cold` | 0.676 | 0.659 | 0.932 | 0.27 and 0.29 | 0.93 | 18.7 | 8.04 |
+| `fast_cold` | 0.000 | 0.000 | 1.272 | < 0.001 | < 0.001 | < 0.001 | 27.20 |
 
-Each row comes from the `offset` bench of the same CI run, at the corner's own temperature. At ss the wells sit at the replica junction's limit and `vtune` rests about 0.15 V below `vdd`, with each shunt just on. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (522 µm, 360 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
+Each row comes from `signoff sim signoff/receiver.toml offset --corner typical,slow_hot,slow_cold,fast_cold --samples 0` on this revision, with the drawn cells extracted, at the corner's own temperature. The power column is the `offset` bench's, over 4 ns of 1010 around the mean light with both bipolar estimates added, and at typical it matches the sum of the blocks above. At ss the wells sit at the replica junction's limit and `vtune` rests about 0.15 V below `vdd`, with each shunt just on. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (522 µm, 360 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
 
 ![Forward body bias over corner and temperature](body_bias.png)
 
