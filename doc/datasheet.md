@@ -123,7 +123,10 @@ This picture is of the chain before the tuned resistors (revision 1), from `make
 
 A 10 mV supply tone gives about 0.2 µA referred to the input on the mean photocurrent, from 10 MHz to 1 GHz, because the replica half sees it alike. Right after a step to a bit level, the TIA's feedback pair and every post-amplifier stage sit away from their operating point, and the halves no longer cancel. The `ripple` bench, the worst of both levels and both tones, gives:
 
-@@RIPPLE@@
+| | `typical` | `slow_hot` | `slow_cold` | `fast_cold` | 20 mismatch samples at typical |
+|---|---|---|---|---|---|
+| Revision 2 (µA) | 6.34 | 5.52 | 5.14 | 5.94 | 4.29 to 8.67 |
+| Before the tuned resistors (µA) | 8.71 | 8.32 | 8.33 | 2.81 | 5.37 to 11.35 |
 
 The specification's 3 µA is missed, and the lock marks the row out of reach. The design notes (Supply ripple at the bit levels) give the analysis, the six attempts of the untuned chain and each stage's share before and after the shunts. The shunts' drive follows `vdd` above the loop's bandwidth, which lowers every post-amplifier stage's share.
 
