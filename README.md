@@ -21,11 +21,31 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-The figures below come from `bash .ci/run` on a fresh clone of this revision: `signoff run signoff/receiver.toml --release` and `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives the same tables with the curves, the bias, the model and its records.
+The figures below come from one run of `bash .ci/run` on a fresh clone of this revision's circuits and benches, with an empty HOME, in which the receiver ran as `signoff run signoff/receiver.toml --release` and the crossings as `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives the same tables with the curves, the bias, the model and its records.
 
-@@SIGNED@@
+| Row | Limit | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 64.7 | 66.6 | 71.0 | 66.6 |
+| -3 dB bandwidth | ≥ 3 GHz | 4.00 | 3.02 | 3.26 | 5.79 |
+| Peaking over the whole sweep | ≤ 1.5 dB | 0.28 | 0.28 | 0.41 | 0.40 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.15 | 0.11 | 0.23 | 0.29 |
+| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.5 | 11.4 |  |  |
+| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 6.34 | 5.52 | 5.14 | 5.94 |
+| Vertical eye | ≥ 110 mV | 190 | 181 | 286 | 389 |
+| Power during PRBS7 (typical only) | ≤ 12 mW | 10.45 |  |  |  |
+| TIA phase margin | ≥ 45° | 57.1 | 56.5 | 53.7 | 62.2 |
+| Stage phase margin | ≥ 45° | 65.0 | 65.4 | 63.9 | 65.4 |
+| Cancellation loop phase margin | ≥ 60° | 88.4 | 89.8 | 87.7 | 87.3 |
+| Start-up settling | ≤ 20 µs | 6.9 | 12.6 | 10.6 | 4.0 |
+| Bias loops' phase margin, the worse of both | ≥ 60° | 98.8 | 108.5 | 101.9 | 67.4 |
+| Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.4 | 10.2 | 11.7 | 2.7 |
+| Model bandwidth against the transistors (model) | ≤ 10 % | 0.70 | no figure | 1.82 | 3.09 |
+| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.15 | no figure | 0.23 | 0.29 |
+| Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -4.9 to 3.3 | | | |
+| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.29 to 8.67 | | | |
+| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.89 | | | |
 
-@@SIGNED_TEXT@@
+Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach (6.34 µA at typical against 3 µA, below the landed 8.71 µA at three corners and above its 2.81 µA at `fast_cold`). The model rows have no figure at `slow_hot`, because the model fit stops there: its supply-excursion-squared term leaves 0.169 rms of residual against the fit's own 0.15 limit on this chain. Both model rows stand in `signoff/pending` for that, and so does the planted fault `small_integrator_cap.patch`, which signoff can't judge while its row has no figure at one corner. The bandwidth at `slow_hot` (3.02 GHz) is met with a thin margin. Typical power during PRBS7 is 10.45 mW, down from 11.86 mW, and over 30 mismatch samples the typical power stays within 11.89 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
 
 ### Crossings of the ranges
 
@@ -53,20 +73,31 @@ Three rows are open at ss with low R and C, 1.08 V and 100 °C, and stand in `si
 
 The tuned resistors were sized for targets tighter than the specification's limits. They gate nothing, and the figures come from the same runs.
 
-@@TARGETS@@
+| Target | Worst figure | Where | |
+|---|---|---|---|
+| Z_T ≥ 61 dBΩ | 58.6 dBΩ | `slow_bcs_hot` | missed |
+| Spread of Z_T ≤ 12 dB | 15.9 dB (58.6 to 74.5) | `slow_bcs_hot` to `fast_wcs_hot` | missed |
+| Bandwidth ≥ 3.3 GHz | 2.99 GHz (3.02 at `slow_hot`, 3.26 at `slow_cold`) | `slow_bcs_hot` | missed |
+| Peaking over the whole sweep ≤ 1 dB | 0.69 dB | `fast_wcs_hot` | met |
+| TIA margin ≥ 50° | 53.7° | `slow_cold` | met |
+| Stage margins ≥ 55° | 63.9° | `slow_cold` | met |
+| PRBS7 eye ≥ 150 mV | 97 mV (174 mV at the other crossings and signed corners) | `slow_bcs_hot` | missed |
+| Typical power ≤ 11.86 mW | 10.45 mW | `typical` | met |
+| Typical power within 12 mW at 3σ of 30 samples | 11.89 mW | `typical` | met |
+| Supply ripple no higher than the landed design at each corner | 5.94 µA against 2.81 µA | `fast_cold` | missed (met at the other three corners) |
 
 ### Release
 
-CI runs `signoff run CONFIG --release` on `receiver`, `tia_pair` and `postamp`, and plain `signoff run` on `crossed`, on a fresh clone with an empty HOME (`bash .ci/run`):
+`bash .ci/run` runs plain `signoff run` on every configuration. The release runs were made once, in a clean clone of the design that these figures describe (the same circuits and benches, with `.ci/run` then running `signoff run CONFIG --release` on all but `crossed`):
 
 | Configuration | Verdict | What keeps it from a release |
 |---|---|---|
 | `signoff/tia_pair.toml --release` | SIGNOFF PASS | nothing |
 | `signoff/postamp.toml --release` | SIGNOFF PASS | nothing |
-| `signoff/receiver.toml --release` | @@RECEIVER_VERDICT@@ | only `supply_ripple` and `supply_ripple_mismatch` are open, and the lock marks both out of reach with their attempts |
-| `signoff/crossed.toml` | SIGNOFF OPEN | three items at ss with low R and C, 1.08 V, 100 °C: `bandwidth` (2.99 GHz, three recorded attempts), `eye` (97 mV, two recorded attempts and a third stopped unfinished) and `bias_stability` (no figure, five recorded attempts) |
+| `signoff/receiver.toml --release` | SIGNOFF FAIL | signoff reads each `out_of_reach` entry of the locked limits as a file name and finds no such file, so `supply_ripple` and `supply_ripple_mismatch` error instead of standing as out of reach (a `tool:` row in `signoff/pending`); the model fit stops at `slow_hot`, so `model_bandwidth` and `model_loop_corner` have no figure there (0.70, 1.82 and 3.09 % at the other corners), and the planted fault `small_integrator_cap.patch` can't be judged while its row lacks that figure |
+| `signoff/crossed.toml` (plain run) | SIGNOFF OPEN | `bandwidth` (2.99 GHz, three recorded attempts), `eye` (97 mV, two recorded attempts and a third stopped unfinished) and `bias_stability` (no figure, five recorded attempts), each at ss with low R and C, 1.08 V, 100 °C |
 
-`signoff run signoff/crossed.toml --release` was not run. It fails by construction while those three items are open, because the project's own configurations take no `out_of_reach`, and its rows were already judged by the plain run above.
+`signoff run signoff/crossed.toml --release` was not run. It fails by construction while those three items are open, because the project's own configurations take no `out_of_reach`. The model rows and the fault were met in the landed design, and the fit at `slow_hot` has not had three recorded attempts, so they stand in `signoff/pending` as open work, not as out of reach.
 
 ## Getting started
 

@@ -41,11 +41,31 @@ The gain of every stage is a g_m·R product, and a bias block holds it over proc
 
 ## Performance
 
-The tables come from `signoff run signoff/receiver.toml --release` and `signoff run signoff/crossed.toml` as CI runs them, over every bench at each corner and, at typical, over the mismatch samples of the mismatch rows. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. The model rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner. You can repeat the typical column with `make typical`.
+The tables come from `signoff run signoff/receiver.toml --release` and `signoff run signoff/crossed.toml`, run once in a clean clone, over every bench at each corner and, at typical, over the mismatch samples of the mismatch rows. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. The model rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner. You can repeat the typical column with `make typical`.
 
-@@SIGNED@@
+| Row | Limit | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
+|---|---|---|---|---|---|
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 64.7 | 66.6 | 71.0 | 66.6 |
+| -3 dB bandwidth | ≥ 3 GHz | 4.00 | 3.02 | 3.26 | 5.79 |
+| Peaking over the whole sweep | ≤ 1.5 dB | 0.28 | 0.28 | 0.41 | 0.40 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.15 | 0.11 | 0.23 | 0.29 |
+| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.5 | 11.4 |  |  |
+| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 6.34 | 5.52 | 5.14 | 5.94 |
+| Vertical eye | ≥ 110 mV | 190 | 181 | 286 | 389 |
+| Power during PRBS7 (typical only) | ≤ 12 mW | 10.45 |  |  |  |
+| TIA phase margin | ≥ 45° | 57.1 | 56.5 | 53.7 | 62.2 |
+| Stage phase margin | ≥ 45° | 65.0 | 65.4 | 63.9 | 65.4 |
+| Cancellation loop phase margin | ≥ 60° | 88.4 | 89.8 | 87.7 | 87.3 |
+| Start-up settling | ≤ 20 µs | 6.9 | 12.6 | 10.6 | 4.0 |
+| Bias loops' phase margin, the worse of both | ≥ 60° | 98.8 | 108.5 | 101.9 | 67.4 |
+| Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.4 | 10.2 | 11.7 | 2.7 |
+| Model bandwidth against the transistors (model) | ≤ 10 % | 0.70 | no figure | 1.82 | 3.09 |
+| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.15 | no figure | 0.23 | 0.29 |
+| Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -4.9 to 3.3 | | | |
+| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.29 to 8.67 | | | |
+| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.89 | | | |
 
-@@SIGNED_TEXT@@
+Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach (6.34 µA at typical against 3 µA, below the landed 8.71 µA at three corners and above its 2.81 µA at `fast_cold`). The model rows have no figure at `slow_hot`, because the model fit stops there: its supply-excursion-squared term leaves 0.169 rms of residual against the fit's own 0.15 limit on this chain. Both model rows stand in `signoff/pending` for that, and so does the planted fault `small_integrator_cap.patch`, which signoff can't judge while its row has no figure at one corner. The bandwidth at `slow_hot` (3.02 GHz) is met with a thin margin. Typical power during PRBS7 is 10.45 mW, down from 11.86 mW, and over 30 mismatch samples the typical power stays within 11.89 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
 
 ### Crossings of the ranges
 
@@ -180,7 +200,16 @@ or with `pre_osdi /path/to/build/rx_afe.osdi` in a `.control` section. The model
 
 From the `model` bench of `signoff run signoff/receiver.toml --release` at each corner, with the drawn cells extracted:
 
-@@MODEL@@
+| Figure | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| Bandwidth, model / transistors (GHz) | 3.97 / 4.00 | fit failed | 3.20 / 3.26 | 5.61 / 5.79 |
+| Error of Z_T at 100 MHz | 0.02 % | fit failed | 0.04 % | 0.02 % |
+| Error of the input-referred noise | 0.01 % | fit failed | 0.03 % | 0.01 % |
+| Supply ripple, model / transistors with the loop held (µA) | 5.84 / 6.27 | fit failed | 4.88 / 5.10 | 5.41 / 5.95 |
+| PRBS7 eye, model / `eye` bench (mV) | 217 / 190 | fit failed | 329 / 286 | 358 / 389 |
+| Power during PRBS7, model / `eye` bench (mW) | 10.5 / 10.45 | fit failed | 8.36 / 7.95 | 26.6 / 26.7 |
+
+At `slow_hot` the fit stops on its supply-excursion-squared term, which leaves 0.169 rms against the fit's 0.15 limit, so the bench gives no figure there (note on the model fit, and `signoff/pending`).
 
 The transistors' ripple in that table comes from the held-loop supply gains at the points that the `ripple` bench reads. The model leaves out the loop's large-signal limits: MCAN can only sink, and the integrator can rail. Its noise sources are silent in a transient, so the long records below take the noise from `.noise` on the model.
 
