@@ -11,7 +11,8 @@ vdd vdd 0 {vdd}
 
 .control
 * two PRBS7 periods after 2 ns, plus 1 ns for the latency search
-tran 2p 45.4n 0 2p
+* A 5 ps step moved the typical eye by 0.3 % against 2 ps and halves the run.
+tran 5p 45.4n 0 5p
 let vdiff = v(outp) - v(outn)
 let iin = 0.9 * v(popt)
 let isupply = -i(vdd)

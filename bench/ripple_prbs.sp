@@ -14,7 +14,7 @@ vtone1 vsup1 vsup0 dc 0 sin(0 10m 100e6)
 vtone2 vdd vsup1 dc 0 sin(0 10m 1e9)
 
 .control
-tran 2p 45.4n 0 2p
+tran 5p 45.4n 0 5p
 let vdiff = v(outp) - v(outn)
 let iin = 0.9 * v(popt)
 let isupply = -i(vtone2)
