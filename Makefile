@@ -6,9 +6,6 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRAWN := tia_pair,postamp
 CONFIG := signoff/receiver.toml
 BENCHES := ac noise ripple offset eye startup tia_loop stage_loop cancel_loop bias_loop model
-empty :=
-space := $(empty) $(empty)
-TYPICAL := build/signoff/receiver.sim.$(subst $(space),+,$(BENCHES))/spec
 
 .PHONY: all build build-folder stimulus layout model layout-pictures setup test typical plots datasheet-runs datasheet-plots signoff ripple-prbs ripple-nodes crossed-corners crossed-record device-study model-fit model-patterns model-eye model-runs clean
 
@@ -40,9 +37,14 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # every bench at the typical corner, with the results table
-typical: setup
-	status=0; signoff sim $(CONFIG) $(BENCHES) --corner typical || status=$$?; \
-	cat $(TYPICAL)/table.md; exit $$status
+# signoff sim exits 1 while any row is missed at typical, the two out-of-reach ripple rows included.
+TYPICAL := build/typical
+typical: setup build
+	@echo "typical: signoff sim $(CONFIG) $(BENCHES) --corner typical --out $(TYPICAL)"
+	@echo "typical: each bench prints its figures as it ends, the mismatch samples of offset and ripple last"
+	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner typical --out $(TYPICAL) || status=$$?; \
+	echo "typical: table of $(TYPICAL)/spec/table.md, signoff sim exited with $$status"; \
+	cat $(TYPICAL)/spec/table.md; exit $$status
 
 # runs of the datasheet's curves, each group in a folder of build/datasheet
 DATASHEET := build/datasheet
