@@ -2,6 +2,7 @@
 """Receiver model fit"""
 
 import argparse
+import itertools
 import json
 import os
 import re
@@ -76,17 +77,28 @@ def log_residual(model, measured):
     return np.concatenate([ratio.real, ratio.imag])
 
 
-def fit_section(name, frequency, measured, shape, start, bounds, limit, report=True):
+def magnitude_weight(measured):
+    """Weights in proportion to a response's magnitude, with a mean square of one."""
+    magnitude = np.abs(measured)
+    scale = np.sqrt(np.mean(magnitude ** 2))
+    if not np.isfinite(scale) or scale == 0:
+        raise FitError("the response to weight is zero or not finite")
+    return magnitude / scale
+
+
+def fit_section(name, frequency, measured, shape, start, bounds, limit, report=True, weight=None):
     """Fit a section's parameters on the complex log of its response, failing on a poor or unconverged fit.
 
     The first parameter is a gain, fitted as a magnitude, and takes the sign of the response at the
-    lowest frequency, so that an inverting block fits as one.
+    lowest frequency, so that an inverting block fits as one. Given a weight for each point, the
+    residual and its rms are weighted.
     """
     low, high = bounds
     sign = 1.0 if measured[0].real >= 0 else -1.0
     margin = (np.array(high) - np.array(low)) * 1e-9
     start = np.clip(start, np.array(low) + margin, np.array(high) - margin)
-    result = least_squares(lambda values: log_residual(sign * shape(frequency, *values), measured),
+    weights = np.ones(2 * len(frequency)) if weight is None else np.concatenate([weight, weight])
+    result = least_squares(lambda values: weights * log_residual(sign * shape(frequency, *values), measured),
                            start, bounds=bounds, x_scale="jac", max_nfev=2000)
     result.x[0] *= sign
     rms = float(np.sqrt(np.mean(result.fun ** 2)))
@@ -202,28 +214,54 @@ def lead_lags(frequency, gain, *inverse):
     return response
 
 
-def fit_lead_lags(name, frequency, response, count, limit):
-    """Signed gain and count lead-lags with signed zeros, the best of a few starts."""
-    best = None
-    for signs in np.ndindex(*([3] * count)):
-        start = [abs(response[0])]
-        for sign in signs:
-            start += [(sign - 1) * 1e-9, 1e-11]
-        bounds = ([1e-9] + [-1e-6, 1e-15] * count, [1e4] + [1e-6, 1e-6] * count)
-        try:
-            values, rms = fit_section(name, frequency, response, lead_lags, start, bounds, np.inf, report=False)
-        except FitError:
-            continue
-        if best is None or rms < best[1]:
-            best = (values, rms)
-    if best is None:
-        raise FitError(f"{name}: no start converged")
-    values, rms = best
+def lead_lag_starts(frequency, count):
+    """Starting inverse zeros and poles for count lead-lags, spread over the sweep.
+
+    Each lead-lag starts with no zero or a zero of either sign at the bottom, middle or top of the
+    sweep, and with its pole at a third of the top, or two or twenty times above it.
+    """
+    spread = np.geomspace(frequency[0], frequency[-1], 3)
+    zeros = [0.0] + [sign / value for value in spread for sign in (-1, 1)]
+    poles = [3 / frequency[-1], 1 / (2 * frequency[-1]), 1 / (20 * frequency[-1])]
+    pairs = [(zero, pole) for zero in zeros for pole in poles]
+    for combination in itertools.combinations_with_replacement(pairs, count):
+        yield [value for pair in combination for value in pair]
+
+
+def fit_lead_lags(name, frequency, response, count, limit, weighted=False):
+    """Signed gain and count lead-lags with signed zeros, the best of starts spread over the sweep."""
+    bounds = ([1e-9] + [-1e-6, 1e-15] * count, [1e4] + [1e-6, 1e-6] * count)
+
+    def best_of(starts, weight):
+        best = None
+        for start in starts:
+            try:
+                values, rms = fit_section(name, frequency, response, lead_lags, start, bounds, np.inf,
+                                          report=False, weight=weight)
+            except FitError:
+                continue
+            if best is None or rms < best[1]:
+                best = (values, rms)
+        if best is None:
+            raise FitError(f"{name}: no start converged")
+        return best
+
+    # fit from every start on the plain log residual
+    starts = [[abs(response[0])] + inverse for inverse in lead_lag_starts(frequency, count)]
+    values, rms = best_of(starts, None)
+
+    # refit on the weighted residual, also from the plain fit
+    # The weighted residual has more local minima than the plain one, and at some corners only
+    # the plain fit's basin reaches the best of them.
+    if weighted:
+        values, rms = best_of(starts + [[abs(values[0])] + list(values[1:])], magnitude_weight(response))
+
+    kind = "magnitude-weighted rms" if weighted else "rms"
     if rms > limit:
-        raise FitError(f"{name}: the fit leaves {rms:.3f} rms in log magnitude and phase, more than {limit}")
+        raise FitError(f"{name}: the fit leaves {rms:.3f} {kind} in log magnitude and phase, more than {limit}")
     frequencies = [1 / value if abs(value) > 1e-15 else 1e15 for value in values[1:]]
     print(f"model_fit: {name}: gain {values[0]:.4g}, zeros and poles "
-          f"{', '.join(f'{value:.4g}' for value in frequencies)} Hz, rms {rms:.4f}", file=sys.stderr)
+          f"{', '.join(f'{value:.4g}' for value in frequencies)} Hz, {kind} {rms:.4f}", file=sys.stderr)
     return float(values[0]), [float(value) for value in frequencies]
 
 
@@ -232,10 +270,14 @@ def fit_supply(frequency, mean, low, high, excursion, limit):
     params = {}
     gain, (zero, pole) = fit_lead_lags("supply mean", frequency, mean, 1, limit)
     params.update(ks0=gain, fz_s=zero, fp_s=pole)
-    gain, (zero, pole) = fit_lead_lags("supply excursion", frequency, (high - low) / 2, 1, limit)
+
+    # weight the differences of the levels by their magnitude
+    # Where the two levels' gains nearly cancel, the log of their difference swings widely, yet
+    # there it adds almost nothing to the output, so those points must not set the fit.
+    gain, (zero, pole) = fit_lead_lags("supply excursion", frequency, (high - low) / 2, 1, limit, weighted=True)
     params.update(k1=gain / excursion, fz_s1=zero, fp_s1=pole)
     gain, (zero_a, pole_a, zero_b, pole_b) = fit_lead_lags("supply excursion squared", frequency,
-                                                           (high + low) / 2 - mean, 2, limit)
+                                                           (high + low) / 2 - mean, 2, limit, weighted=True)
     params.update(k2=gain / excursion ** 2, fz_s2a=zero_a, fp_s2a=pole_a, fz_s2b=zero_b, fp_s2b=pole_b)
     return params
 
@@ -471,23 +513,21 @@ def transistor_runs(root, header, netlist, workdir, vdd):
     return folder, point
 
 
-def model_runs(root, wrapper, workdir, vdd, temp, osdi):
-    """ac, noise and ripple benches on the model; their figures."""
+def signal_runs(root, wrapper, workdir, vdd, temp, osdi):
+    """ac, noise and eye benches on the model; their figures. None of them moves the supply."""
     front = model_front(vdd, temp)
+    folder = os.path.join(workdir, "model")
     figures = {}
 
     print("model_fit: model: ac", file=sys.stderr)
-    folder = os.path.join(workdir, "model")
     run(with_circuit(read_bench(root, "ac"), wrapper, root, front), "ac", folder, None, osdi)
     figures.update(ac.measure(*ac.read_sweep(os.path.join(folder, "ac.txt"))))
+    if "bw" not in figures or "hp_corner" not in figures:
+        raise FitError("the model's AC run shows no bandwidth or no low corner")
 
     print("model_fit: model: noise", file=sys.stderr)
     log = run(with_circuit(read_bench(root, "noise"), wrapper, root, front), "noise", folder, None, osdi)
     figures["irn"] = echoed(log, "irn")
-
-    print("model_fit: model: ripple", file=sys.stderr)
-    run(with_circuit(read_bench(root, "ripple"), wrapper, root, front), "ripple", folder, None, osdi)
-    figures["ripple_in"] = ripple.measure(folder, *ripple.WINDOW, ripple.BAND)["ripple_in"]
 
     print("model_fit: model: eye", file=sys.stderr)
     run(with_circuit(read_bench(root, "eye"), wrapper, root, front), "eye", folder, None, osdi)
@@ -497,8 +537,17 @@ def model_runs(root, wrapper, workdir, vdd, temp, osdi):
     return figures
 
 
+def ripple_run(root, wrapper, workdir, vdd, temp, osdi):
+    """The ripple bench on the model, uA."""
+    front = model_front(vdd, temp)
+    folder = os.path.join(workdir, "model")
+    print("model_fit: model: ripple", file=sys.stderr)
+    run(with_circuit(read_bench(root, "ripple"), wrapper, root, front), "ripple", folder, None, osdi)
+    return ripple.measure(folder, *ripple.WINDOW, ripple.BAND)["ripple_in"]
+
+
 def fit(folder, point, vdd, limit):
-    """Every model parameter from the transistor records."""
+    """Every model parameter but the supply gains, from the transistor records."""
     frequency, values = read_wrdata(os.path.join(folder, "probes.txt"), len(PROBES))
     responses = dict(zip(PROBES, values))
     full = ac.measure(*ac.read_sweep(os.path.join(folder, "ac.txt")))
@@ -519,11 +568,7 @@ def fit(folder, point, vdd, limit):
     noise_frequency, density = table["frequency"], table["onoise_spectrum"] ** 2
     params.update(fit_noise(noise_frequency, density, chain(noise_frequency, params)))
 
-    # supply path and output limit, loop held
-    supply = {}
-    for name in ("mean", "low", "high"):
-        supply_frequency, (supply[name],) = read_wrdata(os.path.join(folder, f"held_{name}.txt"), 1)
-    params.update(fit_supply(supply_frequency, supply["mean"], supply["low"], supply["high"], HIGH - MEAN, limit))
+    # output limit and supply current, loop held
     current, vdiff, idd = read_static(os.path.join(folder, "held_dc.txt"))
     offset = float(np.interp(MEAN, current, vdiff))
     params.update(fit_limit(current, vdiff - offset, gain))
@@ -534,11 +579,34 @@ def fit(folder, point, vdd, limit):
         "vpd0": point["vpd"] + RIN * MEAN, "rin": RIN, "voff": point["voff"], "vcm": point["vcm"],
         "vdd0": vdd, "idd0": point["idd"], "gdd": max(0.0, (point["idd_up"] - point["idd"]) / 0.01),
     })
-    estimate, parts = ripple_estimate(frequency, responses["out"], supply_frequency,
-                                      supply["mean"], supply["low"], supply["high"])
-    print("model_fit: transistors' supply ripple with the loop held, uA: "
-          + ", ".join(f"{name} {value:.3f}" for name, value in parts.items()), file=sys.stderr)
-    return params, full, estimate
+    return params, full, (frequency, responses["out"])
+
+
+def read_held_supply(folder):
+    """Held-loop supply gains at the mean and both bit levels, on one sweep."""
+    supply, sweep = {}, None
+    for name in ("mean", "low", "high"):
+        frequency, (supply[name],) = read_wrdata(os.path.join(folder, f"held_{name}.txt"), 1)
+        if sweep is not None and not np.array_equal(frequency, sweep):
+            raise FitError(f"held_{name}.txt is not on the sweep of held_mean.txt")
+        sweep = frequency
+    return sweep, supply
+
+
+def write_model(target, params, record):
+    """The wrapper and the parameters of one corner's model."""
+    os.makedirs(target, exist_ok=True)
+    wrapper = os.path.join(target, "rx_afe_model.sp")
+    with open(wrapper, "w") as handle:
+        handle.write(wrapper_text(params, record["corner"]))
+    with open(os.path.join(target, "params.json"), "w") as handle:
+        json.dump(dict(params, **record), handle, indent=1, sort_keys=True)
+    return wrapper
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}", flush=True)
 
 
 def main(argv=None):
@@ -552,7 +620,7 @@ def main(argv=None):
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--osdi", default="build/rx_afe.osdi", help="compiled model")
     parser.add_argument("--params", default="build/model", help="folder for each corner's parameters")
-    parser.add_argument("--limit", type=float, default=0.15, help="largest rms log residual of a section fit")
+    parser.add_argument("--limit", type=float, default=0.15, help="largest rms log residual of a fit, weighted for the supply level differences")
     args = parser.parse_args(argv)
 
     try:
@@ -565,47 +633,59 @@ def main(argv=None):
             if not os.path.isfile(path):
                 raise FitError(f"no {path}")
         workdir = os.path.abspath(args.dir)
+        record = {"corner": args.corner, "vdd": args.vdd, "temp": args.temp}
 
-        # simulate the blocks and fit
-        folder, point = transistor_runs(args.root, args.header, args.netlist, workdir, args.vdd)
-        params, full, ripple_transistors = fit(folder, point, args.vdd, args.limit)
-
-        # write the parameters and the wrapper, in a folder named as the run's, such as typical_vdd_1.32
+        # clear this corner's earlier model, in a folder named as the run's, such as typical_vdd_1.32
         target = os.path.join(args.params, os.path.basename(workdir.rstrip(os.sep)) or args.corner)
-        os.makedirs(target, exist_ok=True)
-        wrapper = os.path.join(target, "rx_afe_model.sp")
-        with open(wrapper, "w") as handle:
-            handle.write(wrapper_text(params, args.corner))
-        record = dict(params, corner=args.corner, vdd=args.vdd, temp=args.temp)
-        with open(os.path.join(target, "params.json"), "w") as handle:
-            json.dump(record, handle, indent=1, sort_keys=True)
-        print(f"model_fit: wrote {wrapper}", file=sys.stderr)
+        for name in ("rx_afe_model.sp", "params.json"):
+            if os.path.isfile(os.path.join(target, name)):
+                os.remove(os.path.join(target, name))
 
-        # run the benches on the model and compare
-        model = model_runs(args.root, wrapper, workdir, args.vdd, args.temp, [args.osdi])
-        if "bw" not in model or "hp_corner" not in model:
-            raise FitError("the model's AC run shows no bandwidth or no low corner")
-        transistors_zt = 10 ** (full["zt_100m"] / 20)
-        figures = {
+        # simulate the transistors and fit all but the supply gains
+        folder, point = transistor_runs(args.root, args.header, args.netlist, workdir, args.vdd)
+        params, full, (frequency, transimpedance) = fit(folder, point, args.vdd, args.limit)
+
+        # run the signal benches on the model with its supply gains at zero
+        # ac, noise and eye hold the supply steady, so these figures stand whatever the supply fit does.
+        signal = write_model(os.path.join(workdir, "signal"), dict(params, ks0=0.0, k1=0.0, k2=0.0), record)
+        model = signal_runs(args.root, signal, workdir, args.vdd, args.temp, [args.osdi])
+        report({
             "bw_error": relative_error(model["bw"], full["bw"]),
-            "zt_error": relative_error(10 ** (model["zt_100m"] / 20), transistors_zt),
+            "zt_error": relative_error(10 ** (model["zt_100m"] / 20), 10 ** (full["zt_100m"] / 20)),
             "noise_error": relative_error(model["irn"], point["irn"]),
-            "ripple_error": relative_error(model["ripple_in"], ripple_transistors),
             "bw": model["bw"],
             "bw_transistors": full["bw"],
             "zt_100m": model["zt_100m"],
             "hp_corner": model["hp_corner"],
             "irn": model["irn"],
-            "ripple_in": model["ripple_in"],
-            "ripple_transistors": ripple_transistors,
             "eye": model["eye"],
             "power": model["power"],
-        }
+        })
+
+        # estimate the transistors' ripple from their held-loop supply gains
+        supply_frequency, supply = read_held_supply(folder)
+        ripple_transistors, parts = ripple_estimate(frequency, transimpedance, supply_frequency,
+                                                    supply["mean"], supply["low"], supply["high"])
+        print("model_fit: transistors' supply ripple with the loop held, uA: "
+              + ", ".join(f"{name} {value:.3f}" for name, value in parts.items()), file=sys.stderr)
+        report({"ripple_transistors": ripple_transistors})
+
+        # fit the supply gains, then write the whole model and run the ripple bench on it
+        try:
+            params.update(fit_supply(supply_frequency, supply["mean"], supply["low"], supply["high"], HIGH - MEAN,
+                                     args.limit))
+        except FitError as error:
+            raise FitError(f"{error}; no ripple figures and no model written for {args.corner}") from None
+        wrapper = write_model(target, params, record)
+        print(f"model_fit: wrote {wrapper}", file=sys.stderr)
+        ripple_model = ripple_run(args.root, wrapper, workdir, args.vdd, args.temp, [args.osdi])
+        report({
+            "ripple_error": relative_error(ripple_model, ripple_transistors),
+            "ripple_in": ripple_model,
+        })
     except (FitError, RecordError, LoopError) as error:
         print(f"model_fit: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Model fit and its comparison"""
 
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -98,6 +99,58 @@ def test_known_supply_terms_are_recovered():
     assert fitted["fp_s1"] == pytest.approx(4e9, rel=0.02)
 
 
+SUPPLY_FREQUENCY = np.logspace(7, 9, 41)
+
+
+def test_difference_term_with_two_right_half_plane_zeros_is_recovered():
+    # small at low frequency and rising with lag, as the excursion-squared term at slow_hot
+    print("fitting a difference term with right-half-plane zeros at 27 MHz and 1.1 GHz")
+    term = model_fit.lead_lags(SUPPLY_FREQUENCY, 0.0053, -1 / 27e6, 1 / 2e9, -1 / 1.1e9, 1 / 2e9)
+    gain, frequencies = model_fit.fit_lead_lags("term", SUPPLY_FREQUENCY, term, 2, 0.05, weighted=True)
+    zeros = sorted(frequencies[::2])
+    assert gain == pytest.approx(0.0053, rel=0.03)
+    assert zeros == pytest.approx([-1.1e9, -27e6], rel=0.03)
+    assert frequencies[1::2] == pytest.approx([2e9, 2e9], rel=0.03)
+
+
+def notch(frequency, quality):
+    s = 1j * frequency / 100e6
+    return 0.005 * (1 + s / quality + s * s) / (1 + 1j * frequency / 2e9) ** 2
+
+
+@pytest.mark.parametrize("quality", [1.5, 3.0])
+def test_difference_term_with_a_notch_fits_only_weighted(quality):
+    print(f"fitting a difference term with a notch of Q {quality} at 100 MHz, plain and weighted")
+    term = notch(SUPPLY_FREQUENCY, quality)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_lead_lags("term", SUPPLY_FREQUENCY, term, 2, 0.15)
+    gain, frequencies = model_fit.fit_lead_lags("term", SUPPLY_FREQUENCY, term, 2, 0.15, weighted=True)
+    fitted = model_fit.lead_lags(SUPPLY_FREQUENCY, gain, *[1 / value for value in frequencies])
+    scale = np.sqrt(np.mean(np.abs(term) ** 2))
+    assert np.max(np.abs(fitted - term)) < 0.1 * scale
+
+
+@pytest.mark.parametrize("weighted", [False, True])
+def test_a_delay_fails_plain_and_weighted(weighted):
+    term = 0.9 * np.exp(-2j * np.pi * SUPPLY_FREQUENCY * 1e-9)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_lead_lags("term", SUPPLY_FREQUENCY, term, 2, 0.15, weighted=weighted)
+
+
+def test_negative_difference_term_keeps_its_sign():
+    term = model_fit.lead_lags(SUPPLY_FREQUENCY, -0.068, -1 / 1.5e9, 1 / 1.9e9, 1 / 160e6, 1 / 1.9e9)
+    gain, _ = model_fit.fit_lead_lags("term", SUPPLY_FREQUENCY, term, 2, 0.05, weighted=True)
+    assert gain == pytest.approx(-0.068, rel=0.03)
+
+
+def test_magnitude_weight_has_unit_mean_square():
+    weight = model_fit.magnitude_weight(np.array([1.0, 3j, -2.0, 0.5 + 0.5j]))
+    assert np.mean(weight ** 2) == pytest.approx(1.0)
+    assert weight[1] / weight[0] == pytest.approx(3.0)
+    with pytest.raises(model_fit.FitError):
+        model_fit.magnitude_weight(np.zeros(4, dtype=complex))
+
+
 def test_held_ripple_estimate_takes_the_worst_level():
     frequency = np.logspace(7, 9, 41)
     flat = np.ones_like(frequency, dtype=complex)
@@ -164,6 +217,72 @@ def test_main_without_inputs_fails(tmp_path, monkeypatch):
     for name in ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP"):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert model_fit.main(["--dir", str(tmp_path)]) == 1
+
+
+# The bench's figures
+
+def supply_levels(even):
+    mean = model_fit.lead_lags(SUPPLY_FREQUENCY, -0.054, -1 / 1e9, 1 / 1e9)
+    odd = model_fit.lead_lags(SUPPLY_FREQUENCY, 0.94, 0.0, 1 / 4e9)
+    return {"mean": mean, "low": mean + even - odd, "high": mean + even + odd}
+
+
+@pytest.fixture
+def stubbed_main(tmp_path, monkeypatch):
+    """main with the simulations replaced by known records; returns a runner of main."""
+    for name in ("header.spice", "cells.spice", "rx_afe.osdi"):
+        (tmp_path / name).write_text("* stub\n")
+    params = dict(PARAMS, s1=1e-15, s0=7e-23, s2=7e-42, vdd0=1.2)
+    full = {"bw": 4.0, "zt_100m": 64.0, "hp_corner": 0.25}
+    model = {"bw": 3.9, "zt_100m": 64.0, "hp_corner": 0.26, "irn": 12.0, "eye": 200.0, "power": 10.0}
+    zt = model_fit.chain(FREQUENCY, PARAMS)
+    monkeypatch.setattr(model_fit, "transistor_runs", lambda *args: (str(tmp_path), {"irn": 12.5}))
+    monkeypatch.setattr(model_fit, "fit", lambda *args: (dict(params), full, (FREQUENCY, zt)))
+    monkeypatch.setattr(model_fit, "signal_runs", lambda *args: dict(model))
+    monkeypatch.setattr(model_fit, "ripple_run", lambda *args: 5.0)
+
+    def run_main(even):
+        monkeypatch.setattr(model_fit, "read_held_supply", lambda folder: (SUPPLY_FREQUENCY, supply_levels(even)))
+        return model_fit.main(["--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice"),
+                               "--osdi", str(tmp_path / "rx_afe.osdi"), "--dir", str(tmp_path / "slow_hot"),
+                               "--corner", "slow_hot", "--vdd", "1.08", "--temp", "100",
+                               "--params", str(tmp_path / "model")])
+
+    return tmp_path, run_main
+
+
+def printed(text):
+    return dict((name, float(value)) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M))
+
+
+def test_bench_prints_every_figure_when_the_supply_fits(stubbed_main, capsys):
+    print("running the bench on records whose supply terms fit")
+    folder, run_main = stubbed_main
+    even = model_fit.lead_lags(SUPPLY_FREQUENCY, 0.0053, -1 / 27e6, 1 / 2e9, -1 / 1.1e9, 1 / 2e9)
+    assert run_main(even) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["bw_error"] == pytest.approx(2.5)
+    assert figures["hp_corner"] == pytest.approx(0.26)
+    assert figures["ripple_in"] == pytest.approx(5.0)
+    assert "ripple_error" in figures
+    assert (folder / "model" / "slow_hot" / "rx_afe_model.sp").is_file()
+
+
+def test_failed_supply_fit_keeps_the_signal_figures_and_fails(stubbed_main, capsys):
+    print("running the bench on records whose excursion-squared term no lead-lag fits")
+    folder, run_main = stubbed_main
+    (folder / "model" / "slow_hot").mkdir(parents=True)
+    (folder / "model" / "slow_hot" / "rx_afe_model.sp").write_text("* an earlier fit\n")
+    even = 0.05 * np.exp(-2j * np.pi * SUPPLY_FREQUENCY * 1e-9)
+    assert run_main(even) == 1
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["bw_error"] == pytest.approx(2.5)
+    assert figures["hp_corner"] == pytest.approx(0.26)
+    assert figures["noise_error"] == pytest.approx(4.0)
+    assert "ripple_error" not in figures and "ripple_in" not in figures
+    assert "supply excursion squared" in output.err
+    assert not (folder / "model" / "slow_hot" / "rx_afe_model.sp").exists()
 
 
 # The compiled model against its equations
