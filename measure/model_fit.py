@@ -93,6 +93,8 @@ def fit_section(name, frequency, measured, shape, start, bounds, limit, report=T
     lowest frequency, so that an inverting block fits as one. Given a weight for each point, the
     residual and its rms are weighted.
     """
+    if not np.all(np.isfinite(measured)) or np.any(measured == 0):
+        raise FitError(f"{name}: the response has a zero or a point that is not a number")
     low, high = bounds
     sign = 1.0 if measured[0].real >= 0 else -1.0
     margin = (np.array(high) - np.array(low)) * 1e-9
@@ -268,8 +270,8 @@ def fit_lead_lags(name, frequency, response, count, limit, weighted=False):
 def fit_supply(frequency, mean, low, high, excursion, limit):
     """Supply gain on the mean, and the parts that grow with the excursion and its square, from both levels."""
     params = {}
-    gain, (zero, pole) = fit_lead_lags("supply mean", frequency, mean, 1, limit)
-    params.update(ks0=gain, fz_s=zero, fp_s=pole)
+    gain, (zero_a, pole_a, zero_b, pole_b) = fit_lead_lags("supply mean", frequency, mean, 2, limit)
+    params.update(ks0=gain, fz_s=zero_a, fp_s=pole_a, fz_sb=zero_b, fp_sb=pole_b)
 
     # weight the differences of the levels by their magnitude
     # Where the two levels' gains nearly cancel, the log of their difference swings widely, yet

@@ -9,62 +9,64 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
     inout pd, outp, outn, vdd, vss;
     electrical pd, outp, outn, vdd, vss;
     // states: mean of the input current, TIA, three Cherry-Hooper stages, buffer, supply paths
-    electrical navg, y0, y1, z1, y2, z2, y3, z3, y4, z4, y5, ys0, ys1, ys2a, ys2, nf;
+    electrical navg, y0, y1, z1, y2, z2, y3, z3, y4, z4, y5, ys0a, ys0, ys1, ys2a, ys2, nf;
 
     // Defaults are the typical corner's fit, rounded. Fit each corner with the model bench.
 
     // input: the TIA holds pd at vpd0 through its closed-loop input resistance rin
-    parameter real vpd0 = 0.625 from (0:inf);
+    parameter real vpd0 = 0.624 from (0:inf);
     parameter real rin = 10 from (0:inf);
     // TIA: low-frequency differential transimpedance (ohm, signed), second-order response and a real pole
-    parameter real zt0 = -910;
-    parameter real f0_tia = 5.53e+09 from (0:inf);
-    parameter real q_tia = 1.14 from (0:inf);
-    parameter real fp_tia = 3.68e+09 from (0:inf);
+    parameter real zt0 = -919;
+    parameter real f0_tia = 5.16e+09 from (0:inf);
+    parameter real q_tia = 1.23 from (0:inf);
+    parameter real fp_tia = 3.47e+09 from (0:inf);
     // Cherry-Hooper stages: signed gain, pole-pair frequency and quality factor each
-    parameter real a1 = 2.18;
-    parameter real f1 = 5.05e+09 from (0:inf);
-    parameter real q1 = 0.777 from (0:inf);
-    parameter real a2 = 3.34;
-    parameter real f2 = 5.58e+09 from (0:inf);
-    parameter real q2 = 0.767 from (0:inf);
-    parameter real a3 = 0.214;
-    parameter real f3 = 7.01e+09 from (0:inf);
-    parameter real q3 = 0.972 from (0:inf);
+    parameter real a1 = 1.73;
+    parameter real f1 = 4.42e+09 from (0:inf);
+    parameter real q1 = 0.837 from (0:inf);
+    parameter real a2 = 2.45;
+    parameter real f2 = 5.24e+09 from (0:inf);
+    parameter real q2 = 0.865 from (0:inf);
+    parameter real a3 = 0.222;
+    parameter real f3 = 6.27e+09 from (0:inf);
+    parameter real q3 = 0.889 from (0:inf);
     // output buffer: signed gain and its pole with the slicer load
-    parameter real ab = -2.06;
-    parameter real fb = 5.37e+09 from (0:inf);
+    parameter real ab = -2;
+    parameter real fb = 5.22e+09 from (0:inf);
     // cancellation loop: small-signal low corner, and the output offset that it leaves
-    parameter real f_low = 2.54e+05 from (0:inf);
-    parameter real voff = -0.00049;
+    parameter real f_low = 1.54e+05 from (0:inf);
+    parameter real voff = -0.000489;
     // output: common mode, differential limits above and below zero, drive resistance
-    parameter real vcm = 0.656;
-    parameter real vlim_p = 0.226 from (0:inf);
-    parameter real vlim_n = 0.443 from (0:inf);
+    parameter real vcm = 0.646;
+    parameter real vlim_p = 0.151 from (0:inf);
+    parameter real vlim_n = 0.114 from (0:inf);
     parameter real rout = 10 from (0:inf);
     // input noise current density: s1 / f + s0 + s2 f^2 (A^2/Hz)
-    parameter real s1 = 9.26e-16 from [0:inf);
-    parameter real s0 = 7.46e-23 from [0:inf);
-    parameter real s2 = 7.38e-42 from [0:inf);
-    // supply to differential output on the mean: ks0 (1 + s / wz) / (1 + s / wp), the zero signed
-    parameter real ks0 = -0.0545;
-    parameter real fz_s = -1.03e+09 exclude 0;
-    parameter real fp_s = 9.98e+08 from (0:inf);
+    parameter real s1 = 1.05e-15 from [0:inf);
+    parameter real s0 = 8.22e-23 from [0:inf);
+    parameter real s2 = 7.66e-42 from [0:inf);
+    // supply to differential output on the mean: ks0 on two lead-lags (1 + s / wz) / (1 + s / wp), the zeros signed
+    parameter real ks0 = -0.0329;
+    parameter real fz_s = -2.18e+09 exclude 0;
+    parameter real fp_s = 2.14e+09 from (0:inf);
+    parameter real fz_sb = -2.18e+09 exclude 0;
+    parameter real fp_sb = 2.14e+09 from (0:inf);
     // supply terms that grow with the signal excursion e (A): k1 e on a lead-lag, k2 e^2 on two
-    parameter real k1 = 1.74e+04;
-    parameter real fz_s1 = 5.34e+11 exclude 0;
-    parameter real fp_s1 = 4.22e+09 from (0:inf);
-    parameter real k2 = -5.56e+07;
-    parameter real fz_s2a = -2.41e+09 exclude 0;
-    parameter real fp_s2a = 3.92e+09 from (0:inf);
-    parameter real fz_s2b = 9.32e+08 exclude 0;
-    parameter real fp_s2b = 3.92e+09 from (0:inf);
+    parameter real k1 = 9.79e+03;
+    parameter real fz_s1 = -6.92e+09 exclude 0;
+    parameter real fp_s1 = 3.96e+10 from (0:inf);
+    parameter real k2 = 7.71e+06;
+    parameter real fz_s2a = -2.65e+09 exclude 0;
+    parameter real fp_s2a = 1.28e+09 from (0:inf);
+    parameter real fz_s2b = -2.65e+09 exclude 0;
+    parameter real fp_s2b = 1.28e+09 from (0:inf);
     // supply current: idd0 at vdd0 on the mean, slope gdd, and its rise with the excursion (ki1 e + ki2 e^2)
     parameter real vdd0 = 1.2 from (0:inf);
-    parameter real idd0 = 0.00815 from [0:inf);
-    parameter real gdd = 0.00757 from [0:inf);
-    parameter real ki1 = 3.38;
-    parameter real ki2 = 2.55e+05;
+    parameter real idd0 = 0.00795 from [0:inf);
+    parameter real gdd = 0.0176 from [0:inf);
+    parameter real ki1 = 1.06;
+    parameter real ki2 = 1.03e+05;
 
     // scale of the mean-current state, so that it reads in volts
     localparam real ravg = 1000;
@@ -114,7 +116,8 @@ module rx_afe_va(pd, outp, outn, vdd, vss);
 
         // supply paths, each a lead-lag on the supply
         vs = V(vdd, vss) - vdd0;
-        I(ys0) <+ V(ys0) - ks0 * (vs + ddt(vs) / (2 * `M_PI * fz_s)) + ddt(V(ys0)) / (2 * `M_PI * fp_s);
+        I(ys0a) <+ V(ys0a) - ks0 * (vs + ddt(vs) / (2 * `M_PI * fz_s)) + ddt(V(ys0a)) / (2 * `M_PI * fp_s);
+        I(ys0) <+ V(ys0) - (V(ys0a) + ddt(V(ys0a)) / (2 * `M_PI * fz_sb)) + ddt(V(ys0)) / (2 * `M_PI * fp_sb);
         I(ys1) <+ V(ys1) - (vs + ddt(vs) / (2 * `M_PI * fz_s1)) + ddt(V(ys1)) / (2 * `M_PI * fp_s1);
         I(ys2a) <+ V(ys2a) - (vs + ddt(vs) / (2 * `M_PI * fz_s2a)) + ddt(V(ys2a)) / (2 * `M_PI * fp_s2a);
         I(ys2) <+ V(ys2) - (V(ys2a) + ddt(V(ys2a)) / (2 * `M_PI * fz_s2b)) + ddt(V(ys2)) / (2 * `M_PI * fp_s2b);

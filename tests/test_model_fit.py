@@ -102,6 +102,24 @@ def test_known_supply_terms_are_recovered():
 SUPPLY_FREQUENCY = np.logspace(7, 9, 41)
 
 
+def test_mean_supply_gain_on_two_lead_lags_is_recovered():
+    print("fitting a mean supply gain with two right-half-plane zeros near 1 GHz")
+    mean = model_fit.lead_lags(SUPPLY_FREQUENCY, -0.015, -1 / 1e9, 1 / 1.9e9, -1 / 0.6e9, 1 / 1.9e9)
+    even = model_fit.lead_lags(SUPPLY_FREQUENCY, 0.05, 0.0, 1 / 2e9)
+    fitted = model_fit.fit_supply(SUPPLY_FREQUENCY, mean, mean + even - 0.7, mean + even + 0.7, 100e-6, 0.05)
+    response = model_fit.lead_lags(SUPPLY_FREQUENCY, fitted["ks0"], *[1 / fitted[name] for name in
+                                                                      ("fz_s", "fp_s", "fz_sb", "fp_sb")])
+    assert fitted["ks0"] == pytest.approx(-0.015, rel=0.02)
+    assert np.max(np.abs(response / mean - 1)) < 0.03
+
+
+def test_a_difference_term_with_a_zero_point_fails():
+    term = model_fit.lead_lags(SUPPLY_FREQUENCY, 0.05, 0.0, 1 / 2e9)
+    term[10] = 0
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_lead_lags("term", SUPPLY_FREQUENCY, term, 1, 0.15, weighted=True)
+
+
 def test_difference_term_with_two_right_half_plane_zeros_is_recovered():
     # small at low frequency and rising with lag, as the excursion-squared term at slow_hot
     print("fitting a difference term with right-half-plane zeros at 27 MHz and 1.1 GHz")
@@ -321,6 +339,37 @@ def test_model_noise_follows_its_equations(compiled):
     frequency = record[:, 0]
     expected = np.abs(model_fit.chain(frequency, PARAMS)) * np.sqrt(1e-15 / frequency + 7e-23 + 7e-42 * frequency ** 2)
     assert np.max(np.abs(record[:, 1] / expected - 1)) < 0.02
+
+
+def test_model_supply_gain_follows_its_equations(compiled):
+    supply = {"ks0": -0.03, "fz_s": -2e9, "fp_s": 2e9, "fz_sb": 5e8, "fp_sb": 1.5e9, "k1": 1.7e4, "k2": -5e7}
+    params = dict(PARAMS, s1=0, s0=0, s2=0, vdd0=1.2, voff=0.0, **supply)
+    wrapper = compiled / "supply.sp"
+    wrapper.write_text(model_fit.wrapper_text(params, "test"))
+    deck = "\n".join([
+        "Supply gain on the mean",
+        f".include {wrapper}",
+        f".include {ROOT / 'bench' / 'photodiode.sp'}",
+        "xdut pd outp outn vdd 0 rx_afe",
+        "xpd pd popt 0 photodiode",
+        "xslp outp 0 slicer_load",
+        "xsln outn 0 slicer_load",
+        "vdd vdd 0 dc 1.2 ac 1",
+        f"vopt popt 0 dc {model_fit.MEAN / model_fit.RESPONSIVITY:.6e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "ac dec 20 10e6 1e9",
+        "let supply = v(outp) - v(outn)",
+        "wrdata supply.txt supply",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    model_fit.run(deck, "supply", str(compiled), None, [str(compiled / "rx_afe.osdi")])
+    frequency, (measured,) = model_fit.read_wrdata(str(compiled / "supply.txt"), 1)
+    expected = model_fit.lead_lags(frequency, -0.03, 1 / -2e9, 1 / 2e9, 1 / 5e8, 1 / 1.5e9)
+    assert np.max(np.abs(measured / expected - 1)) < 0.01
 
 
 @pytest.mark.parametrize("level, limit", [(0.0, 0.25), (300e-6, 0.15)])
