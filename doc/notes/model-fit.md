@@ -34,20 +34,24 @@ The model's PRBS7 transient at `fast_cold` stopped once with a step too small at
 
 At `slow_hot` the fit stopped on the part of the held-loop supply gain that grows with the square of the excursion. It left 0.169 rms in log magnitude and phase, against the fit's own limit of 0.15, so the bench printed no figure at all and the model rows had none at that corner. That part is small at low frequency there (0.0053 at 10 MHz, against 0.94 for the part that grows with the excursion itself), and from 100 MHz to 1 GHz it rises tenfold while its lag grows from 84° to 192°. That shape is two right-half-plane zeros, near 27 MHz and 1.1 GHz, over a pole pair near 2 GHz. The fit started each lead-lag with its zero at 1 GHz of either sign or absent and its pole at 100 GHz, and from those nine starts it settled in a local minimum. A third lead-lag from the same starts left 0.168, so the model's form was not the cause.
 
-The lead-lag fits now start from points spread over the sweep. Each lead-lag starts with no zero, or with a zero of either sign at the bottom, middle or top of the sweep, and with its pole at a third of the top, twice it or twenty times it. Every combination is tried, which is 231 starts for two lead-lags and adds 5 to 10 s to each corner's fit.
+The lead-lag fits now start from points spread over the sweep. Each lead-lag starts with no zero, or with a zero of either sign at the bottom, middle or top of the sweep, and with its pole at a third of the top, twice it or twenty times it. Every combination is tried, which is 231 starts for two lead-lags, and the supply fit now takes 8 to 17 s of each corner's run.
 
-The two differences of the bit levels, the parts that grow with the excursion and with its square, are also fitted on their log residual weighted by their own magnitude (weights with a mean square of one). Where the two levels' gains nearly cancel, the log of their difference swings widely but adds almost nothing to the output, and unweighted those points set the fit. A notch of Q 3 at 100 MHz in a synthetic difference term leaves 0.48 rms unweighted and 0.04 weighted. The weighted residual has more local minima than the plain one, so the weighted fit is also started from the best plain fit. At `slow_cold` the weighted starts alone reached 0.086, and from the plain fit 0.027. Note that the weighted fit reads the small low-frequency end of a term less closely. At `slow_hot` the excursion-squared part is 0.0079 at 10 MHz in the model against the transistors' 0.0053, which is 0.3 % of the gain at a bit level. The mean supply gain is fitted unweighted as before, and no limit changed.
+The two differences of the bit levels, the parts that grow with the excursion and with its square, are also fitted on their log residual weighted by their own magnitude (weights with a mean square of one). Where the two levels' gains nearly cancel, the log of their difference swings widely but adds almost nothing to the output, and unweighted those points set the fit. A notch of Q 3 at 100 MHz in a synthetic difference term leaves 0.48 rms unweighted and 0.04 weighted. The weighted residual has more local minima than the plain one, so the weighted fit is also started from the best plain fit. At `slow_cold` the weighted starts alone reached 0.086, and from the plain fit 0.027. Note that the weighted fit reads the small low-frequency end of a term less closely. At `slow_hot` the excursion-squared part is 0.0079 at 10 MHz in the model against the transistors' 0.0053, which is 0.3 % of the gain at a bit level.
 
-The figures below are from `signoff sim signoff/receiver.toml model --corner typical,slow_hot,slow_cold,fast_cold --samples 0 -j 2`, with `tia_pair` and `postamp` extracted and the other cells as schematics. The residual is the magnitude-weighted rms of the excursion-squared part, and the errors compare the model with the transistors.
+The supply gain on the mean is fitted unweighted as before. With one lead-lag it left 0.093 rms at ss with low R and C, 1.08 V and 100 °C, the least margin of any supply fit, so it now has two lead-lags, as the excursion-squared part has. No limit changed.
 
-| Corner | Residual | `bw_error` (%) | `hp_corner` of the model (MHz) | `ripple_error` (%) |
-|---|---|---|---|---|
-| `typical` | 0.064 | 0.70 | 0.154 | 6.9 |
-| `slow_hot` | 0.035 | 1.64 | 0.110 | 2.1 |
-| `slow_cold` | 0.027 | 1.82 | 0.232 | 3.6 |
-| `fast_cold` | 0.007 | 3.09 | 0.288 | 8.6 |
+The figures below are from `signoff sim signoff/receiver.toml model --corner typical,slow_hot,slow_cold,fast_cold --samples 0 -j 2` and, for the two crossings, `signoff sim signoff/crossed.toml model --corner slow_bcs_hot,fast_wcs_hot --samples 0 -j 2`, with `tia_pair` and `postamp` extracted and the other cells as schematics. The residuals are those of the supply fit (the excursion-squared part magnitude-weighted), and the errors compare the model with the transistors.
 
-Before the change the ripple error was 6.9 % at `typical`, 4.4 % at `slow_cold` and 9.1 % at `fast_cold`.
+| Corner | Residual, mean | Residual, excursion squared | `bw_error` (%) | `hp_corner` of the model (MHz) | `ripple_error` (%) |
+|---|---|---|---|---|---|
+| `typical` | 0.014 | 0.064 | 0.70 | 0.154 | 6.9 |
+| `slow_hot` | 0.011 | 0.035 | 1.64 | 0.110 | 2.7 |
+| `slow_cold` | 0.007 | 0.027 | 1.82 | 0.232 | 4.1 |
+| `fast_cold` | 0.002 | 0.007 | 3.09 | 0.288 | 7.9 |
+| `slow_bcs_hot` | 0.013 | 0.020 | 2.01 | 0.070 | 2.9 |
+| `fast_wcs_hot` | 0.002 | 0.006 | 4.54 | 0.334 | 1.3 |
+
+Before the change the ripple error was 6.9 % at `typical`, 4.4 % at `slow_cold`, 9.1 % at `fast_cold`, 2.0 % at `slow_bcs_hot` and 1.0 % at `fast_wcs_hot`, and `slow_hot` had no figure.
 
 ## A failed supply fit voided the signal figures
 
