@@ -49,12 +49,14 @@ xmp2 x in vdd vbp sg13_lv_pmos w=30u l=0.13u ng=6
 xmn3 out x vss vbn sg13_lv_nmos w=30u l=0.13u ng=15
 xmp3 out x vdd vbp sg13_lv_pmos w=75u l=0.13u ng=38
 
-* tuned R_FB, 88 ohm of silicided poly at out and 317 ohm of p+ poly at x
-* With the shunt off this is 404 ohm at typical and 355 to 474 ohm over the corners and
-* crossings. The p+ poly moves only about 10 % with the resistor corner, so the slow
-* crossings with low R keep their gain with the shunt off, and the shunt does the rest.
+* tuned R_FB, 88 ohm of silicided poly at out and 342 ohm of p+ poly at x
+* With the shunt off this is 430 ohm at typical. The p+ poly moves only about 10 % with the
+* resistor corner, so the slow crossings with low R keep their gain with the shunt off, and
+* the shunt does the rest. The x part is 1.06 um, not 0.96 um, because the higher A_v lifts
+* the AVCF crossover where the shunt is off and the wells at their limit. That buys the slow,
+* hot corners about 0.15 GHz and leaves 48.9 deg of AVCF margin at slow_cold.
 xrfb out xf vss rsil w=1u l=11.4u b=0
-xrfbh xf x vss rppd w=1u l=0.96u b=0
+xrfbh xf x vss rppd w=1u l=1.06u b=0
 
 * triode shunt across the x segment, on as vtune rises
 * 24 um keeps the AVCF margin above 50 deg at fast_cold from vtune = 1.22 V, where the

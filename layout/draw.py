@@ -468,6 +468,20 @@ def shunt_extent(device, high_device):
     return -shunt.bottom, shunt.right - shunt.left
 
 
+def shunt_span(stage, x_line, out_line, high):
+    """Left and right edges of a post-amplifier stage's shunt box, drawn once in a scratch layout.
+
+    The feedback string's place along x does not depend on its row, so neither does the box's.
+    """
+    layout = pya.Layout()
+    layout.technology_name = TECHNOLOGY
+    layout.dbu = 0.001
+    canvas = Canvas(layout, layout.create_cell("scratch"))
+    _, high_part, _ = feedback_string(canvas, stage["xrf"], stage["xrfh"], x_line, out_line, 0.0, 1.0, high)
+    shunt = Shunt(layout, canvas, stage["xmsh"], high_part, "scratch_shunt")
+    return shunt.left, shunt.right
+
+
 def pwell_strip(canvas, x, y1, y2):
     """Upright p+ tap strip of raw Activ, pSD, Cont and Metal1 in an isolated p-well."""
     canvas.box("activ", x - 0.25, y1, x + 0.25, y2)
@@ -682,6 +696,12 @@ def draw_postamp(layout, circuits):
         first, second = columns[2 * index], columns[2 * index + 1]
         if strings:
             row = snap(max(row + ROW_PITCH, strings[-1][1].outline.y2 + 0.5 + extents[index][0]))
+            # Raise the row where the shunt's box would stand over the upright part of the row
+            # below or over the Metal1 that joins it to the silicided part at xf.
+            left, right = shunt_span(stage, first.drain_x, second.drain_x, half_width - 1.0)
+            upright, silicided = strings[-1]
+            if left < silicided.pads[0].x2 + 0.4 and right > upright.outline.x1 - 0.4:
+                row = snap(max(row, upright.outline.y2 + 0.5 + extents[index][0]))
         (x_end, out_end), high_part, silicided = feedback_string(half, stage["xrf"], stage["xrfh"], first.drain_x,
                                                                  second.drain_x, row, 1.0, half_width - 1.0)
         shunt = Shunt(layout, half, stage["xmsh"], high_part, f"postamp_ch{index + 1}_shunt")
@@ -717,9 +737,15 @@ def draw_postamp(layout, circuits):
     ring_supply(canvas, frame, half_width, supply_x)
     spine_x = tune_x - half_width
     floor, ceiling = shunts[0].top + 0.3, top_y + 0.15
-    middle = snap((floor + ceiling) / 2)
     via_x = spine_x + 2.4 + width
-    if length + 1.2 > ceiling - floor or via_x + 0.84 > shunts[1].left - half_width - 0.45:
+
+    # Move the MIM off the centre where the top plate's Metal4 pad would meet a ring branch.
+    branches = [shunt.ring_y for shunt in shunts if shunt.ring_x - half_width > via_x]
+    lowest, highest = floor + 0.6 + length / 2, ceiling - 0.6 - length / 2
+    candidates = sorted((snap(lowest + 0.05 * k) for k in range(int((highest - lowest) / 0.05) + 1)),
+                        key=lambda y: abs(y - (floor + ceiling) / 2))
+    middle = next((y for y in candidates if all(abs(y - branch) >= 0.6 for branch in branches)), None)
+    if middle is None or via_x + 0.84 > shunts[1].left - half_width - 0.45:
         raise RuntimeError(f"xcvt: {width:.4g} x {length:.4g} um does not fit above the first stage's shunt")
     bottom_x = mim(canvas, capacitor, via_x, middle, -1)
     canvas.vwire("metal3", via_x, shunts[1].gate_y, middle)
