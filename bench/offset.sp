@@ -11,12 +11,12 @@ vdd vdd 0 {vdd}
 vopt popt 0 dc {120u/0.9} pulse({20u/0.9} {220u/0.9} 0 35p 35p {166.67p - 35p} 333.33p)
 
 * probe of the chain's p-well body current, outside the receiver
-* An NMOS of the chain's summed width and fingers on vbn (522 um, 360 fingers) with its
+* An NMOS of the chain's summed width and fingers on vbn (474 um, 332 fingers) with its
 * source, drain and gate on vss, so both junctions count and the chain's body current is
 * bounded from above. The copy draws nothing from vbn.
 ewell pwell_copy 0 xdut.vbn 0 1
 vprobe pwell_copy pwell_probe dc 0
-xprobe 0 0 0 pwell_probe sg13_lv_nmos w=522u l=0.13u ng=360
+xprobe 0 0 0 pwell_probe sg13_lv_nmos w=474u l=0.13u ng=332
 
 .control
 op
