@@ -12,7 +12,7 @@ xmn out in vss vbn sg13_lv_nmos w=31u l=0.13u ng=31
 xmp out in vdd vbp sg13_lv_pmos w=77.5u l=0.13u ng=31
 * 263 ohm shunt feedback, a low gain and a low input impedance, so the
 * threshold difference between CH3 and the buffer is not multiplied much
-* Raised from 206 ohm for about 2.5 dB more transimpedance at the slow, low-R crossing. The
+* Raised from 206 ohm for about 2.3 dB more transimpedance at the slow, low-R crossing. The
 * buffer keeps 5.2 GHz of its own bandwidth at slow_hot, above every stage before it but CH3.
 xrf out in vss rppd w=1u l=0.75u b=0
 .ends outbuf_half

@@ -38,9 +38,9 @@ The `x` node of each stage costs most, and a third of that is the 3.75 fF betwee
 
 | Block | Device | Landed | Now | Effect |
 |---|---|---|---|---|
-| `postamp` | shunts of CH1 and CH2 | 30 µm, 15 fingers | 20 µm, 10 fingers | +0.09 GHz at both slow, hot corners, Z_T unchanged there |
+| `postamp` | shunts of CH1 and CH2 | 30 µm, 15 fingers | 20 µm, 10 fingers | +0.07 to 0.10 GHz at both slow, hot corners, with either rest of the shunts, Z_T unchanged there |
 | `tia_pair` | p+ poly part of R_FB | 1 × 0.96 µm, 317 Ω | 1 × 1.06 µm, 342 Ω | about +0.15 GHz, AVCF margin at `slow_cold` from 53.7° to 48.9° |
-| `outbuf` | R_F | 206 Ω (`rppd` 1 × 0.53 µm) | 263 Ω (1 × 0.75 µm) | about 2.5 dB more Z_T at every corner, buffer's own bandwidth 5.2 GHz at `slow_hot` |
+| `outbuf` | R_F | 206 Ω (`rppd` 1 × 0.53 µm) | 263 Ω (1 × 0.75 µm) | about 2.3 dB more Z_T at every corner, buffer's own bandwidth 5.2 GHz at `slow_hot` |
 | `outbuf` | inverter | 33 fingers | 31 fingers | -0.13 mW during 1010 at typical |
 | `postamp` | CH3 feedback inverter | 20 and 50 µm | 18 and 45 µm | -0.16 mW during 1010 at typical, CH3 above 7 GHz at `slow_hot` |
 
