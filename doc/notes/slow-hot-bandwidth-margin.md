@@ -87,6 +87,8 @@ The receiver's rows on this design, from `signoff sim signoff/receiver.toml ac t
 
 `signoff run signoff/crossed.toml` on this design met every row but the bias loops' margin, which has no figure at `slow_bcs_hot` as before (SIGNOFF OPEN). Its eyes are 220, 131, 753 and 780 mV at `slow_bcs_cold`, `slow_bcs_hot`, `fast_wcs_cold` and `fast_wcs_hot`, so the eye at `slow_bcs_hot` now meets its 110 mV as well as the bandwidth its 3 GHz.
 
+With the shunts off (the scratch copy above), `ac` and `tia_loop` give 3.24 GHz, 0.44 dB of peaking and 51.3° at `slow_hot`, 3.53 GHz, 0.53 dB and 48.6° at `slow_cold`, 3.25 GHz, 61.4 dBΩ, 0.24 dB and 57.5° at `slow_bcs_hot`, and 3.61 GHz, 0.43 dB and 54.3° at `slow_bcs_cold`. The eye is then 287 mV at `slow_hot` and 186 mV at `slow_bcs_hot`.
+
 The supply ripple (`signoff sim signoff/receiver.toml ripple --corner typical,slow_hot,slow_cold,fast_cold --samples 0`) is 5.43 µA at typical, 5.13 µA at `slow_hot`, 4.89 µA at `slow_cold` and 3.91 µA at `fast_cold`, against 6.34, 5.52, 5.14 and 5.94 µA in the landed design, because the wider CH1 and CH2 and the buffer's gain refer the later stages' shares through more gain. `fast_cold` stays above the 2.81 µA of the chain before the tuned resistors, and three records of attempts there (a narrower CH3 shunt, a narrower TIA shunt, more buffer gain) gave 3.82 to 3.98 µA.
 
 Against the design targets, the bandwidth reaches 3.24 to 3.26 GHz at the slow, hot corners (3.3 GHz), Z_T at `slow_bcs_hot` is 60.6 dBΩ with the landed rest and 61.4 dBΩ with the shunts off (61 dBΩ), the TIA margin falls to 48.9° at `slow_cold` (50°), and the peaking reaches 1.05 dB at `fast_wcs_hot` (1 dB). The spread of Z_T grows to 18.3 dB (60.6 to 78.9 dBΩ), because the narrower shunts and the buffer's gain raise the fast crossings.
