@@ -64,3 +64,7 @@ CH2 still carries the largest share at the small steps and the buffer at the bit
 ## Start-up
 
 `startup` on the schematic settles in 3.9 µs at `fast_wcs_cold` and 4.0 µs at `fast_wcs_hot` with `vtune` forced to 1.295 V. With the interim divider of `body_bias` (`vtune` at 0.8 times `vdd`) it settles in 4.7 µs at typical and 9.2 µs at `slow_cold`, but takes 24.0 µs at `fast_wcs_cold`, where that drive leaves the shunts nearly off. The fast crossings need the shunt loop.
+
+## Later change
+
+For bandwidth at the slow, hot corners, the shunts of CH1 and CH2 are now 20 µm (10 fingers) and R_FB's p+ part is 1 × 1.06 µm (342 Ω, 430 Ω in all at typical with the shunt off). The windows above were not run again. The note on the bandwidth margin at the slow, hot corners gives the figures of that design at every corner and crossing.

@@ -22,3 +22,7 @@ At `slow_hot` the wells sit at their junction limit and the bandwidth is set by 
 | 0.20 | 3.07 | 63.7 | 55.6 | 2.98 |
 
 The shunt trades the slow corners' gain for little bandwidth, and the slow, low-R, hot crossing, whose transimpedance is the lowest of all, pays first. 0.35 µm keeps both the `slow_hot` bandwidth and that crossing's transimpedance above their limits, each with a thin margin. Typical, where the loop regulates well inside its range, moved by 0.1 dB. With 0.35 µm, `slow_hot` and `slow_cold` settle in 10.2 and 11.7 µs (`bias_settle`) and give eyes of 181 and 286 mV, and the typical power over 30 mismatch samples stays at 11.89 mW at 3σ.
+
+## Later change
+
+The chain now carries its own margin at both slow, hot corners, whatever the shunts' rest (note on the bandwidth margin at the slow, hot corners). With narrower shunts in CH1 and CH2, a longer p+ part of R_FB and more buffer gain, `slow_hot` gives 3.26 GHz with this rest and 3.24 GHz with `xmlim` at 0.85 µm, and `slow_bcs_hot` 3.25 GHz with 60.6 and 61.4 dBΩ, on the extracted cells.
