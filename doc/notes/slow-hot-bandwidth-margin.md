@@ -83,7 +83,7 @@ The receiver's rows on this design, from `signoff sim signoff/receiver.toml ac t
 | Start-up (µs) | ≤ 20 | 5.7 | 10.6 | 9.5 | 3.4 | 8.8 | 11.7 | 4.8 | 4.8 |
 | Noise (pA/√Hz) | ≤ 15 | 12.5 | 11.9 | | | | | | |
 
-`stage_loop` reports 180° for CH3 and the buffer, as in the landed design, because neither loop reaches unity gain. Over 30 mismatch samples at typical (`signoff sim signoff/receiver.toml offset --corner typical`), the power is 11.62 mW at 3σ against 12 mW (11.89 mW in the landed design), and the offset -6.0 to 4.6 mV. The PRBS7 eye (`signoff sim signoff/receiver.toml eye --corner typical,slow_hot --samples 0` and `signoff sim signoff/crossed.toml eye --corner slow_bcs_hot --samples 0`) is 264 mV at typical, 238 mV at `slow_hot` and 131 mV at `slow_bcs_hot` (97 mV in the landed design, against 110 mV), and the typical power during PRBS7 is 10.46 mW.
+The bias loops' worse margin (`signoff sim signoff/receiver.toml bias_loop --corner typical,slow_hot,slow_cold,fast_cold --samples 0`) is 98.9°, 108.5°, 101.9° and 68.1° at the four signed corners. `stage_loop` reports 180° for CH3 and the buffer, as in the landed design, because neither loop reaches unity gain. Over 30 mismatch samples at typical (`signoff sim signoff/receiver.toml offset --corner typical`), the power is 11.62 mW at 3σ against 12 mW (11.89 mW in the landed design), and the offset -6.0 to 4.6 mV. The PRBS7 eye (`signoff sim signoff/receiver.toml eye --corner typical,slow_hot --samples 0` and `signoff sim signoff/crossed.toml eye --corner slow_bcs_hot --samples 0`) is 264 mV at typical, 238 mV at `slow_hot` and 131 mV at `slow_bcs_hot` (97 mV in the landed design, against 110 mV), and the typical power during PRBS7 is 10.46 mW.
 
 `signoff run signoff/crossed.toml` on this design met every row but the bias loops' margin, which has no figure at `slow_bcs_hot` as before (SIGNOFF OPEN). Its eyes are 220, 131, 753 and 780 mV at `slow_bcs_cold`, `slow_bcs_hot`, `fast_wcs_cold` and `fast_wcs_hot`, so the eye at `slow_bcs_hot` now meets its 110 mV as well as the bandwidth its 3 GHz.
 
