@@ -41,10 +41,13 @@ xma d1 ref tail vss sg13_lv_nmos w=4u l=0.5u
 xmb d2 sense tail vss sg13_lv_nmos w=4u l=0.5u
 * mirrors at L = 4 um, because their copies sit at other drain voltages than their inputs
 * and a shorter length splits the two wells' bias by channel-length modulation
-xmpa d1 d1 vdd vdd sg13_lv_pmos w=4u l=4u
-xmpb d2 d2 vdd vdd sg13_lv_pmos w=4u l=4u
-xmpam m1 d1 vdd vdd sg13_lv_pmos w=4u l=4u
-xmpbm m2 d2 vdd vdd sg13_lv_pmos w=4u l=4u
+* 16 um wide, so that each diode drops well under 0.8 V at ss and 100 C. At 4 um the drains of the
+* pair sat 30 to 40 mV above the tail there, the pair worked in triode, the amplifier could not
+* steer its tail and the well loop kept only 3.2 dB of gain.
+xmpa d1 d1 vdd vdd sg13_lv_pmos w=16u l=4u
+xmpb d2 d2 vdd vdd sg13_lv_pmos w=16u l=4u
+xmpam m1 d1 vdd vdd sg13_lv_pmos w=16u l=4u
+xmpbm m2 d2 vdd vdd sg13_lv_pmos w=16u l=4u
 xmnm1 m1 m1 vss vss sg13_lv_nmos w=2u l=4u
 xmnm2 m2 m2 vss vss sg13_lv_nmos w=2u l=4u
 
@@ -52,28 +55,29 @@ xmnm2 m2 m2 vss vss sg13_lv_nmos w=2u l=4u
 * The difference of the two halves' currents is taken at a diode-loaded node, and only its
 * positive part is mirrored onto the well. The well drivers are then plain current sources
 * that stay in saturation at zero forward bias, which keeps the loop gain near typical.
-xmpup up d1 vdd vdd sg13_lv_pmos w=4u l=4u
+xmpup up d1 vdd vdd sg13_lv_pmos w=16u l=4u
 xmnup up m2 vss vss sg13_lv_nmos w=2u l=4u
 xmdup up up vss vss sg13_lv_nmos w=2u l=4u
 xmnp vbp up vss vss sg13_lv_nmos w=2u l=4u
 xmndown down m1 vss vss sg13_lv_nmos w=2u l=4u
-xmpdown down d2 vdd vdd sg13_lv_pmos w=4u l=4u
+xmpdown down d2 vdd vdd sg13_lv_pmos w=16u l=4u
 xmddown down down vdd vdd sg13_lv_pmos w=4u l=4u
 xmpn vbn down vdd vdd sg13_lv_pmos w=4u l=4u
 
 * rest drive, pulling each well to its rail once the amplifier steers the other way
 * Without it a well that the amplifier releases rests only on its 150 kohm load, and at 100 C
-* the n-well's junction leakage holds it 0.1 V or more forward of vdd.
+* the base current of the vertical PNPs, about 0.9 uA out of vbp, holds the n-well 0.1 V or more
+* forward of vdd.
 * The copy of the forward half is 1.25 times the copy of the other half, so the rest drive stays
 * off near balance, where mirror offsets would otherwise turn it on and split the two wells.
 * The output devices are four times their diodes. At the rail they sit in triode and carry only
 * the well's leakage.
-xmprest restp d1 vdd vdd sg13_lv_pmos w=2.5u l=4u
+xmprest restp d1 vdd vdd sg13_lv_pmos w=10u l=4u
 xmnrest restp m2 vss vss sg13_lv_nmos w=1u l=4u
 xmdrest restp restp vdd vdd sg13_lv_pmos w=2u l=4u
 xmpp vbp restp vdd vdd sg13_lv_pmos w=8u l=4u
 xmnrestn restn m1 vss vss sg13_lv_nmos w=1.25u l=4u
-xmprestn restn d2 vdd vdd sg13_lv_pmos w=2u l=4u
+xmprestn restn d2 vdd vdd sg13_lv_pmos w=8u l=4u
 xmdrestn restn restn vss vss sg13_lv_nmos w=1u l=4u
 xmnn vbn restn vss vss sg13_lv_nmos w=4u l=4u
 
@@ -134,16 +138,18 @@ xmtd6 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
 xmtd7 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
 xmtd8 rb rb vss vbn sg13_lv_nmos w=0.5u l=0.13u
 
-* well loop's target current, the reference drop over rppd
-* A small OTA holds va at ref with a PMOS source, so the current is V_SG over rppd at every
-* corner, whether or not the wells are at a limit.
+* target current of the shunt reference, the reference drop over rhigh
+* A small OTA holds va at ref with a PMOS source, so the current is V_SG over rhigh at every
+* corner, whether or not the wells are at a limit. In rppd at tr it gives a drop that falls with
+* the resistor corner (rhigh spreads 25 %, rppd 10 %), so that the high-R slow corners ask for
+* more shunt and the low-R ones for none.
 xmvt vt nb vss vss sg13_lv_nmos w=0.5u l=1u
 xmvx vo va vt vss sg13_lv_nmos w=2u l=1u
 xmvy vg ref vt vss sg13_lv_nmos w=2u l=1u
 xmvxd vo vo vdd vdd sg13_lv_pmos w=2u l=2u
 xmvym vg vo vdd vdd sg13_lv_pmos w=2u l=2u
 xmvs va vg vdd vdd sg13_lv_pmos w=2u l=1u
-xrv va vss vss rppd w=0.5u l=300u b=0
+xrv va vss vss rhigh w=0.5u l=57.4u b=0
 * compensation of the local loop at vg
 xcv vg vdd cap_cmim w=8u l=8u
 
@@ -159,14 +165,14 @@ xmtc4 tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
 xrc1 tc cf1 vss rsil w=0.5u l=11u b=0
 xrch1 cf1 rb vss rppd w=0.5u l=1.32u b=0
 xmtv tr vg vdd vdd sg13_lv_pmos w=4u l=1u
-* push towards the shunts' off side while the wells are driven forward
-* A quarter copy of the p-well's forward drive raises tr by about 20 mV where the wells sit at
-* their limit, so that the slow corners rest at the sink limit instead of at a point set by the
-* amplifier's own gain, which took over 20 us to reach. Near balance it carries only the well's
-* leakage.
-xmpush tr down vdd vdd sg13_lv_pmos w=1u l=4u
-* 16.5 um puts typical near 1.12 V, where the spread over mismatch stays inside its window
-xrtd tr tc vss rppd w=0.5u l=16.5u b=0
+* pull towards the shunts' on side while the wells are driven forward
+* An eighth of the n-well's forward drive lowers tr where the wells sit at their limit, so that
+* the high-R slow corners trim their resistors with the shunts on. The drive is largest at the
+* low-R slow crossings, so a quarter left slow_bcs_cold only 10 mV from its turn-on, where vtune
+* took 22.6 us to settle. Near balance it carries only the well's leakage.
+xmpull tr up vss vss sg13_lv_nmos w=0.25u l=4u
+* 21 um puts typical near 1.12 V, where the spread over mismatch stays inside its window
+xrtd tr tc vss rppd w=0.5u l=21u b=0
 
 * shunt error amplifier, a symmetric OTA into u
 * ra above tr means too much resistance, so u falls, the level stage pulls less current from
@@ -195,11 +201,10 @@ xcu u vss cap_cmim w=73u l=73u
 xmlev vtune u sd vss sg13_lv_nmos w=2u l=1u
 xrlev vdd vtune vss rhigh w=0.5u l=37u b=0
 xrsd sd sl vss rhigh w=0.5u l=37u b=0
-* sink limit, about 1.6 uA at typical, so that with the error amplifier at its top vtune rests
-* about 0.15 V below vdd at the slow corners, with each shunt just on, instead of creeping on the
-* loop's small error. 0.85 um rested the shunts off and left slow_hot at 2.97 GHz extracted,
-* and 0.27 um or less cost the slow, low-R, hot crossing its transimpedance.
-xmlim sl nb vss vss sg13_lv_nmos w=0.35u l=1u
+* sink limit, about 4 uA at typical, so that where the target can't be reached vtune rests 0.3 V
+* or more below vdd with every shunt off. A shunt resting just on changes its conductance with
+* the signal at x and compressed the eye at the slow, low-R, hot crossing (note on the shunt rest).
+xmlim sl nb vss vss sg13_lv_nmos w=0.85u l=1u
 
 * vtune bypass to vdd, the level stage's pole near 1.2 MHz
 xct vtune vdd cap_cmim w=26u l=26u

@@ -2,6 +2,7 @@
 """Phase margins of the well and shunt loops of the bias block"""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -15,6 +16,8 @@ MIN_GAIN_DB = 6.0
 SIGN_FLOOR_DB = -150.0
 STEPS = 16
 MIN_RANGE = 0.02
+REST_BIAS = 0.05
+OFF_RATIO = 0.99
 
 
 @dataclass(frozen=True)
@@ -23,6 +26,8 @@ class BiasLoop:
 
     direction is the sign of the change of the figure named by state for a rising DC current into
     the driving side of the break, and target is where a loop that sits at a limit is moved to.
+    error is the amplifier's input at the operating point, and limits names the limit that a loop
+    without gain sits at for a negative and for a positive error.
     """
     name: str
     net: str
@@ -32,6 +37,8 @@ class BiasLoop:
     target: float
     span: tuple
     tolerance: float
+    error: str
+    limits: tuple
     sign_floor_db: float = SIGN_FLOOR_DB
 
     def text(self, other=None):
@@ -44,11 +51,21 @@ class BiasLoop:
 # A sense node above the reference means too much replica current, so the wells fall as the
 # current into it rises. The shunt loop is broken at the level stage's gate, where current into u
 # offsets the shunt amplifier and pulls vtune down, so the replica's resistance rises against its
-# shunt-off value. A shunt held off leaves its loop only the leakage of the shunts, far below
-# unity, whose sign tells nothing, so that loop is always moved there and the sweep judges its sign.
-WELL = BiasLoop("well", "sense", "xmb.1", "forward_n", -1, 0.25, (-300e-6, 300e-6), 0.02)
-SHUNT = BiasLoop("shunt", "u", "xmlev.1", "tuned", 1, 0.9, (-2e-6, 2e-6), 0.01, sign_floor_db=-40.0)
+# shunt-off value. A loop held at a rail, the shunts off or both wells at zero bias, has only the
+# leakage of its off devices left (-135 dB at fast_cold for the wells), whose sign tells nothing, so
+# such a loop is always moved and the sweep judges its sign.
+WELL = BiasLoop("well", "sense", "xmb.1", "forward", -1, 0.25, (-300e-6, 300e-6), 0.02, "well_error",
+                ("junction", "rail"), sign_floor_db=-40.0)
+SHUNT = BiasLoop("shunt", "u", "xmlev.1", "tuned", 1, 0.9, (-2e-6, 2e-6), 0.01, "shunt_error",
+                 ("sink", "top"), sign_floor_db=-40.0)
 LOOPS = (WELL, SHUNT)
+
+LIMITS = {
+    "junction": "its junction limit, both wells forward and the amplifier asking for more",
+    "rail": "zero bias, both wells at their rails and the amplifier asking for less",
+    "sink": "the level stage's sink limit, the amplifier asking for less shunt",
+    "top": "the top of vtune, the level stage cut off and the amplifier asking for more shunt",
+}
 
 OPERATING_POINT = """.control
 op
@@ -64,7 +81,11 @@ echo "forward_p = $&forward_p"
 echo "vtune = $&vtune"
 echo "supply = $&supply"
 echo "drop = $&drop"
+let well_error = v(xdut.xbias.sense) - v(xdut.xbias.ref)
+let shunt_error = v(xdut.xbias.ra) - v(xdut.xbias.tr)
 echo "replica = $&replica"
+echo "well_error = $&well_error"
+echo "shunt_error = $&shunt_error"
 .endc
 .end
 """
@@ -128,6 +149,34 @@ def find_injection(state_of, target, span, direction=1, steps=STEPS, tolerance=0
         else:
             high = middle
     raise LoopError(f"no current within {steps} steps gives {target:g}")
+
+
+def limit_of(spec, error):
+    """The limit that a loop without gain sits at, from the sign of its amplifier's input."""
+    if not math.isfinite(error) or error == 0:
+        raise LoopError(f"{spec.name}: the amplifier's input reads {error}, so the loop's limit can't be told")
+    return spec.limits[0] if error < 0 else spec.limits[1]
+
+
+def stuck_wells(states, rest=REST_BIAS):
+    """Wells that stay forward of rest with the well amplifier steered off, as text."""
+    names = (("forward_n", "p-well"), ("forward_p", "n-well"))
+    return [f"the {well} stays {states[key]:.3f} V forward" for key, well in names if states[key] > rest]
+
+
+def shunt_rest(ratio):
+    """Text for where the shunts rest at the sink limit, from the replica against its shunt-off value."""
+    if not 0 < ratio <= 1 + MIN_RANGE:
+        raise LoopError(f"the replica reads {ratio:.3f} of its shunt-off resistance at the rest")
+    if ratio >= OFF_RATIO:
+        return "the shunts rest off"
+    return f"the shunts rest partly on, the replica at {ratio:.3f} of its shunt-off resistance"
+
+
+def report_state(spec, regulates, limit=None):
+    print(f"{spec.name}_regulates = {int(regulates)}")
+    for name in spec.limits:
+        print(f"{spec.name}_at_{name} = {int(limit == name)}", flush=True)
 
 
 def shunt_target(top, floor):
@@ -211,8 +260,9 @@ def main(argv=None):
             deck = loop_gain.build_deck(loop, netlist_text, fixture, header, sweep, inject)
             deck = deck[:deck.index(".control")] + OPERATING_POINT
             text = loop_gain.run_deck(deck, f"operating_point_{spec.name}", workdir, header)
-            states = {name: read_figure(text, name)
-                      for name in ("forward_n", "forward_p", "vtune", "supply", "drop", "replica")}
+            states = {name: read_figure(text, name) for name in
+                      ("forward_n", "forward_p", "vtune", "supply", "drop", "replica", "well_error", "shunt_error")}
+            states["forward"] = max(states["forward_n"], states["forward_p"])
             if off is not None:
                 states["tuned"] = resistance(states) / off
             print(f"bias_loop: {spec.name}: {inject * 1e6:+.3f} uA into {spec.net} gives forward biases of "
@@ -232,6 +282,15 @@ def main(argv=None):
         for name in ("forward_n", "forward_p", "vtune"):
             print(f"{name} = {plain[name]:.4f}")
 
+        # steer the well amplifier off, where both wells must return to their rails
+        rest = states_at(WELL, WELL.span[1])
+        print(f"rest_forward_n = {rest['forward_n']:.4f}")
+        print(f"rest_forward_p = {rest['forward_p']:.4f}")
+        stuck = stuck_wells(rest)
+        if stuck:
+            raise LoopError(f"with the well amplifier steered off {' and '.join(stuck)}, so the well loop "
+                            f"does not hold both wells")
+
         figures = {}
         for spec in LOOPS:
             other = SHUNT if spec is WELL else WELL
@@ -241,15 +300,26 @@ def main(argv=None):
 
             # move the reference where the loop sits at a limit, since it has no loop gain there
             moved = 0.0
-            if at_limit(entry, gain, floor_db=spec.sign_floor_db):
-                print(f"bias_loop: {spec.name}: the loop sits at a limit at this corner ({entry['gain_db']:.1f} dB "
-                      f"at {frequency[0]:g} Hz, below {MIN_GAIN_DB:g} dB), so the bench moves its reference "
-                      f"to bring {spec.state} into its range", file=sys.stderr)
+            if not at_limit(entry, gain, floor_db=spec.sign_floor_db):
+                right = gain[0].real > 0
+                print(f"bias_loop: {spec.name} loop " + ("regulates at this corner" if right else
+                      "has the wrong sign at this corner"), file=sys.stderr)
+                report_state(spec, right)
+            else:
+                limit = limit_of(spec, plain[spec.error])
+                print(f"bias_loop: {spec.name} loop sits at {LIMITS[limit]} ({entry['gain_db']:.1f} dB at "
+                      f"{frequency[0]:g} Hz, below {MIN_GAIN_DB:g} dB, amplifier input {plain[spec.error] * 1e3:+.1f} "
+                      f"mV), so the bench moves its reference to bring {spec.state} into its range", file=sys.stderr)
+                report_state(spec, False, limit)
                 off, target = None, spec.target
                 if spec is SHUNT:
                     # read the shunt-off resistance at the highest current into u, which pulls vtune to vss
                     off = resistance(states_at(spec, spec.span[1]))
                     print(f"bias_loop: shunt: replica resistance {off:.1f} ohm with the shunts off", file=sys.stderr)
+                    if limit == "sink":
+                        ratio = resistance(plain) / off
+                        print(f"shunt_rest_ratio = {ratio:.4f}")
+                        print(f"bias_loop: shunt: at the sink limit {shunt_rest(ratio)}", file=sys.stderr)
 
                     # read the replica at the lowest current, which cuts the level stage off and leaves vtune at vdd
                     target = shunt_target(states_at(spec, spec.span[0], off)["tuned"], spec.target)
@@ -272,6 +342,10 @@ def main(argv=None):
                 frequency, gain, entry = gain_at(spec.text(), moved)
                 print(f"bias_loop: {spec.name}: reference moved by {moved * 1e6:+.3f} uA into {spec.net}, where "
                       f"{spec.state} settles at {state:.3f}; the margins below are measured there", file=sys.stderr)
+                if spec is WELL:
+                    there = states_at(spec, moved)
+                    print(f"moved_forward_n = {there['forward_n']:.4f}")
+                    print(f"moved_forward_p = {there['forward_p']:.4f}")
                 if at_limit(entry, gain, floor_db=spec.sign_floor_db) or entry["fc"] is None:
                     raise LoopError(f"{spec.name}: the moved loop has {entry['gain_db']:.1f} dB at {frequency[0]:g} "
                                     f"Hz, so its margin can't be shown")

@@ -159,11 +159,70 @@ def test_loop_alone_holds_the_other_one_open():
     assert "lbrk_hold u brk_hold 1" in deck
 
 
-def test_an_off_shunt_is_moved_whatever_its_sign():
-    entry = {"pm": -180.0, "fc": None, "gain_db": -144.9}
-    gain = np.array([-5.7e-8 + 0j, -1e-8 + 0j])
-    assert not bias_loop.at_limit(entry, gain, floor_db=bias_loop.WELL.sign_floor_db)
-    assert bias_loop.at_limit(entry, gain, floor_db=bias_loop.SHUNT.sign_floor_db)
+@pytest.mark.parametrize("spec", [bias_loop.WELL, bias_loop.SHUNT])
+def test_a_loop_held_at_a_rail_is_moved_whatever_its_sign(spec):
+    # the wells at zero bias gave -135 dB at fast_cold, the shunts held off -144.9 dB
+    for gain_db, real in ((-135.0, -1.8e-7), (-144.9, -5.7e-8)):
+        entry = {"pm": -180.0, "fc": None, "gain_db": gain_db}
+        assert bias_loop.at_limit(entry, np.array([real + 0j, -1e-8 + 0j]), floor_db=spec.sign_floor_db)
+
+
+@pytest.mark.parametrize("spec", [bias_loop.WELL, bias_loop.SHUNT])
+def test_a_wrong_sign_above_the_floor_is_not_moved(spec):
+    entry = {"pm": -180.0, "fc": None, "gain_db": -20.0}
+    assert not bias_loop.at_limit(entry, np.array([-0.1 + 0j, -0.05 + 0j]), floor_db=spec.sign_floor_db)
+
+
+@pytest.mark.parametrize("spec, error, limit", [
+    (bias_loop.WELL, -0.170, "junction"), (bias_loop.WELL, 0.466, "rail"),
+    (bias_loop.SHUNT, -0.0216, "sink"), (bias_loop.SHUNT, 0.004, "top")])
+def test_limit_follows_the_sign_of_the_amplifier_input(spec, error, limit):
+    assert bias_loop.limit_of(spec, error) == limit
+    assert limit in bias_loop.LIMITS
+
+
+@pytest.mark.parametrize("error", [0.0, float("nan")])
+def test_an_amplifier_input_without_a_sign_fails(error):
+    with pytest.raises(LoopError, match="limit can't be told"):
+        bias_loop.limit_of(bias_loop.WELL, error)
+
+
+def test_well_loop_is_moved_on_the_more_forward_well():
+    assert bias_loop.WELL.state == "forward"
+    assert bias_loop.WELL.error == "well_error"
+    assert bias_loop.SHUNT.error == "shunt_error"
+    assert "echo \"well_error = $&well_error\"" in bias_loop.OPERATING_POINT
+    assert "echo \"shunt_error = $&shunt_error\"" in bias_loop.OPERATING_POINT
+
+
+@pytest.mark.parametrize("rest_n, rest_p, stuck", [
+    (0.0, 0.0117, []),
+    (0.001, 0.113, ["n-well stays 0.113"]),
+    (0.113, 0.001, ["p-well stays 0.113"]),
+    (0.08, 0.125, ["p-well stays 0.080", "n-well stays 0.125"])])
+def test_a_well_left_forward_with_the_amplifier_off_is_named(rest_n, rest_p, stuck):
+    found = bias_loop.stuck_wells({"forward_n": rest_n, "forward_p": rest_p})
+    assert len(found) == len(stuck)
+    for text, part in zip(found, stuck):
+        assert part in text
+
+
+def test_shunt_rest_tells_off_from_partly_on():
+    assert bias_loop.shunt_rest(1.0) == "the shunts rest off"
+    assert bias_loop.shunt_rest(0.995) == "the shunts rest off"
+    assert "partly on" in bias_loop.shunt_rest(0.97)
+    for ratio in (0.0, 1.2, float("nan")):
+        with pytest.raises(LoopError, match="at the rest"):
+            bias_loop.shunt_rest(ratio)
+
+
+@pytest.mark.parametrize("regulates, limit, expected", [
+    (True, None, ["well_regulates = 1", "well_at_junction = 0", "well_at_rail = 0"]),
+    (False, "junction", ["well_regulates = 0", "well_at_junction = 1", "well_at_rail = 0"]),
+    (False, "rail", ["well_regulates = 0", "well_at_junction = 0", "well_at_rail = 1"])])
+def test_state_figures_name_the_limit(capsys, regulates, limit, expected):
+    bias_loop.report_state(bias_loop.WELL, regulates, limit)
+    assert capsys.readouterr().out.splitlines() == expected
 
 
 @pytest.mark.parametrize("top, target", [(0.5, 0.9), (0.88, 0.94), (0.97, 0.985)])

@@ -56,3 +56,7 @@ At typical, `signoff sim signoff/receiver.toml ac ripple offset eye startup tia_
 | Bias loop margin (deg) | 100.5 | 96.6 |
 
 The higher ripple follows the higher `vtune` (1.121 against 1.115 V), because the ripple rises steeply towards the top of the typical window. The ripple row was already missed.
+
+## Later change
+
+The push held the slow corners at the sink limit with every shunt just on, where the shunts compressed the large signal. It was replaced by a pull of the opposite sign, with the target current in `rhigh` and the sink device back at 0.85 µm (note on the rest of the shunt loop). The high-R slow corners now regulate with the shunts on, and the low-R slow crossings rest 22 to 35 mV below their turn-on with every shunt off, far enough from it that `vtune` does not creep.
