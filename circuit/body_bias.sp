@@ -166,11 +166,12 @@ xrc1 tc cf1 vss rsil w=0.5u l=11u b=0
 xrch1 cf1 rb vss rppd w=0.5u l=1.32u b=0
 xmtv tr vg vdd vdd sg13_lv_pmos w=4u l=1u
 * pull towards the shunts' on side while the wells are driven forward
-* An eighth of the n-well's forward drive lowers tr where the wells sit at their limit, so that
-* the high-R slow corners trim their resistors with the shunts on. The drive is largest at the
-* low-R slow crossings, so a quarter left slow_bcs_cold only 10 mV from its turn-on, where vtune
-* took 22.6 us to settle. Near balance it carries only the well's leakage.
-xmpull tr up vss vss sg13_lv_nmos w=0.25u l=4u
+* A fifth of the n-well's forward drive lowers tr where the wells sit at their limit, so that
+* the high-R slow corners regulate with the shunts on. An eighth left slow_hot short of the gain
+* to regulate, resting partly on. The drive is largest at the low-R slow crossings, and a quarter
+* left slow_bcs_cold only 10 mV from its turn-on, where vtune took 22.6 us to settle. Near
+* balance it carries only the well's leakage.
+xmpull tr up vss vss sg13_lv_nmos w=0.4u l=4u
 * 21 um puts typical near 1.12 V, where the spread over mismatch stays inside its window
 xrtd tr tc vss rppd w=0.5u l=21u b=0
 
