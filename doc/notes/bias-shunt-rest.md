@@ -27,3 +27,34 @@ The rest was blind to the resistor corner because the loop's target could not be
 - `bias_loop` prints, at each corner, whether each loop regulates or at which limit it sits (`well_regulates`, `well_at_junction`, `well_at_rail`, `shunt_regulates`, `shunt_at_sink`, `shunt_at_top`), and at the sink limit how far the replica sits from its shunt-off resistance (`shunt_rest_ratio`).
 
 ## Result
+
+`signoff sim signoff/receiver.toml bias_loop ac startup eye --corner typical,slow_hot,slow_cold,fast_cold --samples 0 -j 2` and the same benches with `signoff/crossed.toml` at the four crossings, drawn cells extracted:
+
+| Corner | `vtune` (V) | Well loop | Shunt loop | Z_T (dBΩ) | Bandwidth (GHz) | Eye (mV) | `bias_settle` (µs) |
+|---|---|---|---|---|---|---|---|
+| `typical` | 1.118 | regulates | regulates | 65.36 | 4.02 | 198.0 | 2.7 |
+| `slow_hot` | 0.999 | junction limit | regulates, 8.3 dB | 62.94 | 3.13 | 128.7 | 8.1 |
+| `slow_cold` | 1.067 | junction limit | regulates, 11.5 dB | 60.18 | 3.21 | 110.6 | 14.5 |
+| `fast_cold` | 1.263 | zero bias | regulates | 68.02 | 6.05 | 430.2 | 2.6 |
+| `slow_bcs_cold` | 0.748 | junction limit | sink limit, shunts off | 64.25 | 3.31 | 267.5 | 10.9 |
+| `slow_bcs_hot` | 0.736 | junction limit | sink limit, shunts off | 62.38 | 3.17 | 181.6 | 10.7 |
+| `fast_wcs_cold` | 1.291 | zero bias | regulates | 71.19 | 4.80 | not run to the end | 4.8 |
+| `fast_wcs_hot` | 1.279 | zero bias | regulates | 74.90 | 5.08 | 664.5 | 4.1 |
+
+The `eye` run at `fast_wcs_cold` was stopped after 20 minutes without a result, where the others took 3 to 5. The landed design gave 66.6 dBΩ, 3.02 GHz and 181 mV at `slow_hot`, 71.0 dBΩ, 3.26 GHz and 286 mV at `slow_cold`, and 58.6 dBΩ, 2.99 GHz and 97 mV at `slow_bcs_hot`. Most of the gain at `slow_bcs_hot` comes from the well amplifier, which now stops the wells about 44 mV further forward there (note on the well loop's gain). With the shunts off alone the same crossing gave 59.72 dBΩ, 2.97 GHz and 145.6 mV.
+
+The size of the pull trades the high-R slow corners against each other and against the low-R crossings. Each row comes from the same benches on a copy of the block that differed only in the pull and `xrtd`:
+
+| Pull (`xrtd`) | Typical `vtune` (V) | `slow_hot` | `slow_cold` Z_T (dBΩ) | `slow_bcs_cold` error at rest (mV), `bias_settle` (µs) |
+|---|---|---|---|---|
+| none (19 µm) | 1.137, Z_T 62.9 dBΩ | 63.9 dBΩ, 3.14 GHz | 62.70 | -24.1, 6.9 |
+| 0.25 µm (21 µm) | 1.117 | rests partly on (0.959 of its shunt-off resistance), 64.5 dBΩ, 3.14 GHz | 62.18 | -22.0, 6.9 |
+| 0.4 µm (21 µm) | 1.118 | regulates, 8.3 dB | 60.18 | -15.0, 10.9 |
+| 0.5 µm (21 µm) | 1.118 | regulates, 9.6 dB, 61.9 dBΩ, 3.11 GHz | 58.98 | -10.3, 22.6 |
+
+## Open
+
+The cold corners trim more than the hot ones, so `slow_cold` gives up most of its gain and its eye sits 0.6 mV above the 110 mV limit. The cause is the target current's resistor: `rhigh` falls about 2300 ppm/K, which more than cancels the fall of the reference's source-gate drop with temperature, so the target drop is higher at 100 °C than at 0 °C. With `rppd` the hot corners asked for more shunt than the cold ones, but the low-R crossings asked for nearly as much as the high-R ones (a target of 1.13 against 1.00 of the shunt-off resistance at 100 °C, without the push). A target current that follows the resistor corner like `rhigh` without its temperature coefficient would let `slow_cold` rest with the shunts off. Half `rhigh` and half `rppd` in series was screened in a scratch `.op` and still trimmed `slow_cold` as much as `slow_hot`.
+
+The eye at `slow_hot` and `slow_cold` keeps 0.54 and 0.64 of the small-signal swing (Z_T × 200 µA), against 0.73 at `slow_bcs_hot` with the shunts off, so the shunts still compress somewhat at the high-R slow corners. No run measured a shunt's conductance across the bit levels there.
+
