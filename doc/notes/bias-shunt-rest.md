@@ -43,6 +43,8 @@ The rest was blind to the resistor corner because the loop's target could not be
 
 The `eye` run at `fast_wcs_cold` was stopped after 20 minutes without a result, where the others took 3 to 5. The landed design gave 66.6 dBΩ, 3.02 GHz and 181 mV at `slow_hot`, 71.0 dBΩ, 3.26 GHz and 286 mV at `slow_cold`, and 58.6 dBΩ, 2.99 GHz and 97 mV at `slow_bcs_hot`. Most of the gain at `slow_bcs_hot` comes from the well amplifier, which now stops the wells about 44 mV further forward there (note on the well loop's gain). With the shunts off alone the same crossing gave 59.72 dBΩ, 2.97 GHz and 145.6 mV.
 
+At typical, `signoff sim signoff/receiver.toml offset --corner typical -j 2` over 30 mismatch samples gave 11.90 mW at mean plus 3σ (10.90 mW mean, 0.33 mW σ), with `vtune` at 1.122 V mean and 19.3 mV σ (1.070 to 1.151 V), against 11.89 mW and 17.5 mV for the landed block. `tia_loop`, `stage_loop` and `cancel_loop` at the same eight corners gave at least 56.3, 63.7 and 83.9 deg.
+
 The size of the pull trades the high-R slow corners against each other and against the low-R crossings. Each row comes from the same benches on a copy of the block that differed only in the pull and `xrtd`:
 
 | Pull (`xrtd`) | Typical `vtune` (V) | `slow_hot` | `slow_cold` Z_T (dBΩ) | `slow_bcs_cold` error at rest (mV), `bias_settle` (µs) |
