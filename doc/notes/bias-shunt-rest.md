@@ -38,10 +38,10 @@ The rest was blind to the resistor corner because the loop's target could not be
 | `fast_cold` | 1.263 | zero bias | regulates | 68.02 | 6.05 | 430.2 | 2.6 |
 | `slow_bcs_cold` | 0.748 | junction limit | sink limit, shunts off | 64.25 | 3.31 | 267.5 | 10.9 |
 | `slow_bcs_hot` | 0.736 | junction limit | sink limit, shunts off | 62.38 | 3.17 | 181.6 | 10.7 |
-| `fast_wcs_cold` | 1.291 | zero bias | regulates | 71.19 | 4.80 | not run to the end | 4.8 |
+| `fast_wcs_cold` | 1.291 | zero bias | regulates | 71.19 | 4.80 | 574.0 | 4.8 |
 | `fast_wcs_hot` | 1.279 | zero bias | regulates | 74.90 | 5.08 | 664.5 | 4.1 |
 
-The `eye` run at `fast_wcs_cold` was stopped after 20 minutes without a result, where the others took 3 to 5. The landed design gave 66.6 dBΩ, 3.02 GHz and 181 mV at `slow_hot`, 71.0 dBΩ, 3.26 GHz and 286 mV at `slow_cold`, and 58.6 dBΩ, 2.99 GHz and 97 mV at `slow_bcs_hot`. Most of the gain at `slow_bcs_hot` comes from the well amplifier, which now stops the wells about 44 mV further forward there (note on the well loop's gain). With the shunts off alone the same crossing gave 59.72 dBΩ, 2.97 GHz and 145.6 mV.
+The `eye` run at `fast_wcs_cold` took 28 minutes, against 8 for the landed block on the same machine (600.3 mV there). The landed design gave 66.6 dBΩ, 3.02 GHz and 181 mV at `slow_hot`, 71.0 dBΩ, 3.26 GHz and 286 mV at `slow_cold`, and 58.6 dBΩ, 2.99 GHz and 97 mV at `slow_bcs_hot`. Most of the gain at `slow_bcs_hot` comes from the well amplifier, which now stops the wells about 44 mV further forward there (note on the well loop's gain). With the shunts off alone the same crossing gave 59.72 dBΩ, 2.97 GHz and 145.6 mV.
 
 At typical, `signoff sim signoff/receiver.toml offset --corner typical -j 2` over 30 mismatch samples gave 11.90 mW at mean plus 3σ (10.90 mW mean, 0.33 mW σ), with `vtune` at 1.122 V mean and 19.3 mV σ (1.070 to 1.151 V), against 11.89 mW and 17.5 mV for the landed block. `tia_loop`, `stage_loop` and `cancel_loop` at the same eight corners gave at least 56.3, 63.7 and 83.9 deg.
 
