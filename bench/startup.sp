@@ -52,8 +52,7 @@ echo "final_error = $&final_error"
 
 * well biases, vtune and the bias block's currents against the operating point
 * The tail reference and the replica resistor's drop are judged as well, because at fast_cold
-* both wells settle at zero forward bias and at the slow, low-R crossings vtune rests near vss,
-* where a bias block with no current would also leave them.
+* both wells settle at zero forward bias, where a bias block with no current would also leave them.
 let bias_error = abs(v(xdut.vbn) - $bias_n)
 let bias_error_p = abs(v(xdut.vbp) - $bias_p)
 let bias_error_tune = abs(v(xdut.vtune) - $bias_tune)
@@ -83,7 +82,8 @@ end
 * check that vtune ends where the shunt amplifier drives it
 * Off balance by more than 30 mV, the amplifier cuts the level stage off for too much replica
 * resistance, which leaves vtune within 50 mV of vdd, or opens it to its limit for too little,
-* which leaves vtune 0.1 V or more below vdd (about 0.15 V at the slow corners' sink limit).
+* which leaves vtune 0.1 V or more below vdd (about 0.33 V at the sink limit of the slow, low-R
+* crossings).
 let tune_demand = v(xdut.xbias.ra)[last] - v(xdut.xbias.tr)[last]
 let end_vtune = v(xdut.vtune)[last]
 let tune_up = (tune_demand gt 0.03) * (end_vtune lt (v(vdd)[last] - 0.05))

@@ -13,7 +13,7 @@ A triode NMOS shunt whose source sits at the inverter threshold (0.56 to 0.69 V 
 - The chain moved its shunts' bodies to `vbn`, widened them and changed the x segment to rppd. The replica copies that version.
 - `vtune` now hangs from `vdd` on 120 kΩ, and a degenerated NMOS sink driven by the amplifier's output `u` sets how far below `vdd` it sits. A resistor keeps its gain at any distance from the rail, and with `u` steady `vtune` follows `vdd`, as the bypass to `vdd` asks.
 - The dominant pole moved from `vtune` to `u` (8 pF to `vss`), with the amplifier's tail at about 1.6 µA and the level stage's gain held near 1 by 120 kΩ of degeneration, so that the pole of `vtune` (1 pF with 120 kΩ, about 1.2 MHz) stays above the crossover at `fast_cold`.
-- The sink is limited to about 4 µA at typical, so with the shunts off `vtune` rests about 0.5 V below `vdd` instead of being pulled towards `vss` on the loop's small error.
+- The sink is limited by `xmlim` (0.85 µm, about 4 µA at typical), so with the shunts off `vtune` rests well below `vdd` instead of being pulled towards `vss` on the loop's small error. Revision 2 narrowed it to 0.35 µm (about 1.6 µA), which rested every slow corner with the shunts just on, and it is 0.85 µm again since the note on the rest of the shunt loop at the slow corners, where `vtune` rests about 0.33 V below `vdd` at the slow, low-R crossings.
 - `u` is tied to the tail bias `nb` while the power-up clamp holds `vtune` at `vss`, so `vtune` leaves the clamp at its off level. A precharge of `u` to `vdd` left it slewing for over 20 µs.
 - `bias_loop` breaks the shunt loop at the level stage's gate and moves it with current into `u`. Current into `vtune` pushed it past `vdd` with the amplifier at its rail.
 
