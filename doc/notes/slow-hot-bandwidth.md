@@ -26,3 +26,5 @@ The shunt trades the slow corners' gain for little bandwidth, and the slow, low-
 ## Later change
 
 The chain now carries its own margin at both slow, hot corners, whatever the shunts' rest (note on the bandwidth margin at the slow, hot corners). With narrower shunts in CH1 and CH2, a longer p+ part of R_FB and more buffer gain, `slow_hot` gives 3.26 GHz with this rest and 3.24 GHz with `xmlim` at 0.85 µm, and `slow_bcs_hot` 3.25 GHz with 60.6 and 61.4 dBΩ, on the extracted cells.
+
+The rest itself has changed since. `xmlim` is 0.85 µm again, and the shunt loop's target now follows the resistor corner, so `slow_hot` regulates with its shunts well on and the slow, low-R crossings rest with every shunt off (note on the rest of the shunt loop at the slow corners). The figures of the combined design are in the README.
