@@ -47,18 +47,18 @@ You draw both cells into `build/layout/` with `make layout`, which `make build` 
 
 ## Results
 
-The shunts were moved into their own isolated p-wells for the netlists with the tuned feedback resistors, in which every shunt's body is on `vbn`, R_F's x part is p+ poly (`rppd`) and the shunts are 24 µm (TIA) and 30 µm (each stage) wide. Every figure below comes from those netlists. Against the earlier netlists (shunt bodies on `vss`) LVS fails.
+Every shunt's body is on `vbn`, R_F's x part is p+ poly (`rppd`), and the shunts are 24 µm wide in the TIA, 20 µm in CH1 and CH2 and 30 µm in CH3. The shunts of CH1 and CH2 were 30 µm wide in revision 2, and their narrower boxes shortened `postamp` by 7.1 µm (note on the bandwidth margin at the slow, hot corners).
 
-Size, area, wiring and the DRC and LVS results come from `signoff run signoff/tia_pair.toml --only lock,drc,lvs,pex` and the same run of `signoff/postamp.toml`, in which every check passed. `signoff run signoff/tia_pair.toml --only faults` showed the planted fault applied and failing LVS.
+Size comes from `make layout`. Area, wiring and the DRC and LVS results come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` in `bash .ci/run` on a clean clone of this revision's circuits and layout script, in which every check passed and the TIA pair's planted fault failed LVS.
 
 | Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) | Shunt `isolbox` l, w (µm) | vbp n-well l, w (µm) |
 |---|---|---|---|---|---|---|---|---|
-| `tia_pair` | 103.38 × 45.98 | 4753 | 207.3 | no violation | 32 devices and 9 ports match | 97.88, 9.99 | 10.87, 5.4 | 72.7, 8.9 |
-| `postamp` | 122.33 × 34.27 | 4192 | 298.8 | no violation | 43 devices and 9 ports match | 103.2, 8.49 | 12.4, 5.4 in each stage | 99.2, 6.4 |
+| `tia_pair` | 103.38 × 45.93 | 4748 | 207.3 | no violation | 32 devices and 9 ports match | 97.88, 9.99 | 10.87, 5.4 | 72.7, 8.9 |
+| `postamp` | 115.19 × 35.09 | 4042 | 281.4 | no violation | 43 devices and 9 ports match | 101.2, 8.49 | 9.85, 5.4 in CH1 and CH2, 12.4, 5.4 in CH3 | 97.16, 6.4 |
 
-The block boxes and the n-well keep their sizes, so `xisotia`, `xisopost` and `xpnp` in `circuit/rx_afe.sp` keep their values, and the eight shunt boxes were added there. Their p-wells hold 262 µm² (2 × 28.9 and 6 × 34.0), about 17 % more than the 1579 µm² of the three block boxes, and the well bypass of `vbn` must cover that junction as well. `postamp` grew by 6.2 µm in width per side for the first stage's box and its spines and by 3.5 µm in height for the row spacing, and `tia_pair` by 0.75 µm per side and 1.1 µm in height.
+`xisotia`, `xisopost`, the eight shunt boxes and `xpnp` in `circuit/rx_afe.sp` carry these sizes. The shunt boxes' p-wells hold about 228 µm² (2 × 28.9, 4 × 25.5 and 2 × 34.0, the narrower boxes' inner area scaled from revision 2's), about 14 % on top of the block boxes', and the well bypass of `vbn` covers that junction as well. Against the drawing without shunt boxes, revision 2's `postamp` grew by 6.2 µm in width per side for the first stage's box and its spines and by 3.5 µm in height for the row spacing, and `tia_pair` by 0.75 µm per side and 1.1 µm in height.
 
-The table below compares the extracted wiring capacitance of each feedback node with the substrate drawing of the same netlists (the previous script, with the shunt bodies set to `vss`, extracted with `signoff extract`). The vtune MIM of `postamp` did not fit that drawing and was left out of it, which touches none of these nodes. The replica half matches the signal half within 0.03 fF.
+The table below, of revision 2's drawing with 30 µm shunts in every stage, compares the extracted wiring capacitance of each feedback node with the substrate drawing of the same netlists (the previous script, with the shunt bodies set to `vss`, extracted with `signoff extract`). The vtune MIM of `postamp` did not fit that drawing and was left out of it, which touches none of these nodes. The replica half matches the signal half within 0.03 fF.
 
 | Node (signal half) | Substrate (fF) | Own p-well (fF) | Added (fF) |
 |---|---|---|---|
@@ -71,12 +71,12 @@ The table below compares the extracted wiring capacitance of each feedback node 
 
 In the TIA half, xf now couples 1.05 fF to the ring (`vdd`) and 0.42 fF to the p-well (`vbn`), and 0.55 fF less to the substrate. Because xf lies between the two resistor parts, 1 fF there has its pole far above the band. x gains 0.28 fF to xf, where the two Metal2 wires run side by side over the ring, and 0.3 fF to the ring and the p-well. The out nodes gain only from the x and out lines, which reach up to the raised rows. `pd`, `ref` and the stage inputs are unchanged. `vtune` couples to the shunt's own x and xf by 0.47 to 0.66 fF, as in the substrate drawing, and to no other signal node by more than 0.17 fF (`sp` of the feedback pair, 0.18 fF before).
 
-The phase margins below come from `signoff run signoff/tia_pair.toml --release` and `signoff run signoff/postamp.toml --release` on the extracted cells of this drawing, with the other cells as schematics, as CI runs them. Both runs signed off (SIGNOFF PASS), the TIA pair's with its planted fault caught.
+The phase margins below come from the same runs of `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml`, on the extracted cells of this drawing with the other cells as schematics. Both signed off (SIGNOFF PASS), the TIA pair's with its planted fault caught.
 
 | Row | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|
-| `tia_pair_loop.phase_margin` (deg) | 56.9 | 56.3 | 53.2 | 62.0 |
-| `postamp_loop.phase_margin` (deg) | 65.0 | 65.3 | 63.9 | 65.3 |
+| `tia_pair_loop.phase_margin` (deg) | 52.4 | 56.1 | 61.0 | 58.1 |
+| `postamp_loop.phase_margin` (deg) | 65.4 | 65.1 | 63.5 | 64.3 |
 
 The tuned resistors moved the TIA pair's worst corner from `fast_cold` (46.4° before) to `slow_cold`, where the shunts are nearly off and R_FB is at its largest.
 
