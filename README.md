@@ -103,11 +103,13 @@ The tuned resistors were sized for targets tighter than the specification's limi
 
 You need the machine image's ngspice 45, OpenVAF, KLayout, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3.11 and the `signoff` command. `signoff` is the project's sign-off tool. It comes with the machine image, not from a package registry. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-Run every bench at the typical corner and print the results table (this installs the Python packages of `requirements.txt` first). It exits non-zero while a row is missed at typical:
+Run every bench at the typical corner, with the mismatch samples of the rows that have them, and print the results table:
 
 ```
 make typical
 ```
+
+On a fresh clone it first installs the Python packages of `requirements.txt`, draws the layout and compiles the model, then prints the `signoff sim` command that it runs and, at the end, the table of `build/typical/spec/table.md`. Its figures come only when every run has ended, after about TYPICAL_MINUTES minutes on 8 cores. It exits with `signoff sim`'s status, which is 1 while any row is missed at typical. The two supply-ripple rows are missed there and marked out of reach, so `make typical` exits 1 on this design even when every other row is met, and you read the table to see which rows are missed.
 
 Draw the TIA pair and the post-amplifier into `build/layout/` (this also checks the PRBS7 stimulus):
 
@@ -168,9 +170,10 @@ Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with t
 | `tia_loop` | AVCF loop and inner G_m3 loop of the signal TIA half | `phase_margin` (deg) |
 | `stage_loop` | each Cherry-Hooper stage and the buffer | `phase_margin` (deg) |
 | `cancel_loop` | cancellation loop, broken at the MCAN gate | `phase_margin` (deg) |
-| `bias_loop` | the well loop and the shunt loop of `body_bias`, each alone and with the other closed, with a loop's reference moved into range where a corner leaves it at a limit, `measure/bias_loop.py` | `pm_well`, `pm_shunt` and their `_alone` forms, `phase_margin` (deg, the worst) |
+| `bias_loop` | the well loop and the shunt loop of `body_bias`, each alone and with the other closed, with a loop's reference moved into range where a corner leaves it at a limit, `measure/bias_loop.py` | `pm_well`, `pm_shunt` and their `_alone` forms, `phase_margin` (deg, the worst); where each loop sits (`well_regulates`, `well_at_junction`, `well_at_rail`, `shunt_regulates`, `shunt_at_sink`, `shunt_at_top`, 1 or 0), `shunt_rest_ratio`, and both wells' forward bias at rest and where the loop is moved |
 | `tia_pair_loop`, `postamp_loop` | the drawn block alone, its neighbours as schematics (block configurations) | `phase_margin` (deg) |
 | `model` | probed `.ac`, `.noise` and a held-loop run of the transistors, the model's fit (`measure/model_fit.py`), then the `ac`, `noise`, `ripple` and `eye` decks on the model | `bw_error`, `zt_error`, `noise_error`, `ripple_error` (%), `hp_corner` (MHz), and the model's own `bw`, `irn`, `ripple_in`, `eye` and `power` |
+| `stage_bandwidth` | `.ac` on the mean photocurrent with every stage's differential output, no row, `measure/stage_bandwidth.py` | each stage's own gain and -3 dB point over the stage before it (`gain_*`, `bw_*`), and the whole receiver's `zt_100m` and `bw` |
 | `ripple_tones` | one supply tone a transient from 100 MHz to 1 GHz after steps to each bit level, no row (`make datasheet-runs`) | `ripple_*` (µA peak) |
 | `supply_split` | the receiver with one supply a block, a 4 ns transient of 1010 around the mean light, no row (`make datasheet-runs`), `measure/supply_split.py` | `power_*` (mW) |
 
