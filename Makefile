@@ -41,7 +41,7 @@ test: setup
 TYPICAL := build/typical
 typical: setup build
 	@echo "typical: signoff sim $(CONFIG) $(BENCHES) --corner typical --out $(TYPICAL)"
-	@echo "typical: each bench prints its figures as it ends, the mismatch samples of offset and ripple last"
+	@echo "typical: every bench at typical with the mismatch samples, figures printed once every run has ended"
 	@status=0; signoff sim $(CONFIG) $(BENCHES) --corner typical --out $(TYPICAL) || status=$$?; \
 	echo "typical: table of $(TYPICAL)/spec/table.md, signoff sim exited with $$status"; \
 	cat $(TYPICAL)/spec/table.md; exit $$status
