@@ -109,7 +109,7 @@ Run every bench at the typical corner, with the mismatch samples of the rows tha
 make typical
 ```
 
-On a fresh clone it first installs the Python packages of `requirements.txt`, draws the layout and compiles the model, then prints the `signoff sim` command that it runs and, at the end, the table of `build/typical/spec/table.md`. Its figures come only when every run has ended, after about TYPICAL_MINUTES minutes on 8 cores. It exits with `signoff sim`'s status, which is 1 while any row is missed at typical. The two supply-ripple rows are missed there and marked out of reach, so `make typical` exits 1 on this design even when every other row is met, and you read the table to see which rows are missed.
+On a fresh clone it first installs the Python packages of `requirements.txt`, draws the layout and compiles the model, then prints the `signoff sim` command that it runs and, at the end, the table of `build/typical/spec/table.md`. Its figures come only when every run has ended. On a fresh clone of this revision with an empty HOME, the whole target took 13 minutes on 8 cores, with a second simulation running beside it. The last line before the table gives `signoff sim`'s exit status, which is 1 while any row is missed at typical, and make then stops with an error (status 2). The two supply-ripple rows are missed at typical and marked out of reach, so `make typical` ends with that error on this design even when every other row is met, and you read the table to see which rows are missed.
 
 Draw the TIA pair and the post-amplifier into `build/layout/` (this also checks the PRBS7 stimulus):
 
