@@ -56,7 +56,7 @@ The size of the pull trades the high-R slow corners against each other and again
 
 ## Open
 
-The cold corners trim more than the hot ones, so `slow_cold` gives up most of its gain and its eye sits 0.6 mV above the 110 mV limit. The cause is the target current's resistor: `rhigh` falls about 2300 ppm/K, which more than cancels the fall of the reference's source-gate drop with temperature, so against the replica the target sits higher at 100 °C than at 0 °C. With `rppd` the hot corners asked for more shunt than the cold ones, but the low-R crossings asked for nearly as much as the high-R ones (a target of 1.13 against 1.00 of the shunt-off resistance at 100 °C, without the push). A target current that follows the resistor corner like `rhigh` without its temperature coefficient would let `slow_cold` rest with the shunts off. Half `rhigh` and half `rppd` in series was screened in a scratch `.op` and still trimmed `slow_cold` as much as `slow_hot`.
+The cold corners trim more than the hot ones, so `slow_cold` gives up most of its gain and its eye sits 0.6 mV above the 110 mV limit. The cause is the target current's resistor: `rhigh` falls about 2300 ppm/K, which more than cancels the fall of the reference's source-gate drop with temperature, so against the replica the target sits higher at 100 °C than at 0 °C. With `rppd` the hot corners asked for more shunt than the cold ones, but the low-R crossings asked for nearly as much as the high-R ones (a target of 1.13 against 1.00 of the shunt-off resistance at 100 °C, without the push). A target current that follows the resistor corner like `rhigh` without its temperature coefficient would let `slow_cold` rest with the shunts off. Half `rhigh` and half `rppd` in series was screened in a scratch `.op` and still trimmed `slow_cold` as much as `slow_hot`. The note on the shunt rest at `slow_cold` traces the ripple that this trim raised there (9.45 µA) to the shunts driven hard on, and gives a trial push from the p-well's forward bias that rests `slow_cold` with its shunts off.
 
 The eye at `slow_hot` and `slow_cold` keeps 0.54 and 0.64 of the small-signal swing (Z_T × 200 µA), against 0.73 at `slow_bcs_hot` with the shunts off, so the shunts still compress somewhat at the high-R slow corners. No run measured a shunt's conductance across the bit levels there.
 
