@@ -61,9 +61,11 @@ The same copy with the pull `xmpull` widened from 0.4 to 0.5 µm brings `slow_ho
 | `slow_cold` | 0.720 | sink limit, shunts off | 101.2 | 17.2 | 10.0 |
 | `slow_bcs_cold` | 0.735 | sink limit, shunts off | not run | 7.3 | 8.0 |
 
+`signoff sim signoff/receiver.toml ac ripple --corner slow_hot,slow_cold --samples 0 -j 2` on the same copy gave `ripple_in` of 5.21 µA at `slow_hot` and 6.22 µA at `slow_cold`, and 66.67 dBΩ, 3.32 GHz and 0.29 dB at `slow_hot` and 73.33 dBΩ, 3.54 GHz and 0.53 dB at `slow_cold`.
+
 ## Open
 
-The 64 µm push with the 0.5 µm pull is the candidate. Before it lands, it needs `ac`, `ripple`, `bias_loop` and `startup` at the four corners of `signoff/receiver.toml` and at the four crossings, the `eye` at `slow_cold`, `slow_hot` and `slow_bcs_hot`, and `offset` at `typical`, none of which was run on it. Note that the note on the rest of the shunt loop found a 0.5 µm pull slow at `slow_bcs_cold` (22.6 µs) when that crossing rested 10 mV from turn-on; with the push it rests 85 mV from turn-on and settled in 7.3 µs.
+The 64 µm push with the 0.5 µm pull is the candidate. Before it lands, it needs `ac` and `ripple` at `typical` and `fast_cold`, `bias_loop` and `startup` at `typical`, `fast_cold` and the crossings other than `startup` at `slow_bcs_cold`, `ac` at the four crossings, the `eye` at `slow_cold`, `slow_hot` and `slow_bcs_hot`, and `offset` at `typical`, none of which was run on it. Note that the note on the rest of the shunt loop found a 0.5 µm pull slow at `slow_bcs_cold` (22.6 µs) when that crossing rested 10 mV from turn-on; with the push it rests 85 mV from turn-on and settled in 7.3 µs.
 
 ## Alternatives
 
