@@ -140,9 +140,18 @@ xrc1 tc cf1 vss rsil w=0.5u l=11u b=0
 xrch1 cf1 rb vss rppd w=0.5u l=1.32u b=0
 xmtv tr vg vdd vdd sg13_lv_pmos w=4u l=1u
 * pull towards the shunts' on side while the wells are driven forward
-* A fifth of the n-well drive, so that slow_hot regulates with its shunts on. Less left slow_hot
-* resting partly on, and a quarter left slow_bcs_cold 10 mV from turn-on, settling in 22.6 us.
-xmpull tr up vss vss sg13_lv_nmos w=0.4u l=4u
+* A quarter of the n-well drive, so that slow_hot regulates with its shunts on. A fifth left
+* slow_hot resting partly on once the p-well push below was in place.
+xmpull tr up vss vss sg13_lv_nmos w=0.5u l=4u
+
+* push towards the shunts' off side while the p-well sits far forward
+* Thick-oxide NMOS on vbn, so that it conducts at the cold junction limit (0.68 V) and hardly at
+* the hot one (0.44 V). Without it rhigh's -2300 ppm/K set the target lowest at slow_cold, which
+* trimmed hardest there and raised its supply ripple. 64 um sets how soon slow_cold leaves its
+* trim after the ramp, 32 um took 24.3 us.
+xmpg pg vbn vss vss sg13_hv_nmos w=64u l=1u
+xmpgd pg pg vdd vdd sg13_lv_pmos w=2u l=2u
+xmpgm tr pg vdd vdd sg13_lv_pmos w=2u l=2u
 * typical near 1.12 V
 xrtd tr tc vss rppd w=0.5u l=21u b=0
 

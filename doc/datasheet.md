@@ -2,7 +2,7 @@
 
 The receiver converts the current of a photodiode into a differential voltage for a slicer, for one 6 Gb/s NRZ lane on IHP SG13G2. It is built from self-biased inverters on a 1.2 V rail that it shares with core logic. The signal half is a modified AVCF TIA, and a dark replica of it, loaded with 40 fF, makes the reference half, so supply ripple reaches both halves alike. Three Cherry-Hooper stages and a shunt-feedback buffer follow on each side. An integrator senses the averaged outputs and drives MCAN, a degenerated PMOS that supplies the mean photocurrent at the TIA input, which also nulls the offset of the whole chain.
 
-The gain of every stage is a g_m·R product, and a bias block holds it over process, supply, temperature and the resistor corner with two loops that share no actuator. The well loop compares a replica inverter's current with a reference and forward-biases the NMOS p-wells and PMOS n-wells of the gain chain, up to a junction limit of about 0.68 V at 0 °C and 0.45 V at 100 °C, so that the inverters keep their g_m at the slow corners. The shunt loop passes a copy of the replica's current through a replica of the tuned feedback resistor and drives `vtune`, the gate of an NMOS triode shunt across the segment at `x` of each feedback resistor of the TIA and of the three Cherry-Hooper stages. Where the inverters are strong the shunts turn on and lower the resistors, and where they are weak the shunts rest just on.
+The gain of every stage is a g_m·R product, and a bias block holds it over process, supply, temperature and the resistor corner with two loops that share no actuator. The well loop compares a replica inverter's current with a reference and forward-biases the NMOS p-wells and PMOS n-wells of the gain chain, up to a junction limit of about 0.68 V at 0 °C and 0.45 V at 100 °C, so that the inverters keep their g_m at the slow corners. The shunt loop passes a copy of the replica's current through a replica of the tuned feedback resistor and drives `vtune`, the gate of an NMOS triode shunt across the segment at `x` of each feedback resistor of the TIA and of the three Cherry-Hooper stages. Where the inverters are strong, or the resistors high, the shunts turn on and lower the resistors. Where the resistors already meet the loop's target with every shunt off, as at the slow, low-R crossings, `vtune` rests about 0.33 V below `vdd` and every shunt is off. A shunt never rests just on, because a shunt just above threshold changes its conductance with the signal and compresses the eye.
 
 ```
               bump 30 fF
@@ -133,7 +133,7 @@ These are typical transistors and passives, from `signoff sim signoff/receiver.t
 | `slow_cold` | 0.676 | 0.659 | 0.932 | 0.27 and 0.29 | 0.93 | 18.7 | 8.04 |
 | `fast_cold` | 0.000 | 0.000 | 1.272 | < 0.001 | < 0.001 | < 0.001 | 27.20 |
 
-Each row comes from `signoff sim signoff/receiver.toml offset --corner typical,slow_hot,slow_cold,fast_cold --samples 0` on this revision, with the drawn cells extracted, at the corner's own temperature. The power column is the `offset` bench's, over 4 ns of 1010 around the mean light with both bipolar estimates added, and at typical it matches the sum of the blocks above. At ss the wells sit at the replica junction's limit and `vtune` rests about 0.15 V below `vdd`, with each shunt just on. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (522 µm, 360 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
+Each row comes from `signoff sim signoff/receiver.toml offset --corner typical,slow_hot,slow_cold,fast_cold --samples 0` on this revision, with the drawn cells extracted, at the corner's own temperature. The power column is the `offset` bench's, over 4 ns of 1010 around the mean light with both bipolar estimates added, and at typical it matches the sum of the blocks above. At ss the wells sit at the replica junction's limit and `vtune` rests about 0.15 V below `vdd`, with each shunt just on. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (474 µm, 332 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
 
 ![Forward body bias over corner and temperature](body_bias.png)
 
