@@ -167,10 +167,10 @@ This picture and the tone-by-tone figures of `ripple_tones` are of the chain bef
 | Cancellation loop, integrating the limited output into the input | `f_low` (small-signal low corner), `voff` (offset left) |
 | Output limits and common mode | `vlim_p`, `vlim_n`, `vcm`, `rout` |
 | Input noise current, `s1/f + s0 + s2 f²` | `s1`, `s0`, `s2` |
-| Supply to differential output on the mean, and its growth with the signal excursion `e` as `k1 e` and `k2 e²` | `ks0`, `fz_s`, `fp_s`, `k1`, `fz_s1`, `fp_s1`, `k2`, `fz_s2a`, `fp_s2a`, `fz_s2b`, `fp_s2b` |
+| Supply to differential output on the mean (two lead-lags), and its growth with the signal excursion `e` as `k1 e` and `k2 e²` | `ks0`, `fz_s`, `fp_s`, `fz_sb`, `fp_sb`, `k1`, `fz_s1`, `fp_s1`, `k2`, `fz_s2a`, `fp_s2a`, `fz_s2b`, `fp_s2b` |
 | Supply current, with its rise over the excursion | `vdd0`, `idd0`, `gdd`, `ki1`, `ki2` |
 
-The `model` bench fits every parameter at each corner (`measure/model_fit.py`). It simulates the transistors three times through the corner's header and netlist, with `tia_pair` and `postamp` extracted: an AC run of the whole receiver on the mean photocurrent, probed at the output of each block so that each block is loaded by its next, the `noise` deck, and a run with the MCAN gate held a fixed voltage below `vdd` (as C_I holds it within a bit) for the static transfer, the supply current and the supply gain at the mean and at both bit levels. It writes `build/model/CORNER/params.json` and a wrapper, `build/model/CORNER/rx_afe_model.sp`, then runs the `ac`, `noise`, `ripple` and `eye` decks on the model and compares.
+The `model` bench fits every parameter at each corner (`measure/model_fit.py`). It simulates the transistors three times through the corner's header and netlist, with `tia_pair` and `postamp` extracted: an AC run of the whole receiver on the mean photocurrent, probed at the output of each block so that each block is loaded by its next, the `noise` deck, and a run with the MCAN gate held a fixed voltage below `vdd` (as C_I holds it within a bit) for the static transfer, the supply current and the supply gain at the mean and at both bit levels. It fits the signal path first and runs the `ac`, `noise` and `eye` decks on the model, which hold the supply steady, and prints their figures. It then fits the supply terms within 0.15 rms of their own residual, runs the `ripple` deck on the model, and writes `build/model/CORNER/params.json` and a wrapper, `build/model/CORNER/rx_afe_model.sp`. A supply fit that misses its limit prints no ripple figure, writes no model for that corner and fails the bench.
 
 ### Using the model
 

@@ -108,3 +108,21 @@ Each attempt ran `stage_bandwidth` at both slow, hot corners, with the landed re
 | 7 | gate line of each post-amplifier column and of G_m2 kept 1.6 µm from its drain line | no change, because those gate lines already lie at the far end of their columns |
 
 Attempt 3 reaches 3.3 GHz. The design keeps 1.06 µm, which leaves the AVCF margin 3.9° above its limit at `slow_cold` where 1.10 µm leaves 2.1°.
+
+## Final design
+
+The design that landed carries the bias block's new shunt rest as well: `slow_hot` regulates with its shunts on, and `slow_cold` and the slow, low-R crossings rest with every shunt off (note on the rest of the shunt loop at the slow corners, and note on the shunt rest at `slow_cold`). Each stage's own figures on that design, from `signoff sim signoff/receiver.toml offset stage_bandwidth --corner typical,slow_hot,slow_cold,fast_cold --samples 0` and `signoff sim signoff/crossed.toml stage_bandwidth --corner slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot --samples 0`, `tia_pair` and `postamp` extracted, the other cells schematic:
+
+| Corner | TIA (dBΩ, GHz) | CH1 (dB, GHz) | CH2 (dB, GHz) | CH3 (dB, GHz) | Buffer (dB, GHz) | Whole (dBΩ, GHz) |
+|---|---|---|---|---|---|---|
+| `typical` | 59.3, 5.32 | 5.8, 5.37 | 8.7, 6.73 | -13.0, 8.93 | 7.7, 6.01 | 68.4, 4.20 |
+| `slow_hot` | 60.8, 4.25 | 5.5, 4.27 | 8.8, 5.13 | -14.4, 7.62 | 6.0, 5.24 | 66.7, 3.32 |
+| `slow_cold` | 60.6, 4.77 | 7.5, 4.12 | 11.3, 4.65 | -13.4, 8.06 | 7.3, 5.00 | 73.3, 3.54 |
+| `fast_cold` | 56.8, 8.35 | 5.3, 10.10 | 8.5, 12.55 | -10.0, 13.49 | 12.3, 7.26 | 72.9, 6.18 |
+| `slow_bcs_cold` | 59.5, 4.73 | 5.9, 4.54 | 9.7, 5.17 | -15.5, 9.11 | 6.0, 5.78 | 65.7, 3.63 |
+| `slow_bcs_hot` | 59.7, 4.51 | 5.6, 4.39 | 9.4, 4.99 | -15.7, 8.54 | 5.0, 6.09 | 64.0, 3.46 |
+| `fast_wcs_cold` | 57.9, 7.77 | 5.3, 10.11 | 8.8, 12.44 | -9.2, 12.87 | 13.3, 6.50 | 76.2, 4.83 |
+| `fast_wcs_hot` | 57.9, 8.31 | 6.3, 9.80 | 9.9, 11.84 | -7.7, 11.47 | 12.8, 6.99 | 79.3, 5.07 |
+
+The TIA and CH1 still set the bandwidth at the slow corners, now with 4.1 to 4.8 GHz each, and the whole receiver keeps 3.32 GHz or more at every slow corner and crossing.
+
