@@ -96,21 +96,23 @@ Three rows are open at ss with low R and C, 1.08 V and 100 °C, and stand in `si
 | `slow_cold` | 2.11 mW (1.95 mA) | 3.58 mW (3.31 mA) | 2.11 mW (1.96 mA) | 22 µW (20 µA) | 0.20 mW (0.18 mA) | 8.02 mW (7.42 mA) |
 | `fast_cold` | 8.08 mW (6.12 mA) | 11.58 mW (8.77 mA) | 6.80 mW (5.15 mA) | 49 µW (37 µA) | 0.69 mW (0.52 mA) | 27.20 mW (20.60 mA) |
 
-Each block is fed from a supply of its own in the `supply_split` bench (`signoff sim signoff/receiver.toml supply_split --corner typical,slow_hot,slow_cold,fast_cold --samples 0`), over a 4 ns transient of 1010 at 6 Gb/s around the mean light, with the drawn cells extracted. This restates the plan's current budget from the blocks themselves. At typical the whole draws 10.78 mW, the same as the `offset` bench's single supply gives, and the well junctions and the bipolar estimates on the top level's own `vdd` add less than 1 µW. The bias block draws 0.245 mA at typical, above the plan's 0.2 mA, because its replica, its copies and the replica of the tuned resistor are built from unit fingers in separate instances for matching. The PRBS7 figure of the `eye` bench is the power row's.
+This table is of revision 2, and `supply_split` was not run again on this design, whose typical power at the mean light is 10.73 mW (Body bias and shunt drive, below). Each block is fed from a supply of its own in the `supply_split` bench (`signoff sim signoff/receiver.toml supply_split --corner typical,slow_hot,slow_cold,fast_cold --samples 0`), over a 4 ns transient of 1010 at 6 Gb/s around the mean light, with the drawn cells extracted. This restates the plan's current budget from the blocks themselves. At typical the whole draws 10.78 mW, the same as the `offset` bench's single supply gives, and the well junctions and the bipolar estimates on the top level's own `vdd` add less than 1 µW. The bias block draws 0.245 mA at typical, above the plan's 0.2 mA, because its replica, its copies and the replica of the tuned resistor are built from unit fingers in separate instances for matching. The PRBS7 figure of the `eye` bench is the power row's.
 
 ## Curves
 
-Every curve below is made by `make datasheet-plots` (`measure/datasheet_plots.py`) from the runs of `make datasheet-runs`, which simulates the transistors with `tia_pair` and `postamp` extracted and the other cells as schematics. The foot of each picture gives the `signoff sim` command of its run. For revision 2, `make datasheet-runs` was stopped after its transimpedance, supply-and-temperature and noise groups, because its eye and ripple runs could not finish beside CI in the time that was left, so the transimpedance, noise-density and supply-and-temperature pictures are of revision 2, and the eye, ripple, body-bias and model pictures are still those of the chain before the tuned resistors. Each of the older pictures says so below it.
+Every curve below is made by `make datasheet-plots` (`measure/datasheet_plots.py`) from the runs of `make datasheet-runs`, which simulates the transistors with `tia_pair` and `postamp` extracted and the other cells as schematics. The foot of each picture gives the `signoff sim` command of its run. `make datasheet-runs` was not run on this design. The transimpedance, noise-density and supply-and-temperature pictures are of revision 2, and the eye, ripple, body-bias and model pictures are still those of the chain before the tuned resistors (revision 1). Each picture says which below it. The tables of Performance and Body bias and shunt drive are of this design.
 
 ![Transimpedance at each corner](zt_corners.png)
 
+This picture is of revision 2.
+
 ![Input-referred noise density](noise_density.png)
 
-The input-referred noise density at typical is 9.4 pA/√Hz at its lowest, near 460 MHz, and rises to 15.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 13.3 pA/√Hz at 10 MHz. The specification's figure, which integrates the output noise to 4.5 GHz, is 12.5 pA/√Hz at typical and 11.4 pA/√Hz at `slow_hot` (`signoff sim signoff/receiver.toml noise --corner typical,slow_hot --samples 0`, `make datasheet-runs`).
+The input-referred noise density at typical is 9.4 pA/√Hz at its lowest, near 460 MHz, and rises to 15.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 13.3 pA/√Hz at 10 MHz. These density figures are of revision 2. The specification's figure, which integrates the output noise to 4.5 GHz, was 12.5 pA/√Hz at typical and 11.4 pA/√Hz at `slow_hot` there (`signoff sim signoff/receiver.toml noise --corner typical,slow_hot --samples 0`, `make datasheet-runs`), and is NOISE_TYP and NOISE_SH pA/√Hz on this design (Performance).
 
 ![PRBS7 eye at typical and slow_hot](eye.png)
 
-This picture is of the chain before the tuned resistors (revision 1). The eyes of revision 2 are in the tables above.
+This picture is of the chain before the tuned resistors (revision 1). The eyes of this design are in the tables above.
 
 ### Supply and temperature
 
@@ -122,18 +124,18 @@ This picture is of the chain before the tuned resistors (revision 1). The eyes o
 | 1.20 V | 4.12 / 4.00 / 4.11 | 66.5 / 64.7 / 62.2 |
 | 1.32 V | 4.91 / 4.91 / 4.88 | 65.6 / 65.5 / 65.9 |
 
-These are typical transistors and passives, from `signoff sim signoff/receiver.toml ac --corner typical --at vdd=1.08,1.2,1.32 --at temp=0,27,100 --samples 0` (`make datasheet-runs`), with the drawn cells extracted. Before the shunt loop, the transimpedance rose by 11 dB from 1.2 to 1.32 V, because a self-biased inverter's g_m grows with its overdrive and the well loop can't reverse-bias the wells. The shunt loop now turns the shunts further on as the replica's current rises, so the transimpedance moves by less than 1 dB from 1.2 to 1.32 V, and the spread over this grid is 8.3 dB. The lowest transimpedance is at 1.08 V and 100 °C, where the wells sit at their junction limit and the shunts rest just on.
+These are typical transistors and passives, from `signoff sim signoff/receiver.toml ac --corner typical --at vdd=1.08,1.2,1.32 --at temp=0,27,100 --samples 0` (`make datasheet-runs`) on revision 2, with the drawn cells extracted, and were not run again on this design. Before the shunt loop, the transimpedance rose by 11 dB from 1.2 to 1.32 V, because a self-biased inverter's g_m grows with its overdrive and the well loop can't reverse-bias the wells. The shunt loop now turns the shunts further on as the replica's current rises, so the transimpedance moves by less than 1 dB from 1.2 to 1.32 V, and the spread over this grid is 8.3 dB. The lowest transimpedance was at 1.08 V and 100 °C, where the wells sat at their junction limit and the shunts of revision 2 rested just on.
 
 ### Body bias and shunt drive
 
 | Corner | p-well forward bias `vbn` (V) | n-well forward bias `vdd - vbp` (V) | `vtune` (V) | PNP collector, chain and limit junction (µA) | p-well body current, bound (µA) | NPN collector, bound (µA) | Power at the mean light (mW) |
 |---|---|---|---|---|---|---|---|
-| `typical` | 0.012 | 0.032 | 1.123 | < 0.001 | < 0.001 | < 0.001 | 10.78 |
-| `slow_hot` | 0.420 | 0.403 | 0.925 | 0.42 and 0.49 | 0.27 | 5.4 | 7.88 |
-| `slow_cold` | 0.676 | 0.659 | 0.932 | 0.27 and 0.29 | 0.93 | 18.7 | 8.04 |
-| `fast_cold` | 0.000 | 0.000 | 1.272 | < 0.001 | < 0.001 | < 0.001 | 27.20 |
+| `typical` | 0.011 | 0.033 | 1.118 | < 0.001 | < 0.001 | < 0.001 | 10.73 |
+| `slow_hot` | 0.438 | 0.415 | 0.991 | 0.44 and 0.54 | 0.43 | 8.5 | 7.76 |
+| `slow_cold` | 0.678 | 0.661 | 0.720 | 0.29 and 0.33 | 0.94 | 18.7 | 8.10 |
+| `fast_cold` | 0.000 | 0.000 | 1.263 | < 0.001 | < 0.001 | < 0.001 | 26.75 |
 
-Each row comes from `signoff sim signoff/receiver.toml offset --corner typical,slow_hot,slow_cold,fast_cold --samples 0` on this revision, with the drawn cells extracted, at the corner's own temperature. The power column is the `offset` bench's, over 4 ns of 1010 around the mean light with both bipolar estimates added, and at typical it matches the sum of the blocks above. At ss the wells sit at the replica junction's limit and `vtune` rests about 0.15 V below `vdd`, with each shunt just on. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (474 µm, 332 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
+Each row comes from `signoff sim signoff/receiver.toml offset --corner typical,slow_hot,slow_cold,fast_cold --samples 0` on commit 21cc66f, with the drawn cells extracted, at the corner's own temperature. The power column is the `offset` bench's, over 4 ns of 1010 around the mean light with both bipolar estimates added. At ss the wells sit at the replica junction's limit. At `slow_hot` the shunt loop regulates with `vtune` about 0.09 V below `vdd` and its shunts well on, and at `slow_cold` `vtune` rests 0.36 V below `vdd` with every shunt off. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (474 µm, 332 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
 
 ![Forward body bias over corner and temperature](body_bias.png)
 
