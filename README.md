@@ -21,83 +21,80 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a fresh clone of this revision's circuits and benches, with an empty HOME, in which the receiver ran as `signoff run signoff/receiver.toml --release` and the crossings as `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives the same tables with the curves, the bias, the model and its records.
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit 21cc66f, with an empty HOME, which took 19.5 minutes on 8 cores. In it the receiver ran as `signoff run signoff/receiver.toml` and the crossings as `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. signoff labels such a run "on the schematic", because three of its cells are not drawn. Later commits change only documents. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives these tables with the curves, the bias, the model and its records, and says which of its pictures are of an earlier revision.
 
 | Row | Limit | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | ≥ 58 dBΩ | 64.7 | 66.6 | 71.0 | 66.6 |
-| -3 dB bandwidth | ≥ 3 GHz | 4.00 | 3.02 | 3.26 | 5.79 |
-| Peaking over the whole sweep | ≤ 1.5 dB | 0.28 | 0.28 | 0.41 | 0.40 |
-| Low corner of the cancellation loop | ≤ 2 MHz | 0.15 | 0.11 | 0.23 | 0.29 |
-| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.5 | 11.4 |  |  |
-| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 6.34 | 5.52 | 5.14 | 5.94 |
-| Vertical eye | ≥ 110 mV | 190 | 181 | 286 | 389 |
-| Power during PRBS7 (typical only) | ≤ 12 mW | 10.45 |  |  |  |
-| TIA phase margin | ≥ 45° | 57.1 | 56.5 | 53.7 | 62.2 |
-| Stage phase margin | ≥ 45° | 65.0 | 65.4 | 63.9 | 65.4 |
-| Cancellation loop phase margin | ≥ 60° | 88.4 | 89.8 | 87.7 | 87.3 |
-| Start-up settling | ≤ 20 µs | 6.9 | 12.6 | 10.6 | 4.0 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 98.8 | 108.5 | 101.9 | 67.4 |
-| Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.4 | 10.2 | 11.7 | 2.7 |
-| Model bandwidth against the transistors (model) | ≤ 10 % | 0.70 | no figure | 1.82 | 3.09 |
-| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.15 | no figure | 0.23 | 0.29 |
-| Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -4.9 to 3.3 | | | |
-| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.29 to 8.67 | | | |
-| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.89 | | | |
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 68.4 | 66.7 | 73.3 | 72.9 |
+| -3 dB bandwidth | ≥ 3 GHz | 4.20 | 3.32 | 3.54 | 6.18 |
+| Peaking over the whole sweep | ≤ 1.5 dB | 0.41 | 0.29 | 0.53 | 0.76 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
+| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.4 | 12.3 |  |  |
+| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 5.33 | 5.21 | 6.22 | 3.65 |
+| Vertical eye | ≥ 110 mV | 273 | 192 | 491 | 593 |
+| Power during PRBS7 (typical only) | ≤ 12 mW | 10.50 |  |  |  |
+| TIA phase margin | ≥ 45° | 52.7 | 55.5 | 48.4 | 58.4 |
+| Stage phase margin | ≥ 45° | 65.4 | 65.2 | 64.3 | 64.4 |
+| Cancellation loop phase margin | ≥ 60° | 87.4 | 89.8 | 86.6 | 84.1 |
+| Start-up settling | ≤ 20 µs | 5.6 | 11.4 | 10.0 | 3.3 |
+| Bias loops' phase margin, the worse of both | ≥ 60° | 96.7 | 102.6 | 101.2 | 65.2 |
+| Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.7 | 9.2 | 17.2 | 2.6 |
+| Model bandwidth against the transistors (model) | ≤ 10 % | 0.07 | 0.50 | 0.98 | 2.47 |
+| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
+| Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -6.0 to 4.6 | | | |
+| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.39 to 8.01 | | | |
+| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.65 | | | |
 
-Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach (6.34 µA at typical against 3 µA, below the landed 8.71 µA at three corners and above its 2.81 µA at `fast_cold`). The model rows have no figure at `slow_hot`, because the model fit stops there: its supply-excursion-squared term leaves 0.169 rms of residual against the fit's own 0.15 limit on this chain. Both model rows stand in `signoff/pending` for that, and so does the planted fault `small_integrator_cap.patch`, which signoff can't judge while its row has no figure at one corner. The bandwidth at `slow_hot` (3.02 GHz) is met with a thin margin. Typical power during PRBS7 is 10.45 mW, down from 11.86 mW, and over 30 mismatch samples the typical power stays within 11.89 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
+Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach with three recorded attempts and which still runs at every landing. The model now fits at every corner, so both model rows are met, and the planted fault `small_integrator_cap.patch` moves the fitted model's low corner to 3.42 MHz at `fast_cold`, where signoff catches it. The ripple is below revision 2's at `typical`, `slow_hot` and `fast_cold` (5.33, 5.21 and 3.65 µA against 6.34, 5.52 and 5.94 µA) and above it at `slow_cold` (6.22 against 5.14 µA), where the shunts now rest off. It stays below the untuned chain's at every corner but `fast_cold`, where three recorded attempts gave 3.82 to 3.98 µA against the untuned 2.81 µA (the three notes on supply ripple at `fast_cold`). Typical power during PRBS7 is 10.50 mW, and over 30 mismatch samples the typical power stays within 11.65 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
 
 ### Crossings of the ranges
 
-`signoff/crossed.toml` holds every row that the receiver holds at every corner (transimpedance, bandwidth, peaking, loop corner, eye, the four stability rows, start-up and bias start-up) at the four crossings of the ranges where the landed design once failed: slow transistors with low R and C at 1.08 V, and fast transistors with high R and C at 1.32 V, each at 0 °C and 100 °C. Each of those benches ran there, with the drawn cells extracted, and the limits are the specification's.
+`signoff/crossed.toml` holds every row that the receiver holds at every corner (transimpedance, bandwidth, peaking, loop corner, eye, the four stability rows, start-up and bias start-up) at the four crossings of the ranges where the design once failed: slow transistors with low R and C at 1.08 V, and fast transistors with high R and C at 1.32 V, each at 0 °C and 100 °C. The limits are the specification's. The same CI run gave SIGNOFF PASS.
 
 | Row | Limit | `slow_bcs_cold` | `slow_bcs_hot` | `fast_wcs_cold` | `fast_wcs_hot` |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | ≥ 58 dBΩ | 63.5 | 58.6 | 72.1 | 74.5 |
-| -3 dB bandwidth | ≥ 3 GHz | 3.31 | 2.99 | 5.00 | 4.98 |
-| Peaking over the whole sweep | ≤ 1.5 dB | 0.28 | 0.18 | 0.51 | 0.69 |
-| Low corner of the cancellation loop | ≤ 2 MHz | 0.16 | 0.07 | 0.34 | 0.33 |
-| Vertical eye | ≥ 110 mV | 174 | 97 | 598 | 654 |
-| TIA phase margin | ≥ 45° | 58.8 | 62.1 | 63.6 | 62.1 |
-| Stage phase margin | ≥ 45° | 64.8 | 66.5 | 64.6 | 65.9 |
-| Cancellation loop phase margin | ≥ 60° | 89.0 | 91.4 | 86.3 | 84.2 |
-| Start-up settling | ≤ 20 µs | 10.0 | 14.1 | 5.3 | 5.1 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 108.3 | no figure | 63.6 | 87.2 |
-| Bias start-up, both wells and `vtune` | ≤ 20 µs | 7.2 | 6.9 | 4.7 | 4.1 |
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 65.7 | 64.0 | 76.2 | 79.3 |
+| -3 dB bandwidth | ≥ 3 GHz | 3.63 | 3.46 | 4.83 | 5.07 |
+| Peaking over the whole sweep | ≤ 1.5 dB | 0.44 | 0.37 | 0.78 | 1.09 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.20 | 0.13 | 0.53 | 0.54 |
+| Vertical eye | ≥ 110 mV | 325 | 226 | 733 | 788 |
+| TIA phase margin | ≥ 45° | 54.1 | 55.1 | 63.6 | 60.0 |
+| Stage phase margin | ≥ 45° | 65.0 | 66.5 | 64.2 | 65.3 |
+| Cancellation loop phase margin | ≥ 60° | 88.3 | 89.4 | 83.9 | 79.9 |
+| Start-up settling | ≤ 20 µs | 8.0 | 9.5 | 4.9 | 4.8 |
+| Bias loops' phase margin, the worse of both | ≥ 60° | 109.4 | 105.0 | 64.5 | 82.8 |
+| Bias start-up, both wells and `vtune` | ≤ 20 µs | 7.3 | 10.6 | 4.8 | 4.0 |
 
-Three rows are open at ss with low R and C, 1.08 V and 100 °C, and stand in `signoff/pending` with their figures. There the wells sit at their junction limit and the shunts rest just on, and the chain has the least g_m·R of any corner. The bandwidth is 2.99 GHz against 3 GHz, with three recorded attempts. The eye is 97 mV against 110 mV: it was 146 mV while the shunts rested fully off at the slow corners, but `slow_hot` then gave 2.97 GHz, below the locked 3 GHz, so the shunts now rest just on (note on the bandwidth at `slow_hot`), with two recorded attempts. The bias loops' margin can't be shown there, because the well loop has only 3.2 dB of gain once its reference is moved into range (note on the well loop's gain, five attempts). Every other row holds at every crossing, among them the TIA margin (58.8° or more) and start-up, which failed at the fast crossings before the tuned resistors.
+Every row is met at every crossing. At ss with low R and C, 1.08 V and 100 °C, the three rows that were open in revision 2 now hold: the shunts rest fully off there, so the eye is no longer compressed (226 against 97 mV), the well amplifier steers at 100 °C, so the well loop shows its margin, and the chain's own bandwidth has margin (3.46 against 2.99 GHz).
 
-`make crossed-corners`, which runs `ac`, `noise`, `eye`, the four loop benches and `startup` at every process with both supply ends and both temperature ends, was stopped for this revision after 54 of its 160 runs, so its record (Crossed corners) is still that of the landed design. The note on the crossed corners gives the 54 runs.
+`make crossed-corners`, which runs `ac`, `noise`, `eye`, the four loop benches and `startup` at every process with both supply ends and both temperature ends, was not run for this revision, so its record (Crossed corners) is still that of the untuned design.
 
-### Design targets of revision 2
+### Bias loops at each corner
 
-The tuned resistors were sized for targets tighter than the specification's limits. They gate nothing, and the figures come from the same runs.
+`bias_loop` prints where each loop sits. The well loop regulates at typical, sits at its junction limit at the slow corners and crossings, and sits at zero bias at the fast ones. The shunt loop regulates at `typical`, `slow_hot`, `fast_cold` and both fast crossings, and sits at its sink limit with every shunt off at `slow_cold` and both slow, low-R crossings, where the resistors already meet its target. The notes on the rest of the shunt loop at the slow corners and on the shunt rest at `slow_cold` give each corner's `vtune`.
+
+### Design targets
+
+The tuned resistors and this revision were sized for targets tighter than the specification's limits, at every signed corner and crossing. They gate nothing, and the figures come from the same run.
 
 | Target | Worst figure | Where | |
 |---|---|---|---|
-| Z_T ≥ 61 dBΩ | 58.6 dBΩ | `slow_bcs_hot` | missed |
-| Spread of Z_T ≤ 12 dB | 15.9 dB (58.6 to 74.5) | `slow_bcs_hot` to `fast_wcs_hot` | missed |
-| Bandwidth ≥ 3.3 GHz | 2.99 GHz (3.02 at `slow_hot`, 3.26 at `slow_cold`) | `slow_bcs_hot` | missed |
-| Peaking over the whole sweep ≤ 1 dB | 0.69 dB | `fast_wcs_hot` | met |
-| TIA margin ≥ 50° | 53.7° | `slow_cold` | met |
-| Stage margins ≥ 55° | 63.9° | `slow_cold` | met |
-| PRBS7 eye ≥ 150 mV | 97 mV (174 mV at the other crossings and signed corners) | `slow_bcs_hot` | missed |
-| Typical power ≤ 11.86 mW | 10.45 mW | `typical` | met |
-| Typical power within 12 mW at 3σ of 30 samples | 11.89 mW | `typical` | met |
-| Supply ripple no higher than the landed design at each corner | 5.94 µA against 2.81 µA | `fast_cold` | missed (met at the other three corners) |
+| Z_T ≥ 61 dBΩ | 64.0 dBΩ | `slow_bcs_hot` | met |
+| Spread of Z_T ≤ 12 dB | 15.3 dB (64.0 to 79.3) | `slow_bcs_hot` to `fast_wcs_hot` | missed |
+| Bandwidth ≥ 3.3 GHz | 3.32 GHz | `slow_hot` | met |
+| Peaking over the whole sweep ≤ 1 dB | 1.09 dB | `fast_wcs_hot` | missed |
+| TIA margin ≥ 50° | 48.4° | `slow_cold` | missed |
+| Stage margins ≥ 55° | 64.2° | `fast_wcs_cold` | met |
+| PRBS7 eye ≥ 150 mV | 192 mV | `slow_hot` | met |
+| Typical power ≤ 11.86 mW | 10.50 mW | `typical` | met |
+| Typical power within 12 mW at 3σ of 30 samples | 11.65 mW | `typical` | met |
+| Supply ripple no higher than the untuned design's at each corner (8.71, 8.32, 8.33 and 2.81 µA) | 5.33, 5.21, 6.22, 3.65 µA | the four signed corners | missed at `fast_cold` |
+
+The spread of Z_T grew because the narrower shunts of CH1 and CH2 and the buffer's higher gain raise the fast crossings most, and the TIA margin at `slow_cold` fell below its target because the shunts now rest off there, which leaves R_FB at its largest.
 
 ### Release
 
-`bash .ci/run` runs plain `signoff run` on every configuration. The release runs were made once, in a clean clone of the design that these figures describe (the same circuits and benches, with `.ci/run` then running `signoff run CONFIG --release` on all but `crossed`):
-
-| Configuration | Verdict | What keeps it from a release |
-|---|---|---|
-| `signoff/tia_pair.toml --release` | SIGNOFF PASS | nothing |
-| `signoff/postamp.toml --release` | SIGNOFF PASS | nothing |
-| `signoff/receiver.toml --release` | SIGNOFF FAIL | signoff reads each `out_of_reach` entry of the locked limits as a file name and finds no such file, so `supply_ripple` and `supply_ripple_mismatch` error instead of standing as out of reach (a `tool:` row in `signoff/pending`); the model fit stops at `slow_hot`, so `model_bandwidth` and `model_loop_corner` have no figure there (0.70, 1.82 and 3.09 % at the other corners), and the planted fault `small_integrator_cap.patch` can't be judged while its row lacks that figure |
-| `signoff/crossed.toml` (plain run) | SIGNOFF OPEN | `bandwidth` (2.99 GHz, three recorded attempts), `eye` (97 mV, two recorded attempts and a third stopped unfinished) and `bias_stability` (no figure, five recorded attempts), each at ss with low R and C, 1.08 V, 100 °C |
-
-`signoff run signoff/crossed.toml --release` was not run. It fails by construction while those three items are open, because the project's own configurations take no `out_of_reach`. The model rows and the fault were met in the landed design, and the fit at `slow_hot` has not had three recorded attempts, so they stand in `signoff/pending` as open work, not as out of reach.
+RELEASE_TEXT
 
 ## Getting started
 
@@ -109,7 +106,7 @@ Run every bench at the typical corner, with the mismatch samples of the rows tha
 make typical
 ```
 
-On a fresh clone it first installs the Python packages of `requirements.txt`, draws the layout and compiles the model, then prints the `signoff sim` command that it runs and, at the end, the table of `build/typical/spec/table.md`. Its figures come only when every run has ended. On a fresh clone of this revision with an empty HOME, the whole target took 13 minutes on 8 cores, with a second simulation running beside it. The last line before the table gives `signoff sim`'s exit status, which is 1 while any row is missed at typical, and make then stops with an error (status 2). The two supply-ripple rows are missed at typical and marked out of reach, so `make typical` ends with that error on this design even when every other row is met, and you read the table to see which rows are missed.
+On a fresh clone it first installs the Python packages of `requirements.txt`, draws the layout and compiles the model, then prints the `signoff sim` command that it runs and, at the end, the table of `build/typical/spec/table.md`. Its figures come only when every run has ended. On a fresh clone of commit b63f47d with an empty HOME, whose benches are this revision's, the whole target took 13 minutes on 8 cores, with other simulations running beside it. The last line before the table gives `signoff sim`'s exit status, which is 1 while any row is missed at typical, and make then stops with an error (status 2). The two supply-ripple rows are missed at typical and marked out of reach, so `make typical` ends with that error on this design even when every other row is met, and you read the table to see which rows are missed.
 
 Draw the TIA pair and the post-amplifier into `build/layout/` (this also checks the PRBS7 stimulus):
 

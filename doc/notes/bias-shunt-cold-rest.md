@@ -19,9 +19,9 @@ The target drop is `tr` − `rb` with the loop closed. The shunt-off drop is `ra
 
 The `ripple` bench on the same scratch copy with the shunts held off gave 6.24 µA at `slow_cold` (`signoff sim signoff/receiver.toml ripple --corner slow_cold --samples 0`, drawn cells extracted). The high level fell from 8.58 and 9.45 µA to 2.45 and 1.32 µA (100 MHz, 1 GHz), and the low level (5.39, 6.24 µA) then sets the figure. The rise therefore comes from the shunts driven hard on, and only at the high level. No run separated the signal half's shunts from the replica's.
 
-## Trial fix
+## Fix
 
-The block is unchanged. A scratch copy raised the target where the p-well sits far forward: a thick-oxide NMOS with its gate on `vbn` (`xmpg`, 64 µm by 1 µm) fed a 1:1 PMOS mirror into `tr` (`xmpgd`, `xmpgm`, 2 µm by 2 µm). At the cold junction limit (`vbn` 0.678 V at `slow_cold`) it conducts several microamperes, and at the hot one (0.438 V at `slow_hot`) its threshold keeps it nearly off. At `typical` and at the fast corners the p-well sits at 0.011 V or less, so the device carries no current there and their rest does not move. The same scratch `.op` gave:
+The block raises the target where the p-well sits far forward: a thick-oxide NMOS with its gate on `vbn` (`xmpg`, 64 µm by 1 µm) fed a 1:1 PMOS mirror into `tr` (`xmpgd`, `xmpgm`, 2 µm by 2 µm). At the cold junction limit (`vbn` 0.678 V at `slow_cold`) it conducts several microamperes, and at the hot one (0.438 V at `slow_hot`) its threshold keeps it nearly off. At `typical` and at the fast corners the p-well sits at 0.011 V or less, so the device carries no current there and their rest does not move. The same scratch `.op` gave:
 
 | Corner | `vtune` (V) | `vdd` − `vtune` (V) | `ra` − `tr` (mV) | Shunt loop |
 |---|---|---|---|---|
@@ -63,9 +63,22 @@ The same copy with the pull `xmpull` widened from 0.4 to 0.5 µm brings `slow_ho
 
 `signoff sim signoff/receiver.toml ac ripple --corner slow_hot,slow_cold --samples 0 -j 2` on the same copy gave `ripple_in` of 5.21 µA at `slow_hot` and 6.22 µA at `slow_cold`, and 66.67 dBΩ, 3.32 GHz and 0.29 dB at `slow_hot` and 73.33 dBΩ, 3.54 GHz and 0.53 dB at `slow_cold`.
 
-## Open
+## Result
 
-The 64 µm push with the 0.5 µm pull is the candidate. Before it lands, it needs `ac` and `ripple` at `typical` and `fast_cold`, `bias_loop` and `startup` at `typical`, `fast_cold` and the crossings other than `startup` at `slow_bcs_cold`, `ac` at the four crossings, the `eye` at `slow_cold`, `slow_hot` and `slow_bcs_hot`, and `offset` at `typical`, none of which was run on it. Note that the note on the rest of the shunt loop found a 0.5 µm pull slow at `slow_bcs_cold` (22.6 µs) when that crossing rested 10 mV from turn-on; with the push it rests 85 mV from turn-on and settled in 7.3 µs.
+The block carries the 64 µm push with the 0.5 µm pull. `bash .ci/run` on a fresh clone of commit 21cc66f, with `signoff run signoff/receiver.toml` and `signoff run signoff/crossed.toml` and the drawn cells extracted, met every row but the two out-of-reach ripple rows:
+
+| Corner | `ripple_in` (µA) | Z_T (dBΩ) | Bandwidth (GHz) | Eye (mV) | TIA margin (deg) | Bias margin (deg) | `bias_settle` (µs) |
+|---|---|---|---|---|---|---|---|
+| `typical` | 5.33 | 68.4 | 4.20 | 273 | 52.7 | 96.7 | 2.7 |
+| `slow_hot` | 5.21 | 66.7 | 3.32 | 192 | 55.5 | 102.6 | 9.2 |
+| `slow_cold` | 6.22 | 73.3 | 3.54 | 491 | 48.4 | 101.2 | 17.2 |
+| `fast_cold` | 3.65 | 72.9 | 6.18 | 593 | 58.4 | 65.2 | 2.6 |
+| `slow_bcs_cold` | not run | 65.7 | 3.63 | 325 | 54.1 | 109.4 | 7.3 |
+| `slow_bcs_hot` | not run | 64.0 | 3.46 | 226 | 55.1 | 105.0 | 10.6 |
+| `fast_wcs_cold` | not run | 76.2 | 4.83 | 733 | 63.6 | 64.5 | 4.8 |
+| `fast_wcs_hot` | not run | 79.3 | 5.07 | 788 | 60.0 | 82.8 | 4.0 |
+
+`slow_cold`'s ripple falls from 9.45 to 6.22 µA, below the untuned chain's 8.33 µA and still above revision 2's 5.14 µA, where the low level now sets it. Its TIA margin falls to 48.4°, because R_FB is at its largest with the shunt off, and `bias_settle` there is 17.2 µs against the 20 µs limit. The typical power over 30 mismatch samples is 11.65 mW at 3σ.
 
 ## Alternatives
 
