@@ -41,51 +41,51 @@ The gain of every stage is a g_m·R product, and a bias block holds it over proc
 
 ## Performance
 
-The tables come from `signoff run signoff/receiver.toml --release` and `signoff run signoff/crossed.toml`, run once in a clean clone, over every bench at each corner and, at typical, over the mismatch samples of the mismatch rows. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. The model rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner. You can repeat the typical column with `make typical`.
+The tables come from `signoff run signoff/receiver.toml` and `signoff run signoff/crossed.toml` in one run of `bash .ci/run` on a fresh clone of commit 21cc66f, over every bench at each corner and, at typical, over the mismatch samples of the mismatch rows. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. The model rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner. You can repeat the typical column with `make typical`.
 
 | Row | Limit | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | ≥ 58 dBΩ | 64.7 | 66.6 | 71.0 | 66.6 |
-| -3 dB bandwidth | ≥ 3 GHz | 4.00 | 3.02 | 3.26 | 5.79 |
-| Peaking over the whole sweep | ≤ 1.5 dB | 0.28 | 0.28 | 0.41 | 0.40 |
-| Low corner of the cancellation loop | ≤ 2 MHz | 0.15 | 0.11 | 0.23 | 0.29 |
-| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.5 | 11.4 |  |  |
-| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 6.34 | 5.52 | 5.14 | 5.94 |
-| Vertical eye | ≥ 110 mV | 190 | 181 | 286 | 389 |
-| Power during PRBS7 (typical only) | ≤ 12 mW | 10.45 |  |  |  |
-| TIA phase margin | ≥ 45° | 57.1 | 56.5 | 53.7 | 62.2 |
-| Stage phase margin | ≥ 45° | 65.0 | 65.4 | 63.9 | 65.4 |
-| Cancellation loop phase margin | ≥ 60° | 88.4 | 89.8 | 87.7 | 87.3 |
-| Start-up settling | ≤ 20 µs | 6.9 | 12.6 | 10.6 | 4.0 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 98.8 | 108.5 | 101.9 | 67.4 |
-| Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.4 | 10.2 | 11.7 | 2.7 |
-| Model bandwidth against the transistors (model) | ≤ 10 % | 0.70 | no figure | 1.82 | 3.09 |
-| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.15 | no figure | 0.23 | 0.29 |
-| Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -4.9 to 3.3 | | | |
-| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.29 to 8.67 | | | |
-| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.89 | | | |
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 68.4 | 66.7 | 73.3 | 72.9 |
+| -3 dB bandwidth | ≥ 3 GHz | 4.20 | 3.32 | 3.54 | 6.18 |
+| Peaking over the whole sweep | ≤ 1.5 dB | 0.41 | 0.29 | 0.53 | 0.76 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
+| Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.4 | 12.3 |  |  |
+| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 5.33 | 5.21 | 6.22 | 3.65 |
+| Vertical eye | ≥ 110 mV | 273 | 192 | 491 | 593 |
+| Power during PRBS7 (typical only) | ≤ 12 mW | 10.50 |  |  |  |
+| TIA phase margin | ≥ 45° | 52.7 | 55.5 | 48.4 | 58.4 |
+| Stage phase margin | ≥ 45° | 65.4 | 65.2 | 64.3 | 64.4 |
+| Cancellation loop phase margin | ≥ 60° | 87.4 | 89.8 | 86.6 | 84.1 |
+| Start-up settling | ≤ 20 µs | 5.6 | 11.4 | 10.0 | 3.3 |
+| Bias loops' phase margin, the worse of both | ≥ 60° | 96.7 | 102.6 | 101.2 | 65.2 |
+| Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.7 | 9.2 | 17.2 | 2.6 |
+| Model bandwidth against the transistors (model) | ≤ 10 % | 0.07 | 0.50 | 0.98 | 2.47 |
+| Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
+| Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -6.0 to 4.6 | | | |
+| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.39 to 8.01 | | | |
+| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.65 | | | |
 
-Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach (6.34 µA at typical against 3 µA, below the landed 8.71 µA at three corners and above its 2.81 µA at `fast_cold`). The model rows have no figure at `slow_hot`, because the model fit stops there: its supply-excursion-squared term leaves 0.169 rms of residual against the fit's own 0.15 limit on this chain. Both model rows stand in `signoff/pending` for that, and so does the planted fault `small_integrator_cap.patch`, which signoff can't judge while its row has no figure at one corner. The bandwidth at `slow_hot` (3.02 GHz) is met with a thin margin. Typical power during PRBS7 is 10.45 mW, down from 11.86 mW, and over 30 mismatch samples the typical power stays within 11.89 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
+Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach (6.22 µA at worst, at `slow_cold`, against 3 µA). The bandwidth keeps 3.32 GHz or more at every corner. Typical power during PRBS7 is 10.50 mW, and over 30 mismatch samples the typical power stays within 11.65 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
 
 ### Crossings of the ranges
 
-`signoff/crossed.toml` holds the same rows at four crossings of the ranges: slow transistors with low R and C at 1.08 V, and fast transistors with high R and C at 1.32 V, each at 0 °C and 100 °C.
+`signoff/crossed.toml` holds the same rows at four crossings of the ranges: slow transistors with low R and C at 1.08 V, and fast transistors with high R and C at 1.32 V, each at 0 °C and 100 °C. The run signed off (SIGNOFF PASS).
 
 | Row | Limit | `slow_bcs_cold` | `slow_bcs_hot` | `fast_wcs_cold` | `fast_wcs_hot` |
 |---|---|---|---|---|---|
-| Transimpedance at 100 MHz | ≥ 58 dBΩ | 63.5 | 58.6 | 72.1 | 74.5 |
-| -3 dB bandwidth | ≥ 3 GHz | 3.31 | 2.99 | 5.00 | 4.98 |
-| Peaking over the whole sweep | ≤ 1.5 dB | 0.28 | 0.18 | 0.51 | 0.69 |
-| Low corner of the cancellation loop | ≤ 2 MHz | 0.16 | 0.07 | 0.34 | 0.33 |
-| Vertical eye | ≥ 110 mV | 174 | 97 | 598 | 654 |
-| TIA phase margin | ≥ 45° | 58.8 | 62.1 | 63.6 | 62.1 |
-| Stage phase margin | ≥ 45° | 64.8 | 66.5 | 64.6 | 65.9 |
-| Cancellation loop phase margin | ≥ 60° | 89.0 | 91.4 | 86.3 | 84.2 |
-| Start-up settling | ≤ 20 µs | 10.0 | 14.1 | 5.3 | 5.1 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 108.3 | no figure | 63.6 | 87.2 |
-| Bias start-up, both wells and `vtune` | ≤ 20 µs | 7.2 | 6.9 | 4.7 | 4.1 |
+| Transimpedance at 100 MHz | ≥ 58 dBΩ | 65.7 | 64.0 | 76.2 | 79.3 |
+| -3 dB bandwidth | ≥ 3 GHz | 3.63 | 3.46 | 4.83 | 5.07 |
+| Peaking over the whole sweep | ≤ 1.5 dB | 0.44 | 0.37 | 0.78 | 1.09 |
+| Low corner of the cancellation loop | ≤ 2 MHz | 0.20 | 0.13 | 0.53 | 0.54 |
+| Vertical eye | ≥ 110 mV | 325 | 226 | 733 | 788 |
+| TIA phase margin | ≥ 45° | 54.1 | 55.1 | 63.6 | 60.0 |
+| Stage phase margin | ≥ 45° | 65.0 | 66.5 | 64.2 | 65.3 |
+| Cancellation loop phase margin | ≥ 60° | 88.3 | 89.4 | 83.9 | 79.9 |
+| Start-up settling | ≤ 20 µs | 8.0 | 9.5 | 4.9 | 4.8 |
+| Bias loops' phase margin, the worse of both | ≥ 60° | 109.4 | 105.0 | 64.5 | 82.8 |
+| Bias start-up, both wells and `vtune` | ≤ 20 µs | 7.3 | 10.6 | 4.8 | 4.0 |
 
-Three rows are open at ss with low R and C, 1.08 V and 100 °C, and stand in `signoff/pending` with their figures. There the wells sit at their junction limit and the shunts rest just on, and the chain has the least g_m·R of any corner. The bandwidth is 2.99 GHz against 3 GHz, with three recorded attempts. The eye is 97 mV against 110 mV: it was 146 mV while the shunts rested fully off at the slow corners, but `slow_hot` then gave 2.97 GHz, below the locked 3 GHz, so the shunts now rest just on (note on the bandwidth at `slow_hot`), with two recorded attempts. The bias loops' margin can't be shown there, because the well loop has only 3.2 dB of gain once its reference is moved into range (note on the well loop's gain, five attempts). Every other row holds at every crossing, among them the TIA margin (58.8° or more) and start-up, which failed at the fast crossings before the tuned resistors.
+At the slow, low-R crossings the resistors already meet the shunt loop's target, so every shunt rests off and the eye keeps its full swing. The well loop regulates nowhere there but shows its margin once its reference is moved into range.
 
 ### Power of each block
 
@@ -108,7 +108,7 @@ This picture is of revision 2.
 
 ![Input-referred noise density](noise_density.png)
 
-The input-referred noise density at typical is 9.4 pA/√Hz at its lowest, near 460 MHz, and rises to 15.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 13.3 pA/√Hz at 10 MHz. These density figures are of revision 2. The specification's figure, which integrates the output noise to 4.5 GHz, was 12.5 pA/√Hz at typical and 11.4 pA/√Hz at `slow_hot` there (`signoff sim signoff/receiver.toml noise --corner typical,slow_hot --samples 0`, `make datasheet-runs`), and is NOISE_TYP and NOISE_SH pA/√Hz on this design (Performance).
+The input-referred noise density at typical is 9.4 pA/√Hz at its lowest, near 460 MHz, and rises to 15.5 pA/√Hz at 4.4 GHz as the transimpedance falls. Below 50 MHz it rises again, to 13.3 pA/√Hz at 10 MHz. These density figures are of revision 2. The specification's figure, which integrates the output noise to 4.5 GHz, was 12.5 pA/√Hz at typical and 11.4 pA/√Hz at `slow_hot` there (`signoff sim signoff/receiver.toml noise --corner typical,slow_hot --samples 0`, `make datasheet-runs`), and is 12.4 and 12.3 pA/√Hz on this design (Performance).
 
 ![PRBS7 eye at typical and slow_hot](eye.png)
 
@@ -147,10 +147,11 @@ A 10 mV supply tone gives about 0.2 µA referred to the input on the mean photoc
 
 | | `typical` | `slow_hot` | `slow_cold` | `fast_cold` | 20 mismatch samples at typical |
 |---|---|---|---|---|---|
+| This design (µA) | 5.33 | 5.21 | 6.22 | 3.65 | 4.39 to 8.01 |
 | Revision 2 (µA) | 6.34 | 5.52 | 5.14 | 5.94 | 4.29 to 8.67 |
 | Before the tuned resistors (µA) | 8.71 | 8.32 | 8.33 | 2.81 | 5.37 to 11.35 |
 
-The specification's 3 µA is missed, and the lock marks the row out of reach. The design notes (Supply ripple at the bit levels) give the analysis, the six attempts of the untuned chain and each stage's share before and after the shunts. The shunts' drive follows `vdd` above the loop's bandwidth, which lowers every post-amplifier stage's share.
+This design's row comes from the same CI run as the tables above. The specification's 3 µA is missed, and the lock marks the row out of reach with three recorded attempts. At `slow_cold` the shunts now rest off, and the low level sets the figure there. The design notes (Supply ripple at the bit levels) give the analysis, the six attempts of the untuned chain and each stage's share before and after the shunts. The shunts' drive follows `vdd` above the loop's bandwidth, which lowers every post-amplifier stage's share.
 
 ![Supply ripple referred to the input](ripple.png)
 
@@ -200,18 +201,18 @@ or with `pre_osdi /path/to/build/rx_afe.osdi` in a `.control` section. The model
 
 ### Agreement with the transistors
 
-From the `model` bench of `signoff run signoff/receiver.toml --release` at each corner, with the drawn cells extracted:
+From the `model` bench of the same CI run at each corner, with the drawn cells extracted:
 
 | Figure | typical | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| Bandwidth, model / transistors (GHz) | 3.97 / 4.00 | fit failed | 3.20 / 3.26 | 5.61 / 5.79 |
-| Error of Z_T at 100 MHz | 0.02 % | fit failed | 0.04 % | 0.02 % |
-| Error of the input-referred noise | 0.01 % | fit failed | 0.03 % | 0.01 % |
-| Supply ripple, model / transistors with the loop held (µA) | 5.84 / 6.27 | fit failed | 4.88 / 5.10 | 5.41 / 5.95 |
-| PRBS7 eye, model / `eye` bench (mV) | 217 / 190 | fit failed | 329 / 286 | 358 / 389 |
-| Power during PRBS7, model / `eye` bench (mW) | 10.5 / 10.45 | fit failed | 8.36 / 7.95 | 26.6 / 26.7 |
+| Bandwidth, model / transistors (GHz) | 4.19 / 4.20 | 3.30 / 3.32 | 3.50 / 3.54 | 6.03 / 6.18 |
+| Error of Z_T at 100 MHz | 0.03 % | 0.02 % | 0.04 % | 0.04 % |
+| Error of the input-referred noise | 0.01 % | 0.08 % | 0.03 % | 0.02 % |
+| Supply ripple, model / transistors with the loop held (µA) | 4.89 / 5.26 | 5.11 / 5.15 | 6.00 / 6.19 | 3.39 / 3.58 |
+| PRBS7 eye, model / `eye` bench (mV) | 299 / 273 | 223 / 192 | 517 / 491 | 592 / 593 |
+| Power during PRBS7, model / `eye` bench (mW) | 10.7 / 10.50 | 7.69 / 7.56 | 8.95 / 8.21 | 26.6 / 26.5 |
 
-At `slow_hot` the fit stops on its supply-excursion-squared term, which leaves 0.169 rms against the fit's 0.15 limit, so the bench gives no figure there (note on the model fit, and `signoff/pending`).
+The supply fit stays within its 0.15 rms limit at every corner (note on the model fit), so every corner has a figure.
 
 The transistors' ripple in that table comes from the held-loop supply gains at the points that the `ripple` bench reads. The model leaves out the loop's large-signal limits: MCAN can only sink, and the integrator can rail. Its noise sources are silent in a transient, so the long records below take the noise from `.noise` on the model.
 
@@ -263,6 +264,6 @@ For loss of light, the input is held at the photodiode's 40 nA dark current for 
 
 ## Open items
 
-Supply ripple is the one row of the specification that the receiver misses, at 6.34 µA against 3 µA at typical, and the lock marks it and its mismatch row out of reach. At the crossing of slow transistors with low R and C at 1.08 V and 100 °C the bandwidth (2.99 GHz), the eye (97 mV) and the bias loops' margin (no figure) are open (Crossings of the ranges, above). Against the design targets of revision 2, the README gives each missed target with its figure. `signoff/pending` lists each open row with its best figure, and the design notes describe each failure with its cause.
+Supply ripple is the one row of the specification that the receiver misses, at 6.22 µA against 3 µA at worst (`slow_cold`), and the lock marks it and its mismatch row out of reach with three recorded attempts. Every other row is met at every signed corner and every crossing. Against the design targets, the README gives each missed target with its figure. `signoff/pending` lists each open row with its best figure, and the design notes describe each failure with its cause.
 
-Not run for revision 2: `make crossed-corners` (stopped after 54 of 160 runs, note on the crossed corners), the eye, ripple, body-bias and model groups of `make datasheet-runs`, `make ripple-prbs`, `make ripple-nodes` with the shunt loop closed, `make model-eye` and `make model-runs`, and `make device-study`. The pictures and tables that come from them are marked where they appear.
+Not run on this design: `make crossed-corners`, `make datasheet-runs` and `make datasheet-plots`, `make ripple-prbs`, `make ripple-nodes` with the shunt loop closed, `make model-eye` and `make model-runs`, `supply_split`, and `make device-study`. The pictures and tables that come from them are marked where they appear.

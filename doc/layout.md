@@ -49,7 +49,7 @@ You draw both cells into `build/layout/` with `make layout`, which `make build` 
 
 Every shunt's body is on `vbn`, R_F's x part is p+ poly (`rppd`), and the shunts are 24 µm wide in the TIA, 20 µm in CH1 and CH2 and 30 µm in CH3. The shunts of CH1 and CH2 were 30 µm wide in revision 2, and their narrower boxes shortened `postamp` by 7.1 µm (note on the bandwidth margin at the slow, hot corners).
 
-Size comes from `make layout`. Area, wiring and the DRC and LVS results come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` in `bash .ci/run` on a clean clone of this revision's circuits and layout script, in which every check passed and the TIA pair's planted fault failed LVS.
+Size comes from `make layout`. Area, wiring and the DRC and LVS results come from `signoff run signoff/tia_pair.toml` and `signoff run signoff/postamp.toml` in `bash .ci/run` on a fresh clone of commit 21cc66f, in which every check passed and the TIA pair's planted fault failed LVS.
 
 | Cell | Size (µm) | Area (µm²) | Wiring (fF) | DRC | LVS | `isolbox` l, w (µm) | Shunt `isolbox` l, w (µm) | vbp n-well l, w (µm) |
 |---|---|---|---|---|---|---|---|---|
@@ -75,8 +75,8 @@ The phase margins below come from the same runs of `signoff run signoff/tia_pair
 
 | Row | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|
-| `tia_pair_loop.phase_margin` (deg) | 52.4 | 56.1 | 61.0 | 58.1 |
-| `postamp_loop.phase_margin` (deg) | 65.4 | 65.1 | 63.5 | 64.3 |
+| `tia_pair_loop.phase_margin` (deg) | 52.5 | 54.8 | 47.9 | 58.1 |
+| `postamp_loop.phase_margin` (deg) | 65.4 | 65.2 | 64.3 | 64.3 |
 
 The tuned resistors moved the TIA pair's worst corner from `fast_cold` (46.4° before) to `slow_cold`, where the shunts are nearly off and R_FB is at its largest.
 
