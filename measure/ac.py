@@ -34,10 +34,15 @@ def crossing(frequency, level, target, upward):
     return float(np.exp(np.log(frequency[index - 1]) + share * (np.log(frequency[index]) - np.log(frequency[index - 1]))))
 
 
-def measure(frequency, level):
+def reference_level(frequency, level):
+    """Level at 100 MHz, log-interpolated."""
     if not frequency[0] < REFERENCE < frequency[-1]:
         raise RecordError("the sweep does not span 100 MHz")
-    reference = float(np.interp(np.log(REFERENCE), np.log(frequency), level))
+    return float(np.interp(np.log(REFERENCE), np.log(frequency), level))
+
+
+def measure(frequency, level):
+    reference = reference_level(frequency, level)
     above = frequency >= REFERENCE
     # peaking over the whole sweep, so that a rise of the cancellation loop below 100 MHz counts
     figures = {"zt_100m": reference, "peaking": max(0.0, float(level.max()) - reference)}

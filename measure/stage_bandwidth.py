@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ac import REFERENCE, crossing
+from ac import REFERENCE, crossing, reference_level
 from records import RecordError, read_table
 
 STAGES = ("tia", "ch1", "ch2", "ch3", "buffer")
@@ -23,9 +23,7 @@ def read_stages(path):
 
 def own_figures(frequency, level):
     """Gain at 100 MHz and the -3 dB point above it of one response in dB."""
-    if not frequency[0] < REFERENCE < frequency[-1]:
-        raise RecordError("the sweep does not span 100 MHz")
-    reference = float(np.interp(np.log(REFERENCE), np.log(frequency), level))
+    reference = reference_level(frequency, level)
     above = frequency >= REFERENCE
     high = crossing(frequency[above], level[above], reference - 3, upward=True)
     if high is None:
