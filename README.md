@@ -94,7 +94,16 @@ The spread of Z_T grew because the narrower shunts of CH1 and CH2 and the buffer
 
 ### Release
 
-RELEASE_TEXT
+`bash .ci/run` runs plain `signoff run` on every configuration. The release runs were made once, each as `signoff run CONFIG --release -j 4`, all four at once, in a fresh clone of commit c35fcd9, whose circuits, benches and configurations are those of the CI run above:
+
+| Configuration | Verdict | What keeps it from a release |
+|---|---|---|
+| `signoff/tia_pair.toml --release` | SIGNOFF PASS | nothing |
+| `signoff/postamp.toml --release` | SIGNOFF PASS | nothing |
+| `signoff/crossed.toml --release` | SIGNOFF PASS | nothing |
+| `signoff/receiver.toml --release` | SIGNOFF OPEN | `supply_ripple` (6.22 µA at `slow_cold`) and `supply_ripple_mismatch` (8.01 µA, the worst of 20 samples), which stand as out of reach, each with the three recorded attempts that the lock names. Every other row is met and both planted faults are caught. |
+
+The receiver's verdict is SIGNOFF OPEN and not PASS only because of the two out-of-reach ripple rows, which the release allows to stand.
 
 ## Getting started
 
