@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margins of the well and shunt loops of the bias block"""
+"""Phase margins of the bias block's loops"""
 
 import argparse
 import math
@@ -59,6 +59,10 @@ WELL = BiasLoop("well", "sense", "xmb.1", "forward", -1, 0.25, (-300e-6, 300e-6)
 SHUNT = BiasLoop("shunt", "u", "xmlev.1", "tuned", 1, 0.9, (-2e-6, 2e-6), 0.01, "shunt_error",
                  ("sink", "top"), sign_floor_db=-40.0)
 LOOPS = (WELL, SHUNT)
+
+# The shunt target current comes from a local regulator that forces the reference across rhigh. It
+# has no limit to rest at, so it must regulate at every corner, and it is measured where it sits.
+TARGET = "target=xbias:va:xmvx.1"
 
 LIMITS = {
     "junction": "its junction limit, both wells forward and the amplifier asking for more",
@@ -149,6 +153,19 @@ def find_injection(state_of, target, span, direction=1, steps=STEPS, tolerance=0
         else:
             high = middle
     raise LoopError(f"no current within {steps} steps gives {target:g}")
+
+
+def regulating(name, entry, gain, minimum_db=MIN_GAIN_DB):
+    """A loop that must regulate where it sits: its entry, or LoopError where it has too little gain.
+
+    A loop of the wrong sign keeps its -180 degree margin, so that it fails its limit as a figure.
+    """
+    if gain[0].real <= 0:
+        return entry
+    if entry["gain_db"] < minimum_db or entry["fc"] is None:
+        raise LoopError(f"{name}: {entry['gain_db']:.1f} dB at the lowest frequency and no crossover, so the "
+                        f"regulator sits at a limit and its margin can't be shown")
+    return entry
 
 
 def limit_of(spec, error):
@@ -358,6 +375,13 @@ def main(argv=None):
             alone["moved"] = moved
             figures[f"{spec.name}_alone"] = alone
             report(f"{spec.name}_alone", alone)
+
+        # local regulator of the shunt target current, as the corner leaves it
+        frequency, gain, entry = gain_at(TARGET, 0.0)
+        entry = regulating("target", entry, gain)
+        entry["moved"] = 0.0
+        figures["target"] = entry
+        report("target", entry)
 
         # report the worst
         name, margin = worst(figures)

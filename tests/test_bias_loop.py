@@ -21,6 +21,10 @@ xmea e1 ra t2 vss sg13_lv_nmos w=8u l=1u
 xmef u f1 vss vss sg13_lv_nmos w=2u l=2u
 xmlev vtune u vss vss sg13_lv_nmos w=1u l=1u
 xclamp vtune por vss vss sg13_lv_nmos w=1u l=0.13u
+xmvx vo va vt vss sg13_lv_nmos w=2u l=1u
+xmvy vg ref vt vss sg13_lv_nmos w=2u l=1u
+xmvs va vg vdd vdd sg13_lv_pmos w=2u l=1u
+xrv va vss vss rhigh w=0.5u l=57.4u b=0
 .ends body_bias
 .subckt rx_afe pd outp outn vdd vss
 xbias vtune vbp vbn vdd vss body_bias
@@ -145,6 +149,42 @@ def test_shunt_break_moves_only_the_level_stage_gate():
     assert "xmef u f1 vss vss" in deck
     assert "xmts1 r1 vtune rf1 vss" in deck
     assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc 2.500000e-07 ac 0" in deck
+
+
+def test_target_break_moves_only_the_regulator_input():
+    loop = loop_gain.parse_loop(bias_loop.TARGET)
+    assert (loop.name, loop.net, loop.hold_net) == ("target", "va", None)
+    top = loop_gain.fixture_lines(loop_gain.MEAN_PHOTOCURRENT)
+    deck = loop_gain.build_deck(loop, NETLIST, top, None, (10, 1, 1e9))
+    assert "xmvx vo brk_load vt vss" in deck
+    assert "xmvs va vg vdd vdd" in deck
+    assert "xrv va vss vss rhigh" in deck
+    assert "xmvy vg ref vt vss" in deck
+    assert f"{loop_gain.CURRENT_SOURCE} 0 {loop_gain.DRIVE_NET} dc 0.000000e+00 ac 0" in deck
+
+
+def test_regulating_loop_keeps_its_margin():
+    entry = {"pm": 18.7, "fc": 6.4e7, "gain_db": 43.0}
+    assert bias_loop.regulating("target", entry, np.array([141.0 + 0j, 0.1 - 0.5j])) is entry
+
+
+@pytest.mark.parametrize("gain_db, fc", [(3.0, 2e5), (-20.0, None)])
+def test_regulator_without_gain_fails(gain_db, fc):
+    entry = {"pm": 180.0 if fc is None else 120.0, "fc": fc, "gain_db": gain_db}
+    with pytest.raises(LoopError, match="sits at a limit"):
+        bias_loop.regulating("target", entry, np.array([10 ** (gain_db / 20) + 0j, 0.01 + 0j]))
+
+
+def test_regulator_of_the_wrong_sign_fails_as_a_figure():
+    entry = {"pm": -180.0, "fc": None, "gain_db": -3.0}
+    assert bias_loop.regulating("target", entry, np.array([-0.7 + 0j, -0.1 + 0j]))["pm"] == -180.0
+
+
+@pytest.mark.parametrize("order", [("well", "shunt", "target"), ("target", "shunt", "well")])
+def test_target_regulator_sets_the_worst_margin(order):
+    values = {"well": 96.7, "shunt": 96.8, "target": 18.7}
+    figures = {name: {"pm": values[name]} for name in order}
+    assert bias_loop.worst(figures) == ("target", 18.7)
 
 
 def test_loop_alone_holds_the_other_one_open():
