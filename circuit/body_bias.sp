@@ -129,7 +129,18 @@ xmvym vg vo vdd vdd sg13_lv_pmos w=2u l=2u
 xmvs va vg vdd vdd sg13_lv_pmos w=2u l=1u
 xrv va vss vss rhigh w=0.5u l=57.4u b=0
 * compensate the local loop
-xcv vg vdd cap_cmim w=8u l=8u
+* Miller capacitor across xmvs, with rhigh near 1/g_m of xmvs in series, so that its zero stays in
+* the left half-plane over the resistor corner. A capacitor to vdd followed the supply ramp, held
+* the target current off for up to 1.5 us after it and slowed the bias start-up.
+* 0.43 pF, crossover near 7 MHz, below the mirror pole at vo
+xcv vg vz cap_cmim w=17u l=17u
+* 40 kohm
+xrz vz va vss rhigh w=0.5u l=12.3u b=0
+
+* estimated wire loads of the local loop
+xwva va vss cparasitic c=5f
+xwvo vo vss cparasitic c=5f
+xwvg vg vss cparasitic c=5f
 
 * shunt reference above rb
 xmtc1 tc vm vdd vbp sg13_lv_pmos w=1.25u l=0.13u
