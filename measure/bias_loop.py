@@ -155,16 +155,15 @@ def find_injection(state_of, target, span, direction=1, steps=STEPS, tolerance=0
     raise LoopError(f"no current within {steps} steps gives {target:g}")
 
 
-def regulating(name, entry, gain, minimum_db=MIN_GAIN_DB):
-    """A loop that must regulate where it sits: its entry, or LoopError where it has too little gain.
+def regulating(name, entry, gain):
+    """A loop that must regulate where it sits: its entry, or LoopError where it sits at a limit.
 
-    A loop of the wrong sign keeps its -180 degree margin, so that it fails its limit as a figure.
+    A loop of the wrong sign keeps its margin (-180 degrees without a crossover), so that it fails
+    its limit as a figure.
     """
-    if gain[0].real <= 0:
-        return entry
-    if entry["gain_db"] < minimum_db or entry["fc"] is None:
-        raise LoopError(f"{name}: {entry['gain_db']:.1f} dB at the lowest frequency and no crossover, so the "
-                        f"regulator sits at a limit and its margin can't be shown")
+    if at_limit(entry, gain) or (gain[0].real > 0 and entry["fc"] is None):
+        raise LoopError(f"{name}: {entry['gain_db']:.1f} dB at the lowest frequency, so the regulator sits at a "
+                        f"limit and its margin can't be shown")
     return entry
 
 
