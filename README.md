@@ -21,7 +21,7 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a fresh clone of commit 21cc66f, with an empty HOME, which took 19.5 minutes on 8 cores. In it the receiver ran as `signoff run signoff/receiver.toml` and the crossings as `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. signoff labels such a run "on the schematic", because three of its cells are not drawn. Later commits change only documents. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives these tables with the curves, the bias, the model and its records, and says which of its pictures are of an earlier revision.
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit 26bb099, with an empty HOME, which took 36.5 minutes on 8 cores (CI time, below). In it the receiver ran as `signoff run signoff/receiver.toml` and the crossings as `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. signoff labels such a run "on the schematic", because three of its cells are not drawn. Later commits change only documents. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives these tables with the curves, the bias, the model and its records, and says which of its pictures are of an earlier revision.
 
 | Row | Limit | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|---|
@@ -30,22 +30,22 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 | Peaking over the whole sweep | ≤ 1.5 dB | 0.41 | 0.29 | 0.53 | 0.76 |
 | Low corner of the cancellation loop | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
 | Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.4 | 12.3 |  |  |
-| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 5.33 | 5.21 | 6.22 | 3.65 |
+| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 5.33 | 5.21 | 6.22 | 3.66 |
 | Vertical eye | ≥ 110 mV | 273 | 192 | 491 | 593 |
 | Power during PRBS7 (typical only) | ≤ 12 mW | 10.50 |  |  |  |
 | TIA phase margin | ≥ 45° | 52.7 | 55.5 | 48.4 | 58.4 |
 | Stage phase margin | ≥ 45° | 65.4 | 65.2 | 64.3 | 64.4 |
 | Cancellation loop phase margin | ≥ 60° | 87.4 | 89.8 | 86.6 | 84.1 |
 | Start-up settling | ≤ 20 µs | 5.6 | 11.4 | 10.0 | 3.3 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 96.7 | 102.6 | 101.2 | 65.2 |
+| Bias loops' phase margin, the worst of the well loop, the shunt loop and the target regulator | ≥ 60° | 86.4 | 84.3 | 92.9 | 65.2 |
 | Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.7 | 9.2 | 17.2 | 2.6 |
 | Model bandwidth against the transistors (model) | ≤ 10 % | 0.07 | 0.50 | 0.98 | 2.47 |
 | Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
 | Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -6.0 to 4.6 | | | |
-| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.39 to 8.01 | | | |
-| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.65 | | | |
+| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.33 to 7.86 | | | |
+| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.62 | | | |
 
-Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach with three recorded attempts and which still runs at every landing. The model now fits at every corner, so both model rows are met, and the planted fault `small_integrator_cap.patch` moves the fitted model's low corner to 3.42 MHz at `fast_cold`, where signoff catches it. The ripple is below revision 2's at `typical`, `slow_hot` and `fast_cold` (5.33, 5.21 and 3.65 µA against 6.34, 5.52 and 5.94 µA) and above it at `slow_cold` (6.22 against 5.14 µA), where the shunts now rest off. It stays below the untuned chain's at every corner but `fast_cold`, where three recorded attempts gave 3.82 to 3.98 µA against the untuned 2.81 µA (the three notes on supply ripple at `fast_cold`). Typical power during PRBS7 is 10.50 mW, and over 30 mismatch samples the typical power stays within 11.65 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
+Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach with three recorded attempts and which still runs at every landing. The model now fits at every corner, so both model rows are met, and the planted fault `small_integrator_cap.patch` moves the fitted model's low corner to 3.42 MHz at `fast_cold`, where signoff catches it. The ripple is below revision 2's at `typical`, `slow_hot` and `fast_cold` (5.33, 5.21 and 3.66 µA against 6.34, 5.52 and 5.94 µA) and above it at `slow_cold` (6.22 against 5.14 µA), where the shunts now rest off. It stays below the untuned chain's at every corner but `fast_cold`, where three recorded attempts gave 3.82 to 3.98 µA against the untuned 2.81 µA (the three notes on supply ripple at `fast_cold`). Typical power during PRBS7 is 10.50 mW, and over 30 mismatch samples the typical power stays within 11.62 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
 
 ### Crossings of the ranges
 
@@ -62,7 +62,7 @@ Every row of the specification is met at the four signed corners except supply r
 | Stage phase margin | ≥ 45° | 65.0 | 66.5 | 64.2 | 65.3 |
 | Cancellation loop phase margin | ≥ 60° | 88.3 | 89.4 | 83.9 | 79.9 |
 | Start-up settling | ≤ 20 µs | 8.0 | 9.5 | 4.9 | 4.8 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 109.4 | 105.0 | 64.5 | 82.8 |
+| Bias loops' phase margin, the worst of the well loop, the shunt loop and the target regulator | ≥ 60° | 84.1 | 82.1 | 64.5 | 82.6 |
 | Bias start-up, both wells and `vtune` | ≤ 20 µs | 7.3 | 10.6 | 4.8 | 4.0 |
 
 Every row is met at every crossing. At ss with low R and C, 1.08 V and 100 °C, the three rows that were open in revision 2 now hold: the shunts rest fully off there, so the eye is no longer compressed (226 against 97 mV), the well amplifier steers at 100 °C, so the well loop shows its margin, and the chain's own bandwidth has margin (3.46 against 2.99 GHz).
@@ -72,6 +72,15 @@ Every row is met at every crossing. At ss with low R and C, 1.08 V and 100 °C, 
 ### Bias loops at each corner
 
 `bias_loop` prints where each loop sits. The well loop regulates at typical, sits at its junction limit at the slow corners and crossings, and sits at zero bias at the fast ones. The shunt loop regulates at `typical`, `slow_hot`, `fast_cold` and both fast crossings, and sits at its sink limit with every shunt off at `slow_cold` and both slow, low-R crossings, where the resistors already meet its target. The notes on the rest of the shunt loop at the slow corners and on the shunt rest at `slow_cold` give each corner's `vtune`.
+
+The shunt loop's target current comes from a local regulator inside `body_bias`, which forces a reference voltage across `rhigh`. It regulates at every corner and crossing, and `bias_loop` breaks it at the gate of its input device. Its margin (`pm_target`) and crossover, as `bias_loop` printed them in the CI run above, are:
+
+| | `typical` | `slow_hot` | `slow_cold` | `fast_cold` | `slow_bcs_cold` | `slow_bcs_hot` | `fast_wcs_cold` | `fast_wcs_hot` |
+|---|---|---|---|---|---|---|---|---|
+| Margin (deg) | 86.4 | 84.3 | 92.9 | 82.7 | 84.1 | 82.1 | 95.7 | 82.6 |
+| Crossover (MHz) | 7.1 | 4.0 | 4.4 | 12.0 | 7.3 | 6.1 | 7.9 | 6.3 |
+
+The well loop's and the shunt loop's margins are as they were, so the shunt loop still sets the row at `fast_cold` and `fast_wcs_cold`, and the regulator sets it at every other corner and crossing. The note on the margin of the shunt target regulator gives its compensation and the margins it had before.
 
 ### Design targets
 
@@ -87,23 +96,27 @@ The tuned resistors and this revision were sized for targets tighter than the sp
 | Stage margins ≥ 55° | 64.2° | `fast_wcs_cold` | met |
 | PRBS7 eye ≥ 150 mV | 192 mV | `slow_hot` | met |
 | Typical power ≤ 11.86 mW | 10.50 mW | `typical` | met |
-| Typical power within 12 mW at 3σ of 30 samples | 11.65 mW | `typical` | met |
-| Supply ripple no higher than the untuned design's at each corner (8.71, 8.32, 8.33 and 2.81 µA) | 5.33, 5.21, 6.22, 3.65 µA | the four signed corners | missed at `fast_cold` |
+| Typical power within 12 mW at 3σ of 30 samples | 11.62 mW | `typical` | met |
+| Supply ripple no higher than the untuned design's at each corner (8.71, 8.32, 8.33 and 2.81 µA) | 5.33, 5.21, 6.22, 3.66 µA | the four signed corners | missed at `fast_cold` |
 
 The spread of Z_T grew because the narrower shunts of CH1 and CH2 and the buffer's higher gain raise the fast crossings most, and the TIA margin at `slow_cold` fell below its target because the shunts now rest off there, which leaves R_FB at its largest.
 
 ### Release
 
-`bash .ci/run` runs plain `signoff run` on every configuration. The release runs were made once, each as `signoff run CONFIG --release -j 4`, all four at once, in a fresh clone of commit c35fcd9, whose circuits, benches and configurations are those of the CI run above:
+`bash .ci/run` runs plain `signoff run` on every configuration. The release runs were made once, each as `signoff run CONFIG --release -j 4`, all four at once, in a fresh clone of commit c35fcd9, before the target regulator's compensation and its break in `bias_loop`. They were not run again on this design, whose CI run above gives the same four plain verdicts:
 
 | Configuration | Verdict | What keeps it from a release |
 |---|---|---|
 | `signoff/tia_pair.toml --release` | SIGNOFF PASS | nothing |
 | `signoff/postamp.toml --release` | SIGNOFF PASS | nothing |
 | `signoff/crossed.toml --release` | SIGNOFF PASS | nothing |
-| `signoff/receiver.toml --release` | SIGNOFF OPEN | `supply_ripple` (6.22 µA at `slow_cold`) and `supply_ripple_mismatch` (8.01 µA, the worst of 20 samples), which stand as out of reach, each with the three recorded attempts that the lock names. Every other row is met and both planted faults are caught. |
+| `signoff/receiver.toml --release` | SIGNOFF OPEN | `supply_ripple` (6.22 µA at `slow_cold`) and `supply_ripple_mismatch` (8.01 µA, the worst of 20 samples of that commit), which stand as out of reach, each with the three recorded attempts that the lock names. Every other row is met and both planted faults are caught. |
 
 The receiver's verdict is SIGNOFF OPEN and not PASS only because of the two out-of-reach ripple rows, which the release allows to stand.
+
+### CI time
+
+The CI run above took 36.5 minutes, over the 30 minutes that CI aims at, where the same run of commit 21cc66f took 19.5 minutes on the machine of its record. The simulations themselves run slower on this machine, and this design did not lengthen them. One `eye` run at `typical` took 212 to 224 s here on one thread, against 115 s in the note on the time step of the eye transient, and took 217 s for the design before the target regulator's fix (commit 66da14c) run beside it. Two `ripple` runs (`typical` and `fast_cold`, `-j 2`) took 4.6 minutes for this design and 5.1 minutes for 66da14c. No bench was shortened to bring CI back under 30 minutes.
 
 ## Getting started
 
@@ -176,7 +189,7 @@ Each bench is a plain ngspice deck in `bench/` that instantiates `rx_afe` with t
 | `tia_loop` | AVCF loop and inner G_m3 loop of the signal TIA half | `phase_margin` (deg) |
 | `stage_loop` | each Cherry-Hooper stage and the buffer | `phase_margin` (deg) |
 | `cancel_loop` | cancellation loop, broken at the MCAN gate | `phase_margin` (deg) |
-| `bias_loop` | the well loop and the shunt loop of `body_bias`, each alone and with the other closed, with a loop's reference moved into range where a corner leaves it at a limit, `measure/bias_loop.py` | `pm_well`, `pm_shunt` and their `_alone` forms, `phase_margin` (deg, the worst); where each loop sits (`well_regulates`, `well_at_junction`, `well_at_rail`, `shunt_regulates`, `shunt_at_sink`, `shunt_at_top`, 1 or 0), `shunt_rest_ratio`, and both wells' forward bias at rest and where the loop is moved |
+| `bias_loop` | the well loop and the shunt loop of `body_bias`, each alone and with the other closed, with a loop's reference moved into range where a corner leaves it at a limit, and the regulator of the shunt target current where the corner leaves it, `measure/bias_loop.py` | `pm_well`, `pm_shunt` and their `_alone` forms, `pm_target`, `phase_margin` (deg, the worst); where each loop sits (`well_regulates`, `well_at_junction`, `well_at_rail`, `shunt_regulates`, `shunt_at_sink`, `shunt_at_top`, 1 or 0), `shunt_rest_ratio`, and both wells' forward bias at rest and where the loop is moved |
 | `tia_pair_loop`, `postamp_loop` | the drawn block alone, its neighbours as schematics (block configurations) | `phase_margin` (deg) |
 | `model` | probed `.ac`, `.noise` and a held-loop run of the transistors, the model's fit (`measure/model_fit.py`), then the `ac`, `noise`, `ripple` and `eye` decks on the model | `bw_error`, `zt_error`, `noise_error`, `ripple_error` (%), `hp_corner` (MHz), and the model's own `bw`, `irn`, `ripple_in`, `eye` and `power` |
 | `stage_bandwidth` | `.ac` on the mean photocurrent with every stage's differential output, no row, `measure/stage_bandwidth.py` | each stage's own gain and -3 dB point over the stage before it (`gain_*`, `bw_*`), and the whole receiver's `zt_100m` and `bw` |

@@ -41,7 +41,7 @@ The gain of every stage is a g_m·R product, and a bias block holds it over proc
 
 ## Performance
 
-The tables come from `signoff run signoff/receiver.toml` and `signoff run signoff/crossed.toml` in one run of `bash .ci/run` on a fresh clone of commit 21cc66f, over every bench at each corner and, at typical, over the mismatch samples of the mismatch rows. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. The model rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner. You can repeat the typical column with `make typical`.
+The tables come from `signoff run signoff/receiver.toml` and `signoff run signoff/crossed.toml` in one run of `bash .ci/run` on a fresh clone of commit 26bb099, over every bench at each corner and, at typical, over the mismatch samples of the mismatch rows. The TIA pair and the post-amplifier are simulated on their extracted netlists (capacitance only), and the output buffer, the integrator and the bias block as schematics with estimated wire loads. The model rows come from the `model` bench, which fits the Verilog-A model to those transistors at each corner. You can repeat the typical column with `make typical`.
 
 | Row | Limit | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|---|
@@ -50,22 +50,22 @@ The tables come from `signoff run signoff/receiver.toml` and `signoff run signof
 | Peaking over the whole sweep | ≤ 1.5 dB | 0.41 | 0.29 | 0.53 | 0.76 |
 | Low corner of the cancellation loop | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
 | Input-referred noise (typical and `slow_hot` only) | ≤ 15 pA/√Hz | 12.4 | 12.3 |  |  |
-| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 5.33 | 5.21 | 6.22 | 3.65 |
+| Supply ripple referred to the input (out of reach) | ≤ 3 µA | 5.33 | 5.21 | 6.22 | 3.66 |
 | Vertical eye | ≥ 110 mV | 273 | 192 | 491 | 593 |
 | Power during PRBS7 (typical only) | ≤ 12 mW | 10.50 |  |  |  |
 | TIA phase margin | ≥ 45° | 52.7 | 55.5 | 48.4 | 58.4 |
 | Stage phase margin | ≥ 45° | 65.4 | 65.2 | 64.3 | 64.4 |
 | Cancellation loop phase margin | ≥ 60° | 87.4 | 89.8 | 86.6 | 84.1 |
 | Start-up settling | ≤ 20 µs | 5.6 | 11.4 | 10.0 | 3.3 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 96.7 | 102.6 | 101.2 | 65.2 |
+| Bias loops' phase margin, the worst of the well loop, the shunt loop and the target regulator | ≥ 60° | 86.4 | 84.3 | 92.9 | 65.2 |
 | Bias start-up, both wells and `vtune` | ≤ 20 µs | 2.7 | 9.2 | 17.2 | 2.6 |
 | Model bandwidth against the transistors (model) | ≤ 10 % | 0.07 | 0.50 | 0.98 | 2.47 |
 | Low corner of the fitted model (model, the project's own row) | ≤ 2 MHz | 0.23 | 0.11 | 0.30 | 0.57 |
 | Output offset, mean ± 3σ of 30 mismatch samples (typical) | ±30 mV | -6.0 to 4.6 | | | |
-| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.39 to 8.01 | | | |
-| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.65 | | | |
+| Supply ripple, 20 mismatch samples (typical, out of reach) | ≤ 3 µA | 4.33 to 7.86 | | | |
+| Power at the mean light, mean + 3σ of 30 mismatch samples (typical, the project's own row) | ≤ 12 mW | 11.62 | | | |
 
-Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach (6.22 µA at worst, at `slow_cold`, against 3 µA). The bandwidth keeps 3.32 GHz or more at every corner. Typical power during PRBS7 is 10.50 mW, and over 30 mismatch samples the typical power stays within 11.65 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
+Every row of the specification is met at the four signed corners except supply ripple, which the lock marks out of reach (6.22 µA at worst, at `slow_cold`, against 3 µA). The bandwidth keeps 3.32 GHz or more at every corner. Typical power during PRBS7 is 10.50 mW, and over 30 mismatch samples the typical power stays within 11.62 mW at 3σ (the project's row `power_mismatch`, from the `offset` bench's 1010 transient around the mean light).
 
 ### Crossings of the ranges
 
@@ -82,10 +82,12 @@ Every row of the specification is met at the four signed corners except supply r
 | Stage phase margin | ≥ 45° | 65.0 | 66.5 | 64.2 | 65.3 |
 | Cancellation loop phase margin | ≥ 60° | 88.3 | 89.4 | 83.9 | 79.9 |
 | Start-up settling | ≤ 20 µs | 8.0 | 9.5 | 4.9 | 4.8 |
-| Bias loops' phase margin, the worse of both | ≥ 60° | 109.4 | 105.0 | 64.5 | 82.8 |
+| Bias loops' phase margin, the worst of the well loop, the shunt loop and the target regulator | ≥ 60° | 84.1 | 82.1 | 64.5 | 82.6 |
 | Bias start-up, both wells and `vtune` | ≤ 20 µs | 7.3 | 10.6 | 4.8 | 4.0 |
 
 At the slow, low-R crossings the resistors already meet the shunt loop's target, so every shunt rests off and the eye keeps its full swing. The well loop regulates nowhere there but shows its margin once its reference is moved into range.
+
+The bias row is the worst of three loops. The third is the regulator inside `body_bias` that sets the shunt loop's target current, which regulates at every corner and crossing. Its margin is 86.4°, 84.3°, 92.9° and 82.7° at the four signed corners and 84.1°, 82.1°, 95.7° and 82.6° at the four crossings, with its crossover between 4.0 and 12.0 MHz, from the same runs. The shunt loop sets the row at `fast_cold` and `fast_wcs_cold`, and the regulator everywhere else.
 
 ### Power of each block
 
@@ -135,7 +137,7 @@ These are typical transistors and passives, from `signoff sim signoff/receiver.t
 | `slow_cold` | 0.678 | 0.661 | 0.720 | 0.29 and 0.33 | 0.94 | 18.7 | 8.10 |
 | `fast_cold` | 0.000 | 0.000 | 1.263 | < 0.001 | < 0.001 | < 0.001 | 26.75 |
 
-Each row comes from `signoff sim signoff/receiver.toml offset --corner typical,slow_hot,slow_cold,fast_cold --samples 0` on commit 21cc66f, with the drawn cells extracted, at the corner's own temperature. The power column is the `offset` bench's, over 4 ns of 1010 around the mean light with both bipolar estimates added. At ss the wells sit at the replica junction's limit. At `slow_hot` the shunt loop regulates with `vtune` about 0.09 V below `vdd` and its shunts well on, and at `slow_cold` `vtune` rests 0.36 V below `vdd` with every shunt off. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (474 µm, 332 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
+Each row comes from `signoff sim signoff/receiver.toml offset --corner typical,slow_hot,slow_cold,fast_cold --samples 0` on commit 26bb099, with the drawn cells extracted, at the corner's own temperature. The power column is the `offset` bench's, over 4 ns of 1010 around the mean light with both bipolar estimates added. At ss the wells sit at the replica junction's limit. At `slow_hot` the shunt loop regulates with `vtune` about 0.09 V below `vdd` and its shunts well on, and at `slow_cold` `vtune` rests 0.36 V below `vdd` with every shunt off. At ff the wells sit at zero and the shunts carry most of the feedback. The parasitic vertical PNP of the PMOS sources is estimated with the kit's `pnpMPA` in `rx_afe`. The kit has no model for the vertical NPN of the NMOS sources in the isolated p-wells (emitter n+, base p-well, collector n-buried layer on `vdd`), so the `offset` bench bounds it: a probe NMOS outside the receiver, of the chain's summed width and fingers on `vbn` (474 µm, 332 fingers, the shunts included) with every terminal but its body on `vss` and its body at a copy of `vbn`, gives the p-wells' body current from above, and an assumed current gain of 20 turns that into the NPN's collector current. Both bipolar currents are part of the `offset` bench's power figure.
 
 ![Forward body bias over corner and temperature](body_bias.png)
 
@@ -147,7 +149,7 @@ A 10 mV supply tone gives about 0.2 µA referred to the input on the mean photoc
 
 | | `typical` | `slow_hot` | `slow_cold` | `fast_cold` | 20 mismatch samples at typical |
 |---|---|---|---|---|---|
-| This design (µA) | 5.33 | 5.21 | 6.22 | 3.65 | 4.39 to 8.01 |
+| This design (µA) | 5.33 | 5.21 | 6.22 | 3.66 | 4.33 to 7.86 |
 | Revision 2 (µA) | 6.34 | 5.52 | 5.14 | 5.94 | 4.29 to 8.67 |
 | Before the tuned resistors (µA) | 8.71 | 8.32 | 8.33 | 2.81 | 5.37 to 11.35 |
 
