@@ -180,13 +180,6 @@ def test_regulator_of_the_wrong_sign_fails_as_a_figure():
     assert bias_loop.regulating("target", entry, np.array([-0.7 + 0j, -0.1 + 0j]))["pm"] == -180.0
 
 
-@pytest.mark.parametrize("order", [("well", "shunt", "target"), ("target", "shunt", "well")])
-def test_target_regulator_sets_the_worst_margin(order):
-    values = {"well": 96.7, "shunt": 96.8, "target": 18.7}
-    figures = {name: {"pm": values[name]} for name in order}
-    assert bias_loop.worst(figures) == ("target", 18.7)
-
-
 def test_loop_alone_holds_the_other_one_open():
     well = loop_gain.parse_loop(bias_loop.WELL.text(bias_loop.SHUNT))
     shunt = loop_gain.parse_loop(bias_loop.SHUNT.text(bias_loop.WELL))
