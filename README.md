@@ -21,7 +21,7 @@ More light draws more current out of `pd`, so `outp - outn` rises with light.
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a fresh clone of commit 26bb099, with an empty HOME, which took 36.5 minutes on 8 cores (CI time, below). In it the receiver ran as `signoff run signoff/receiver.toml` and the crossings as `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. signoff labels such a run "on the schematic", because three of its cells are not drawn. Later commits change only documents. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives these tables with the curves, the bias, the model and its records, and says which of its pictures are of an earlier revision.
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit 26bb099, with an empty HOME, which took 36.5 minutes on 8 cores (CI time, below). In it the receiver ran as `signoff run signoff/receiver.toml` and the crossings as `signoff run signoff/crossed.toml`. Those runs simulate `tia_pair` and `postamp` on their extracted netlists and `outbuf`, `avg_loop` and `body_bias` as schematics with estimated wire loads, so every figure is a transistor-level one with the two drawn cells extracted, except the two model rows, which come from the Verilog-A model that the `model` bench fits to those transistors at each corner. signoff labels such a run "on the schematic", because three of its cells are not drawn. Later commits change only documents, and drop one unit test that repeated another. Every row that is missed stands in `signoff/pending` with its reason. The datasheet, `doc/datasheet.md`, gives these tables with the curves, the bias, the model and its records, and says which of its pictures are of an earlier revision.
 
 | Row | Limit | `typical` | `slow_hot` | `slow_cold` | `fast_cold` |
 |---|---|---|---|---|---|
